@@ -1,0 +1,26 @@
+// =============================================================================
+// deskew_sync.sv               two-flop synchroniser
+// =============================================================================
+
+`timescale 1ns / 1ps
+
+module deskew_sync (
+    input  logic lclk,
+    input  logic rst_n,
+    input  logic d,
+    output logic q
+);
+
+    logic meta;
+
+    always_ff @(posedge lclk or negedge rst_n) begin
+        if (!rst_n) begin
+            meta <= 1'b0;
+            q    <= 1'b0;
+        end else begin
+            meta <= d;
+            q    <= meta;
+        end
+    end
+
+endmodule

@@ -1,0 +1,358 @@
+#!/usr/bin/env python3
+# =============================================================================
+# loopmeas.py                 closed-loop figures from ngspice waveforms
+# =============================================================================
+
+import argparse
+import sys
+import warnings
+
+import numpy as np
+
+VECTORS = ("ckin", "ckout", "host", "ckpd", "fb", "ivcc", "ivdd",
+           "vcc_v", "vdd_v", "code", "lock", "lclk")
+
+MIN_CROSSINGS    = 8
+PERIOD_TOLERANCE = 0.02
+EDGE_REACH       = 1.25
+
+
+class MeasurementError(Exception):
+    pass
+
+
+# =============================================================================
+# Waveform file
+# =============================================================================
+
+def read_waveforms(path):
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+            with warnings.catch_warnings():
+                warnings.simplefilter("ignore")
+                data = np.loadtxt(handle, ndmin=2, comments=None)
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror}")
+    except ValueError as error:
+        raise MeasurementError(f"{path}: {error}")
+
+    # header and shape
+    if not names:
+        raise MeasurementError(f"{path} has no header line")
+    if names[0] != "time":
+        raise MeasurementError(f"{path}: first column is '{names[0]}', not 'time'")
+    if len(set(names)) != len(names):
+        raise MeasurementError(f"{path}: a vector name appears twice")
+    if data.size == 0:
+        raise MeasurementError(f"{path} holds no data rows")
+    if data.shape[1] != len(names):
+        raise MeasurementError(f"{path}: {data.shape[1]} columns under "
+                               f"{len(names)} names")
+
+    bad = np.nonzero(~np.isfinite(data).all(axis=1))[0]
+    if bad.size:
+        raise MeasurementError(f"{path}: NaN or infinite value in data row {bad[0] + 1}")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def require(waves, names):
+    missing = [name for name in names if name not in waves]
+    if missing:
+        raise MeasurementError("missing vector(s): " + ", ".join(missing))
+
+
+# =============================================================================
+# Edges
+# =============================================================================
+
+def crossings(time, signal, level=0.0, edge="rise"):
+    offset = np.asarray(signal, dtype=float) - level
+    before, after = offset[:-1], offset[1:]
+    if edge == "rise":
+        index = np.nonzero((before < 0) & (after >= 0))[0]
+    elif edge == "fall":
+        index = np.nonzero((before > 0) & (after <= 0))[0]
+    else:
+        raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    fraction = -before[index] / (after[index] - before[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def in_window(instants, start, stop, name):
+    inside = instants[(instants >= start) & (instants <= stop)]
+    if inside.size < MIN_CROSSINGS:
+        raise MeasurementError(f"{name}: {inside.size} rising crossings in the "
+                               f"window, at least {MIN_CROSSINGS} needed")
+    return inside
+
+
+def fold(delay, period):
+    return np.mod(np.asarray(delay) + period / 2, period) - period / 2
+
+
+def next_edge_delays(reference, target, period, end, name):
+    """Time from each reference edge to the next target edge, unfolded."""
+    index = np.searchsorted(target, reference, side="left")
+    found = index < target.size
+    delays = np.full(reference.size, np.inf)
+    delays[found] = target[index[found]] - reference[found]
+
+    # Drop an edge whose partner would fall past the end of the data. A partner
+    # missing inside the data means a stopped clock and fails the run.
+    cut = reference + EDGE_REACH * period > end
+    late = (delays > EDGE_REACH * period) & ~cut
+    if np.any(late):
+        raise MeasurementError(f"{name}: no edge within {EDGE_REACH:g} periods "
+                               f"of the reference edge at {reference[late][0]:.6g} s")
+    keep = delays <= EDGE_REACH * period
+    return reference[keep], delays[keep]
+
+
+def matched_delays(reference, target, period, end, name):
+    """Delay of each reference edge to its partner, paired by a fixed offset."""
+    first = np.searchsorted(target, reference[0], side="left")
+    if first == target.size:
+        raise MeasurementError(f"{name}: no edge after {reference[0]:.6g} s")
+    offset = target[first] - reference[0]
+
+    # Each partner is sought in one period centred on the first pair's offset,
+    # so the pairing cannot slip a cycle when the delay is near a multiple of T.
+    lower = reference + offset - period / 2
+    index = np.searchsorted(target, lower, side="left")
+    found = index < target.size
+    partner = np.full(reference.size, np.inf)
+    partner[found] = target[index[found]]
+    hit = partner < lower + period
+    cut = lower + period > end
+    if np.any(~hit & ~cut):
+        missing = reference[~hit & ~cut][0]
+        raise MeasurementError(f"{name}: no edge within half a period of the "
+                               f"expected time for {missing:.6g} s")
+    return partner[hit] - reference[hit]
+
+
+# =============================================================================
+# Figures
+# =============================================================================
+
+def static_error(ckpd_rise, fb_rise, period, start, stop, end):
+    reference = in_window(ckpd_rise, start, stop, "ckpd")
+    in_window(fb_rise, start, stop, "fb")
+    _, delays = next_edge_delays(reference, fb_rise, period, end, "fb")
+    if delays.size == 0:
+        raise MeasurementError("fb: no complete ckpd-to-fb pair in the window")
+    return float(np.mean(fold(delays, period)))
+
+
+def jitter_pp(ckin_rise, ckout_rise, period, start, stop, end):
+    reference = in_window(ckin_rise, start, stop, "ckin")
+    in_window(ckout_rise, start, stop, "ckout")
+    delays = matched_delays(reference, ckout_rise, period, end, "ckout")
+    if delays.size < 2:
+        raise MeasurementError("ckout: fewer than two ckin-to-ckout pairs")
+    return float(np.max(delays) - np.min(delays))
+
+
+def input_to_host(ckin_rise, host_rise, period, start, stop, end):
+    reference = in_window(ckin_rise, start, stop, "ckin")
+    in_window(host_rise, start, stop, "host")
+    _, delays = next_edge_delays(reference, host_rise, period, end, "host")
+    if delays.size == 0:
+        raise MeasurementError("host: no complete ckin-to-host pair in the window")
+    return float(np.mean(fold(delays, period)))
+
+
+def code_samples(time, code, lclk_rise):
+    return np.rint(np.interp(lclk_rise, time, code)).astype(int)
+
+
+def code_spread(time, code, lclk_rise, start, stop):
+    samples = code_samples(time, code, in_window(lclk_rise, start, stop, "lclk"))
+    return int(samples.max() - samples.min())
+
+
+def mean_power(time, power, start, stop):
+    inside = (time > start) & (time < stop)
+    instants = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, power)], power[inside],
+                             [np.interp(stop, time, power)]))
+    area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(instants))
+    return float(area / (stop - start))
+
+
+def held_high(time, signal, threshold, start, stop):
+    margin = np.asarray(signal, dtype=float) - threshold
+    inside = (time >= start) & (time <= stop)
+    ends = np.interp([start, stop], time, margin)
+    return bool(np.all(margin[inside] > 0) and np.all(ends > 0))
+
+
+def error_per_cycle(ckpd_rise, fb_rise, lclk_rise, period, end):
+    """Static error averaged over each lclk cycle: cycle starts, ends and means."""
+    reference, delays = next_edge_delays(ckpd_rise, fb_rise, period, end, "fb")
+    delays = fold(delays, period)
+    cycle = np.searchsorted(lclk_rise, reference, side="right") - 1
+    starts, ends, means = [], [], []
+    for index in range(lclk_rise.size - 1):
+        members = delays[cycle == index]
+        if members.size:
+            starts.append(lclk_rise[index])
+            ends.append(lclk_rise[index + 1])
+            means.append(members.mean())
+    return np.array(starts), np.array(ends), np.array(means)
+
+
+def settle_time(instants, values, step_at, low, high):
+    """Time from the step to the first sample after the last one outside [low, high]."""
+    after = instants > step_at
+    instants, values = instants[after], values[after]
+    if instants.size == 0:
+        raise MeasurementError("no sample after the step")
+    outside = np.nonzero((values < low) | (values > high))[0]
+    if outside.size == 0:
+        return float(instants[0] - step_at)
+    if outside[-1] == instants.size - 1:
+        raise MeasurementError("the last sample lies outside the settling band")
+    return float(instants[outside[-1] + 1] - step_at)
+
+
+def settle_on_code(time, code, lclk_rise, step_at, start, stop):
+    final = code_samples(time, code, in_window(lclk_rise, start, stop, "lclk"))
+    if final.max() - final.min() > 1:
+        raise MeasurementError(f"code spans {final.max() - final.min()} steps in "
+                               f"the settle window, so it has not settled")
+    instants = lclk_rise[(lclk_rise > step_at) & (lclk_rise <= stop)]
+    samples = code_samples(time, code, instants)
+    return settle_time(instants, samples, step_at, final.max() - 1, final.min() + 1)
+
+
+def settle_on_error(ckpd_rise, fb_rise, lclk_rise, period, step_at, start, stop,
+                    band, end):
+    in_window(lclk_rise, start, stop, "lclk")
+    edges = lclk_rise[(lclk_rise > step_at) & (lclk_rise <= stop)]
+    reference = ckpd_rise[(ckpd_rise >= edges[0]) & (ckpd_rise < edges[-1])]
+    starts, ends, means = error_per_cycle(reference, fb_rise, edges, period, end)
+    final = starts >= start
+    if not np.any(final):
+        raise MeasurementError("no complete lclk cycle in the settle window")
+    centre = means[final].mean()
+    settled = settle_time(ends, means, step_at, centre - band, centre + band)
+    if step_at + settled > ends[final][0]:
+        raise MeasurementError("static error leaves the band inside the settle window")
+    return settled
+
+
+# =============================================================================
+# Command line
+# =============================================================================
+
+def parse_arguments(argv):
+    parser = argparse.ArgumentParser(prog="loopmeas.py")
+    parser.add_argument("file")
+    parser.add_argument("--period", type=float, required=True)
+    parser.add_argument("--window", type=float, nargs=2, required=True,
+                        metavar=("T0", "T1"))
+    parser.add_argument("--step-at", type=float, metavar="TS")
+    parser.add_argument("--settle-window", type=float, nargs=2, metavar=("T2", "T3"))
+    parser.add_argument("--settle-on", choices=("code", "error"), default="code")
+    parser.add_argument("--band-ps", type=float, default=5.0)
+    arguments = parser.parse_args(argv)
+    if (arguments.step_at is None) != (arguments.settle_window is None):
+        parser.error("--step-at and --settle-window go together")
+    return arguments
+
+
+def check_window(time, start, stop, name):
+    if not (np.isfinite(start) and np.isfinite(stop)) or stop <= start:
+        raise MeasurementError(f"{name} is empty")
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError(f"{name} {start:.6g} to {stop:.6g} s lies outside "
+                               f"the data, {time[0]:.6g} to {time[-1]:.6g} s")
+
+
+def measure(arguments):
+    period = arguments.period
+    if not np.isfinite(period) or period <= 0:
+        raise MeasurementError("the period must be positive")
+    if not np.isfinite(arguments.band_ps) or arguments.band_ps <= 0:
+        raise MeasurementError("the settling band must be positive")
+    waves = read_waveforms(arguments.file)
+    require(waves, VECTORS)
+    time = waves["time"]
+    end = time[-1]
+    start, stop = arguments.window
+    check_window(time, start, stop, "window")
+
+    # rising edges
+    logic_level = 0.5 * waves["vdd_v"]
+    rise = {name: crossings(time, waves[name])
+            for name in ("ckin", "ckout", "host", "ckpd", "fb")}
+    rise["lclk"] = crossings(time, waves["lclk"], logic_level)
+
+    # Check --period against ckin before any delay is folded with it.
+    ckin = in_window(rise["ckin"], start, stop, "ckin")
+    measured = (ckin[-1] - ckin[0]) / (ckin.size - 1)
+    if abs(measured / period - 1) > PERIOD_TOLERANCE:
+        raise MeasurementError(f"ckin period is {measured:.6g} s, "
+                               f"--period is {period:.6g} s")
+
+    # lock window
+    error = static_error(rise["ckpd"], rise["fb"], period, start, stop, end)
+    jitter = jitter_pp(rise["ckin"], rise["ckout"], period, start, stop, end)
+    host = input_to_host(rise["ckin"], rise["host"], period, start, stop, end)
+    spread = code_spread(time, waves["code"], rise["lclk"], start, stop)
+    supply = waves["ivcc"] * waves["vcc_v"] + waves["ivdd"] * waves["vdd_v"]
+    power = mean_power(time, supply, start, stop)
+    if power < 0:
+        raise MeasurementError(f"mean power is {power * 1e3:.4g} mW, so a supply "
+                               f"current has the wrong sign")
+    locked = held_high(time, waves["lock"], logic_level, start, stop) and spread <= 1
+
+    figures = [("locked",            int(locked)),
+               ("static_error_ps",   abs(error) * 1e12),
+               ("dj_pp_ps",          jitter * 1e12),
+               ("code_spread_steps", spread),
+               ("power_mw",          power * 1e3),
+               ("ckin_to_host_ps",   host * 1e12)]
+
+    # step response
+    if arguments.step_at is not None:
+        step_at = arguments.step_at
+        settle_start, settle_stop = arguments.settle_window
+        check_window(time, settle_start, settle_stop, "settle window")
+        if not np.isfinite(step_at) or not time[0] <= step_at <= settle_start:
+            raise MeasurementError("the step must lie in the data, before the settle window")
+        if arguments.settle_on == "code":
+            settled = settle_on_code(time, waves["code"], rise["lclk"], step_at,
+                                     settle_start, settle_stop)
+        else:
+            settled = settle_on_error(rise["ckpd"], rise["fb"], rise["lclk"], period,
+                                      step_at, settle_start, settle_stop,
+                                      arguments.band_ps * 1e-12, end)
+        figures.append(("settle_ns", settled * 1e9))
+
+    for name, value in figures:
+        if not np.isfinite(value):
+            raise MeasurementError(f"{name} is not a number")
+    return figures
+
+
+def main(argv=None):
+    arguments = parse_arguments(argv)
+    try:
+        figures = measure(arguments)
+    except MeasurementError as error:
+        print(f"loopmeas.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        text = str(value) if isinstance(value, int) else f"{value:.3f}"
+        print(f"{name} = {text}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,143 @@
+* =============================================================================
+* line.spice                   graduated tapped delay line, 30 stages
+* =============================================================================
+
+.subckt line in_p in_n
++ tap0_p  tap0_n  tap1_p  tap1_n  tap2_p  tap2_n  tap3_p  tap3_n  tap4_p  tap4_n
++ tap5_p  tap5_n  tap6_p  tap6_n  tap7_p  tap7_n  tap8_p  tap8_n  tap9_p  tap9_n
++ tap10_p tap10_n tap11_p tap11_n tap12_p tap12_n tap13_p tap13_n tap14_p tap14_n
++ tap15_p tap15_n tap16_p tap16_n tap17_p tap17_n tap18_p tap18_n tap19_p tap19_n
++ tap20_p tap20_n tap21_p tap21_n tap22_p tap22_n tap23_p tap23_n tap24_p tap24_n
++ tap25_p tap25_n tap26_p tap26_n tap27_p tap27_n tap28_p tap28_n tap29_p tap29_n
++ en0  en1  en2  en3  en4  en5  en6  en7  en8  en9
++ en10 en11 en12 en13 en14 en15 en16 en17 en18 en19
++ en20 en21 en22 en23 en24 en25 en26 en27 en28 en29
++ vbt vcc dvdd gnd
+
+* -----------------------------------------------------------------------------
+* stages 0 to 19, one cell each
+* -----------------------------------------------------------------------------
+Xstage0     in_p       in_n       tap0_p     tap0_n     en0  vbt vcc dvdd gnd cml_cell
+Xstage1     tap0_p     tap0_n     tap1_p     tap1_n     en1  vbt vcc dvdd gnd cml_cell
+Xstage2     tap1_p     tap1_n     tap2_p     tap2_n     en2  vbt vcc dvdd gnd cml_cell
+Xstage3     tap2_p     tap2_n     tap3_p     tap3_n     en3  vbt vcc dvdd gnd cml_cell
+Xstage4     tap3_p     tap3_n     tap4_p     tap4_n     en4  vbt vcc dvdd gnd cml_cell
+Xstage5     tap4_p     tap4_n     tap5_p     tap5_n     en5  vbt vcc dvdd gnd cml_cell
+Xstage6     tap5_p     tap5_n     tap6_p     tap6_n     en6  vbt vcc dvdd gnd cml_cell
+Xstage7     tap6_p     tap6_n     tap7_p     tap7_n     en7  vbt vcc dvdd gnd cml_cell
+Xstage8     tap7_p     tap7_n     tap8_p     tap8_n     en8  vbt vcc dvdd gnd cml_cell
+Xstage9     tap8_p     tap8_n     tap9_p     tap9_n     en9  vbt vcc dvdd gnd cml_cell
+Xstage10    tap9_p     tap9_n     tap10_p    tap10_n    en10 vbt vcc dvdd gnd cml_cell
+Xstage11    tap10_p    tap10_n    tap11_p    tap11_n    en11 vbt vcc dvdd gnd cml_cell
+Xstage12    tap11_p    tap11_n    tap12_p    tap12_n    en12 vbt vcc dvdd gnd cml_cell
+Xstage13    tap12_p    tap12_n    tap13_p    tap13_n    en13 vbt vcc dvdd gnd cml_cell
+Xstage14    tap13_p    tap13_n    tap14_p    tap14_n    en14 vbt vcc dvdd gnd cml_cell
+Xstage15    tap14_p    tap14_n    tap15_p    tap15_n    en15 vbt vcc dvdd gnd cml_cell
+Xstage16    tap15_p    tap15_n    tap16_p    tap16_n    en16 vbt vcc dvdd gnd cml_cell
+Xstage17    tap16_p    tap16_n    tap17_p    tap17_n    en17 vbt vcc dvdd gnd cml_cell
+Xstage18    tap17_p    tap17_n    tap18_p    tap18_n    en18 vbt vcc dvdd gnd cml_cell
+Xstage19    tap18_p    tap18_n    tap19_p    tap19_n    en19 vbt vcc dvdd gnd cml_cell
+
+* -----------------------------------------------------------------------------
+* stages 20 and 21, two cells each
+* -----------------------------------------------------------------------------
+Xstage20_0  tap19_p    tap19_n    mid20_0_p  mid20_0_n  en20 vbt vcc dvdd gnd cml_cell
+Xstage20_1  mid20_0_p  mid20_0_n  tap20_p    tap20_n    en20 vbt vcc dvdd gnd cml_cell
+Xstage21_0  tap20_p    tap20_n    mid21_0_p  mid21_0_n  en21 vbt vcc dvdd gnd cml_cell
+Xstage21_1  mid21_0_p  mid21_0_n  tap21_p    tap21_n    en21 vbt vcc dvdd gnd cml_cell
+
+* -----------------------------------------------------------------------------
+* stages 22 to 29, three cells each
+* -----------------------------------------------------------------------------
+Xstage22_0  tap21_p    tap21_n    mid22_0_p  mid22_0_n  en22 vbt vcc dvdd gnd cml_cell
+Xstage22_1  mid22_0_p  mid22_0_n  mid22_1_p  mid22_1_n  en22 vbt vcc dvdd gnd cml_cell
+Xstage22_2  mid22_1_p  mid22_1_n  tap22_p    tap22_n    en22 vbt vcc dvdd gnd cml_cell
+Xstage23_0  tap22_p    tap22_n    mid23_0_p  mid23_0_n  en23 vbt vcc dvdd gnd cml_cell
+Xstage23_1  mid23_0_p  mid23_0_n  mid23_1_p  mid23_1_n  en23 vbt vcc dvdd gnd cml_cell
+Xstage23_2  mid23_1_p  mid23_1_n  tap23_p    tap23_n    en23 vbt vcc dvdd gnd cml_cell
+Xstage24_0  tap23_p    tap23_n    mid24_0_p  mid24_0_n  en24 vbt vcc dvdd gnd cml_cell
+Xstage24_1  mid24_0_p  mid24_0_n  mid24_1_p  mid24_1_n  en24 vbt vcc dvdd gnd cml_cell
+Xstage24_2  mid24_1_p  mid24_1_n  tap24_p    tap24_n    en24 vbt vcc dvdd gnd cml_cell
+Xstage25_0  tap24_p    tap24_n    mid25_0_p  mid25_0_n  en25 vbt vcc dvdd gnd cml_cell
+Xstage25_1  mid25_0_p  mid25_0_n  mid25_1_p  mid25_1_n  en25 vbt vcc dvdd gnd cml_cell
+Xstage25_2  mid25_1_p  mid25_1_n  tap25_p    tap25_n    en25 vbt vcc dvdd gnd cml_cell
+Xstage26_0  tap25_p    tap25_n    mid26_0_p  mid26_0_n  en26 vbt vcc dvdd gnd cml_cell
+Xstage26_1  mid26_0_p  mid26_0_n  mid26_1_p  mid26_1_n  en26 vbt vcc dvdd gnd cml_cell
+Xstage26_2  mid26_1_p  mid26_1_n  tap26_p    tap26_n    en26 vbt vcc dvdd gnd cml_cell
+Xstage27_0  tap26_p    tap26_n    mid27_0_p  mid27_0_n  en27 vbt vcc dvdd gnd cml_cell
+Xstage27_1  mid27_0_p  mid27_0_n  mid27_1_p  mid27_1_n  en27 vbt vcc dvdd gnd cml_cell
+Xstage27_2  mid27_1_p  mid27_1_n  tap27_p    tap27_n    en27 vbt vcc dvdd gnd cml_cell
+Xstage28_0  tap27_p    tap27_n    mid28_0_p  mid28_0_n  en28 vbt vcc dvdd gnd cml_cell
+Xstage28_1  mid28_0_p  mid28_0_n  mid28_1_p  mid28_1_n  en28 vbt vcc dvdd gnd cml_cell
+Xstage28_2  mid28_1_p  mid28_1_n  tap28_p    tap28_n    en28 vbt vcc dvdd gnd cml_cell
+Xstage29_0  tap28_p    tap28_n    mid29_0_p  mid29_0_n  en29 vbt vcc dvdd gnd cml_cell
+Xstage29_1  mid29_0_p  mid29_0_n  mid29_1_p  mid29_1_n  en29 vbt vcc dvdd gnd cml_cell
+Xstage29_2  mid29_1_p  mid29_1_n  tap29_p    tap29_n    en29 vbt vcc dvdd gnd cml_cell
+
+* -----------------------------------------------------------------------------
+* tap routes to the mux, estimated
+* -----------------------------------------------------------------------------
+* The cell carries its own short wire to the next cell. Each tap adds its run
+* to the mux inputs, so the single-cell stages match the unit-cell budget.
+Xroute0_p   tap0_p     gnd cparasitic c=10f
+Xroute0_n   tap0_n     gnd cparasitic c=10f
+Xroute1_p   tap1_p     gnd cparasitic c=10f
+Xroute1_n   tap1_n     gnd cparasitic c=10f
+Xroute2_p   tap2_p     gnd cparasitic c=10f
+Xroute2_n   tap2_n     gnd cparasitic c=10f
+Xroute3_p   tap3_p     gnd cparasitic c=10f
+Xroute3_n   tap3_n     gnd cparasitic c=10f
+Xroute4_p   tap4_p     gnd cparasitic c=10f
+Xroute4_n   tap4_n     gnd cparasitic c=10f
+Xroute5_p   tap5_p     gnd cparasitic c=10f
+Xroute5_n   tap5_n     gnd cparasitic c=10f
+Xroute6_p   tap6_p     gnd cparasitic c=10f
+Xroute6_n   tap6_n     gnd cparasitic c=10f
+Xroute7_p   tap7_p     gnd cparasitic c=10f
+Xroute7_n   tap7_n     gnd cparasitic c=10f
+Xroute8_p   tap8_p     gnd cparasitic c=10f
+Xroute8_n   tap8_n     gnd cparasitic c=10f
+Xroute9_p   tap9_p     gnd cparasitic c=10f
+Xroute9_n   tap9_n     gnd cparasitic c=10f
+Xroute10_p  tap10_p    gnd cparasitic c=10f
+Xroute10_n  tap10_n    gnd cparasitic c=10f
+Xroute11_p  tap11_p    gnd cparasitic c=10f
+Xroute11_n  tap11_n    gnd cparasitic c=10f
+Xroute12_p  tap12_p    gnd cparasitic c=10f
+Xroute12_n  tap12_n    gnd cparasitic c=10f
+Xroute13_p  tap13_p    gnd cparasitic c=10f
+Xroute13_n  tap13_n    gnd cparasitic c=10f
+Xroute14_p  tap14_p    gnd cparasitic c=10f
+Xroute14_n  tap14_n    gnd cparasitic c=10f
+Xroute15_p  tap15_p    gnd cparasitic c=10f
+Xroute15_n  tap15_n    gnd cparasitic c=10f
+Xroute16_p  tap16_p    gnd cparasitic c=10f
+Xroute16_n  tap16_n    gnd cparasitic c=10f
+Xroute17_p  tap17_p    gnd cparasitic c=10f
+Xroute17_n  tap17_n    gnd cparasitic c=10f
+Xroute18_p  tap18_p    gnd cparasitic c=10f
+Xroute18_n  tap18_n    gnd cparasitic c=10f
+Xroute19_p  tap19_p    gnd cparasitic c=10f
+Xroute19_n  tap19_n    gnd cparasitic c=10f
+Xroute20_p  tap20_p    gnd cparasitic c=10f
+Xroute20_n  tap20_n    gnd cparasitic c=10f
+Xroute21_p  tap21_p    gnd cparasitic c=10f
+Xroute21_n  tap21_n    gnd cparasitic c=10f
+Xroute22_p  tap22_p    gnd cparasitic c=10f
+Xroute22_n  tap22_n    gnd cparasitic c=10f
+Xroute23_p  tap23_p    gnd cparasitic c=10f
+Xroute23_n  tap23_n    gnd cparasitic c=10f
+Xroute24_p  tap24_p    gnd cparasitic c=10f
+Xroute24_n  tap24_n    gnd cparasitic c=10f
+Xroute25_p  tap25_p    gnd cparasitic c=10f
+Xroute25_n  tap25_n    gnd cparasitic c=10f
+Xroute26_p  tap26_p    gnd cparasitic c=10f
+Xroute26_n  tap26_n    gnd cparasitic c=10f
+Xroute27_p  tap27_p    gnd cparasitic c=10f
+Xroute27_n  tap27_n    gnd cparasitic c=10f
+Xroute28_p  tap28_p    gnd cparasitic c=10f
+Xroute28_n  tap28_n    gnd cparasitic c=10f
+Xroute29_p  tap29_p    gnd cparasitic c=10f
+Xroute29_n  tap29_n    gnd cparasitic c=10f
+
+.ends line

@@ -1,0 +1,488 @@
+# =============================================================================
+# test_loopmeas.py            known-answer tests of the loop measurements
+# =============================================================================
+
+import importlib.util
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "loopmeas.py"
+spec = importlib.util.spec_from_file_location("loopmeas", SCRIPT)
+loopmeas = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(loopmeas)
+
+PS     = 1e-12
+NS     = 1e-9
+PERIOD = 625 * PS
+LCLK   = 4 * PERIOD
+
+
+# =============================================================================
+# Signal builders
+# =============================================================================
+
+def uneven_grid(stop, mean_step, seed=1):
+    rng = np.random.default_rng(seed)
+    steps = mean_step * rng.uniform(0.3, 1.7, int(1.2 * stop / mean_step) + 10)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time <= stop]
+
+
+def clock(time, edges, amplitude=0.4):
+    """Differential clock whose rising zero crossings fall exactly on edges."""
+    phase = np.interp(time, edges, 2 * np.pi * np.arange(len(edges)))
+    return amplitude * np.sin(phase)
+
+
+def regular_edges(first, period, stop):
+    return first + period * np.arange(-4, int(stop / period) + 8)
+
+
+def stepped(time, changes, values, ramp=30 * PS):
+    """Piecewise-constant signal moving to values[k] over ramp after changes[k]."""
+    signal = np.full(time.size, float(values[0]))
+    for instant, before, after in zip(changes[1:], values[:-1], values[1:]):
+        fraction = np.clip((time - instant) / ramp, 0, 1)
+        signal += (after - before) * fraction
+    return signal
+
+
+# =============================================================================
+# Crossings and folding
+# =============================================================================
+
+def test_crossings_interpolate_on_uneven_steps():
+    time = uneven_grid(20 * NS, 4 * PS)
+    edges = regular_edges(37 * PS, PERIOD, 20 * NS)
+    signal = clock(time, edges)
+    rise = loopmeas.crossings(time, signal)
+    fall = loopmeas.crossings(time, signal, edge="fall")
+    expected = edges[(edges > time[0]) & (edges < time[-1])]
+    assert rise == pytest.approx(expected, abs=0.02 * PS)
+    assert fall[:5] == pytest.approx(expected[:5] + PERIOD / 2, abs=0.02 * PS)
+
+
+def test_crossings_through_logic_level():
+    time = uneven_grid(4 * NS, 5 * PS)
+    lclk = 0.6 + 0.6 * np.clip(4 * clock(time, regular_edges(100 * PS, NS, 4 * NS), 1.0), -1, 1)
+    rise = loopmeas.crossings(time, lclk, 0.5 * np.full(time.size, 1.2))
+    assert rise == pytest.approx([0.1 * NS, 1.1 * NS, 2.1 * NS, 3.1 * NS], abs=0.02 * PS)
+
+
+def test_fold_keeps_half_period():
+    delays = np.array([7, 300, 330, 625 - 40, -7, 1250 + 3]) * PS
+    folded = loopmeas.fold(delays, PERIOD) / PS
+    assert folded == pytest.approx([7, 300, -295, -40, -7, 3])
+
+
+# =============================================================================
+# Static phase error
+# =============================================================================
+
+def pd_pins(lag):
+    time = uneven_grid(30 * NS, 3 * PS)
+    ckpd_edges = regular_edges(50 * PS, PERIOD, 30 * NS)
+    ckpd = clock(time, ckpd_edges)
+    fb = clock(time, ckpd_edges + lag)
+    return time, loopmeas.crossings(time, ckpd), loopmeas.crossings(time, fb), fb
+
+
+def test_static_error_late_feedback_is_positive():
+    time, ckpd, fb, _ = pd_pins(7 * PS)
+    error = loopmeas.static_error(ckpd, fb, PERIOD, 5 * NS, 25 * NS, time[-1])
+    assert error / PS == pytest.approx(7, abs=0.05)
+
+
+def test_static_error_early_feedback_is_negative():
+    time, ckpd, fb, _ = pd_pins(-40 * PS)
+    error = loopmeas.static_error(ckpd, fb, PERIOD, 5 * NS, 25 * NS, time[-1])
+    assert error / PS == pytest.approx(-40, abs=0.05)
+
+
+def test_static_error_swapped_pair_and_edge_differ():
+    time, ckpd, fb, fb_wave = pd_pins(7 * PS)
+    swapped = loopmeas.static_error(fb, ckpd, PERIOD, 5 * NS, 25 * NS, time[-1])
+    fb_fall = loopmeas.crossings(time, fb_wave, edge="fall")
+    falling = loopmeas.static_error(ckpd, fb_fall, PERIOD, 5 * NS, 25 * NS, time[-1])
+    assert swapped / PS == pytest.approx(-7, abs=0.05)
+    assert falling / PS == pytest.approx(7 - 312.5, abs=0.05)
+
+
+def test_static_error_folds_a_late_edge():
+    time, ckpd, fb, _ = pd_pins(400 * PS)
+    error = loopmeas.static_error(ckpd, fb, PERIOD, 5 * NS, 25 * NS, time[-1])
+    assert error / PS == pytest.approx(400 - 625, abs=0.05)
+
+
+def test_static_error_stopped_feedback_fails():
+    time, ckpd, _, fb_wave = pd_pins(7 * PS)
+    fb_wave[time > 15 * NS] = -0.4
+    fb = loopmeas.crossings(time, fb_wave)
+    with pytest.raises(loopmeas.MeasurementError):
+        loopmeas.static_error(ckpd, fb, PERIOD, 5 * NS, 25 * NS, time[-1])
+
+
+# =============================================================================
+# Deterministic jitter and ckin to host
+# =============================================================================
+
+def jitter_case(base, pattern):
+    time = uneven_grid(30 * NS, 3 * PS)
+    ckin_edges = regular_edges(80 * PS, PERIOD, 30 * NS)
+    wander = np.resize(np.asarray(pattern) * PS, ckin_edges.size)
+    ckin = loopmeas.crossings(time, clock(time, ckin_edges))
+    ckout = loopmeas.crossings(time, clock(time, ckin_edges + base + wander))
+    return loopmeas.jitter_pp(ckin, ckout, PERIOD, 5 * NS, 25 * NS, time[-1])
+
+
+@pytest.mark.parametrize("pattern", [[0, 0, 5, 0, 0, -3, 0, 1],
+                                     [1, 0, -3, 0, 0, 5, 0, 0]])
+def test_jitter_peak_to_peak_either_order(pattern):
+    assert jitter_case(1.3 * NS, pattern) / PS == pytest.approx(8, abs=0.05)
+
+
+def test_jitter_pairing_does_not_slip_near_whole_periods():
+    # a delay of two periods plus a few ps either way
+    pp = jitter_case(2 * PERIOD, [1, -2, 3, -1, 0, 2, -2, 1])
+    assert pp / PS == pytest.approx(5, abs=0.05)
+    pp = jitter_case(2 * PERIOD, [-2, 1, 3, -1, 0, 2, -2, 1])
+    assert pp / PS == pytest.approx(5, abs=0.05)
+
+
+def test_jitter_stopped_output_fails():
+    time = uneven_grid(30 * NS, 3 * PS)
+    ckin_edges = regular_edges(80 * PS, PERIOD, 30 * NS)
+    ckout_wave = clock(time, ckin_edges + 300 * PS)
+    ckout_wave[(time > 12 * NS) & (time < 14 * NS)] = 0.4
+    ckin = loopmeas.crossings(time, clock(time, ckin_edges))
+    ckout = loopmeas.crossings(time, ckout_wave)
+    with pytest.raises(loopmeas.MeasurementError):
+        loopmeas.jitter_pp(ckin, ckout, PERIOD, 5 * NS, 25 * NS, time[-1])
+
+
+@pytest.mark.parametrize("lag, expected", [(12, 12), (-30, -30), (625 + 12, 12)])
+def test_ckin_to_host(lag, expected):
+    time = uneven_grid(30 * NS, 3 * PS)
+    ckin_edges = regular_edges(80 * PS, PERIOD, 30 * NS)
+    ckin = loopmeas.crossings(time, clock(time, ckin_edges))
+    host = loopmeas.crossings(time, clock(time, ckin_edges + lag * PS))
+    delay = loopmeas.input_to_host(ckin, host, PERIOD, 5 * NS, 25 * NS, time[-1])
+    assert delay / PS == pytest.approx(expected, abs=0.05)
+
+
+# =============================================================================
+# Code, lock and power
+# =============================================================================
+
+def code_case(values):
+    """Code register loading values[m] 150 ps after lclk edge m."""
+    time = uneven_grid(len(values) * LCLK + 2 * NS, 10 * PS)
+    lclk_edges = 50 * PS + LCLK * np.arange(len(values) + 2)
+    code = stepped(time, lclk_edges[:len(values)] + 150 * PS, values)
+    return time, code, lclk_edges
+
+
+@pytest.mark.parametrize("values", [[140, 150, 150, 153, 150, 149, 150, 150, 150, 151, 160],
+                                    [140, 150, 151, 150, 150, 150, 149, 150, 153, 150, 160]])
+def test_code_spread_either_order(values):
+    # Rising edges 2 to 10 see values 1 to 9. The 140 before the window and the
+    # 160 that only a falling edge would see must both stay out.
+    time, code, lclk_edges = code_case(values)
+    start, stop = lclk_edges[2] - 1 * NS, lclk_edges[10] + 1.5 * NS
+    wave = 0.6 + 0.6 * np.clip(4 * clock(time, lclk_edges, 1.0), -1, 1)
+    rise = loopmeas.crossings(time, wave, 0.6)
+    assert loopmeas.code_spread(time, code, rise, start, stop) == 4
+
+
+def test_code_samples_round_to_integers():
+    time, code, lclk_edges = code_case([150, 150.2, 150.8, 149.7, 151, 151, 151, 151, 151, 151])
+    samples = loopmeas.code_samples(time, code, lclk_edges[1:10])
+    assert list(samples) == [150, 150, 151, 150, 151, 151, 151, 151, 151]
+
+
+@pytest.mark.parametrize("rise, fall, expected", [(1, None, True),
+                                                  (12, None, False),
+                                                  (1, 19.5, False),
+                                                  (1, 12, False)])
+def test_lock_held_through_window(rise, fall, expected):
+    time = uneven_grid(30 * NS, 50 * PS)
+    lock = np.where(time >= rise * NS, 1.2, 0.0)
+    if fall is not None:
+        lock[(time >= fall * NS) & (time < fall * NS + 0.3 * NS)] = 0.0
+    threshold = np.full(time.size, 0.6)
+    assert loopmeas.held_high(time, lock, threshold, 10 * NS, 20 * NS) is expected
+
+
+def test_power_is_time_weighted():
+    # 1000 samples at 20 mA for 1 ns, then 10 samples at 10 mA for 3 ns
+    dense = np.linspace(0, 1 * NS, 1000)
+    sparse = np.linspace(1 * NS + 1e-18, 4 * NS, 10)
+    time = np.concatenate((dense, sparse))
+    ivcc = np.where(time <= 1 * NS, 20e-3, 10e-3)
+    power = ivcc * 2.5 + 2e-3 * 1.2
+    mean = loopmeas.mean_power(time, power, 0.0, 4 * NS)
+    assert mean * 1e3 == pytest.approx((20 * 1 + 10 * 3) / 4 * 2.5 + 2.4, rel=1e-6)
+    mean = loopmeas.mean_power(time, power, 0.5 * NS, 2 * NS)
+    assert mean * 1e3 == pytest.approx((20 * 0.5 + 10 * 1) / 1.5 * 2.5 + 2.4, rel=1e-6)
+
+
+# =============================================================================
+# Settling
+# =============================================================================
+
+@pytest.mark.parametrize("values, expected", [
+    ([150, 170, 162, 162, 163, 164, 162, 163, 162, 163], 7),
+    ([150, 164, 162, 162, 163, 170, 162, 163, 162, 163], 7),
+    ([150, 162, 163, 162, 163, 162, 163, 162, 163, 162], 2)])
+def test_settle_takes_the_latest_excursion(values, expected):
+    instants = np.arange(1, len(values) + 1) * 10 * NS
+    settled = loopmeas.settle_time(instants, np.array(values), 5 * NS, 162, 163)
+    assert settled == pytest.approx(expected * 10 * NS - 5 * NS)
+
+
+def test_settle_never_inside_band_fails():
+    instants = np.arange(1, 6) * 10 * NS
+    with pytest.raises(loopmeas.MeasurementError):
+        loopmeas.settle_time(instants, np.array([150, 162, 163, 162, 170]), 5 * NS, 162, 163)
+
+
+def test_settle_on_code_band_from_final_codes():
+    values = [150, 151] * 4 + list(range(152, 162)) + [161, 162] * 6
+    time, code, lclk_edges = code_case(values)
+    step_at = lclk_edges[8] - 1 * NS
+    settled = loopmeas.settle_on_code(time, code, lclk_edges, step_at,
+                                      lclk_edges[19] - 0.5 * NS, time[-1])
+    # value 161 first loads at edge 17; edge 18 is the first to sample it
+    assert settled == pytest.approx(lclk_edges[18] - step_at, abs=0.01 * PS)
+
+
+def test_settle_on_code_unsettled_window_fails():
+    values = [150] * 4 + [160, 162] * 8
+    time, code, lclk_edges = code_case(values)
+    with pytest.raises(loopmeas.MeasurementError):
+        loopmeas.settle_on_code(time, code, lclk_edges, lclk_edges[3],
+                                lclk_edges[10], time[-1])
+
+
+def test_settle_on_error_per_lclk_cycle():
+    # error of 50 ps after the step, 10 ps less each lclk cycle, then 2 ps
+    lclk_edges = 20 * PS + LCLK * np.arange(30)
+    ckpd = 0.1 * PS + PERIOD * np.arange(4 * 30)
+    cycle = np.searchsorted(lclk_edges, ckpd, side="right") - 1
+    per_cycle = np.concatenate(([0] * 5, [50, 40, 30, 20, 10], [2] * 30))[: lclk_edges.size]
+    fb = ckpd + per_cycle[cycle] * PS
+    starts, ends, means = loopmeas.error_per_cycle(ckpd, fb, lclk_edges, PERIOD, fb[-1] + NS)
+    assert means[4:11] / PS == pytest.approx([0, 50, 40, 30, 20, 10, 2])
+    step_at = lclk_edges[5] - 1 * NS
+    settled = loopmeas.settle_on_error(ckpd, fb, lclk_edges, PERIOD, step_at,
+                                       lclk_edges[15], lclk_edges[-1], 5 * PS, fb[-1] + NS)
+    # cycle 9 averages 10 ps, so the band is reached at the end of cycle 10
+    assert settled == pytest.approx(lclk_edges[11] - step_at)
+
+
+# =============================================================================
+# Command line
+# =============================================================================
+
+STEP_AT = 45 * NS
+WINDOW  = ("20e-9", "44e-9")
+SETTLE  = ("80e-9", "100e-9")
+RIPPLE  = 7 * NS
+
+
+def loop_waves(lock_drop=None, supply_sign=1.0, ckout_stop=None):
+    time = uneven_grid(101 * NS, 5 * PS)
+    ckin_edges = regular_edges(100 * PS, PERIOD, 101 * NS)
+    wander = np.resize(np.array([0, 2, -3, 1, 4]) * PS, ckin_edges.size)
+    ckpd_edges = ckin_edges + 30 * PS
+    lclk_edges = 50 * PS + LCLK * np.arange(42)
+
+    # code per lclk cycle: dither, step of eleven codes, dither
+    values = [150, 151] * 9 + list(range(152, 163)) + [162, 163] * 6
+    code = stepped(time, lclk_edges[:len(values)] + 150 * PS, values)
+
+    ckout = clock(time, ckin_edges + 1.2 * NS + wander)
+    if ckout_stop is not None:
+        ckout[time > ckout_stop] = 0.4
+    lock = np.where(time > 10 * NS, 1.2, 0.0)
+    if lock_drop is not None:
+        lock[(time > lock_drop) & (time < lock_drop + 1 * NS)] = 0.0
+    ripple = 1e-3 * np.sin(2 * np.pi * time / RIPPLE)
+    return {"time":  time,
+            "ckin":  clock(time, ckin_edges),
+            "ckout": ckout,
+            "host":  clock(time, ckin_edges + 12 * PS),
+            "ckpd":  clock(time, ckpd_edges),
+            "fb":    clock(time, ckpd_edges - 40 * PS),
+            "ivcc":  supply_sign * (18.4e-3 + ripple),
+            "ivdd":  supply_sign * np.full(time.size, 2e-3),
+            "vcc_v": np.full(time.size, 2.5),
+            "vdd_v": np.full(time.size, 1.2),
+            "code":  code,
+            "lock":  lock,
+            "lclk":  0.6 + 0.6 * np.clip(4 * clock(time, lclk_edges, 1.0), -1, 1)}
+
+
+def write_waves(path, waves):
+    names = list(waves)
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(f"{name:<15}" for name in names) + "\n")
+        np.savetxt(handle, np.column_stack([waves[name] for name in names]),
+                   fmt="%.8e", delimiter="  ")
+    return str(path)
+
+
+@pytest.fixture(scope="module")
+def good_file(tmp_path_factory):
+    return write_waves(tmp_path_factory.mktemp("loop") / "loop.txt", loop_waves())
+
+
+def run(capsys, path, *options):
+    code = loopmeas.main([path, "--period", "625e-12", "--window", *WINDOW, *options])
+    out, err = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in out.splitlines())
+    return code, figures, err
+
+
+def test_cli_prints_every_figure(good_file, capsys):
+    code, figures, err = run(capsys, good_file, "--step-at", str(STEP_AT),
+                             "--settle-window", *SETTLE)
+    assert code == 0 and err == ""
+    assert list(figures) == ["locked", "static_error_ps", "dj_pp_ps", "code_spread_steps",
+                             "power_mw", "ckin_to_host_ps", "settle_ns"]
+    assert figures["locked"] == "1"
+    assert float(figures["static_error_ps"]) == pytest.approx(40, abs=0.05)
+    assert float(figures["dj_pp_ps"]) == pytest.approx(7, abs=0.1)
+    assert figures["code_spread_steps"] == "1"
+    start, stop = (float(value) for value in WINDOW)
+    phase = 2 * np.pi / RIPPLE
+    ripple = (np.cos(phase * start) - np.cos(phase * stop)) / (phase * (stop - start))
+    assert float(figures["power_mw"]) == pytest.approx((18.4 + ripple) * 2.5 + 2.4, abs=0.002)
+    assert float(figures["ckin_to_host_ps"]) == pytest.approx(12, abs=0.05)
+    # code 161 loads at lclk edge 27; edge 29 samples the first 162
+    assert float(figures["settle_ns"]) == pytest.approx((50 * PS + 29 * LCLK - STEP_AT) / NS,
+                                                        abs=1e-4)
+
+
+def test_cli_without_step_omits_settling(good_file, capsys):
+    code, figures, _ = run(capsys, good_file)
+    assert code == 0 and "settle_ns" not in figures and len(figures) == 6
+
+
+def test_cli_settle_on_error(good_file, capsys):
+    code, figures, _ = run(capsys, good_file, "--step-at", str(STEP_AT),
+                           "--settle-window", *SETTLE, "--settle-on", "error")
+    # the static error of this file never moves, so the first cycle after the step counts
+    assert code == 0
+    assert float(figures["settle_ns"]) == pytest.approx((50 * PS + 19 * LCLK - STEP_AT) / NS,
+                                                        abs=1e-4)
+
+
+def test_cli_lock_drop_clears_locked(tmp_path, capsys):
+    path = write_waves(tmp_path / "drop.txt", loop_waves(lock_drop=30 * NS))
+    code, figures, _ = run(capsys, path)
+    assert code == 0 and figures["locked"] == "0"
+
+
+def test_cli_code_spread_clears_locked(good_file, capsys):
+    # the lock window now takes in the code's move after the step
+    code = loopmeas.main([good_file, "--period", "625e-12", "--window", "20e-9", "60e-9"])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert code == 0 and figures["locked"] == "0" and int(figures["code_spread_steps"]) > 1
+
+
+def test_cli_entry_point(good_file):
+    result = subprocess.run([sys.executable, str(SCRIPT), good_file, "--period", "625e-12",
+                             "--window", *WINDOW], capture_output=True, text=True)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert result.returncode == 0 and result.stderr == ""
+    assert float(figures["static_error_ps"]) == pytest.approx(40, abs=0.05)
+
+
+# =============================================================================
+# Inputs that must fail
+# =============================================================================
+
+def edited(good_file, tmp_path, edit):
+    lines = Path(good_file).read_text().splitlines()
+    path = tmp_path / "edited.txt"
+    path.write_text("\n".join(edit(lines)) + "\n")
+    return str(path)
+
+
+def replace_field(row, column, text):
+    fields = row.split()
+    fields[column] = text
+    return " ".join(fields)
+
+
+def drop_column(lines, column):
+    return [" ".join(field for index, field in enumerate(line.split()) if index != column)
+            for line in lines]
+
+
+def patch(lines, rows):
+    return lines[:3000] + rows + lines[3002:]
+
+
+EDITS = {
+    "missing vector":  lambda lines: drop_column(lines, 5),
+    "nan":             lambda lines: patch(lines, [replace_field(lines[3000], 3, "nan"),
+                                                   lines[3001]]),
+    "non-numeric row": lambda lines: patch(lines, ["Warning: timestep too small",
+                                                   lines[3000], lines[3001]]),
+    "garbled field":   lambda lines: patch(lines, [replace_field(lines[3000], 2, "1.2.3"),
+                                                   lines[3001]]),
+    "short row":       lambda lines: patch(lines, [lines[3000].rsplit(None, 1)[0],
+                                                   lines[3001]]),
+    "time backwards":  lambda lines: patch(lines, [lines[3001], lines[3000]]),
+    "no header":       lambda lines: lines[1:],
+    "header only":     lambda lines: lines[:1],
+    "empty":           lambda lines: [],
+}
+
+
+@pytest.mark.parametrize("case", list(EDITS))
+def test_garbled_file_fails(good_file, tmp_path, capsys, case):
+    path = edited(good_file, tmp_path, EDITS[case])
+    code, figures, err = run(capsys, path)
+    assert code != 0 and figures == {} and err.strip()
+
+
+@pytest.mark.parametrize("options", [
+    ["--window", "44e-9", "20e-9"],
+    ["--window", "30e-9", "30e-9"],
+    ["--window", "90e-9", "120e-9"],
+    ["--window", "20e-9", "23e-9"],
+    ["--period", "1250e-12"],
+    ["--period", "nan"],
+    ["--step-at", "85e-9", "--settle-window", "80e-9", "100e-9"],
+    ["--step-at", "45e-9", "--settle-window", "50e-9", "70e-9"]])
+def test_bad_window_or_period_fails(good_file, capsys, options):
+    code = loopmeas.main([good_file, "--period", "625e-12", "--window", *WINDOW, *options])
+    out, err = capsys.readouterr()
+    assert code != 0 and out == "" and err.strip()
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    code, figures, err = run(capsys, str(tmp_path / "absent.txt"))
+    assert code != 0 and figures == {} and "absent.txt" in err
+
+
+@pytest.mark.parametrize("variant", [{"supply_sign": -1.0}, {"ckout_stop": 30 * NS}])
+def test_wrong_sign_or_stopped_clock_fails(tmp_path, capsys, variant):
+    path = write_waves(tmp_path / "variant.txt", loop_waves(**variant))
+    code, figures, err = run(capsys, path)
+    assert code != 0 and figures == {} and err.strip()
+
+
+def test_step_options_go_together(good_file, capsys):
+    with pytest.raises(SystemExit) as exit_info:
+        loopmeas.main([good_file, "--period", "625e-12", "--window", *WINDOW,
+                       "--step-at", "45e-9"])
+    assert exit_info.value.code != 0
+    assert capsys.readouterr().out == ""

@@ -1,0 +1,60 @@
+# tubule-deskew
+
+tubule-deskew is a deskew delay-locked loop for the PHY of a wide
+stacked-memory interface on IHP SG13G2. It takes the 0.8 to 1.6 GHz interface
+clock and places the internal clock so that, after a replica of the output
+buffer, clock tree and output path, its edges land on the input clock. The
+analog path is npn13G2 CML at 2.5 V. The converters, the logic-clock divider
+and the logic are sg13_lv CMOS at 1.2 V.
+
+The delay is set by a graduated coarse line followed by a ten-step
+thermometer phase interpolator between adjacent taps. The first twenty stages
+of the line are single CML cells, and later stages chain two and then three
+cells, so the fine step scales with the stage while the 2-to-1 range needs
+fewer stages than a uniform line.
+
+```
+ckin -> rx -+-> line (30 stages, 48 cells) =taps=> interp -+-> outbuf -> ckout (host tree)
+            |                               (mux + PI)     |
+            |                                              +-> replica (outbuf copy,
+            |                                                   tree model, rx copy)
+            +--------------------------> pd (D)     (CK) <-- fb
+            |                             +-> c2c -> early --+
+            +-> cmldiv4 -> c2c -> cmosdiv4 -> lclk ----------+
+                     en[29:0], sel_even[14:0], sel_odd[14:0],  v
+                     therm[9:0], region[1:0]  <--------------- logic
+bias -> tail bias (vbt) of every CML block
+```
+
+## 1. Results
+
+RESULTS
+
+## 2. Use
+
+Two commands set up, run and test the project on a fresh machine with the
+tools of this machine image (ngspice 45, xschem, Icarus Verilog, Verilator,
+the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`):
+
+| Command | What it does |
+|---|---|
+| `make loop` | Netlists every cell, builds the logic and runs the closed loop on transistors at the typical corner. It prints the loop's figures and writes `doc/loop_lock.png`. |
+| `bash .ci/run` | Installs what the tests use (apt and pip packages), then runs `make check`: the project's own tests, then `signoff run` on each configuration in `signoff/`. |
+
+`signoff` is the project's sign-off tool and must be installed. Its last line
+is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every failing item stands in `signoff/pending`, which CI prints.
+
+## 3. Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | Leaf cells as xschem schematics |
+| `spice/` | SPICE levels above the leaf cells |
+| `rtl/` | Tracking logic in SystemVerilog |
+| `benches/` | ngspice benches and the closed-loop bench |
+| `scripts/` | Measurement code for the loop |
+| `signoff/` | Configuration, locked limits and the pending list |
+| `tests/` | Tests of the measurement code and logic benches |
+| `dev/` | Development decks and corner headers for runs outside signoff |
+| `doc/` | Design review, design notes and plots |
