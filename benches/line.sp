@@ -10,7 +10,7 @@ line, tap mux and interpolator stepped over the coarse codes
 * timing
 * -----------------------------------------------------------------------------
 * Code i holds for two input cycles from ton(i), and its delay is read on the
-* second. Code 0 gets four cycles so that the line has settled.
+* second. Code 0 gets four cycles for the line to settle.
 .param period = 625p
 .param edge   = 66.7p
 .param ramp   = 50p
@@ -23,14 +23,13 @@ line, tap mux and interpolator stepped over the coarse codes
 * supplies and bias
 * -----------------------------------------------------------------------------
 Vcc         vcc       0         {vdd}
-Vdd         vdd       0         {vddl}
-Vdd_interp  vdd_interp 0        {vddl}
+Vdvdd       dvdd      0         {vddl}
 Xbias       vbt       vcc       0         bias
 
 * -----------------------------------------------------------------------------
 * clock source, 1.6 GHz, 300 mV a side through 50 ohm
 * -----------------------------------------------------------------------------
-* The edge parameter is the full ramp, so 20 to 80% takes 40 ps.
+* The edge parameter is the full ramp (40 ps from 20 to 80%).
 Vsource_p   source_p  vcc       pulse(-0.3 0 0 {edge} {edge} {period/2 - edge} {period})
 Vsource_n   source_n  vcc       pulse(0 -0.3 0 {edge} {edge} {period/2 - edge} {period})
 Xsource_p   source_p  ckin_p    0         rppd w=4e-6 l=0.5e-6 m=1 b=0
@@ -46,14 +45,12 @@ Xline ckin_p ckin_n
 + tap15_p tap15_n tap16_p tap16_n tap17_p tap17_n tap18_p tap18_n tap19_p tap19_n
 + tap20_p tap20_n tap21_p tap21_n tap22_p tap22_n tap23_p tap23_n tap24_p tap24_n
 + tap25_p tap25_n tap26_p tap26_n tap27_p tap27_n tap28_p tap28_n tap29_p tap29_n
-+ vdd  vdd  vdd  vdd  en4  en5  en6  en7  en8  en9
++ dvdd dvdd dvdd dvdd en4  en5  en6  en7  en8  en9
 + en10 en11 en12 en13 en14 en15 en16 en17 en18 en19
 + en20 en21 en22 en23 en24 en25 en26 en27 en28 en29
-+ vbt vcc vdd 0 line
++ vbt vcc dvdd 0 line
 
 * The fine code is 0 on every coarse code, and the ten segments move together.
-* ngspice reads a node past the 99th of an instance line as a parameter when
-* the names match, so the 1.2 V rail reaches interp on a net of its own.
 Xinterp
 + tap0_p  tap0_n  tap1_p  tap1_n  tap2_p  tap2_n  tap3_p  tap3_n  tap4_p  tap4_n
 + tap5_p  tap5_n  tap6_p  tap6_n  tap7_p  tap7_n  tap8_p  tap8_n  tap9_p  tap9_n
@@ -66,9 +63,9 @@ Xinterp
 + sel_odd0  sel_odd1  sel_odd2   sel_odd3   sel_odd4   sel_odd5   sel_odd6   sel_odd7
 + sel_odd8  sel_odd9  sel_odd10  sel_odd11  sel_odd12  sel_odd13  sel_odd14
 + therm therm therm therm therm therm therm therm therm therm
-+ region0 region1 out_p out_n vbt vcc vdd_interp 0 interp
++ region0 region1 out_p out_n vbt vcc dvdd 0 interp
 
-Xload       out_p     out_n     load_p    load_n    vdd  vbt vcc vdd 0 cml_cell
+Xload       out_p     out_n     load_p    load_n    dvdd vbt vcc dvdd 0 cml_cell
 
 * -----------------------------------------------------------------------------
 * codes

@@ -47,13 +47,13 @@ C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C4 model=cap_cmim w=13e-6 l=13e-6 m=1
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l11 sig_type=std_logic lab=sum_n}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l12 sig_type=std_logic lab=plate0_n}
 T {253 fF, brings the node near 135 ps} 420 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 120 0 0 {name=M1 l=0.13u w=5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 120 0 0 {name=M1 l=0.13u w=10u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 400 90 0 0 {name=l13 sig_type=std_logic lab=plate0_p}
 C {devices/lab_pin.sym} 360 120 0 0 {name=l14 sig_type=std_logic lab=region0}
 C {devices/lab_pin.sym} 400 150 0 0 {name=l15 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 400 120 2 0 {name=l16 sig_type=std_logic lab=gnd}
-T {low on-resistance keeps the plate near gnd} 420 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 120 0 0 {name=M2 l=0.13u w=5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {about 15 ohm, keeps the plate within 20 mV of gnd} 420 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 120 0 0 {name=M2 l=0.13u w=10u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 600 90 0 0 {name=l17 sig_type=std_logic lab=plate0_n}
 C {devices/lab_pin.sym} 560 120 0 0 {name=l18 sig_type=std_logic lab=region0}
 C {devices/lab_pin.sym} 600 150 0 0 {name=l19 sig_type=std_logic lab=gnd}
@@ -75,13 +75,13 @@ C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C6 model=cap_cmim w=10e-6 l=10e-6 m=
 C {devices/lab_pin.sym} 1000 -30 0 0 {name=l27 sig_type=std_logic lab=sum_n}
 C {devices/lab_pin.sym} 1000 30 0 0 {name=l28 sig_type=std_logic lab=plate1_n}
 T {150 fF more, near 200 ps} 820 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 120 0 0 {name=M3 l=0.13u w=5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 120 0 0 {name=M3 l=0.13u w=10u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 90 0 0 {name=l29 sig_type=std_logic lab=plate1_p}
 C {devices/lab_pin.sym} 760 120 0 0 {name=l30 sig_type=std_logic lab=region1}
 C {devices/lab_pin.sym} 800 150 0 0 {name=l31 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 800 120 2 0 {name=l32 sig_type=std_logic lab=gnd}
 T {same as M1} 820 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 120 0 0 {name=M4 l=0.13u w=5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 120 0 0 {name=M4 l=0.13u w=10u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1000 90 0 0 {name=l33 sig_type=std_logic lab=plate1_n}
 C {devices/lab_pin.sym} 960 120 0 0 {name=l34 sig_type=std_logic lab=region1}
 C {devices/lab_pin.sym} 1000 150 0 0 {name=l35 sig_type=std_logic lab=gnd}

@@ -78,7 +78,7 @@ Xstage29_2  mid29_1_p  mid29_1_n  tap29_p    tap29_n    en29 vbt vcc dvdd gnd cm
 * tap routes to the mux, estimated
 * -----------------------------------------------------------------------------
 * The cell carries its own short wire to the next cell. Each tap adds its run
-* to the mux inputs, so the single-cell stages match the unit-cell budget.
+* to the mux inputs, which brings a single-cell stage to the 45 ps budget.
 Xroute0_p   tap0_p     gnd cparasitic c=10f
 Xroute0_n   tap0_n     gnd cparasitic c=10f
 Xroute1_p   tap1_p     gnd cparasitic c=10f

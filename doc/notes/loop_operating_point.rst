@@ -10,7 +10,8 @@ time step. Dynamic gmin stepping, true gmin stepping, source stepping and
 ngspice's transient operating point all failed, and the log reported that the
 HBT temperature limiting function received NaN. The same failure came with
 SPARSE in place of KLU, with ``rshunt``, with a larger ``gmin``, with a
-nodeset on vbt and with HBT self-heating off. Every block converged on its
+nodeset on vbt and with HBT self-heating off, and it stayed after the node
+naming fault of ``vdd_node_name.rst`` was mended. Every block converged on its
 own, and subsets of the loop converged or failed with no pattern, so no
 single cell was at fault. The loop holds six CML flip-flops, two kit
 flip-flops and the bias loop, each with more than one solution.

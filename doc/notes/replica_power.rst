@@ -1,0 +1,19 @@
+.. ===========================================================================
+.. replica_power.rst          replica over its current budget
+.. ===========================================================================
+
+Replica over its current budget
+===============================
+
+The replica draws 8.9 mA at the typical corner against 3.5 mA in the plan
+(schematic, development runs ``replica_tt.sp`` in the receiver and replica
+run folder). Exact copies of outbuf and of the receiver take 5.2 mA, because
+the receiver copy keeps all four branches so that its pd branch sees the same
+input stage as the real one, and the divider-branch load is a toggling
+``cml_ff``. Together with outbuf and the receiver, the three blocks take
+about 14 mA against 8.5 mA.
+
+Two savings are open: a half-size outbuf copy into 75 fF a side, and a
+receiver copy whose line and divider branches keep their input load with
+their tails off. Neither is taken yet, and the power row is read from the
+loop bench.
