@@ -10,7 +10,7 @@ Design review
 
 The plan was reviewed twice before design work, by reading and arithmetic
 only. The first review gave findings R1 to R11 and the second gave cases S1
-to S5. Each row below gives the failing case, its severity, the fix taken (or
+to S5. Case S6 was found while the loop was built. Each row below gives the failing case, its severity, the fix taken (or
 the reason for none) and the test or run that covers it. A cover marked
 *pending* does not exist yet and stands in ``signoff/pending``.
 
@@ -89,15 +89,17 @@ the reason for none) and the test or run that covers it. A cover marked
      - CI time far over its aim, with the loop at the signoff time-out.
      - medium
      - CI budget of 210 CPU-minutes, loop at 15 CPU-minutes a corner.
-     - CPU time of the loop bench, printed as ``loop.cpu_minutes`` and
-       recorded in the datasheet. Existing.
+     - CPU time of the loop bench, printed as ``loop.cpu_minutes``.
+       Existing; the loop takes far more than its 15 CPU-minutes and stands
+       in ``signoff/pending`` (``loop_run_time``).
    * - R11
      - The lock condition counted mux and interpolator twice, so a computed
        preset sat ten codes from the real lock.
      - low
      - d(k, f) is the line's interpolated point only; F holds the rest.
-     - Loop bench prints ``preset_offset_codes``, the settled code less the
-       code computed from the lock condition. Existing.
+     - Loop bench prints ``preset_offset_codes``, the distance from the
+       settled code to the code computed from the lock condition with the
+       block runs' delays. Existing.
    * - S1
      - At the slow corner the latency count reads the next half-cycle and
        gives L = 1, so start-up ends in cal_fail.
@@ -134,3 +136,12 @@ the reason for none) and the test or run that covers it. A cover marked
        eight of three cells, 48 cells in 30 stages.
      - Steps bench over every code. Pending; the line is built to the new
        plan.
+   * - S6
+     - A 50 ps input phase step reaches the detector through both of its
+       inputs, one loop delay apart, so the loop never sees it and the
+       settling comparison measures nothing.
+     - medium
+     - The step that the loop must correct is a step of F or of the input
+       period, applied with the model.
+     - ``dev/loop_behav.sp`` showed it. The comparison is pending with the
+       model (``loop_phase_step``).

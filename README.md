@@ -26,9 +26,35 @@ ckin -> rx -+-> line (30 stages, 48 cells) =taps=> interp -+-> outbuf -> ckout (
 bias -> tail bias (vbt) of every CML block
 ```
 
+The 2.5 V rail is `vcc` and the 1.2 V rail is `dvdd`. The line has 30
+stages: stages 0 to 19 are single cells, stages 20 and 21 chain two cells and
+stages 22 to 29 chain three, 48 cells in all. The logic runs on `lclk`, the
+input divided by 16, and moves the combined code 10k + f by one fine step a
+decision, on the majority of three detector samples. In lock the code
+alternates between the two codes of the last reversal.
+
 ## 1. Results
 
-RESULTS
+The table below gives every figure that the project has measured so far,
+with the run that made it. All circuit figures come from the schematics
+(xschem netlists with estimated wire loads); no block is drawn yet, so no
+figure comes from an extracted layout. Rows that are not met or not built
+stand in `signoff/pending`, which CI prints.
+
+LOOP_TABLE
+
+| Figure | tt | slow | fast | Limit | Run |
+|---|---|---|---|---|---|
+| Span of line, mux and interpolator (ps) | 2027 | 2529 | 1652 | at least 1400 | `benches/line.sp` through signoff's deck format, schematic |
+| Smallest cell swing in the line (mV) | 305 | 264 | 329 | 255 to 345 | same run |
+| Unit-cell delay with its tap load (ps) | 45.9 | 57.4 | 37.3 | | development chain run, schematic |
+| Delay change for 25 mV of 20 MHz ripple, line and bias to tap 14 (ps pp) | 1.3 | | | 10 (with interpolator) | development ripple run, schematic, interpolator not attached |
+| Replica delay, input to fb (ps) | 489 | 596 | 402 | | development replica run, schematic |
+| Logic benches (cases passed) | 35 of 35 | | | | `tests/logic/run.sh`, Icarus and Verilator, around a behavioural loop |
+
+The behavioural development loop (`dev/loop_behav.sp`, behavioural stand-ins
+of every analog block around the real RTL through d_cosim) locked 23 lclk
+cycles after reset with a mean phase error of -1.4 ps.
 
 ## 2. Use
 
