@@ -13,7 +13,11 @@ input stage as the real one, and the divider-branch load is a toggling
 ``cml_ff``. Together with outbuf and the receiver, the three blocks take
 about 14 mA against 8.5 mA.
 
-Two savings are open: a half-size outbuf copy into 75 fF a side, and a
+The detector and the CML divider are over their budgets too: 4.1 mA and
+3.3 mA at typical against 1.5 and 1.2 mA (schematic, development power runs),
+because each flip-flop carries four unit tails before its level shift.
+
+Two savings are open in the replica: a half-size outbuf copy into 75 fF a side, and a
 receiver copy whose line and divider branches keep their input load with
 their tails off. Neither is taken yet, and the power row is read from the
 loop bench.
