@@ -179,6 +179,9 @@ def plot(data, path):
     figure, axis = plt.subplots(figsize=(6.4, 3.2), dpi=100)
     axis.plot(time, data["code"], linewidth=1.0, label="code 10k + f")
     axis.axvspan(LOCK_WINDOW[0] * 1e9, LOCK_WINDOW[1] * 1e9, color="grey", alpha=0.15)
+    # Zoom on the codes after the preset lands; the reset code 0 is off the scale.
+    top = data["code"].max()
+    axis.set_ylim(top - 8, top + 2)
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("code")
     axis.set_title("Closed loop on transistors, 1.6 GHz, typical (schematic)")

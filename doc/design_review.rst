@@ -77,14 +77,18 @@ the reason for none) and the test or run that covers it. A cover marked
      - medium
      - Two-cycle carry with an assertion.
      - Assertion in the RTL, exercised by carry cases in ``tests/logic``.
-       Existing. Loop run preset at a carry: pending.
+       Existing. The fast-corner loop run locks across a carry (codes 29
+       and 30, tap 2 to tap 3) with 3.5 ps of deterministic jitter, on the
+       schematic. Existing.
    * - R9
      - The detector aligned fb to the receiver output, hiding the receiver
        delay from the host path.
      - medium
      - The replica ends in a copy of the receiver; static error pairs rising
        crossings only.
-     - Loop bench (``ckin_to_host_ps`` and ``static_error_ps``). Existing.
+     - Loop bench (``ckin_to_host_ps`` and ``static_error_ps``). Existing;
+       the host-path end lands 5 to 15 ps before ckin over the corners, on
+       the schematic.
    * - R10
      - CI time far over its aim, with the loop at the signoff time-out.
      - medium
@@ -99,7 +103,8 @@ the reason for none) and the test or run that covers it. A cover marked
      - d(k, f) is the line's interpolated point only; F holds the rest.
      - Loop bench prints ``preset_offset_codes``, the distance from the
        settled code to the code computed from the lock condition with the
-       block runs' delays. Existing.
+       block runs' delays. Existing; 0, 1 and 1 codes at tt, slow and fast
+       on the schematic.
    * - S1
      - At the slow corner the latency count reads the next half-cycle and
        gives L = 1, so start-up ends in cal_fail.

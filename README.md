@@ -41,11 +41,32 @@ with the run that made it. All circuit figures come from the schematics
 figure comes from an extracted layout. Rows that are not met or not built
 stand in `signoff/pending`, which CI prints.
 
-LOOP_TABLE
+The closed loop below is the loop bench (`benches/loop.py`, schematic), run
+by `signoff run` in a clean clone of this tree at each corner. Every analog
+block is transistors and the tracking RTL runs in ngspice through d_cosim.
+The run starts from power-up, holds the logic in reset for 25 ns, loads the
+lock code computed from the block runs' delays, and is judged over its last
+eight lclk cycles (230 to 310 ns).
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Locked (lock held through the window, code within two adjacent codes) | 1 | 1 | 1 | 1 |
+| Static phase error at the detector pins (ps) | 1.4 | 4.0 | 0.4 | 18 |
+| Deterministic jitter, ckin to ckout (ps pp) | 4.9 | 6.2 | 3.5 | 12 |
+| Code spread in lock (steps) | 1 | 1 | 1 | 1 |
+| Power, both rails (mW) | 82.4 | 63.9 | 90.0 | 60 at tt |
+| ckin to the end of the host-path model (ps) | -9.0 | -14.9 | -5.0 | |
+| Settled code less the computed lock code (codes) | 0 | 1 | 1 | |
+| CPU time of the run (minutes) | 67.6 | 59.2 | 72.1 | |
+
+Power is not met: the replica, the receiver copy, the detector and the CML
+divider are over their current budgets. `doc/loop_lock.png` shows the code
+of the typical run; it is drawn by `make loop` (`benches/loop.py --plot`),
+and the committed copy was drawn from the waveforms of that signoff run.
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
-| Span of line, mux and interpolator (ps) | 2027 | 2529 | 1652 | at least 1400 | `benches/line.sp` through signoff's deck format, schematic |
+| Span of line, mux and interpolator (ps) | 2027 | 2529 | 1652 | at least 1400 | `benches/line.sp` in the same signoff run, schematic |
 | Smallest cell swing in the line (mV) | 305 | 264 | 329 | 255 to 345 | same run |
 | Unit-cell delay with its tap load (ps) | 45.9 | 57.4 | 37.3 | | development chain run, schematic |
 | Delay change for 25 mV of 20 MHz ripple, line and bias to tap 14 (ps pp) | 1.3 | | | 10 (with interpolator) | development ripple run, schematic, interpolator not attached |
