@@ -1,5 +1,5 @@
 // =============================================================================
-// deskew_logic.sv              tracking logic of the deskew DLL
+// deskew_logic.sv              calibration and tracking logic of the deskew DLL
 // =============================================================================
 
 `timescale 1ns / 1ps
@@ -8,9 +8,10 @@ module deskew_logic (
     input  logic        lclk,
     input  logic        rst_n,
     input  logic        early,
-    input  logic [4:0]  preset_coarse,
-    input  logic [3:0]  preset_fine,
-    input  logic [2:0]  latency,
+    input  logic [2:0]  reg_address,
+    input  logic        reg_write,
+    input  logic [15:0] reg_write_data,
+    output logic [15:0] reg_read_data,
     output logic [29:0] en,
     output logic [14:0] sel_even,
     output logic [14:0] sel_odd,
@@ -18,19 +19,43 @@ module deskew_logic (
     output logic [1:0]  region,
     output logic        lock,
     output logic        lost,
+    output logic        cal_fail,
     output logic [4:0]  coarse,
     output logic [3:0]  fine
 );
 
     logic        rst_sync_n;
     logic        early_sync;
-    // point_down is read only by the checks, which synthesis leaves out
-    /* verilator lint_off UNUSEDSIGNAL */
-    logic        point_down;
-    /* verilator lint_on UNUSEDSIGNAL */
+
+    logic [1:0]  vote_length;
+    logic [4:0]  force_coarse;
+    logic [3:0]  force_fine;
+    logic [2:0]  force_latency;
+    logic        restart;
+    logic        restart_enable;
+    logic        restart_force;
+    logic        lost_clear;
+
+    logic [4:0]  other;
     logic [4:0]  coarse_next;
     logic [3:0]  fine_next;
-    logic        point_down_next;
+    logic [4:0]  other_next;
+    logic [4:0]  track_coarse;
+    logic [3:0]  track_fine;
+    logic [4:0]  track_other;
+    logic        track_wrap;
+    logic [3:0]  state;
+    logic        tracking;
+    logic [2:0]  latency;
+    logic [1:0]  fail_reason;
+    logic        shifted;
+    logic [3:0]  wrap_count;
+    // the locked pair is read only by the checks, which synthesis leaves out
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [8:0]  pair_low;
+    logic [8:0]  pair_high;
+    /* verilator lint_on UNUSEDSIGNAL */
+
     logic [29:0] en_next;
     logic [14:0] sel_even_next;
     logic [14:0] sel_odd_next;
@@ -56,24 +81,85 @@ module deskew_logic (
     );
 
     // -------------------------------------------------------------------------
-    // Controller
+    // Registers, sequencer and tracking
     // -------------------------------------------------------------------------
 
-    deskew_track track (
-        .lclk            (lclk),
-        .rst_n           (rst_sync_n),
-        .early           (early_sync),
-        .preset_coarse   (preset_coarse),
-        .preset_fine     (preset_fine),
-        .latency         (latency),
-        .coarse          (coarse),
-        .fine            (fine),
-        .point_down      (point_down),
-        .coarse_next     (coarse_next),
-        .fine_next       (fine_next),
-        .point_down_next (point_down_next),
-        .lock            (lock),
-        .lost            (lost)
+    deskew_registers registers (
+        .lclk           (lclk),
+        .rst_n          (rst_sync_n),
+        .reg_address    (reg_address),
+        .reg_write      (reg_write),
+        .reg_write_data (reg_write_data),
+        .reg_read_data  (reg_read_data),
+        .lock           (lock),
+        .lost           (lost),
+        .cal_fail       (cal_fail),
+        .wrap_count     (wrap_count),
+        .state          (state),
+        .shifted        (shifted),
+        .fail_reason    (fail_reason),
+        .coarse         (coarse),
+        .fine           (fine),
+        .latency        (latency),
+        .vote_length    (vote_length),
+        .force_coarse   (force_coarse),
+        .force_fine     (force_fine),
+        .force_latency  (force_latency),
+        .restart        (restart),
+        .restart_enable (restart_enable),
+        .restart_force  (restart_force),
+        .lost_clear     (lost_clear)
+    );
+
+    deskew_sequencer sequencer (
+        .lclk           (lclk),
+        .rst_n          (rst_sync_n),
+        .early          (early_sync),
+        .restart        (restart),
+        .restart_enable (restart_enable),
+        .restart_force  (restart_force),
+        .force_coarse   (force_coarse),
+        .force_fine     (force_fine),
+        .force_latency  (force_latency),
+        .track_coarse   (track_coarse),
+        .track_fine     (track_fine),
+        .track_other    (track_other),
+        .track_wrap     (track_wrap),
+        .coarse         (coarse),
+        .fine           (fine),
+        .other          (other),
+        .coarse_next    (coarse_next),
+        .fine_next      (fine_next),
+        .other_next     (other_next),
+        .state          (state),
+        .tracking       (tracking),
+        .latency        (latency),
+        .cal_fail       (cal_fail),
+        .fail_reason    (fail_reason),
+        .shifted        (shifted),
+        .wrap_count     (wrap_count)
+    );
+
+    deskew_track tracker (
+        .lclk        (lclk),
+        .rst_n       (rst_sync_n),
+        .active      (tracking && !restart),
+        .restart     (restart),
+        .lost_clear  (lost_clear),
+        .early       (early_sync),
+        .latency     (latency),
+        .vote_length (vote_length),
+        .coarse      (coarse),
+        .fine        (fine),
+        .other       (other),
+        .coarse_next (track_coarse),
+        .fine_next   (track_fine),
+        .other_next  (track_other),
+        .wrap        (track_wrap),
+        .lock        (lock),
+        .lost        (lost),
+        .pair_low    (pair_low),
+        .pair_high   (pair_high)
     );
 
     // -------------------------------------------------------------------------
@@ -83,22 +169,22 @@ module deskew_logic (
     // The pins are decoded from the next code and registered with it, so
     // they change glitch-free on the same edge as the code register.
     deskew_decode decode (
-        .coarse     (coarse_next),
-        .fine       (fine_next),
-        .point_down (point_down_next),
-        .en         (en_next),
-        .sel_even   (sel_even_next),
-        .sel_odd    (sel_odd_next),
-        .therm      (therm_next),
-        .region     (region_next)
+        .coarse   (coarse_next),
+        .fine     (fine_next),
+        .other    (other_next),
+        .en       (en_next),
+        .sel_even (sel_even_next),
+        .sel_odd  (sel_odd_next),
+        .therm    (therm_next),
+        .region   (region_next)
     );
 
-    // reset values decode code 0
+    // reset values decode code (2, 0) with the odd mux idle on tap 3
     always_ff @(posedge lclk or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
-            en       <= 30'h0000_000f;
-            sel_even <= 15'h0001;
-            sel_odd  <= 15'h0001;
+            en       <= 30'h0000_003f;
+            sel_even <= 15'h0002;
+            sel_odd  <= 15'h0002;
             therm    <= 10'h000;
             region   <= 2'b00;
         end else begin
@@ -112,17 +198,21 @@ module deskew_logic (
 
 `ifndef SYNTHESIS
     deskew_checks checks (
-        .lclk       (lclk),
-        .rst_n      (rst_sync_n),
-        .latency    (latency),
-        .coarse     (coarse),
-        .fine       (fine),
-        .point_down (point_down),
-        .en         (en),
-        .sel_even   (sel_even),
-        .sel_odd    (sel_odd),
-        .therm      (therm),
-        .region     (region)
+        .lclk      (lclk),
+        .rst_n     (rst_sync_n),
+        .tracking  (tracking),
+        .latency   (latency),
+        .lock      (lock),
+        .pair_low  (pair_low),
+        .pair_high (pair_high),
+        .coarse    (coarse),
+        .fine      (fine),
+        .other     (other),
+        .en        (en),
+        .sel_even  (sel_even),
+        .sel_odd   (sel_odd),
+        .therm     (therm),
+        .region    (region)
     );
 `endif
 

@@ -7,21 +7,27 @@
 module deskew_track (
     input  logic       lclk,
     input  logic       rst_n,
+    input  logic       active,
+    input  logic       restart,
+    input  logic       lost_clear,
     input  logic       early,
-    input  logic [4:0] preset_coarse,
-    input  logic [3:0] preset_fine,
     input  logic [2:0] latency,
-    output logic [4:0] coarse,
-    output logic [3:0] fine,
-    output logic       point_down,
+    input  logic [1:0] vote_length,
+    input  logic [4:0] coarse,
+    input  logic [3:0] fine,
+    input  logic [4:0] other,
     output logic [4:0] coarse_next,
     output logic [3:0] fine_next,
-    output logic       point_down_next,
+    output logic [4:0] other_next,
+    output logic       wrap,
     output logic       lock,
-    output logic       lost
+    output logic       lost,
+    output logic [8:0] pair_low,
+    output logic [8:0] pair_high
 );
 
     localparam logic [4:0] LAST_TAP      = 5'd29;
+    localparam logic [8:0] TOP_CODE      = {LAST_TAP, 4'd0};
     localparam logic [2:0] OUTWARD_LIMIT = 3'd7;
     localparam logic [4:0] LOST_RUN      = 5'd16;
 
@@ -35,118 +41,123 @@ module deskew_track (
     // State
     // -------------------------------------------------------------------------
 
-    logic       loading;
-    carry_t     carry,       carry_next;
-    logic [3:0] age,         age_next;
-    logic [1:0] votes;
-    logic [1:0] ups;
+    carry_t     carry;
+    carry_t     carry_next;
+    logic [3:0] age;
+    logic [3:0] age_next;
+    logic [2:0] votes;
+    logic [2:0] ups;
     logic       last_up;
+    logic       last_unanimous;
     logic       last_valid;
     logic [2:0] outward_count;
-    logic [4:0] run,         run_next;
-    logic [8:0] pair_low;
-    logic [8:0] pair_high;
+    logic [4:0] run;
+    logic [4:0] run_next;
 
     // -------------------------------------------------------------------------
     // Decision
     // -------------------------------------------------------------------------
 
     logic [2:0] wait_cycles;
+    logic [2:0] samples;
+    logic [2:0] total_ups;
     logic       sample_valid;
     logic       decide;
     logic       vote_up;
+    logic       unanimous;
     logic [8:0] code;
-    logic [4:0] coarse_above;
-    logic [3:0] fine_above;
     logic [8:0] code_above;
     logic [8:0] code_below;
-    logic       saturated;
     logic       outward;
-    logic       unanimous;
     logic       leave;
     logic       band_hold;
     logic       counted;
-    logic       reversal;
     logic       move;
-    logic [4:0] load_coarse;
-    logic [3:0] load_fine;
+    logic       reversal;
+    logic       lost_set;
 
-    assign wait_cycles  = (latency == 3'd0) ? 3'd1 : latency;
-    assign sample_valid = !loading && carry == CARRY_NONE && age >= {1'b0, wait_cycles};
-    assign decide       = sample_valid && votes == 2'd2;
-    assign vote_up      = (ups == 2'd2) || (ups == 2'd1 && early);
+    assign wait_cycles = (latency == 3'd0) ? 3'd1 : latency;
 
-    assign code         = {coarse, fine};
-    assign coarse_above = (fine == 4'd9) ? coarse + 5'd1 : coarse;
-    assign fine_above   = (fine == 4'd9) ? 4'd0 : fine + 4'd1;
-    assign code_above   = {coarse_above, fine_above};
-    assign code_below   = (fine == 4'd0) ? {coarse - 5'd1, 4'd9} : {coarse, fine - 4'd1};
-    assign saturated    = vote_up ? (coarse == LAST_TAP) : (code == 9'd0);
+    always_comb begin
+        case (vote_length)
+            2'd1:    samples = 3'd1;
+            2'd2:    samples = 3'd5;
+            default: samples = 3'd3;
+        endcase
+    end
+
+    assign sample_valid = active && carry == CARRY_NONE && age >= {1'b0, wait_cycles};
+    assign decide       = sample_valid && votes == samples - 3'd1;
+    assign total_ups    = ups + {2'd0, early};
+    assign vote_up      = {total_ups, 1'b0} > {1'b0, samples};
+    assign unanimous    = total_ups == samples || total_ups == 3'd0;
+
+    assign code       = {coarse, fine};
+    assign code_above = (fine == 4'd9) ? {coarse + 5'd1, 4'd0} : {coarse, fine + 4'd1};
+    assign code_below = (fine == 4'd0) ? {coarse - 5'd1, 4'd9} : {coarse, fine - 4'd1};
 
     // In lock the code leaves its pair after eight outward votes in a row.
     // Only unanimous votes count toward the eight, because a code sitting on
     // the threshold splits its samples and would leave once in 256 visits.
     assign outward   = lock && (vote_up ? code == pair_high : code == pair_low);
-    assign unanimous = vote_up ? (ups == 2'd2 && early) : (ups == 2'd0 && !early);
     assign leave     = outward && unanimous && outward_count == OUTWARD_LIMIT;
     assign band_hold = decide && outward && !leave;
     assign counted   = decide && !band_hold;
-    assign reversal  = counted && last_valid && vote_up != last_up;
-    assign move      = counted && !saturated;
-
-    assign load_coarse = (preset_coarse > LAST_TAP) ? LAST_TAP : preset_coarse;
-    assign load_fine   = (load_coarse == LAST_TAP) ? 4'd0 :
-                         (preset_fine > 4'd9)      ? 4'd9 : preset_fine;
+    assign wrap      = counted && (vote_up ? code == TOP_CODE : code == 9'd0);
+    assign move      = counted && !wrap;
+    assign reversal  = move && unanimous && last_valid && last_unanimous && vote_up != last_up;
+    assign lost_set  = move && run_next == LOST_RUN;
 
     // -------------------------------------------------------------------------
     // Next code and carry sequence
     // -------------------------------------------------------------------------
 
-    // A carry up clears the idle weight now and moves its select next cycle.
-    // A carry down moves the idle select now and the weight next cycle.
+    // A carry up moves the whole weight to tap coarse + 1 now and points the
+    // idle mux above it next cycle. A carry down points the idle mux at tap
+    // coarse - 1 now and moves the weight next cycle. Tap 29 keeps its idle
+    // mux on tap 28.
     always_comb begin
-        coarse_next     = coarse;
-        fine_next       = fine;
-        point_down_next = point_down;
-        carry_next      = CARRY_NONE;
-        age_next        = (age == 4'hf) ? age : age + 4'd1;
+        coarse_next = coarse;
+        fine_next   = fine;
+        other_next  = other;
+        carry_next  = CARRY_NONE;
+        age_next    = (age == 4'hf) ? age : age + 4'd1;
 
-        if (loading) begin
-            coarse_next     = load_coarse;
-            fine_next       = load_fine;
-            point_down_next = (load_coarse == LAST_TAP);
-            age_next        = 4'd1;
+        if (!active) begin
+            age_next = 4'd1;
         end else if (carry == CARRY_UP) begin
-            point_down_next = (coarse == LAST_TAP);
+            other_next = (coarse == LAST_TAP) ? LAST_TAP - 5'd1 : coarse + 5'd1;
         end else if (carry == CARRY_DOWN) begin
-            coarse_next     = coarse - 5'd1;
-            fine_next       = 4'd9;
-            point_down_next = 1'b0;
-            age_next        = 4'd1;
+            coarse_next = coarse - 5'd1;
+            fine_next   = 4'd9;
+            other_next  = coarse;
+            age_next    = 4'd1;
         end else if (move && vote_up) begin
-            coarse_next     = coarse_above;
-            fine_next       = fine_above;
-            point_down_next = (fine == 4'd9);
-            age_next        = 4'd1;
-            if (fine == 4'd9)
-                carry_next = CARRY_UP;
+            age_next = 4'd1;
+            if (fine == 4'd9) begin
+                coarse_next = coarse + 5'd1;
+                fine_next   = 4'd0;
+                other_next  = coarse;
+                carry_next  = CARRY_UP;
+            end else begin
+                fine_next = fine + 4'd1;
+            end
         end else if (move) begin
             if (fine == 4'd0) begin
-                point_down_next = 1'b1;
-                carry_next      = CARRY_DOWN;
-                age_next        = 4'd0;
+                other_next = coarse - 5'd1;
+                carry_next = CARRY_DOWN;
+                age_next   = 4'd0;
             end else begin
-                fine_next       = fine - 4'd1;
-                point_down_next = 1'b0;
-                age_next        = 4'd1;
+                fine_next = fine - 4'd1;
+                age_next  = 4'd1;
             end
         end
     end
 
     always_comb begin
-        if (!counted)
+        if (!move)
             run_next = run;
-        else if (reversal || !last_valid)
+        else if (!last_valid || vote_up != last_up)
             run_next = 5'd1;
         else
             run_next = (run == LOST_RUN) ? run : run + 5'd1;
@@ -158,69 +169,67 @@ module deskew_track (
 
     always_ff @(posedge lclk or negedge rst_n) begin
         if (!rst_n) begin
-            loading       <= 1'b1;
-            coarse        <= 5'd0;
-            fine          <= 4'd0;
-            point_down    <= 1'b0;
-            carry         <= CARRY_NONE;
-            age           <= 4'd0;
-            votes         <= 2'd0;
-            ups           <= 2'd0;
-            last_up       <= 1'b0;
-            last_valid    <= 1'b0;
-            outward_count <= 3'd0;
-            run           <= 5'd0;
-            lock          <= 1'b0;
-            lost          <= 1'b0;
-            pair_low      <= 9'd0;
-            pair_high     <= 9'd0;
+            carry          <= CARRY_NONE;
+            age            <= 4'd0;
+            votes          <= 3'd0;
+            ups            <= 3'd0;
+            last_up        <= 1'b0;
+            last_unanimous <= 1'b0;
+            last_valid     <= 1'b0;
+            outward_count  <= 3'd0;
+            run            <= 5'd0;
+            lock           <= 1'b0;
+            lost           <= 1'b0;
+            pair_low       <= 9'd0;
+            pair_high      <= 9'd0;
         end else begin
-            loading    <= 1'b0;
-            coarse     <= coarse_next;
-            fine       <= fine_next;
-            point_down <= point_down_next;
-            carry      <= carry_next;
-            age        <= age_next;
-            run        <= run_next;
+            carry <= carry_next;
+            age   <= age_next;
 
             // votes
             if (decide || !sample_valid) begin
-                votes <= 2'd0;
-                ups   <= 2'd0;
+                votes <= 3'd0;
+                ups   <= 3'd0;
             end else begin
-                votes <= votes + 2'd1;
-                ups   <= ups + {1'b0, early};
+                votes <= votes + 3'd1;
+                ups   <= total_ups;
             end
 
-            // direction history and loss of lock
-            if (counted) begin
-                last_up    <= vote_up;
-                last_valid <= 1'b1;
+            // direction history
+            if (!active) begin
+                last_valid <= 1'b0;
+                run        <= 5'd0;
+            end else if (move) begin
+                last_up        <= vote_up;
+                last_unanimous <= unanimous;
+                last_valid     <= 1'b1;
+                run            <= run_next;
             end
-            if (run_next == LOST_RUN)
-                lost <= 1'b1;
 
             // dead band
-            if (decide)
+            if (!active)
+                outward_count <= 3'd0;
+            else if (decide)
                 outward_count <= (band_hold && unanimous) ? outward_count + 3'd1 : 3'd0;
 
-            // lock on a reversal, with its two codes as the band
-            if (decide && leave) begin
+            // loss of lock, sticky; a new loss wins over a clear on one edge
+            if (restart)
+                lost <= 1'b0;
+            else if (active && lost_set)
+                lost <= 1'b1;
+            else if (lost_clear)
+                lost <= 1'b0;
+
+            // lock on a reversal of two unanimous decisions, with its two
+            // codes as the band
+            if (!active || wrap || lost_set || (decide && leave)) begin
                 lock <= 1'b0;
-            end else if (move && reversal && !lock) begin
+            end else if (reversal && !lock) begin
                 lock      <= 1'b1;
                 pair_low  <= vote_up ? code       : code_below;
                 pair_high <= vote_up ? code_above : code;
             end
         end
     end
-
-`ifndef SYNTHESIS
-    always @(posedge lclk) begin
-        if (lock)
-            assert (code == pair_low || code == pair_high)
-            else $error("code %0d.%0d left the locked pair", coarse, fine);
-    end
-`endif
 
 endmodule

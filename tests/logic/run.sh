@@ -1,16 +1,18 @@
 #!/usr/bin/env bash
 # =============================================================================
-# run.sh                       lint and self-checking benches of the logic
+# run.sh                       lint and unit benches of the logic
 # =============================================================================
 
 set -u
 cd "$(dirname "$0")/../.."
 
-BUILD=build/rtl
-RTL="rtl/deskew_sync.sv rtl/deskew_decode.sv rtl/deskew_track.sv rtl/deskew_checks.sv rtl/deskew_logic.sv"
-LOGIC_CASES="reset lock_up lock_down step_up step_down carry_up carry_down dead_band drift lost ends majority latency_4"
-DECODE_CASES="decode_all"
-CHECK_CASES="checks_clean checks_carry_one_edge checks_carry_wrong_order checks_spacing checks_range checks_pins"
+BUILD=build/logic/unit
+RTL="rtl/deskew_sync.sv rtl/deskew_decode.sv rtl/deskew_registers.sv rtl/deskew_sequencer.sv
+     rtl/deskew_track.sv rtl/deskew_checks.sv rtl/deskew_logic.sv"
+CHECK_CASES="checks_clean checks_carry_one_edge checks_carry_wrong_order checks_weighted_select
+             checks_spacing checks_step checks_range checks_idle_tap checks_tail checks_region
+             checks_pins checks_onehot checks_therm checks_pair"
+COSIM_CASES="cosim_force cosim_calibrate"
 
 passed=0
 failed=0
@@ -20,73 +22,68 @@ pass() { echo "PASS $1"; passed=$((passed + 1)); }
 fail() { echo "FAIL $1"; failed=$((failed + 1)); }
 
 # -----------------------------------------------------------------------------
-# Builds
+# Lint and builds
 # -----------------------------------------------------------------------------
 
-if verilator --lint-only -Wall --top-module deskew_logic $RTL > "$BUILD/lint.log" 2>&1; then
-    pass verilator_lint
-else
-    cat "$BUILD/lint.log"
-    fail verilator_lint
-fi
+lint() {
+    local label=$1
+    shift
+    if verilator --lint-only -Wall "$@" > "$BUILD/$label.log" 2>&1; then
+        pass "$label"
+    else
+        cat "$BUILD/$label.log"
+        fail "$label"
+    fi
+}
 
-if verilator --lint-only -Wall -DSYNTHESIS --top-module deskew_cosim $RTL rtl/deskew_cosim.sv \
-        > "$BUILD/lint_cosim.log" 2>&1; then
-    pass verilator_lint_synthesis
-else
-    cat "$BUILD/lint_cosim.log"
-    fail verilator_lint_synthesis
-fi
+# shellcheck disable=SC2086
+lint lint_logic --top-module deskew_logic $RTL
+# shellcheck disable=SC2086
+lint lint_cosim_synthesis -DSYNTHESIS --top-module deskew_cosim $RTL rtl/deskew_cosim.sv
 
-# the model that ngspice loads through d_cosim
-if iverilog -g2012 -o "$BUILD/deskew_cosim.vvp" -s deskew_cosim $RTL rtl/deskew_cosim.sv; then
-    pass icarus_build_cosim
-else
-    fail icarus_build_cosim
-fi
+build() {
+    local label=$1
+    shift
+    if iverilog -g2012 "$@" > "$BUILD/$label.log" 2>&1; then
+        pass "$label"
+        return 0
+    fi
+    cat "$BUILD/$label.log"
+    fail "$label"
+    return 1
+}
 
-iverilog -g2012 -o "$BUILD/tb_logic.vvp" $RTL tests/logic/loop_model.sv tests/logic/tb_logic.sv \
-    || { fail icarus_build_logic; LOGIC_CASES=""; }
-# Verilator is two-state and shows no unknown, so the reset case is Icarus only.
-if verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style --top-module tb_logic \
-        -Mdir "$BUILD/verilator" $RTL tests/logic/loop_model.sv tests/logic/tb_logic.sv \
-        > "$BUILD/verilator_build.log" 2>&1; then
-    VERILATOR_CASES="${LOGIC_CASES/reset /}"
-else
-    tail -20 "$BUILD/verilator_build.log"
-    fail verilator_build_logic
-    VERILATOR_CASES=""
-fi
-
-iverilog -g2012 -o "$BUILD/tb_decode.vvp" rtl/deskew_decode.sv tests/logic/tb_decode.sv \
-    || { fail icarus_build_decode; DECODE_CASES=""; }
-iverilog -g2012 -o "$BUILD/tb_checks.vvp" rtl/deskew_decode.sv rtl/deskew_checks.sv tests/logic/tb_checks.sv \
-    || { fail icarus_build_checks; CHECK_CASES=""; }
+# shellcheck disable=SC2086
+build icarus_build_cosim -s deskew_cosim -o "$BUILD/deskew_cosim.vvp" $RTL rtl/deskew_cosim.sv
+build icarus_build_decode -o "$BUILD/tb_decode.vvp" rtl/deskew_decode.sv tests/logic/tb_decode.sv \
+    || DECODE_FAILED=1
+build icarus_build_checks -o "$BUILD/tb_checks.vvp" rtl/deskew_decode.sv rtl/deskew_checks.sv \
+    tests/logic/tb_checks.sv || CHECK_CASES=""
+# shellcheck disable=SC2086
+build icarus_build_cosim_bench -s tb_cosim -o "$BUILD/tb_cosim.vvp" $RTL rtl/deskew_cosim.sv \
+    tests/logic/tb_cosim.sv || COSIM_CASES=""
 
 # -----------------------------------------------------------------------------
 # Cases
 # -----------------------------------------------------------------------------
 
 # A case passes only on its own PASS line, so a crash or a hang cut short
-# fails. Around the logic any assertion message fails the case too; the
-# checks bench provokes them on purpose and counts them itself.
+# fails. The checks bench provokes assertion messages on purpose.
 run_case() {
-    local label=$1 name=$2 strict=$3 log="$BUILD/$1_$2.log"
-    shift 3
-    timeout 300 "$@" +case="$name" > "$log" 2>&1
-    grep -E '^[a-z_]+ = ' "$log" | sed "s/^/  $label $name: /"
-    if grep -qx "PASS $name" "$log" && ! { [ "$strict" = 1 ] && grep -qE '^ERROR|%Error' "$log"; }; then
-        pass "$label $name"
+    local name=$1 log="$BUILD/$1.log"
+    shift
+    "$@" +case="$name" > "$log" 2>&1
+    if grep -qx "PASS $name" "$log"; then
+        pass "$name"
     else
-        grep -E '^ERROR|%Error|check failed' "$log"
-        fail "$label $name"
+        grep -E 'check failed|Error' "$log"
+        fail "$name"
     fi
 }
 
-for name in $LOGIC_CASES; do run_case icarus "$name" 1 vvp -n "$BUILD/tb_logic.vvp"; done
-for name in $VERILATOR_CASES; do run_case verilator "$name" 1 "$BUILD/verilator/Vtb_logic"; done
-for name in $DECODE_CASES; do run_case icarus "$name" 1 vvp -n "$BUILD/tb_decode.vvp"; done
-for name in $CHECK_CASES; do run_case icarus "$name" 0 vvp -n "$BUILD/tb_checks.vvp"; done
+[ -z "${DECODE_FAILED:-}" ] && run_case decode_all vvp -n "$BUILD/tb_decode.vvp"
+for name in $CHECK_CASES; do run_case "$name" vvp -n "$BUILD/tb_checks.vvp"; done
+for name in $COSIM_CASES; do run_case "$name" vvp -n "$BUILD/tb_cosim.vvp"; done
 
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

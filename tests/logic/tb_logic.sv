@@ -1,19 +1,32 @@
 // =============================================================================
-// tb_logic.sv                  self-checking bench of the tracking logic
+// tb_logic.sv                  logic closed around the real-number model
 // =============================================================================
 
 `timescale 1ns / 1ps
 
 module tb_logic;
 
-    localparam real LCLK_NS = 10.0;
+    localparam logic [2:0] CONTROL = 3'd0;
+    localparam logic [2:0] FORCE   = 3'd1;
+    localparam logic [2:0] STATUS  = 3'd2;
+    localparam logic [2:0] CODE    = 3'd3;
 
-    logic        lclk = 1'b0;
+    localparam int STATE_IDLE  = 0;
+    localparam int STATE_SCAN  = 3;
+    localparam int STATE_TRACK = 8;
+    localparam int STATE_FAIL  = 10;
+
+    localparam int REASON_CROSSING = 1;
+    localparam int REASON_LATENCY  = 2;
+
+    logic        lclk;
+    logic        model_early;
+    logic        early;
     logic        rst_n = 1'b1;
-    wire         early;
-    logic [4:0]  preset_coarse = 5'd0;
-    logic [3:0]  preset_fine = 4'd0;
-    logic [2:0]  latency = 3'd3;
+    logic [2:0]  reg_address = STATUS;
+    logic        reg_write = 1'b0;
+    logic [15:0] reg_write_data = 16'd0;
+    logic [15:0] reg_read_data;
     logic [29:0] en;
     logic [14:0] sel_even;
     logic [14:0] sel_odd;
@@ -21,361 +34,834 @@ module tb_logic;
     logic [1:0]  region;
     logic        lock;
     logic        lost;
+    logic        cal_fail;
     logic [4:0]  coarse;
     logic [3:0]  fine;
 
-    always #(LCLK_NS / 2.0) lclk = ~lclk;
+    // the bench takes early over from the detector in the dead-band case
+    logic        override = 1'b0;
+    logic        override_value = 1'b0;
 
-    deskew_logic dut (
-        .lclk          (lclk),
-        .rst_n         (rst_n),
-        .early         (early),
-        .preset_coarse (preset_coarse),
-        .preset_fine   (preset_fine),
-        .latency       (latency),
-        .en            (en),
-        .sel_even      (sel_even),
-        .sel_odd       (sel_odd),
-        .therm         (therm),
-        .region        (region),
-        .lock          (lock),
-        .lost          (lost),
-        .coarse        (coarse),
-        .fine          (fine)
-    );
+    assign early = override ? override_value : model_early;
 
-    loop_model model (
-        .lclk     (lclk),
+    deskew_model model (
         .en       (en),
         .sel_even (sel_even),
         .sel_odd  (sel_odd),
         .therm    (therm),
-        .early    (early)
+        .region   (region),
+        .lclk     (lclk),
+        .early    (model_early)
+    );
+
+    deskew_logic dut (
+        .lclk           (lclk),
+        .rst_n          (rst_n),
+        .early          (early),
+        .reg_address    (reg_address),
+        .reg_write      (reg_write),
+        .reg_write_data (reg_write_data),
+        .reg_read_data  (reg_read_data),
+        .en             (en),
+        .sel_even       (sel_even),
+        .sel_odd        (sel_odd),
+        .therm          (therm),
+        .region         (region),
+        .lock           (lock),
+        .lost           (lost),
+        .cal_fail       (cal_fail),
+        .coarse         (coarse),
+        .fine           (fine)
     );
 
     // -------------------------------------------------------------------------
     // Bookkeeping
     // -------------------------------------------------------------------------
 
-    string       case_name;
-    int          failures = 0;
-    logic        forced_sample;
-    int          cycle = 0;
-    int          therm_cycle = -1;
-    int          sel_cycle = -1;
-    logic [9:0]  therm_before;
-    logic [29:0] sel_before;
+    string  case_name;
+    string  label;
+    bit     trace = 1'b0;
+    int     failures = 0;
+    int     cycle = 0;
+    longint release_input = 0;
+    longint lock_input = -1;
+    bit     lock_seen = 1'b0;
+    bit     lost_seen = 1'b0;
+    bit     scan_seen = 1'b0;
+    int     low_code = 1000;
+    int     high_code = -1;
+    int     lock_drops = 0;
+    bit     lock_before = 1'b0;
+    int     code_before = 0;
+    int     same_way = 0;
+    bit     last_up = 1'b0;
+    int     same_way_at_lost = -1;
 
     function automatic int code();
-        return coarse * 10 + fine;
+        return int'(coarse) * 10 + int'(fine);
     endfunction
 
-    function automatic real target_between(input int low_code);
-        return (model.code_delay_ps(low_code) + model.code_delay_ps(low_code + 1)) / 2.0;
+    function automatic int status_state();
+        return int'(reg_read_data[10:7]);
     endfunction
 
     task automatic check(input bit condition, input string message);
         if (!condition) begin
             failures++;
-            $display("check failed: %s (cycle %0d, code %0d)", message, cycle, code());
+            $display("check failed: %s: %s (cycle %0d, code %0d)", label, message, cycle, code());
         end
     endtask
 
-    // Sampled 1 ns after each edge, once the registers have settled.
-    always @(posedge lclk) begin
-        #1;
+    task automatic figure(input string name, input real value);
+        $display("%s_%s = %0g", label, name, value);
+    endtask
+
+    // status, lock and code range, read half a cycle after each edge
+    always @(negedge lclk) begin
         cycle++;
-        if (therm !== therm_before) therm_cycle = cycle;
-        if ({sel_even, sel_odd} !== sel_before) sel_cycle = cycle;
-        therm_before = therm;
-        sel_before   = {sel_even, sel_odd};
+        if (lock) lock_seen = 1'b1;
+        if (code() != code_before) begin
+            same_way    = (same_way > 0 && (code() > code_before) == last_up) ? same_way + 1 : 1;
+            last_up     = code() > code_before;
+            code_before = code();
+        end
+        if (lost && !lost_seen) same_way_at_lost = same_way;
+        if (lost) lost_seen = 1'b1;
+        if (reg_address == STATUS && status_state() == STATE_SCAN) scan_seen = 1'b1;
+        if (lock_before && !lock) lock_drops++;
+        lock_before = lock;
+        if (code() < low_code)  low_code  = code();
+        if (code() > high_code) high_code = code();
+        if (trace)
+            $display("trace %0d: state %0d code %0d other %0d early %0b lock %0b lost %0b cal_fail %0b",
+                     cycle, dut.state, code(), dut.other, dut.early_sync, lock, lost, cal_fail);
     end
 
-    task automatic start(input int preset_code, input int wait_cycles);
-        rst_n         = 1'b0;
-        preset_coarse = 5'(preset_code / 10);
-        preset_fine   = 4'(preset_code % 10);
-        latency       = 3'(wait_cycles);
-        repeat (4) @(posedge lclk);
-        #3 rst_n = 1'b1;
-        cycle = 0;
-        repeat (4) @(posedge lclk);
+    always @(posedge lock)
+        if (lock_input < 0) lock_input = model.input_cycles - release_input;
+
+    task automatic clear_range();
+        low_code   = 1000;
+        high_code  = -1;
+        lock_drops = 0;
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Expected lock from the model's parameters
+    // -------------------------------------------------------------------------
+
+    function automatic int region_index(input int tap);
+        return (tap >= 22) ? 3 : (tap >= 20) ? 1 : 0;
+    endfunction
+
+    // d(k, f) with the region's offset, as the model evaluates the pins
+    function automatic real line_delay(input int point);
+        int  tap;
+        int  step;
+        int  r;
+        tap  = point / 10;
+        step = point % 10;
+        r    = region_index(tap);
+        if (step == 0) return model.tap_ps[tap] + model.region_offset_ps[r];
+        return model.tap_ps[tap] + model.weight[r][step] * (model.tap_ps[tap + 1] - model.tap_ps[tap])
+               + model.region_offset_ps[r];
+    endfunction
+
+    // fb less the reference edge before folding, without the added delay
+    function automatic real loop_delay(input real point);
+        int  low;
+        real part;
+        low  = int'($floor(point));
+        part = point - real'(low);
+        if (part == 0.0) return line_delay(low) + model.f_ps + model.pd_offset_ps;
+        return (1.0 - part) * line_delay(low) + part * line_delay(low + 1) + model.f_ps + model.pd_offset_ps;
+    endfunction
+
+    function automatic bit early_at(input int point);
+        real error;
+        error = loop_delay(real'(point)) + model.added_delay_ps;
+        error = error - model.period_ps * $floor(error / model.period_ps + 0.5);
+        return error < 0.0;
+    endfunction
+
+    // lower code of the pair: the first code from tap 2 that reads early
+    // with the code above reading late
+    function automatic int expected_low();
+        for (int point = 20; point < 290; point++)
+            if (early_at(point) && !early_at(point + 1)) return point;
+        return -1;
+    endfunction
+
+    // added delay that puts N T at a point between codes, N T above it
+    task automatic place_crossing(input real point);
+        real delay;
+        delay = loop_delay(point);
+        model.added_delay_ps = model.period_ps * $ceil(delay / model.period_ps) - delay;
+    endtask
+
+    task automatic set_period(input real period);
+        model.set_period(period);
+        tick();
+        tick();
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Reset, registers, waits
+    // -------------------------------------------------------------------------
+
+    task automatic reset_logic();
+        tick();
+        #2 rst_n = 1'b0;
+        run(4);
+        rst_n         = 1'b1;
+        release_input = model.input_cycles;
+        cycle         = 0;
+        lock_input    = -1;
+        lock_seen     = 1'b0;
+        lost_seen     = 1'b0;
+        scan_seen     = 1'b0;
+        clear_range();
+    endtask
+
+    task automatic write_register(input logic [2:0] address, input logic [15:0] data);
+        tick();
+        reg_address    = address;
+        reg_write_data = data;
+        reg_write      = 1'b1;
+        tick();
+        reg_write      = 1'b0;
+        reg_address    = STATUS;
+    endtask
+
+    task automatic read_register(input logic [2:0] address, output logic [15:0] data);
+        reg_address = address;
         #1;
-        check(code() == preset_code, $sformatf("preset %0d not loaded", preset_code));
+        data        = reg_read_data;
+        reg_address = STATUS;
+        #1;
     endtask
 
-    task automatic run(input int cycles, output int low, output int high);
-        low  = 1000;
-        high = -1;
-        repeat (cycles) begin
-            @(posedge lclk);
-            #1;
-            if (code() < low)  low  = code();
-            if (code() > high) high = code();
+    task automatic wait_lock_or_fail(input int limit);
+        int count;
+        count = 0;
+        while (!lock && !cal_fail && count < limit) begin
+            tick();
+            count++;
         end
     endtask
 
-    task automatic wait_lock(input int limit, output int cycles);
-        cycles = 0;
-        while (!lock && cycles < limit) begin
-            @(posedge lclk);
-            #1;
-            cycles++;
-        end
+    // one cycle, read after the monitor has seen the same edge
+    task automatic tick();
+        @(negedge lclk);
+        #1;
+    endtask
+
+    task automatic run(input int cycles);
+        repeat (cycles) tick();
+    endtask
+
+    // lock at the pair (expected, expected + 1), held over a window
+    task automatic check_pair(input int expected, input int window, input string what);
+        run(4);
+        clear_range();
+        run(window);
+        check(lock && lock_drops == 0, {what, ": lock not held"});
+        check(low_code == expected && high_code == expected + 1,
+              $sformatf("%s: codes %0d to %0d, expected %0d and %0d", what, low_code, high_code,
+                        expected, expected + 1));
     endtask
 
     // -------------------------------------------------------------------------
     // Cases
     // -------------------------------------------------------------------------
 
-    task automatic case_reset();
-        int unknown;
-        int unknown_in_reset;
-        unknown_in_reset = 0;
-        unknown          = 0;
-
-        // asynchronous assertion with the clock stopped
-        force lclk = 1'b0;
-        rst_n = 1'b0;
-        #1;
-        count_unknown(unknown_in_reset);
-        check({en, sel_even, sel_odd, therm, region, coarse, fine} ===
-              {30'h0000_000f, 15'h0001, 15'h0001, 10'h000, 2'b00, 5'd0, 4'd0},
-              "pins not at code 0 in reset");
-        release lclk;
-
-        // release and run
-        start(136, 3);
-        repeat (20) @(posedge lclk);
-        #1;
-        count_unknown(unknown);
-
-        // reset again in mid-run, off the clock edge
-        #2.7 rst_n = 1'b0;
-        #0.5;
-        count_unknown(unknown);
-        check(code() == 0 && !lock, "state not cleared by asynchronous reset");
-
-        $display("unknown_outputs_in_reset = %0d", unknown_in_reset);
-        $display("unknown_outputs = %0d", unknown + unknown_in_reset);
-        check(unknown + unknown_in_reset == 0, "unknown output");
-    endtask
-
-    task automatic count_unknown(inout int unknown);
-        logic [82:0] outputs;
-        outputs = {en, sel_even, sel_odd, therm, region, lock, lost, coarse, fine};
-        for (int i = 0; i < 83; i++)
-            if (outputs[i] === 1'bx || outputs[i] === 1'bz)
-                unknown++;
-    endtask
-
-    task automatic case_lock(input int preset_code);
-        int cycles;
-        int low;
-        int high;
-        model.target_ps = target_between(138);
-        start(preset_code, 3);
-        wait_lock(60, cycles);
-        $display("lock_cycles_from_reset = %0d", cycle);
-        check(lock, "no lock within 60 cycles");
-        check(cycle <= 30, "lock later than 30 cycles from reset with a preset two codes off");
-        run(200, low, high);
-        $display("code_low = %0d", low);
-        $display("code_high = %0d", high);
-        check(low == 138 && high == 139, "lock not on codes 138 and 139");
-        check(lock && !lost, "lock not held");
-    endtask
-
-    task automatic case_step(input real step_ps, input int low_expected);
-        int cycles;
-        int low;
-        int high;
-        model.target_ps = target_between(138);
-        start(141, 3);
-        wait_lock(60, cycles);
-        check(lock, "no lock before the step");
-        run(24, low, high);
-        model.target_ps = model.target_ps + step_ps;
-        cycles = 0;
-        while (cycles < 400 && !(lock && code() >= low_expected && code() <= low_expected + 1)) begin
-            @(posedge lclk);
-            #1;
-            cycles++;
-        end
-        $display("relock_cycles = %0d", cycles);
-        check(cycles < 400, "no relock within 400 cycles");
-        run(200, low, high);
-        $display("code_low = %0d", low);
-        $display("code_high = %0d", high);
-        check(low == low_expected && high == low_expected + 1, "relock on the wrong codes");
-        check(!lost, "lost set by a 50 ps step");
-    endtask
-
-    // A carry shows as one edge of weight and one of select, in the set order.
-    task automatic case_carry(input int preset_code, input int low_expected, input bit up);
-        int cycles;
-        int low;
-        int high;
-        int carry_code;
-        bit seen;
-        model.target_ps = target_between(low_expected);
-        start(preset_code, 3);
-        carry_code = up ? 130 : 129;
-        seen       = 1'b0;
-        cycles     = 0;
-        while (!seen && cycles < 100) begin
-            @(posedge lclk);
-            #1;
-            cycles++;
-            if (code() == carry_code) seen = 1'b1;
-        end
-        check(seen, "carry not reached");
-        repeat (2) @(posedge lclk);
-        #1;
-        $display("weight_edge = %0d", therm_cycle);
-        $display("select_edge = %0d", sel_cycle);
-        if (up)
-            check(sel_cycle == therm_cycle + 1, "carry up: select not one cycle after weight");
-        else
-            check(therm_cycle == sel_cycle + 1, "carry down: weight not one cycle after select");
-        wait_lock(100, cycles);
-        run(100, low, high);
-        check(lock && low == low_expected && high == low_expected + 1, "no lock after the carry");
-    endtask
-
-    // A code on the threshold votes outward half the time, so eight outward
-    // votes in a row leave the band once in 256 visits on average.
-    task automatic case_dead_band();
-        int cycles;
-        int window;
-        int low;
-        int high;
-        int exits;
-        bit locked;
-        model.target_ps = model.code_delay_ps(139);
-        model.noise_ps  = 1.0;
-        if (!$value$plusargs("cycles=%d", window))
-            window = 2000;
-        start(141, 3);
-        wait_lock(100, cycles);
-        check(lock, "no lock with the noisy detector");
-        low   = 1000;
-        high  = -1;
-        exits  = 0;
-        locked = lock;
-        repeat (window) begin
-            @(posedge lclk);
-            #1;
-            if (code() < low)  low  = code();
-            if (code() > high) high = code();
-            if (locked && !lock) exits++;
-            locked = lock;
-        end
-        $display("window_cycles = %0d", window);
-        $display("band_exits = %0d", exits);
-        $display("code_low = %0d", low);
-        $display("code_high = %0d", high);
-        check(high - low <= 1, "code left two adjacent codes");
-    endtask
-
-    // The band must still follow a threshold that moves by one step.
-    task automatic case_drift();
-        int cycles;
-        int low;
-        int high;
-        model.target_ps = model.code_delay_ps(139);
-        model.noise_ps  = 1.0;
-        start(141, 3);
-        wait_lock(100, cycles);
-        run(300, low, high);
-        model.target_ps = model.code_delay_ps(140);
-        run(300, low, high);
-        run(300, low, high);
-        $display("code_low = %0d", low);
-        $display("code_high = %0d", high);
-        check(high - low <= 1 && low <= 140 && high >= 140, "band did not follow the threshold");
-    endtask
-
-    task automatic case_lost();
-        int cycles;
-        int moves;
-        int previous;
-        model.target_ps = target_between(149);
-        start(50, 3);
-        moves  = 0;
-        previous = code();
-        while (!lost && moves < 40) begin
-            @(posedge lclk);
-            #1;
-            if (code() != previous) moves++;
-            previous = code();
-        end
-        $display("moves_to_lost = %0d", moves);
-        check(lost && moves == 16, "lost not set at the sixteenth move");
-        wait_lock(1000, cycles);
-        check(lock && lost && (code() == 149 || code() == 150), "tracking stopped after lost");
-    endtask
-
-    task automatic case_ends();
-        int low;
-        int high;
-        model.target_ps = 5000.0;
-        start(286, 3);
-        run(300, low, high);
-        $display("code_high = %0d", high);
-        check(high == 290 && code() == 290, "code not held at 290");
-        check(lost && !lock, "lost not set at the top end");
-        model.target_ps = 0.0;
-        start(4, 3);
-        run(300, low, high);
-        $display("code_low = %0d", low);
-        check(low == 0 && code() == 0, "code not held at 0");
-    endtask
-
-    // Three samples forced at ages L, L + 1 and L + 2 after the preset load;
-    // the first decision must follow their majority.
-    task automatic case_majority();
-        bit [2:0] samples;
-        int       expected;
-        for (int pattern = 0; pattern < 8; pattern++) begin
-            samples       = 3'(pattern);
-            rst_n         = 1'b0;
-            preset_coarse = 5'd15;
-            preset_fine   = 4'd1;
-            latency       = 3'd3;
-            repeat (4) @(posedge lclk);
-            #3 rst_n = 1'b1;
-            repeat (3) @(posedge lclk);
-            #1;
-            check(code() == 151, "preset not loaded three edges after release");
-            for (int i = 0; i < 3; i++) begin
-                forced_sample = samples[i];
-                force early = forced_sample;
-                @(posedge lclk);
-                #1;
+    // R4: early stuck at 1 or at 0 from reset, and stuck at 1 turning to 0
+    // at every second edge of the scan
+    task automatic case_stuck();
+        logic [15:0] status;
+        int runs;
+        int failed_runs;
+        int locked_runs;
+        int switch_cycle;
+        runs        = 0;
+        failed_runs = 0;
+        locked_runs = 0;
+        for (int run_index = 0; run_index < 18; run_index++) begin
+            switch_cycle = 2 * (run_index - 2);
+            model.set_detector((run_index == 1) ? "stuck_low" : "stuck_high");
+            reset_logic();
+            if (run_index >= 2) begin
+                run(switch_cycle);
+                model.set_detector("stuck_low");
             end
-            @(posedge lclk);
-            #1;
-            check(code() == 151, "decision before the third sample");
-            @(posedge lclk);
-            #1;
-            expected = ($countones(samples) >= 2) ? 152 : 150;
-            check(code() == expected, $sformatf("samples %3b moved the code to %0d", samples, code()));
-            release early;
+            run(400);
+            read_register(STATUS, status);
+            runs++;
+            if (cal_fail)  failed_runs++;
+            if (lock_seen) locked_runs++;
+            check(cal_fail && !lock_seen, $sformatf("run %0d: cal_fail %0b, lock seen %0b",
+                                                    run_index, cal_fail, lock_seen));
+            check(status[13:12] == 2'(REASON_CROSSING) && status[10:7] == 4'(STATE_FAIL),
+                  $sformatf("run %0d: reason %0d, state %0d", run_index, status[13:12], status[10:7]));
+            check(code() == 20, "code not back at (2, 0)");
+        end
+        figure("runs", runs);
+        figure("cal_fail_runs", failed_runs);
+        figure("lock_runs", locked_runs);
+    endtask
+
+    // R5: crossings at the first and last taps. Near tap 0 the next crossing
+    // is the one to find; near tap 29 a long period leaves no crossing below;
+    // a crossing near tap 0 with a still longer period has none in reach.
+    task automatic case_ends();
+        int   taps [9]   = '{0, 1, 2, 3, 26, 27, 28, 29, 0};
+        bit   beyond [9] = '{0, 0, 0, 0, 0, 0, 0, 0, 1};
+        int   tap;
+        int   expected;
+        real  point;
+        real  span;
+        string name;
+        logic [15:0] status;
+        for (int i = 0; i < 9; i++) begin
+            tap   = taps[i];
+            point = (tap == 29) ? 289.5 : 10.0 * tap + 0.5;
+            name  = beyond[i] ? $sformatf("tap%0d_beyond", tap) : $sformatf("tap%0d", tap);
+            if (beyond[i]) begin
+                // N T at the point, (N + 1) T past tap 29
+                span = loop_delay(290.0) - loop_delay(point);
+                set_period(1.2 * span);
+                place_crossing(point);
+            end else if (tap < 20) begin
+                set_period(625.0);
+                place_crossing(point);
+            end else begin
+                // N = 1 with tap 2 late, so no lower crossing is in reach
+                span = loop_delay(point) - loop_delay(20.0);
+                set_period(1.5 * span);
+                model.added_delay_ps = model.period_ps - loop_delay(point);
+            end
+            expected = expected_low();
+            reset_logic();
+            wait_lock_or_fail(400);
+            read_register(STATUS, status);
+            $display("%s_%s_period_ps = %0.1f", label, name, model.period_ps);
+            $display("%s_%s_expected = %0d", label, name, expected);
+            $display("%s_%s_lock_cycles = %0d", label, name, lock_input);
+            $display("%s_%s_reason = %0d", label, name, status[13:12]);
+            if (expected >= 0) begin
+                check(lock && !cal_fail, $sformatf("%s: no lock", name));
+                check_pair(expected, 100, name);
+            end else begin
+                check(cal_fail && !lock_seen && status[13:12] == 2'(REASON_CROSSING),
+                      $sformatf("%s: no cal_fail for no crossing (reason %0d)", name, status[13:12]));
+            end
         end
     endtask
 
-    task automatic case_latency(input int extra);
-        int cycles;
-        int low;
-        int high;
-        model.target_ps     = target_between(138);
-        model.extra_latency = extra;
-        start(136, 3 + extra);
-        wait_lock(80, cycles);
-        $display("lock_cycles_from_reset = %0d", cycle);
-        run(200, low, high);
-        check(lock && low == 138 && high == 139, "no lock with the longer latency");
+    // R6, L2, P3: a fair-coin early never locks
+    task automatic case_coin();
+        int seeds;
+        int failed_runs;
+        int locked_runs;
+        int reasons [4];
+        logic [15:0] status;
+        seeds       = 24;
+        failed_runs = 0;
+        locked_runs = 0;
+        for (int i = 0; i < 4; i++) reasons[i] = 0;
+        model.set_detector("coin");
+        for (int seed = 1; seed <= seeds; seed++) begin
+            model.set_seed(32'(seed) * 32'd2654435761);
+            reset_logic();
+            run(600);
+            read_register(STATUS, status);
+            if (cal_fail)  failed_runs++;
+            if (lock_seen) locked_runs++;
+            reasons[status[13:12]]++;
+            check(cal_fail && !lock_seen, $sformatf("seed %0d: cal_fail %0b, lock seen %0b", seed, cal_fail, lock_seen));
+        end
+        figure("seeds", seeds);
+        figure("cal_fail_runs", failed_runs);
+        figure("lock_runs", locked_runs);
+        figure("reason_crossing", reasons[1]);
+        figure("reason_latency", reasons[2]);
+        figure("reason_detector", reasons[3]);
+    endtask
+
+    // S1, P4 and the frequency sweep: lock from reset at the computed pair
+    task automatic lock_at(input real frequency_hz, input string place, input int limit_input,
+                           output longint cycles, output int expected);
+        set_period(1.0e12 / frequency_hz);
+        model.added_delay_ps = 0.0;
+        // P4: the crossing below tap 2 sends the scan to the next one, the
+        // latest that calibration can meet
+        if (place == "worst") place_crossing(19.5);
+        expected = expected_low();
+        reset_logic();
+        wait_lock_or_fail(200);
+        cycles = lock_input;
+        check(lock, $sformatf("%0.2f GHz: no lock", frequency_hz / 1.0e9));
+        check(lock_input >= 0 && lock_input <= limit_input,
+              $sformatf("%0.2f GHz: lock after %0d input cycles", frequency_hz / 1.0e9, lock_input));
+        check_pair(expected, 100, $sformatf("%0.2f GHz", frequency_hz / 1.0e9));
+    endtask
+
+    task automatic case_lock();
+        real    frequency;
+        string  place;
+        longint cycles;
+        int     expected;
+        if (!$value$plusargs("fin_hz=%f", frequency)) frequency = 1.6e9;
+        if (!$value$plusargs("place=%s", place)) place = "natural";
+        lock_at(frequency, place, 1024, cycles, expected);
+        figure("fin_ghz", frequency / 1.0e9);
+        figure("expected", expected);
+        figure("lock_cycles", real'(cycles));
+    endtask
+
+    task automatic case_sweep();
+        longint cycles;
+        longint worst;
+        real    frequency;
+        int     expected;
+        worst = 0;
+        for (int tenth = 8; tenth <= 16; tenth++) begin
+            frequency = real'(tenth) * 1.0e8;
+            lock_at(frequency, "natural", 1024, cycles, expected);
+            $display("%s_lock_cycles_%0dp%0dghz = %0d", label, tenth / 10, tenth % 10, cycles);
+            $display("%s_expected_%0dp%0dghz = %0d", label, tenth / 10, tenth % 10, expected);
+            if (cycles > worst) worst = cycles;
+        end
+        figure("lock_cycles_worst", real'(worst));
+    endtask
+
+    // no crossing in the line: every code early, then every code late
+    task automatic case_no_crossing();
+        real span;
+        logic [15:0] status;
+        for (int late = 0; late <= 1; late++) begin
+            span = loop_delay(290.0) - loop_delay(20.0);
+            set_period(2.5 * span);
+            if (late == 0)
+                model.added_delay_ps = 0.95 * model.period_ps - loop_delay(290.0);
+            else
+                model.added_delay_ps = 1.05 * model.period_ps - loop_delay(20.0);
+            check(expected_low() < 0, "a crossing is in reach");
+            reset_logic();
+            run(300);
+            read_register(STATUS, status);
+            check(cal_fail && !lock_seen && status[13:12] == 2'(REASON_CROSSING),
+                  $sformatf("%s: cal_fail %0b, lock seen %0b, reason %0d", late ? "late" : "early",
+                            cal_fail, lock_seen, status[13:12]));
+        end
+        figure("runs", 2);
+    endtask
+
+    // L9: the pair is left on exactly the eighth unanimous outward vote, and
+    // a split outward vote starts the count again
+    task automatic dead_band_run(input int split_vote, output int exit_cycle);
+        int expected;
+        int pair_high;
+        int start;
+        int vote;
+        int count;
+        override = 1'b0;
+        set_period(625.0);
+        model.added_delay_ps = 0.0;
+        expected  = expected_low();
+        pair_high = expected + 1;
+        reset_logic();
+        wait_lock_or_fail(200);
+        check(lock && (code() == expected || code() == pair_high), "no lock before the dead-band run");
+
+        // down votes until the lower code, then up votes into the upper one
+        override       = 1'b1;
+        override_value = 1'b0;
+        count = 0;
+        while (code() != expected && count < 60) begin tick(); count++; end
+        run(2);
+        override_value = 1'b1;
+        count = 0;
+        while (code() != pair_high && count < 60) begin tick(); count++; end
+        check(code() == pair_high && lock, "upper code of the pair not reached in lock");
+
+        // raw early at edge e + 1 + i is sample s(e + 3 + i), vote i / 3 + 1
+        start      = cycle;
+        exit_cycle = -1;
+        for (int i = 0; i < 80 && exit_cycle < 0; i++) begin
+            vote           = i / 3 + 1;
+            override_value = !(vote == split_vote && i % 3 == 1);
+            tick();
+            if (code() != pair_high) exit_cycle = cycle - start;
+        end
+        check(!lock, "lock not cleared on leaving the pair");
+        check(code() == pair_high + 1, "the pair was left downward");
+        override = 1'b0;
+    endtask
+
+    task automatic case_dead_band();
+        int exit_cycle;
+        dead_band_run(0, exit_cycle);
+        figure("exit_edge", exit_cycle);
+        check(exit_cycle == 26, $sformatf("left the pair %0d edges after entering, not at the eighth vote (26)",
+                                         exit_cycle));
+        dead_band_run(6, exit_cycle);
+        figure("exit_edge_split", exit_cycle);
+        check(exit_cycle == 44, $sformatf("split sixth vote: left after %0d edges, not 44", exit_cycle));
+    endtask
+
+    // gaussian detector noise: lock held in two adjacent codes
+    task automatic case_noise();
+        real noise;
+        int  expected;
+        if (!$value$plusargs("noise_ps=%f", noise)) noise = 2.0;
+        set_period(625.0);
+        model.added_delay_ps = 0.0;
+        expected = expected_low();
+        model.set_detector("noise", noise);
+        model.set_seed(32'd1234567);
+        reset_logic();
+        wait_lock_or_fail(400);
+        check(lock, "no lock with detector noise");
+        run(20);
+        clear_range();
+        run(4000);
+        figure("noise_ps", noise);
+        figure("expected", expected);
+        figure("code_low", low_code);
+        figure("code_high", high_code);
+        figure("lock_drops", lock_drops);
+        check(high_code - low_code <= 1 && lock && lock_drops == 0, "lock not held in two adjacent codes");
+        check(low_code >= expected - 1 && high_code <= expected + 2, "pair more than one code from the crossing");
+    endtask
+
+    // A crossing on a scan position with noise reads mixed there, and the
+    // latency count then fails unless six samples on the crossing happen to
+    // agree (about 3% of runs). The shifted grid must lock.
+    task automatic case_noise_on_grid();
+        logic [15:0] status;
+        int          retried;
+        int          seeds;
+        int          point;
+        point   = 110;
+        seeds   = 8;
+        retried = 0;
+        set_period(625.0);
+        place_crossing(real'(point));
+        model.set_detector("noise", 3.0);
+        for (int seed = 1; seed <= seeds; seed++) begin
+            model.set_seed(32'(seed) * 32'd40503 + 32'd17);
+            reset_logic();
+            wait_lock_or_fail(600);
+            read_register(STATUS, status);
+            if (status[11]) retried++;
+            check(lock, $sformatf("seed %0d: no lock (cal_fail %0b, reason %0d)", seed, cal_fail, status[13:12]));
+            $display("%s_seed%0d_shifted = %0d", label, seed, status[11]);
+            $display("%s_seed%0d_lock_cycles = %0d", label, seed, lock_input);
+            run(20);
+            clear_range();
+            run(1000);
+            $display("%s_seed%0d_code_low = %0d", label, seed, low_code);
+            $display("%s_seed%0d_code_high = %0d", label, seed, high_code);
+            check(high_code - low_code <= 1 && low_code >= point - 1 && high_code <= point + 1 && lock_drops == 0,
+                  $sformatf("seed %0d: codes %0d to %0d around %0d", seed, low_code, high_code, point));
+        end
+        figure("seeds", seeds);
+        figure("retried_seeds", retried);
+        check(retried >= seeds - 2, $sformatf("shifted grid used in %0d of %0d seeds", retried, seeds));
+    endtask
+
+    // lost after sixteen moves, cleared through STATUS and by a restart
+    task automatic case_lost();
+        logic [15:0] status;
+        int          count;
+        bit          lock_at_lost;
+        set_period(625.0);
+        model.added_delay_ps = 0.0;
+        reset_logic();
+        wait_lock_or_fail(200);
+        check(lock && !lost, "no lock before the delay step");
+
+        model.added_delay_ps = 150.0;
+        count = 0;
+        while (!lost && count < 400) begin
+            tick();
+            count++;
+        end
+        lock_at_lost = lock;
+        figure("moves_to_lost", same_way_at_lost);
+        check(lost && same_way_at_lost == 16, $sformatf("lost after %0d moves in a row, not 16", same_way_at_lost));
+        check(!lock_at_lost, "lock not cleared with lost");
+
+        wait_lock_or_fail(400);
+        check(lock && lost, "no relock with lost held");
+        write_register(STATUS, 16'h0005);
+        run(2);
+        check(lost, "lost cleared by a write of 0 to its bit");
+        write_register(STATUS, 16'h0002);
+        run(2);
+        check(!lost && lock, "lost not cleared by writing 1 to its bit, or lock disturbed");
+
+        // a restart clears it too
+        model.added_delay_ps = 0.0;
+        count = 0;
+        while (!lost && count < 400) begin tick(); count++; end
+        check(lost, "lost not set by the step back");
+        write_register(CONTROL, 16'h0001);
+        run(1);
+        check(!lost, "lost not cleared by a restart");
+        wait_lock_or_fail(200);
+        check(lock, "no lock after the restart");
+        read_register(STATUS, status);
+        figure("status_after_restart", status);
+    endtask
+
+    // the code runs off either end of the line, the scan restarts and locks
+    task automatic wrap_run(input bit top, output int wraps, output int lowest, output int highest);
+        logic [15:0] status;
+        int          count;
+        int          expected;
+        bit          lost_before;
+        real         period;
+        period = 625.0;
+        set_period(period);
+        model.added_delay_ps = 0.0;
+        reset_logic();
+        wait_lock_or_fail(200);
+        check(lock, "no lock before the drift");
+
+        // drift slower than tracking, so the code follows to the end
+        clear_range();
+        count = 0;
+        read_register(STATUS, status);
+        lost_before = lost;
+        while (status[6:3] == 4'd0 && count < 20000) begin
+            if (top) begin
+                period += 0.25;
+                model.set_period(period);
+            end else begin
+                model.added_delay_ps += 0.5;
+            end
+            lost_before = lost;
+            tick();
+            read_register(STATUS, status);
+            count++;
+        end
+        lowest  = low_code;
+        highest = high_code;
+        wraps   = status[6:3];
+        check(lost == lost_before, "lost changed by the wrap");
+        check(wraps == 1, $sformatf("wrap count %0d after the end of the line", wraps));
+        check(top ? highest == 290 : lowest == 0, "code did not reach the end");
+
+        scan_seen = 1'b0;
+        lock_seen = 1'b0;
+        run(2);
+        expected = expected_low();
+        wait_lock_or_fail(200);
+        check(scan_seen, "no scan after the wrap");
+        check(lock, "no lock after the wrap");
+        check_pair(expected, 100, top ? "after the top wrap" : "after the bottom wrap");
+        read_register(STATUS, status);
+        check(status[6:3] == 4'd1, "wrap counted more than once");
+    endtask
+
+    task automatic case_wrap();
+        int wraps;
+        int lowest;
+        int highest;
+        wrap_run(1'b0, wraps, lowest, highest);
+        figure("bottom_wraps", wraps);
+        figure("bottom_lowest_code", lowest);
+        wrap_run(1'b1, wraps, lowest, highest);
+        figure("top_wraps", wraps);
+        figure("top_highest_code", highest);
+        figure("top_period_ps", model.period_ps);
+    endtask
+
+    // period step of 50 / N ps from lock
+    task automatic case_period_step();
+        int  expected;
+        int  after;
+        int  window;
+        int  settled;
+        int  order;
+        real period;
+        real step;
+        window = 1500;
+        period = 625.0;
+        set_period(period);
+        model.added_delay_ps = 0.0;
+        expected = expected_low();
+        reset_logic();
+        wait_lock_or_fail(200);
+        check(lock, "no lock before the step");
+        run(200);
+        order = int'($floor((loop_delay(real'(expected) + 0.5)) / period + 0.5));
+        step  = 50.0 / real'(order);
+        model.set_period(period + step);
+        tick();
+        lost_seen = 1'b0;
+        after     = expected_low();
+
+        settled = -1;
+        for (int i = 1; i <= window; i++) begin
+            tick();
+            if (code() != after && code() != after + 1) settled = -1;
+            else if (settled < 0) settled = i;
+        end
+        figure("order", order);
+        figure("step_ps", step);
+        figure("pair_before", expected);
+        figure("pair_after", after);
+        figure("settle_cycles", settled);
+        figure("settle_ns", real'(settled) * 16.0 * (period + step) / 1000.0);
+        check(settled > 0, "code did not settle in the new pair");
+        check(lock, "not locked after the step");
+        check(!lost_seen, "lost set by the period step");
+    endtask
+
+    // force, vote lengths and enable
+    task automatic force_run(input int start, input logic [15:0] control, input string what);
+        logic [15:0] data;
+        int          count;
+        int          expected;
+        expected = expected_low();
+        write_register(FORCE, {4'd0, 3'd3, 4'(start % 10), 5'(start / 10)});
+        scan_seen = 1'b0;
+        lock_seen = 1'b0;
+        write_register(CONTROL, control);
+        count = 0;
+        while (code() != start && count < 20) begin tick(); count++; end
+        check(code() == start, {what, ": forced code not loaded"});
+        // held on the write edge in tracking, then five moves at most
+        check(count <= 5, $sformatf("%s: forced code loaded %0d edges after the CONTROL write", what, count));
+        read_register(CODE, data);
+        check(data[4:0] == 5'(start / 10) && data[8:5] == 4'(start % 10) && data[11:9] == 3'd3,
+              $sformatf("%s: CODE reads %h", what, data));
+        wait_lock_or_fail(400);
+        check(!scan_seen, {what, ": calibration ran in force"});
+        check(lock, {what, ": no lock from the forced code"});
+        check_pair(expected, 100, what);
+    endtask
+
+    // The d_cosim host writes FORCE on the first edge after the reset
+    // synchroniser releases and CONTROL on the second. Edges count from the
+    // release to the edge that puts the code and its idle tap in place.
+    localparam int HOST_LOAD_EDGES = 5;
+
+    function automatic bit loaded(input int target);
+        return code() == target && int'(dut.other) == ((target / 10 == 29) ? 28 : target / 10 + 1)
+               && int'(dut.state) == STATE_TRACK;
+    endfunction
+
+    task automatic host_load(input int target, output int edges);
+        reset_logic();
+        @(posedge dut.rst_sync_n);
+
+        @(negedge lclk);
+        reg_address    = FORCE;
+        reg_write_data = {4'd0, 3'd3, 4'(target % 10), 5'(target / 10)};
+        reg_write      = 1'b1;
+        @(negedge lclk);
+        reg_address    = CONTROL;
+        reg_write_data = 16'h0003;
+        @(negedge lclk);
+        reg_write      = 1'b0;
+        reg_address    = STATUS;
+
+        edges = 2;
+        while (!loaded(target) && edges < 20) begin
+            @(negedge lclk);
+            edges++;
+        end
+        check(loaded(target), $sformatf("host load of code %0d not in place", target));
+    endtask
+
+    task automatic case_force();
+        logic [15:0] data;
+        int          expected;
+        int          edges;
+        int          worst;
+        int          worst_code;
+        set_period(625.0);
+        model.added_delay_ps = 0.0;
+        expected = expected_low();
+        reset_logic();
+        wait_lock_or_fail(200);
+
+        force_run(expected - 3, 16'h0003, "force below");
+        read_register(FORCE, data);
+        check(data == {4'd0, 3'd3, 4'((expected - 3) % 10), 5'((expected - 3) / 10)},
+              $sformatf("FORCE reads %h", data));
+        force_run(expected + 12, 16'h0003, "force above across a carry");
+        force_run(expected - 12, 16'h0003, "force below across a carry");
+        force_run(expected + 3, 16'h0007, "force with single-sample votes");
+        force_run(expected - 3, 16'h000b, "force with five-sample votes");
+        read_register(CONTROL, data);
+        check(data == 16'h000b, $sformatf("CONTROL reads %h", data));
+
+        // disabled: code (2, 0) held
+        write_register(CONTROL, 16'h0000);
+        run(10);
+        clear_range();
+        lock_seen = 1'b0;
+        run(200);
+        read_register(STATUS, data);
+        check(low_code == 20 && high_code == 20 && !lock_seen && data[10:7] == 4'(STATE_IDLE),
+              $sformatf("disabled: codes %0d to %0d, lock seen %0b, state %0d", low_code, high_code,
+                        lock_seen, data[10:7]));
+
+        // enabled again: calibration from the reset code
+        write_register(CONTROL, 16'h0001);
+        wait_lock_or_fail(200);
+        check(lock, "no lock after enable");
+        check_pair(expected, 100, "after enable");
+        figure("expected", expected);
+
+        // host load from reset to every code
+        worst      = 0;
+        worst_code = -1;
+        for (int target = 0; target <= 290; target++) begin
+            if (target / 10 == 29 && target != 290) continue;
+            host_load(target, edges);
+            if (target == 135) figure("host_load_edges_135", edges);
+            if (edges > worst) begin
+                worst      = edges;
+                worst_code = target;
+            end
+        end
+        figure("host_load_edges_worst", worst);
+        figure("host_load_worst_code", worst_code);
+        check(worst <= HOST_LOAD_EDGES, $sformatf("host load of code %0d took %0d edges, more than %0d",
+                                                 worst_code, worst, HOST_LOAD_EDGES));
+    endtask
+
+    // A loop latency other than 3 fails calibration. At L = 4 the scan still
+    // ends on the right position and the count reads 4 on both changes; at
+    // L = 5 and 6 the scan reads each position's samples from an earlier
+    // code, and the count fails as a detector test.
+    task automatic case_latency();
+        logic [15:0] status;
+        logic [15:0] data;
+        set_period(625.0);
+        model.added_delay_ps = 0.0;
+        for (int extra = 1; extra <= 3; extra++) begin
+            model.set_extra_latency(extra);
+            reset_logic();
+            run(300);
+            read_register(STATUS, status);
+            read_register(CODE, data);
+            $display("%s_extra%0d_reason = %0d", label, extra, status[13:12]);
+            $display("%s_extra%0d_measured = %0d", label, extra, data[11:9]);
+            check(cal_fail && !lock_seen && status[13:12] >= 2'(REASON_LATENCY),
+                  $sformatf("extra latency %0d: cal_fail %0b, lock seen %0b, reason %0d", extra, cal_fail,
+                            lock_seen, status[13:12]));
+            if (extra == 1)
+                check(status[13:12] == 2'(REASON_LATENCY) && data[11:9] == 3'd4,
+                      $sformatf("latency 4: reason %0d, measured %0d", status[13:12], data[11:9]));
+        end
+        model.set_extra_latency(0);
     endtask
 
     // -------------------------------------------------------------------------
@@ -383,30 +869,35 @@ module tb_logic;
     // -------------------------------------------------------------------------
 
     initial begin
-        if (!$value$plusargs("case=%s", case_name))
-            case_name = "none";
+        if (!$value$plusargs("case=%s", case_name)) case_name = "none";
+        if (!$value$plusargs("label=%s", label)) label = case_name;
+        if ($test$plusargs("trace")) trace = 1'b1;
+
+        #1 rst_n = 1'b0;
+        wait (model.loaded);
+        @(negedge lclk);
 
         // string case statements are broken in Icarus, so the cases chain
-        if      (case_name == "reset")      case_reset();
-        else if (case_name == "lock_up")    case_lock(136);
-        else if (case_name == "lock_down")  case_lock(141);
-        else if (case_name == "step_up")    case_step(50.0, 149);
-        else if (case_name == "step_down")  case_step(-50.0, 127);
-        else if (case_name == "carry_up")   case_carry(126, 131, 1'b1);
-        else if (case_name == "carry_down") case_carry(134, 127, 1'b0);
-        else if (case_name == "dead_band")  case_dead_band();
-        else if (case_name == "drift")      case_drift();
-        else if (case_name == "lost")       case_lost();
-        else if (case_name == "ends")       case_ends();
-        else if (case_name == "majority")   case_majority();
-        else if (case_name == "latency_4")  case_latency(1);
-        else                                check(1'b0, {"unknown case ", case_name});
+        if      (case_name == "stuck")        case_stuck();
+        else if (case_name == "ends")         case_ends();
+        else if (case_name == "coin")         case_coin();
+        else if (case_name == "lock")         case_lock();
+        else if (case_name == "sweep")        case_sweep();
+        else if (case_name == "no_crossing")  case_no_crossing();
+        else if (case_name == "dead_band")    case_dead_band();
+        else if (case_name == "noise")        case_noise();
+        else if (case_name == "noise_grid")   case_noise_on_grid();
+        else if (case_name == "lost")         case_lost();
+        else if (case_name == "wrap")         case_wrap();
+        else if (case_name == "period_step")  case_period_step();
+        else if (case_name == "force")        case_force();
+        else if (case_name == "latency")      case_latency();
+        else                                  check(1'b0, {"unknown case ", case_name});
 
-        check(dut.checks.failures == 0, "assertion failures in the logic");
-        check(model.errors == 0, "model errors");
-        $display("failures = %0d", failures);
-        if (failures == 0) $display("PASS %s", case_name);
-        else               $display("FAIL %s", case_name);
+        $display("%s_assertion_failures = %0d", label, dut.checks.failures);
+        $display("%s_model_errors = %0d", label, model.errors);
+        failures += int'(dut.checks.failures) + model.errors;
+        $display("case_failures = %0d", failures);
         $finish;
     end
 
