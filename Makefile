@@ -12,9 +12,11 @@ NETDIR     := $(BUILD)/netlist
 CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS   := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist rtl loop test check clean
+.PHONY: all netlist rtl loop test check clean logic-bench
 
-all: netlist rtl
+# Every binary that a bench runs is built here, once, before signoff starts
+# its benches side by side.
+all: netlist rtl logic-bench model
 
 # -----------------------------------------------------------------------------
 # xschem netlists
@@ -48,11 +50,79 @@ $(BUILD)/rtl/deskew_cosim.vvp: $(RTL)
 	iverilog -g2012 -s deskew_cosim -o $@ $(RTL)
 
 # -----------------------------------------------------------------------------
-# Main job: closed loop at typical, with its lock plot
+# Logic bench around the model, and reset test
 # -----------------------------------------------------------------------------
 
+LOGIC_BUILD := $(BUILD)/logic
+LOGIC_RTL   := $(filter-out rtl/deskew_cosim.sv,$(RTL))
+
+logic-bench: $(LOGIC_BUILD)/bench/Vtb_logic $(LOGIC_BUILD)/tb_reset.vvp
+
+# Verilator's build log goes to a file and is shown only on a failure.
+$(LOGIC_BUILD)/bench/Vtb_logic: $(LOGIC_RTL) model/deskew_model.sv tests/logic/tb_logic.sv
+	@mkdir -p $(LOGIC_BUILD)
+	verilator --binary --timing -j 2 -Wno-fatal -Wno-lint -Wno-style --top-module tb_logic \
+	    -Mdir $(LOGIC_BUILD)/bench $^ > $(LOGIC_BUILD)/bench.log 2>&1 \
+	    || { tail -30 $(LOGIC_BUILD)/bench.log; exit 1; }
+
+$(LOGIC_BUILD)/tb_reset.vvp: $(LOGIC_RTL) tests/logic/tb_reset.sv
+	@mkdir -p $(LOGIC_BUILD)
+	iverilog -g2012 -s tb_reset -o $@ $^
+
+# -----------------------------------------------------------------------------
+# Main job: closed loop at typical, with its lock plots
+# -----------------------------------------------------------------------------
+
+# The loop bench's block benches, settling, correction and lock-window runs at
+# typical, with the lock plots, then lock from reset in the model on the
+# parameters that those block benches measured.
 loop: all
-	python3 benches/loop.py --corner tt --plot doc/loop_lock.png
+	python3 benches/loop.py --corner tt --plot-lock doc/loop_lock.png \
+	    --plot-correction doc/loop_correction.png
+	python3 benches/model.py --corner tt --params $(BUILD)/loop/tt/params.txt
+
+# -----------------------------------------------------------------------------
+# Real-number model and its benches, under Icarus and Verilator
+# -----------------------------------------------------------------------------
+
+MODEL_BUILD  := $(BUILD)/model
+MODEL_TOP    := tb_model
+MODEL_FILES  := model/tb_model.sv
+MODEL_PARAMS := tests/cases/model_params.txt
+MODEL_VVP    := $(MODEL_BUILD)/icarus/$(MODEL_TOP).vvp
+MODEL_VBIN   := $(MODEL_BUILD)/verilator/$(MODEL_TOP)/V$(MODEL_TOP)
+
+.PHONY: model model-test
+
+model: $(MODEL_VVP) $(MODEL_VBIN)
+
+$(MODEL_VVP): model/deskew_model.sv $(MODEL_FILES)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -s $(MODEL_TOP) -o $@ model/deskew_model.sv $(MODEL_FILES)
+
+$(MODEL_VBIN): model/deskew_model.sv $(MODEL_FILES)
+	@mkdir -p $(dir $@)
+	verilator --binary --timing -j 2 --top-module $(MODEL_TOP) -Mdir $(dir $@) \
+	    model/deskew_model.sv $(MODEL_FILES) > $(dir $@)build.log 2>&1 \
+	    || { tail -20 $(dir $@)build.log; exit 1; }
+
+model-test: model
+	python3 benches/modelrun.py $(MODEL_TOP) --simulator icarus --lclk-cycles 2000 \
+	    --require-pass +params=$(MODEL_PARAMS)
+	python3 benches/modelrun.py $(MODEL_TOP) --simulator verilator --lclk-cycles 2000 \
+	    --require-pass +params=$(MODEL_PARAMS)
+
+# -----------------------------------------------------------------------------
+# Model parameters from the block benches, development corners, 1.6 GHz
+# -----------------------------------------------------------------------------
+
+.PHONY: params
+
+# One corner after the other, so one ngspice runs at a time.
+params: netlist
+	python3 benches/characterise.py --corner tt   --out model/params_tt.txt   --by "make params"
+	python3 benches/characterise.py --corner slow --out model/params_slow.txt --by "make params"
+	python3 benches/characterise.py --corner fast --out model/params_fast.txt --by "make params"
 
 # -----------------------------------------------------------------------------
 # Tests, then signoff on every configuration
@@ -63,6 +133,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: all
 	python3 -m pytest -q tests
 	bash tests/logic/run.sh
+	$(MAKE) -s model-test
 
 check: test
 	@echo "----- signoff/pending -----"; cat signoff/pending; echo "---------------------------"

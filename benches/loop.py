@@ -1,44 +1,87 @@
 #!/usr/bin/env python3
 # =============================================================================
-# loop.py                      closed-loop bench on transistors
+# loop.py                      loop bench: block benches, loop runs, model
 # =============================================================================
 
 import argparse
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
+import threading
+from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.append(str(ROOT / "benches"))
 import loopmeas  # noqa: E402
 
-LEVELS = ["line", "interp", "replica", "pd", "cmldiv4", "cmosdiv4"]
+LEVELS   = ["line", "interp", "replica", "pd", "cmldiv4", "cmosdiv4"]
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+VVP      = ROOT / "build" / "rtl" / "deskew_cosim.vvp"
 
 # -----------------------------------------------------------------------------
-# Schedule at 1.6 GHz
+# Input clock and start-up
 # -----------------------------------------------------------------------------
 
 FIN          = 1.6e9
-SWING        = 0.30           # single-ended, each side
-EDGE         = 40e-12 / 0.6   # 0-100 % ramp for 40 ps 20-80 %
+PERIOD       = 1 / FIN
+LCLK         = 16 * PERIOD
+SWING        = 0.30            # single-ended, each side
+EDGE         = 40e-12 / 0.6    # 0-100 % ramp for 40 ps 20-80 %
 RAMP         = 20e-9
-RESET_END    = 25e-9
-LOCK_WINDOW  = (230e-9, 310e-9)
-STOP         = 310e-9
-TIME_MAX     = 3.1e-12
+RESET_END    = 30e-9
 LATENCY      = 3
 
-# Lock codes 10k + f from d(k, f) + F = N T, with the schematic delays of the
-# line, receiver, mux and interpolator and replica from their development
-# benches at each corner (N = 2 at tt and slow, 1 at fast). The run starts
-# there, because a start two codes away does not reach lock within the run
-# time that CI allows.
-LOCK_CODE = {"tt": 135, "slow": 83, "fast": 29}
+# Logic timing in lclk edges. lclk starts once the bias has settled, after
+# reset is released. Two synchroniser edges release the logic, the wrapper's
+# host writes FORCE and CONTROL on the next two, the glitch-free load has the
+# forced code in place by the seventh, and each decision takes samples at L,
+# L + 1 and L + 2 edges after a move.
+LOAD_EDGE     = 7
+DECISION      = LATENCY + 2
+SAMPLE_EDGES  = (4, 3, 2)      # raw early samples of a decision, edges before its move
+FIRST_LCLK    = 50e-9          # latest first lclk edge after power-up, 47 ns at slow
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+
+TIME_STEP      = 3.1e-12       # 200 steps a cycle, for jitter
+CORRECTION_STEP = 5e-12        # 125 steps a cycle; 6.2 ps stops in the npn13G2
+START_OFFSET   = -3            # correction run start, codes from the computed lock code
+CORRECTIONS    = 2
+WINDOW_HALF    = 2 * LCLK      # lock window either side of the lock edge
+HELD_EDGES     = 3             # lclk edges with lock held that end the window run
+SPARE_DECISIONS = 2            # decisions the window run allows past lock from the pair
+
+# -----------------------------------------------------------------------------
+# d_cosim wrapper ports, msb first, in the order of its port vectors
+# -----------------------------------------------------------------------------
+
+
+def bus(name, width):
+    return [f"{name}{bit}" for bit in reversed(range(width))]
+
+
+COSIM_INPUTS  = ["lclk", "rst_n", "early", *bus("force_enable", 1),
+                 *bus("force_coarse", 5), *bus("force_fine", 4), *bus("force_latency", 3)]
+COSIM_OUTPUTS = [*bus("en", 30), *bus("sel_even", 15), *bus("sel_odd", 15),
+                 *bus("therm", 10), *bus("region", 2), "lock", "lost", "cal_fail",
+                 *bus("coarse", 5), *bus("fine", 4)]
+ANALOG_INPUTS = ("lclk", "rst_n", "early")
+
+
+def forced_levels(code):
+    """Levels of the wrapper's constant inputs: its host writes FORCE with code
+    10k + f and latency L, then CONTROL with enable and force."""
+    coarse, fine = divmod(code, 10)
+    return {"force_enable": 1, "force_coarse": coarse, "force_fine": fine,
+            "force_latency": LATENCY}
 
 
 # =============================================================================
@@ -70,81 +113,174 @@ def corner_setup(arguments):
     return folder, corner, {"SPICE_USERINIT_DIR": str(ROOT / "dev")}
 
 
+# =============================================================================
+# Deck of one run
+# =============================================================================
+
+@dataclass
+class Run:
+    name:       str
+    code:       int                 # forced code 10k + f
+    tmax:       float               # largest time step
+    stop:       float               # last simulated instant, if done never rises
+    held_edges: int = 0             # done rises after lock holds this many lclk edges; 0: never
+
+
+def done_cards(held_edges):
+    """Node done, which ends the run once lock has held for held_edges lclk edges."""
+    if held_edges == 0:
+        return "Vdone done 0 0\n"
+    lines = []
+    for index in range(1, held_edges + 1):
+        lines.append(f"Ahold{index} d_held{index - 1} d_lclk d_zero d_zero d_count{index} "
+                     f"d_count{index}_n end_flop\n")
+        lines.append(f"Aheld{index} [d_count{index} d_lock] d_held{index} end_and\n")
+    lines[0] = lines[0].replace("d_held0", "d_lock")
+    lines += [f"Adone [d_held{held_edges}] [done] to_done\n",
+              "Azero d_zero logic_zero\n",
+              ".model to_done dac_bridge(out_low=0 out_high=1 t_rise=10p t_fall=10p)\n",
+              ".model end_and  d_and(rise_delay=1e-11 fall_delay=1e-11)\n",
+              ".model end_flop d_dff(clk_delay=1e-11 set_delay=1e-11 reset_delay=1e-11)\n"]
+    return "".join(lines)
+
+
 def clock_pwl(common, stop):
-    """Trapezoid differential clock."""
-    period = 1 / FIN
+    """Trapezoid differential clock, starting low."""
     high, low = common + SWING / 2, common - SWING / 2
     positive, negative = [(0.0, low)], [(0.0, high)]
-    edge = period / 4
+    edge = PERIOD / 4
     rising = True
     while edge < stop:
-        start = edge
         before, after = (low, high) if rising else (high, low)
-        positive += [(start, before), (start + EDGE, after)]
-        negative += [(start, after), (start + EDGE, before)]
-        edge += period / 2
+        positive += [(edge, before), (edge + EDGE, after)]
+        negative += [(edge, after), (edge + EDGE, before)]
+        edge += PERIOD / 2
         rising = not rising
     return positive, negative
 
 
-def pwl_card(name, node, points):
-    """Clock levels are written against vcc, so the input follows the supply ramp."""
+def pwl_card(name, node, reference, points):
     words = " ".join(f"{t:.6e} {v:.5f}" for t, v in points)
-    return f"V{name} {node} vcc pwl({words})\n"
+    return f"V{name} {node} {reference} pwl({words})\n"
 
 
-def bits(value, width):
-    return [(value >> index) & 1 for index in reversed(range(width))]
+def bracket(nodes, indent="+       "):
+    lines, line = [], ""
+    for node in nodes:
+        if len(line) + len(node) > 70:
+            lines.append(indent + line.rstrip())
+            line = ""
+        line += node + " "
+    lines.append(indent + line.rstrip())
+    return "\n".join(lines)
 
 
-def write_setup(folder, corner, preset, stop=STOP):
-    coarse, fine = divmod(preset, 10)
+def cosim_cards(code):
+    """The wrapper's instance, its constant inputs and its model."""
+    levels = forced_levels(code)
+    cards = []
+    for name, value in levels.items():
+        width = sum(1 for pin in COSIM_INPUTS if re.fullmatch(rf"{name}\d+", pin))
+        if not 0 <= value < 2 ** width:
+            raise SystemExit(f"loop.py: {name} = {value} does not fit {width} bits")
+        for bit in range(width):
+            level = "logic_one" if (value >> bit) & 1 else "logic_zero"
+            cards.append(f"A{name}{bit} d_{name}{bit} {level}\n")
+    driven = set(ANALOG_INPUTS) | {pin for pin in COSIM_INPUTS
+                                   if re.sub(r"\d+$", "", pin) in levels}
+    undriven = [pin for pin in COSIM_INPUTS if pin not in driven]
+    if undriven:
+        raise SystemExit("loop.py: wrapper inputs with no driver: " + " ".join(undriven))
+    cards.append(".model logic_one d_pullup\n.model logic_zero d_pulldown\n")
+
+    if not VVP.is_file():
+        raise SystemExit(f"loop.py: {VVP} is missing; run make first")
+    cards.append("Alogic\n+     [\n" + bracket("d_" + pin for pin in COSIM_INPUTS) + " ]\n"
+                 "+     [\n" + bracket("d_" + pin for pin in COSIM_OUTPUTS) + " ] deskew\n")
+    cards.append(f'.model deskew d_cosim simulation="ivlng" sim_args=["{VVP}"]\n')
+    return cards
+
+
+def write_setup(folder, run):
     lines = [f'.include "{ROOT / "spice" / level}.spice"\n' for level in LEVELS]
-    lines.append(f".param ramp={RAMP:.4e}\n")
     lines.append(f'.include "{Path(os.environ["PDK_ROOT"]) / STDCELLS}"\n')
 
-    # input clock
-    positive, negative = clock_pwl(-0.3, stop)
-    lines += [pwl_card("ckin_p", "ckin_sp", positive), pwl_card("ckin_n", "ckin_sn", negative)]
+    lines.append(f".param ramp={RAMP:.4e}\n")
 
-    # reset, preset code and latency as logic levels
+    # input clock, levels against vcc
+    positive, negative = clock_pwl(-0.3, run.stop)
+    lines += [pwl_card("ckin_p", "ckin_sp", "vcc", positive),
+              pwl_card("ckin_n", "ckin_sn", "vcc", negative)]
+
+    # reset, forced code and logic
     lines.append(f"Vrst rst_n 0 pwl(0 0 {RESET_END:.4e} 0 {RESET_END + 100e-12:.4e} {{vddl}})\n")
-    levels = bits(coarse, 5) + bits(fine, 4) + bits(LATENCY, 3)
-    names = [f"d_pk{i}" for i in range(4, -1, -1)] + [f"d_pf{i}" for i in range(3, -1, -1)] \
-        + [f"d_lat{i}" for i in range(2, -1, -1)]
-    for name, level in zip(names, levels):
-        lines.append(f"A{name} {name} {'logic_one' if level else 'logic_zero'}\n")
-    lines.append(".model logic_one d_pullup\n.model logic_zero d_pulldown\n")
-    vvp = ROOT / "build" / "rtl" / "deskew_cosim.vvp"
-    if not vvp.is_file():
-        raise SystemExit(f"loop.py: {vvp} is missing; run make first")
-    lines.append(f'.model deskew d_cosim simulation="ivlng" sim_args=["{vvp}"]\n')
+    lines += cosim_cards(run.code)
 
-    # transient
-    lines.append(".save v(ckin_p) v(ckin_n) v(ckout_p) v(ckout_n) v(host_p) v(host_n) v(ckpd_p)"
-                 " v(ckpd_n) v(fb_p) v(fb_n) i(Vcc) i(Vdvdd) v(vcc) v(dvdd) v(code) v(lock) v(lclk) v(vbt) v(early)\n")
-    lines.append(f".tran 1p {stop:.4e} 0 {TIME_MAX:.4e} uic\n")
+    lines.append(done_cards(run.held_edges))
+    lines.append(f".tran 1p {run.stop:.4e} 0 {run.tmax:.4e} uic\n")
     (folder / "setup.spice").write_text("".join(lines))
 
+    deck = (ROOT / "benches" / "loop.sp").read_text()
+    for name in ("header", "cells"):
+        deck = deck.replace(f".include {name}.spice", f'.include "{folder.parent / name}.spice"')
+    (folder / "loop.sp").write_text(deck)
+
 
 # =============================================================================
-# Simulation and figures
+# Simulation
 # =============================================================================
 
-def simulate(folder, environment):
-    shutil.copy(ROOT / "benches" / "loop.sp", folder / "loop.sp")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+FATAL = re.compile(r"(?m)^(Error|ERROR|Fatal).*|simulation\(s\) aborted|Timestep too small"
+                   r"|Transient solution failed|doAnalyses: TRAN: .*")
+INTERRUPT = re.compile(r"(?m)^doAnalyses: (.*)$")
+
+
+class RunFailed(Exception):
+    pass
+
+
+def cpu_minutes(usage):
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+def check_end(text, waves_path, stop):
+    """The run must reach its stop, or end where done rose.
+
+    When done rises, ngspice interrupts the transient and reports a pause or,
+    in some runs, too many iterations, so an interrupted run counts only when
+    its last point has done high.
+    """
+    waves = loopmeas.read_waveforms(waves_path)
+    loopmeas.require(waves, ("time", "done_v"))
+    end = waves["time"][-1]
+    interrupt = INTERRUPT.search(text)
+    if interrupt or end < stop * (1 - 1e-6):
+        if waves["done_v"][-1] <= 0.5:
+            what = interrupt[0] if interrupt else "the transient ended early"
+            raise RunFailed(f"{what} at {end * 1e9:.1f} ns of {stop * 1e9:.1f} ns "
+                            "with done low")
+        if interrupt and interrupt[1].strip() not in (
+                "pause requested", "Too many iterations without convergence"):
+            raise RunFailed(interrupt[0])
+
+
+def simulate(folder, environment, stop):
+    """One ngspice process in its own folder; returns its CPU minutes."""
     with open(folder / "loop.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT, env=os.environ | environment)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        process = subprocess.Popen(["ngspice", "-b", "loop.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT, env=os.environ | environment)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     text = (folder / "loop.log").read_text(errors="replace")
-    fatal = re.search(r"(?m)^(Error|ERROR|Fatal).*|simulation\(s\) aborted|Timestep too small"
-                      r"|Transient solution failed", text)
-    if done.returncode != 0 or fatal or not (folder / "waves.txt").is_file():
-        reason = fatal[0] if fatal else f"exit code {done.returncode}"
-        raise SystemExit(f"loop.py: ngspice failed at {folder}: {reason}")
-    return (after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime) / 60
+    fatal = FATAL.search(text)
+    if process.returncode != 0 or fatal or not (folder / "waves.txt").is_file():
+        reason = fatal[0] if fatal else f"exit code {process.returncode}"
+        raise RunFailed(f"ngspice failed in {folder}: {reason}")
+    try:
+        check_end(text, folder / "waves.txt", stop)
+    except loopmeas.MeasurementError as error:
+        raise RunFailed(f"ngspice run in {folder}: {error}")
+    return cpu_minutes(usage)
 
 
 def rename_vectors(path):
@@ -152,69 +288,391 @@ def rename_vectors(path):
     with open(path) as handle:
         header = handle.readline()
         rest = handle.read()
-    header = re.sub(r"\b(code|lock|lclk)_v\b", r"\1", header)
+    header = re.sub(r"\b(code|lock|lost|lclk|early|vbt)_v\b", r"\1", header)
     path.write_text(header + rest)
 
 
-def figures(folder, corner, preset):
-    waves = folder / "waves.txt"
-    rename_vectors(waves)
-    arguments = ["--period", f"{1 / FIN:.6e}", "--window", f"{LOCK_WINDOW[0]:.6e}",
-                 f"{LOCK_WINDOW[1]:.6e}"]
-    found = dict(loopmeas.measure(loopmeas.parse_arguments([str(waves), *arguments])))
-    data = loopmeas.read_waveforms(waves)
-    lclk = loopmeas.crossings(data["time"], data["lclk"], 0.6, "rise")
-    settled = loopmeas.code_samples(data["time"], data["code"],
-                                    lclk[(lclk > LOCK_WINDOW[0]) & (lclk < LOCK_WINDOW[1])])
-    found["preset_offset_codes"] = float(abs(round(settled.mean()) - LOCK_CODE[corner]))
-    return found, data
+def waveforms(folder):
+    rename_vectors(folder / "waves.txt")
+    waves = loopmeas.read_waveforms(folder / "waves.txt")
+    loopmeas.require(waves, loopmeas.VECTORS)
+    return waves
 
 
-def plot(data, path):
+# =============================================================================
+# Runs of the corner
+# =============================================================================
+
+def lclk_edge_time(count):
+    """Latest time of lclk edge count, the first edge after reset being edge 1."""
+    return FIRST_LCLK + (count - 1) * LCLK
+
+
+def correction_run(code):
+    """Forced code outside the pair, until just after its second correction."""
+    # At 6.2 ps this run stops at 110 ns with a time step too small in the
+    # CML divider's level shifter, so it takes 5 ps.
+    stop = lclk_edge_time(LOAD_EDGE + CORRECTIONS * DECISION) + 0.8 * LCLK
+    return Run("correction", code + START_OFFSET, CORRECTION_STEP, stop)
+
+
+def window_run(code):
+    """Forced code in the pair, until half a window after lock."""
+    # Lock comes on the second decision from a code in the pair, and one
+    # decision later from a neighbour of the pair. The run ends by itself once
+    # lock has held for HELD_EDGES edges; the stop bounds a run that never locks.
+    stop = lclk_edge_time(LOAD_EDGE + (2 + SPARE_DECISIONS) * DECISION) + WINDOW_HALF \
+        + 0.5 * LCLK
+    return Run("window", code, TIME_STEP, stop, HELD_EDGES)
+
+
+def start_run(folder, run, environment, results):
+    """Thread body: simulate one run and keep its CPU time or its failure."""
+    run_folder = folder / run.name
+    run_folder.mkdir(exist_ok=True)
+    for stale in ("waves.txt", "loop.log"):
+        (run_folder / stale).unlink(missing_ok=True)
+    try:
+        write_setup(run_folder, run)
+        results[run.name] = {"cpu_minutes": simulate(run_folder, environment, run.stop)}
+    except (RunFailed, SystemExit) as error:
+        results[run.name] = {"error": str(error)}
+
+
+def settling_run(folder, parameter_file, corner, code, cycles, results):
+    """Thread body: the settling run of benches/settle.py."""
+    try:
+        import settle
+    except ImportError:
+        results["settling"] = {"error": "benches/settle.py is not there"}
+        return
+    # A SystemExit inside a thread would end it silently, so every exception
+    # is kept as the run's failure.
+    try:
+        results["settling"] = dict(settle.run(corner, parameter_file, code, cycles,
+                                              folder / "settling"))
+    except BaseException as error:
+        results["settling"] = {"error": f"settling run: {type(error).__name__}: {error}"}
+
+
+def block_benches(folder, corner, environment):
+    """benches/characterise.py at the corner; the parameter file and CPU minutes."""
+    script = ROOT / "benches" / "characterise.py"
+    if not script.is_file():
+        raise SystemExit("loop.py: benches/characterise.py is not there, so the block "
+                         "benches can't run (use --params while developing)")
+    parameter_file = folder / "params.txt"
+    with open(folder / "characterise.log", "w") as log:
+        process = subprocess.Popen([sys.executable, str(script), "--corner", corner,
+                                    "--fin", f"{FIN:.6g}", "--out", str(parameter_file)],
+                                   cwd=ROOT,
+                                   stdout=log, stderr=subprocess.STDOUT,
+                                   env=os.environ | environment)
+        _, status, usage = os.wait4(process.pid, 0)
+    if os.waitstatus_to_exitcode(status) != 0 or not parameter_file.is_file():
+        raise SystemExit(f"loop.py: block benches failed, see {folder / 'characterise.log'}")
+    return parameter_file, cpu_minutes(usage)
+
+
+def lock_presets(parameter_file):
+    """Lock code 10k + f, its N and the detector offset from the corner's parameter file."""
+    import characterise
+    try:
+        params = characterise.read_params(parameter_file)
+        code, cycles = characterise.lock_code(params, FIN)
+    except characterise.CharacteriseError as error:
+        raise SystemExit(f"loop.py: {error}")
+    return int(code), int(cycles), params["pd_offset_ps"] * 1e-12
+
+
+def model_settling(parameter_file):
+    """Settling time of the model around the real logic after the same period
+    step (50 / N ps at 1.6 GHz, from lock), on the same parameters, in ns."""
+    import logic
+    label = "model_step"
+    try:
+        logic.build()
+        command = [str(ROOT / logic.BINARY), "+case=period_step", f"+label={label}",
+                   f"+params={parameter_file}", f"+lclk_limit={logic.LCLK_LIMIT}"]
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise RunFailed(f"the model's period step exited with {result.returncode}")
+        found, failures, notes = logic.parse_case(result.stdout + result.stderr, label)
+    except logic.BenchError as error:
+        raise RunFailed(f"the model's period step: {error}")
+    if failures:
+        raise RunFailed("the model's period step failed its checks: " + "; ".join(notes))
+    return found[f"{label}_settle_ns"]
+
+
+# =============================================================================
+# Figures of the transistor runs
+# =============================================================================
+
+def edges(waves):
+    time = waves["time"]
+    rise = {name: loopmeas.crossings(time, waves[name])
+            for name in ("ckin", "ckout", "host", "ckpd", "fb")}
+    rise["lclk"] = loopmeas.crossings(time, waves["lclk"], 0.5 * waves["vdd_v"])
+    rise["lclk"] = rise["lclk"][rise["lclk"] > RESET_END]
+    return rise
+
+
+def logic_moves(waves, rise, forced):
+    """Moves of the logic after the forced code has loaded, with their codes."""
+    codes = loopmeas.codes_per_cycle(waves["time"], waves["code"], rise["lclk"], LCLK / 2)
+    loaded = np.nonzero(codes == forced)[0]
+    if loaded.size == 0:
+        raise loopmeas.MeasurementError(f"the forced code {forced} never loaded")
+    moves = [move for move in loopmeas.code_moves(codes) if move[0] > loaded[0]]
+    return codes[loaded[0]:], moves, rise["lclk"][loaded[0]]
+
+
+def judged_moves(waves, rise, moves, offset, start):
+    """Each move with the error at the pins over its samples, from the load edge on."""
+    fb_times, errors = loopmeas.pin_errors(rise["ckpd"], rise["fb"], PERIOD,
+                                           start, waves["time"][-1])
+    judged = []
+    for move in moves:
+        error = loopmeas.decision_error(move, rise["lclk"], fb_times, errors, SAMPLE_EDGES,
+                                        4 * PERIOD)
+        judged.append((move, error, loopmeas.follows_detector(move, error, offset)))
+    return judged
+
+
+def correction_figures(folder, forced, offset):
+    waves = waveforms(folder)
+    rise = edges(waves)
+    counts = loopmeas.lclk_counts(rise["ckin"], rise["lclk"])
+    codes, moves, loaded = logic_moves(waves, rise, forced)
+    judged = judged_moves(waves, rise, moves[:CORRECTIONS], offset, loaded)
+    found = {
+        "correction_start_code":     forced,
+        "correction_lclk_cycles_min": int(counts.min()),
+        "correction_lclk_cycles_max": int(counts.max()),
+        "correction_moves":          len(moves),
+        "correction_follow":         int(all(ok for _, _, ok in judged)),
+    }
+    for index, (move, error, _) in enumerate(judged, 1):
+        found[f"correction_move{index}_steps"] = move[2] - move[1]
+        found[f"correction_move{index}_error_ps"] = error * 1e12
+    passed = (counts.min() == counts.max() == loopmeas.LCLK_DIVIDE
+              and len(judged) == CORRECTIONS and found["correction_follow"] == 1)
+    return found, passed, (waves, rise, judged, loaded)
+
+
+def window_figures(folder, forced, offset, lock_code):
+    waves = waveforms(folder)
+    time = waves["time"]
+    end = time[-1]
+    rise = edges(waves)
+    threshold = 0.5 * waves["vdd_v"]
+    lock_at, held = loopmeas.held_from_rise(time, waves["lock"], threshold, end)
+    if lock_at is None:
+        raise loopmeas.MeasurementError("lock is never asserted")
+    start, stop = lock_at - WINDOW_HALF, min(lock_at + WINDOW_HALF, end)
+    if stop - lock_at < 0.9 * WINDOW_HALF:
+        raise loopmeas.MeasurementError("the run ends before the lock window does")
+    codes, moves, loaded = logic_moves(waves, rise, forced)
+    judged = judged_moves(waves, rise, moves, offset, loaded)
+    window_codes = loopmeas.code_samples(time, waves["code"],
+                                         rise["lclk"][(rise["lclk"] > start) &
+                                                      (rise["lclk"] < stop)])
+    if window_codes.size < 2:
+        raise loopmeas.MeasurementError("fewer than two lclk edges in the lock window")
+    supply = waves["ivcc"] * waves["vcc_v"] + waves["ivdd"] * waves["vdd_v"]
+    found = {
+        "static_error_ps":   abs(loopmeas.static_error(rise["ckpd"], rise["fb"], PERIOD,
+                                                       start, stop, end)) * 1e12,
+        "dj_pp_ps":          loopmeas.jitter_pp(rise["ckin"], rise["ckout"], PERIOD,
+                                                start, stop, end) * 1e12,
+        "code_spread_steps": int(window_codes.max() - window_codes.min()),
+        "power_mw":          loopmeas.mean_power(time, supply, start, stop) * 1e3,
+        "ckin_to_host_ps":   loopmeas.input_to_host(rise["ckin"], rise["host"], PERIOD,
+                                                    start, stop, end) * 1e12,
+        "preset_offset_codes": float(window_codes.mean() - lock_code),
+        "window_lock_ns":    lock_at * 1e9,
+        "window_lock_held":  int(held),
+        "window_moves":      len(moves),
+        "window_follow":     int(all(ok for _, _, ok in judged)),
+        "window_codes_spread": int(codes.max() - codes.min()),
+    }
+    if found["power_mw"] < 0:
+        raise loopmeas.MeasurementError("mean power is negative, so a supply current "
+                                        "has the wrong sign")
+    pair = (int(codes.min()), int(codes.max()))
+    passed = (held and found["window_follow"] == 1 and pair[1] - pair[0] == 1
+              and np.unique(window_codes).size == 2)
+    return found, passed, (waves, rise, judged, loaded, (start, stop), pair)
+
+
+# =============================================================================
+# Plots
+# =============================================================================
+
+def plot_code(path, waves, rise, judged, loaded, title, window=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    time = data["time"] * 1e9
-    figure, axis = plt.subplots(figsize=(6.4, 3.2), dpi=100)
-    axis.plot(time, data["code"], linewidth=1.0, label="code 10k + f")
-    axis.axvspan(LOCK_WINDOW[0] * 1e9, LOCK_WINDOW[1] * 1e9, color="grey", alpha=0.15)
-    # Zoom on the codes after the preset lands; the reset code 0 is off the scale.
-    top = data["code"].max()
-    axis.set_ylim(top - 8, top + 2)
-    axis.set_xlabel("time (ns)")
-    axis.set_ylabel("code")
-    axis.set_title("Closed loop on transistors, 1.6 GHz, typical (schematic)")
-    axis.grid(alpha=0.3)
+    time = waves["time"] * 1e9
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.6), dpi=100,
+                                          gridspec_kw={"height_ratios": [3, 2]})
+
+    # code, moves and lock
+    upper.plot(time, waves["code"], linewidth=1.0, label="code 10k + f")
+    labels = {True: "move as the detector asks", False: "move against the detector"}
+    for (edge, _, after), _, follows in judged:
+        upper.plot(rise["lclk"][edge] * 1e9, after, "o" if follows else "x",
+                   color="tab:green" if follows else "tab:red", markersize=5,
+                   label=labels.pop(follows, None))
+    lock = waves["lock"] > 0.5 * waves["vdd_v"]
+    if lock.any():
+        upper.axvline(time[np.argmax(lock)], color="tab:green", linewidth=1.0,
+                      label="lock asserted")
+    shown = waves["code"][waves["time"] > loaded + LCLK / 2]
+    upper.set_ylim(shown.min() - 1.5, shown.max() + 1.5)
+    upper.set_ylabel("code")
+    upper.set_title(title, fontsize=10)
+
+    # error at the detector pins
+    fb_times, errors = loopmeas.pin_errors(rise["ckpd"], rise["fb"], PERIOD,
+                                           loaded - LCLK, waves["time"][-1])
+    lower.plot(fb_times * 1e9, errors * 1e12, linewidth=0.8, color="tab:purple")
+    lower.axhline(0, color="black", linewidth=0.6)
+    lower.set_ylim(-30, 30)
+    lower.set_ylabel("fb - ck_pd (ps)")
+    lower.set_xlabel("time (ns)")
+
+    for axis in (upper, lower):
+        axis.set_xlim((loaded - LCLK) * 1e9, time[-1])
+        axis.grid(alpha=0.3)
+        if window:
+            axis.axvspan(window[0] * 1e9, window[1] * 1e9, color="grey", alpha=0.15,
+                         label="lock window" if axis is upper else None)
+    upper.legend(loc="lower left", fontsize=8)
     figure.tight_layout()
     figure.savefig(path)
+    plt.close(figure)
+
+
+# =============================================================================
+# Bench
+# =============================================================================
+
+def settling_figures(result):
+    """The settling run's numeric figures, each under a name of that run."""
+    found = {}
+    for name, value in result.items():
+        if name == "cpu_minutes" or isinstance(value, bool) or \
+                not isinstance(value, (int, float)):
+            continue
+        found[name if name.startswith("settl") else f"settling_{name}"] = value
+    return found
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        text = str(value) if isinstance(value, int) else f"{value:.4g}"
+        print(f"{name} = {text}")
 
 
 def main():
     parser = argparse.ArgumentParser(prog="loop.py")
     parser.add_argument("--corner", default="tt", choices=("tt", "slow", "fast"))
-    parser.add_argument("--plot", metavar="PNG")
-    parser.add_argument("--preset", type=int, help="development: preset code 10k + f")
-    parser.add_argument("--stop", type=float, help="development: simulate only this long, in ns")
+    parser.add_argument("--params", metavar="FILE",
+                        help="development: take this parameter file, no block benches")
+    parser.add_argument("--runs", nargs="+", choices=("settling", "correction", "window"),
+                        default=["settling", "correction", "window"])
+    parser.add_argument("--plot-lock", metavar="PNG")
+    parser.add_argument("--plot-correction", metavar="PNG")
     arguments = parser.parse_args()
 
     folder, corner, environment = corner_setup(arguments)
-    preset = LOCK_CODE[corner] if arguments.preset is None else arguments.preset
-    if arguments.stop:
-        write_setup(folder, corner, preset, arguments.stop * 1e-9)
-        simulate(folder, environment)
-        return
-    write_setup(folder, corner, preset)
-    cpu_minutes = simulate(folder, environment)
-    try:
-        found, data = figures(folder, corner, preset)
-    except loopmeas.MeasurementError as error:
-        raise SystemExit(f"loop.py: {error}")
-    found["cpu_minutes"] = cpu_minutes
-    for name, value in found.items():
-        print(f"{name} = {value:.4g}")
-    if arguments.plot:
-        plot(data, arguments.plot)
+    figures = {}
+
+    # block benches and presets
+    if arguments.params:
+        parameter_file = Path(arguments.params).resolve()
+    else:
+        parameter_file, figures["cpu_minutes_block_benches"] = block_benches(
+            folder, corner, environment)
+    code, cycles, offset = lock_presets(parameter_file)
+    figures["lock_code"] = code
+    figures["lock_n"] = cycles
+
+    # three runs side by side, one ngspice thread each
+    runs = {"correction": correction_run(code), "window": window_run(code)}
+    results, threads = {}, []
+    for name in arguments.runs:
+        if name == "settling":
+            body = (settling_run, (folder, parameter_file, corner, code, cycles, results))
+        else:
+            body = (start_run, (folder, runs[name], environment, results))
+        threads.append(threading.Thread(target=body[0], args=body[1]))
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+
+    # figures of each run
+    failures, passed = [], {}
+    for name in arguments.runs:
+        result = results.get(name, {"error": f"{name} run: ended with no result"})
+        if "error" in result:
+            failures.append(result["error"])
+            continue
+        figures[f"cpu_minutes_{name}"] = result["cpu_minutes"]
+        try:
+            if name == "correction":
+                found, passed[name], detail = correction_figures(
+                    folder / name, runs[name].code, offset)
+                if arguments.plot_correction:
+                    plot_code(arguments.plot_correction, *detail,
+                              f"Correction run, {corner}, 1.6 GHz (schematic)")
+            elif name == "window":
+                found, passed[name], detail = window_figures(
+                    folder / name, runs[name].code, offset, code)
+                window_detail = detail
+                if arguments.plot_lock:
+                    plot_code(arguments.plot_lock, *detail[:4],
+                              f"Lock-window run, {corner}, 1.6 GHz (schematic)", detail[4])
+            else:
+                found = settling_figures(result)
+                passed[name] = result.get("settled") == 1
+                if not passed[name]:
+                    print(f"loop.py: settling run: {result.get('reason')}", file=sys.stderr)
+        except loopmeas.MeasurementError as error:
+            failures.append(f"{name} run: {error}")
+            continue
+        figures.update(found)
+
+    # correction start against the pair the window run held
+    if "correction" in passed and "window" in passed:
+        low, high = window_detail[5]
+        start = runs["correction"].code
+        outside = low - start if start < low else start - high if start > high else 0
+        figures["correction_start_outside_codes"] = outside
+        passed["correction"] = passed["correction"] and outside >= 2
+
+    # model against transistors
+    if "settling" in passed and np.isfinite(figures.get("settle_ns", np.nan)):
+        try:
+            model = model_settling(parameter_file)
+            figures["model_settle_ns"] = model
+            figures["settle_error_pct"] = abs(model / figures["settle_ns"] - 1) * 100
+        except RunFailed as error:
+            failures.append(f"model: {error}")
+
+    for name, ok in passed.items():
+        figures[f"{name}_ok"] = int(ok)
+    if set(arguments.runs) == {"settling", "correction", "window"}:
+        figures["locked"] = int(not failures and all(passed.values()))
+    print_figures(figures)
+    for failure in failures:
+        print(f"loop.py: {failure}", file=sys.stderr)
+    if failures:
+        sys.exit(1)
 
 
 if __name__ == "__main__":

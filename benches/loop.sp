@@ -4,9 +4,9 @@ tubule-deskew closed loop on transistors at 1.6 GHz
 * =============================================================================
 
 * header.spice and cells.spice hold the corner's models and the leaf cells.
-* setup.spice is written by loop.py in the run folder: the SPICE levels, the
-* input clock with its phase step, the preset code, the logic's build and the
-* transient.
+* setup.spice is written by loop.py for each run: the SPICE levels, supply
+* ramp, input clock, reset, the forced code, the logic's d_cosim instance and
+* the transient.
 .include header.spice
 .include cells.spice
 .include setup.spice
@@ -18,7 +18,8 @@ tubule-deskew closed loop on transistors at 1.6 GHz
 * -----------------------------------------------------------------------------
 
 * The run starts from power-up, because ngspice finds no operating point for
-* the whole loop (gmin, source stepping and transient op all fail). The 1.2 V
+* the whole loop (gmin, source stepping and transient op all fail) and a
+* start from preset bias voltages fails at its first time points. The 1.2 V
 * rail is dvdd: a node named vdd inside a subcircuit is replaced by the corner
 * parameter vdd, which is the 2.5 V supply.
 Vcc      vcc      0    pwl(0 0 {ramp} {vdd})
@@ -103,25 +104,23 @@ Xcdiv    dv lclk dvdd gnd cmosdiv4
 Ain      [lclk rst_n early] [d_lclk d_rst_n d_early] to_logic
 .model to_logic adc_bridge(in_low={vddl/2} in_high={vddl/2})
 
-Alogic [ d_lclk d_rst_n d_early d_pk4 d_pk3 d_pk2 d_pk1 d_pk0 d_pf3 d_pf2 d_pf1
-+       d_pf0 d_lat2 d_lat1 d_lat0 ]
-+      [ d_en29 d_en28 d_en27 d_en26 d_en25 d_en24 d_en23 d_en22 d_en21 d_en20
-+       d_en19 d_en18 d_en17 d_en16 d_en15 d_en14 d_en13 d_en12 d_en11 d_en10 d_en9
-+       d_en8 d_en7 d_en6 d_en5 d_en4 d_en3 d_en2 d_en1 d_en0 d_se14 d_se13 d_se12
-+       d_se11 d_se10 d_se9 d_se8 d_se7 d_se6 d_se5 d_se4 d_se3 d_se2 d_se1 d_se0
-+       d_so14 d_so13 d_so12 d_so11 d_so10 d_so9 d_so8 d_so7 d_so6 d_so5 d_so4 d_so3
-+       d_so2 d_so1 d_so0 d_th9 d_th8 d_th7 d_th6 d_th5 d_th4 d_th3 d_th2 d_th1
-+       d_th0 d_rg1 d_rg0 d_lock d_lost d_c4 d_c3 d_c2 d_c1 d_c0 d_f3 d_f2 d_f1 d_f0 ] deskew
+* The logic's d_cosim instance is in setup.spice, with its pin order.
 
 * Code pins through kit buffers
-Apins [ d_en0 d_en1 d_en2 d_en3 d_en4 d_en5 d_en6 d_en7 d_en8 d_en9 d_en10 d_en11
+Apins
++     [
++       d_en0 d_en1 d_en2 d_en3 d_en4 d_en5 d_en6 d_en7 d_en8 d_en9 d_en10 d_en11
 +       d_en12 d_en13 d_en14 d_en15 d_en16 d_en17 d_en18 d_en19 d_en20 d_en21 d_en22
-+       d_en23 d_en24 d_en25 d_en26 d_en27 d_en28 d_en29 d_se0 d_se1 d_se2 d_se3
-+       d_se4 d_se5 d_se6 d_se7 d_se8 d_se9 d_se10 d_se11 d_se12 d_se13 d_se14 d_so0
-+       d_so1 d_so2 d_so3 d_so4 d_so5 d_so6 d_so7 d_so8 d_so9 d_so10 d_so11 d_so12
-+       d_so13 d_so14 d_th0 d_th1 d_th2 d_th3 d_th4 d_th5 d_th6 d_th7 d_th8 d_th9
-+       d_rg0 d_rg1 ]
-+     [ en0_l en1_l en2_l en3_l en4_l en5_l en6_l en7_l en8_l en9_l en10_l en11_l
++       d_en23 d_en24 d_en25 d_en26 d_en27 d_en28 d_en29 d_sel_even0 d_sel_even1
++       d_sel_even2 d_sel_even3 d_sel_even4 d_sel_even5 d_sel_even6 d_sel_even7
++       d_sel_even8 d_sel_even9 d_sel_even10 d_sel_even11 d_sel_even12 d_sel_even13
++       d_sel_even14 d_sel_odd0 d_sel_odd1 d_sel_odd2 d_sel_odd3 d_sel_odd4
++       d_sel_odd5 d_sel_odd6 d_sel_odd7 d_sel_odd8 d_sel_odd9 d_sel_odd10
++       d_sel_odd11 d_sel_odd12 d_sel_odd13 d_sel_odd14 d_therm0 d_therm1 d_therm2
++       d_therm3 d_therm4 d_therm5 d_therm6 d_therm7 d_therm8 d_therm9 d_region0
++       d_region1 ]
++     [
++       en0_l en1_l en2_l en3_l en4_l en5_l en6_l en7_l en8_l en9_l en10_l en11_l
 +       en12_l en13_l en14_l en15_l en16_l en17_l en18_l en19_l en20_l en21_l en22_l
 +       en23_l en24_l en25_l en26_l en27_l en28_l en29_l sel_even0_l sel_even1_l
 +       sel_even2_l sel_even3_l sel_even4_l sel_even5_l sel_even6_l sel_even7_l
@@ -210,8 +209,9 @@ Xbuf_region1      region1     region1_l      dvdd gnd sg13g2_buf_1
 * Observation: code 10k + f in volts, and the lock flag
 * -----------------------------------------------------------------------------
 
-Aseen    [d_c4 d_c3 d_c2 d_c1 d_c0 d_f3 d_f2 d_f1 d_f0 d_lock]
-+        [c4 c3 c2 c1 c0 f3 f2 f1 f0 lock] to_seen
+Aseen    [d_coarse4 d_coarse3 d_coarse2 d_coarse1 d_coarse0
++         d_fine3 d_fine2 d_fine1 d_fine0 d_lock d_lost]
++        [c4 c3 c2 c1 c0 f3 f2 f1 f0 lock lost] to_seen
 .model to_seen dac_bridge(out_low=0 out_high=1 t_rise=50p t_fall=50p)
 Bcode    code 0 v = 10 * (16 * v(c4) + 8 * v(c3) + 4 * v(c2) + 2 * v(c1) + v(c0))
 +                 + 8 * v(f3) + 4 * v(f2) + 2 * v(f1) + v(f0)
@@ -220,7 +220,12 @@ Bcode    code 0 v = 10 * (16 * v(c4) + 8 * v(c3) + 4 * v(c2) + 2 * v(c1) + v(c0)
 * Run
 * -----------------------------------------------------------------------------
 
+.save v(ckin_p) v(ckin_n) v(ckout_p) v(ckout_n) v(host_p) v(host_n) v(ckpd_p) v(ckpd_n)
++     v(fb_p) v(fb_n) i(Vcc) i(Vdvdd) v(vcc) v(dvdd) v(vbt) v(code) v(lock) v(lost)
++     v(lclk) v(early) v(done)
+
 .control
+stop when v(done) > 0.5
 run
 let ckin   = v(ckin_p) - v(ckin_n)
 let ckout  = v(ckout_p) - v(ckout_n)
@@ -231,12 +236,16 @@ let ivcc   = -i(Vcc)
 let ivdd   = -i(Vdvdd)
 let vcc_v  = v(vcc)
 let vdd_v  = v(dvdd)
+let vbt_v  = v(vbt)
 let code_v = v(code)
 let lock_v = v(lock)
+let lost_v = v(lost)
 let lclk_v = v(lclk)
+let early_v = v(early)
+let done_v = v(done)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt ckin ckout host ckpd fb ivcc ivdd vcc_v vdd_v code_v lock_v lclk_v
+wrdata waves.txt ckin ckout host ckpd fb ivcc ivdd vcc_v vdd_v vbt_v code_v lock_v lost_v lclk_v early_v done_v
 rusage totcputime
 quit
 .endc

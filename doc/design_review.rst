@@ -10,9 +10,10 @@ Design review
 
 The plan was reviewed twice before design work, by reading and arithmetic
 only. The first review gave findings R1 to R11 and the second gave cases S1
-to S5. Case S6 was found while the loop was built. Each row below gives the failing case, its severity, the fix taken (or
-the reason for none) and the test or run that covers it. A cover marked
-*pending* does not exist yet and stands in ``signoff/pending``.
+to S5. Case S6 was found while the loop was built. Each row below gives the
+failing case, its severity, the fix taken (or the reason for none) and the
+test or run that covers it. A cover marked *pending* does not exist yet and
+stands in ``signoff/pending``. Sections 2 and 3 hold the later reviews.
 
 .. list-table::
    :header-rows: 1
@@ -51,21 +52,21 @@ the reason for none) and the test or run that covers it. A cover marked
      - high
      - Seven-cycle start-up that ignores early; the model's detector holds
        its last value while fb is stopped.
-     - Logic-bench case with early stuck at 1 and then at 0. Pending (start-up
-       logic not built).
+     - Logic-bench case with early stuck at 1 and then at 0, from reset
+       (``r4_stuck``). Existing.
    * - R5
      - The scan down applies tap -1, which an unsigned code wraps to 31.
      - medium
      - Both scans saturate at the ends of the line.
-     - Logic-bench cases with the crossing at the first and last taps.
-       Pending.
+     - Logic-bench cases with the crossing at taps 0 to 3 and 26 to 29
+       (``r5_ends``). Existing.
    * - R6
      - A random early is declared locked after about 20 cycles.
      - medium
      - cal_fail for a latency outside 2 to 5 or no crossing; lock only after
        two decisions within two adjacent codes.
-     - Logic-bench case with a seeded random early. Pending (the lock rule is
-       built and tested in ``tests/logic``; cal_fail is not).
+     - Logic-bench case with a random early over twenty seeds, each ending
+       in cal_fail and never locking (``r6_coin``). Existing.
    * - R7
      - The level-shifted common mode leaves the c2c window at the crossings.
      - medium
@@ -93,25 +94,27 @@ the reason for none) and the test or run that covers it. A cover marked
      - CI time far over its aim, with the loop at the signoff time-out.
      - medium
      - CI budget of 210 CPU-minutes, loop at 15 CPU-minutes a corner.
-     - CPU time of the loop bench, printed as ``loop.cpu_minutes``.
-       Existing; the loop takes far more than its 15 CPU-minutes and stands
-       in ``signoff/pending`` (``loop_run_time``).
+     - CPU time of each run of the loop bench under a goal (section 2, L5).
+       Existing; the runs that miss their goals stand in
+       ``signoff/pending``.
    * - R11
      - The lock condition counted mux and interpolator twice, so a computed
        preset sat ten codes from the real lock.
      - low
      - d(k, f) is the line's interpolated point only; F holds the rest.
-     - Loop bench prints ``preset_offset_codes``, the distance from the
-       settled code to the code computed from the lock condition with the
-       block runs' delays. Existing; 0, 1 and 1 codes at tt, slow and fast
-       on the schematic.
+     - Loop bench prints ``preset_offset_codes``, the lock-window run's mean
+       code less the code computed from the lock condition with the block
+       runs' delays, under a goal of two codes either way. Existing.
    * - S1
      - At the slow corner the latency count reads the next half-cycle and
        gives L = 1, so start-up ends in cal_fail.
      - high
-     - Ignore early for four cycles after the turn; accept only L of 2 or 3.
-       To be built with the N-detector.
-     - Logic-bench cases at mid-range frequencies. Pending (not built).
+     - The latency count reads four samples after the two old ones on each
+       change and accepts L = 3 only (section 3, C1); the scan moves three
+       taps a position and stays within T/2 of the crossing for every sample
+       it reads (``doc/calibration.rst``).
+     - Logic-bench cases at the slow corner at 1.6 GHz and at typical at
+       1.45 GHz, and the sweep from 0.8 to 1.6 GHz. Existing.
    * - S2
      - A signed static error lets any early feedback pass a maximum-only
        row.
@@ -148,5 +151,186 @@ the reason for none) and the test or run that covers it. A cover marked
      - medium
      - The step that the loop must correct is a step of F or of the input
        period, applied with the model.
-     - ``dev/loop_behav.sp`` showed it. The comparison is pending with the
-       model (``loop_phase_step``).
+     - ``dev/loop_behav.sp`` showed it. The loop bench's settling run steps
+       the input period by 50 / N ps, and ``loop.settle_error_pct`` compares
+       its settling time with the model's on the same step. Existing.
+
+
+2. Review of the first loop and of the revised plan
+---------------------------------------------------
+
+The first loop on transistors was read and run at typical and at five supply
+and temperature conditions (findings L1 to L10), and the revised plan was
+read once more by arithmetic on its own figures (P1 to P5). The table below
+gives each finding with its fix and cover, in the same form as section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - L1
+     - The region load switches one tap late, so the carry from (19, 9) to
+       (20, 0) is a step of about 47.5 ps against a stage mean of 8 ps.
+     - high
+     - Region from tap 19 and tap 21, with the added load split over the
+       thermometer code across the boundary gap.
+     - Steps bench over every code and a decode test against the stage
+       table. Pending (``review_L1_S4``).
+   * - L2
+     - The loop bench started inside its lock pair, so a random detector
+       held lock in 163 of 200 runs of the same schedule.
+     - high
+     - The logic calibrates itself from reset (``doc/calibration.rst``), and
+       the loop bench's correction run starts at least two codes outside its
+       pair, computed from the block runs of the same corner.
+     - Correction run of the loop bench (first moves follow the detector's
+       sign) and the logic bench's random-early case over twenty seeds.
+       Existing.
+   * - L3
+     - Power is 82 mW against 60 mW, with the monitor still to come.
+     - high
+     - Re-plan of the unit tail and the copies.
+     - ``loop.power_mw`` at typical under a goal of 50 mW. Pending
+       (``deskew:spec:power``).
+   * - L4
+     - Line benches read self-heating drift and rise-only edges as delay.
+     - medium
+     - Block runs read at least 25 ns after power-up and average rising and
+       falling edges.
+     - The characterisation of the model and loop benches does so. The
+       steps bench's drift figure is pending (``review_L4``).
+   * - L5
+     - The loop run cost 60 to 72 CPU-minutes a corner.
+     - medium
+     - The specification's runs: settling with a behavioural line, mux,
+       interpolator and dividers, and two short runs on transistors.
+     - Each run's CPU minutes under a goal of 1.5 times its budget.
+       Existing; the three transistor runs miss their goals by about two
+       and stand in ``signoff/pending`` (``doc/cpu_time.rst``).
+   * - L6
+     - The flip-flop latch tails saturate at slow and cold.
+     - medium
+     - Lower base bias for the latch tails.
+     - Detector and divider benches at the crossings. Pending
+       (``review_L6``).
+   * - L7
+     - The summing-node swing collapses in the wide regions.
+     - medium
+     - A floor on the interpolator's output swing in every region.
+     - Steps bench figure under a goal. Pending (``review_L7``).
+   * - L8
+     - Cell swing, host-path residual, preset offset and CPU time were
+       printed but bounded by nothing.
+     - medium
+     - Project goals on each.
+     - The goals in ``signoff/deskew.toml``. Existing.
+   * - L9
+     - With the outward limit cut from eight votes to four, every logic case
+       still passed.
+     - medium
+     - A case whose exit falls on exactly the eighth unanimous outward vote,
+       and one in which a split vote restarts the count.
+     - Logic bench. Existing.
+   * - L10
+     - The c2c runs on half its current at slow and cold, and the pass
+       switches' wells sit on the 1.2 V rail.
+     - low
+     - c2c bench at slow and cold, wells on vbt.
+     - Crossing runs. Pending (``review_L10``).
+   * - P1
+     - The steps bench can't fit its CPU budget.
+     - high
+     - 15 CPU-minutes a run from a measured run, fewer static MOS in line
+       and mux, 6.2 ps steps after a recorded comparison.
+     - Steps bench CPU time under a goal. Pending (``deskew:spec:fine_*``).
+   * - P2
+     - A 50 ps step takes about 32 decisions and sets lost on decisions
+       that the dead band holds.
+     - high
+     - The settling run starts in its pair, and lost counts moves only.
+     - Settling run of the loop bench (ends locked with lost never set) and
+       the logic bench's period-step case. Existing.
+   * - P3
+     - A dead detector passes calibration and locks in about a third of
+       runs.
+     - high
+     - The latency count checks the detector on a downward and an upward
+       change with unanimous runs, else cal_fail.
+     - Logic bench, random early over twenty seeds. Existing.
+   * - P4
+     - The lock-time budget missed 64 lclk cycles at its own worst case.
+     - medium
+     - Pipelined scan of three-tap moves, every select and weight edge
+       counted (55 cycles at the worst crossing).
+     - Logic bench at the worst crossing with its lock cycles printed, and
+       the model bench at 0.8 GHz at every corner. Existing.
+   * - P5
+     - The power budget was mis-summed and under-counted the monitor.
+     - medium
+     - A budget of 20.7 mA, and a goal of 50 mW before the monitor exists.
+     - ``loop.power_mw`` under that goal. Pending (``deskew:spec:power``).
+
+3. Review of the calibration plan
+---------------------------------
+
+The plan of the start-up, scan, latency count and fine search was read by
+one reviewer with only the specification, the architecture and the plan,
+working cases edge by edge. Its findings C1 to C6 were fixed in
+``doc/calibration.rst`` before the logic was written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - C1
+     - The pipelined scan reads each sample as belonging to the position
+       three edges back. With L = 2, 4 or 5 the classes shift by a
+       position, the window's ends get the same parity and the return to
+       p_low can't be made; with L = 5 every run ends in cal_fail.
+     - high
+     - L = 3 is fixed by the register and the two synchroniser flops, and
+       the scan is built on it. The latency count measures the count on
+       both changes and accepts 3 only, so 2, 4 and 5 end in cal_fail like
+       any count outside 2 to 5. A scan that waits for every latency from
+       2 to 5 needs four edges a position and misses the 64-cycle budget.
+     - Logic bench with an extra latency of one and two cycles in the
+       model: cal_fail, never lock. Existing.
+   * - C2
+     - A scan position on the crossing reads mixed, which the plan treated
+       as a widened window or as cal_fail; about 8% of calibrations
+       succeeded at 1.5767 GHz at typical with a noisy detector.
+     - high
+     - A position that is not class 1 after a class-1 position ends the
+       scan, a mixed stage position ends the stage search, and a failed
+       latency count scans once more on a grid moved up one tap.
+     - Logic bench, noisy detector with the crossing on a scan position.
+       Existing.
+   * - C3
+     - The random-detector arithmetic was wrong (lock in about 1e-3 of
+       runs, not 3e-4), and lock could be declared on two moves the same
+       way.
+     - low
+     - Two old samples and four new ones on each change, and lock on a
+       reversal of two unanimous decisions (about 3e-5 for each scan).
+     - Logic bench, random early over twenty seeds. Existing.
+   * - C4
+     - The tails and the region pins were not scheduled for the scan.
+     - low
+     - Tails up to two taps beyond the highest selected tap, on with the
+       select edge; region from the weighted tap as for (p, 0); assertions
+       on both.
+     - Assertions in the logic bench. Existing. The tail turn-on against
+       one lclk cycle is measured by the characterisation's pin delay.
+   * - C5
+     - Nothing cleared lock while the code slewed after a step, so lock and
+       lost could read 1 together.
+     - low
+     - Leaving the pair or lost clears lock, and the next reversal of two
+       unanimous decisions asserts it again.
+     - Logic bench, period-step and lost cases. Existing.
+   * - C6
+     - The restart after a wrap at the bottom was undefined.
+     - low
+     - A wrap passes through the reset code (2, 0), held four cycles, and
+       lost keeps its value.
+     - Logic bench, wrap at both ends. Existing.

@@ -15,6 +15,7 @@ VECTORS = ("ckin", "ckout", "host", "ckpd", "fb", "ivcc", "ivdd",
 MIN_CROSSINGS    = 8
 PERIOD_TOLERANCE = 0.02
 EDGE_REACH       = 1.25
+LCLK_DIVIDE      = 16
 
 
 class MeasurementError(Exception):
@@ -244,6 +245,96 @@ def settle_on_error(ckpd_rise, fb_rise, lclk_rise, period, step_at, start, stop,
     if step_at + settled > ends[final][0]:
         raise MeasurementError("static error leaves the band inside the settle window")
     return settled
+
+
+# =============================================================================
+# Logic clock, moves and the detector
+# =============================================================================
+
+def lclk_counts(ckin_rise, lclk_rise):
+    """Input cycles in each complete lclk cycle.
+
+    The divider's delay can put an lclk edge within a few ps of an input
+    edge, where the count would turn on which of the two comes first, so
+    each lclk edge is read against input edges half an input period earlier.
+    """
+    if lclk_rise.size < 2:
+        raise MeasurementError(f"lclk: {lclk_rise.size} rising edges, at least 2 needed")
+    if ckin_rise.size < 2:
+        raise MeasurementError(f"ckin: {ckin_rise.size} rising edges, at least 2 needed")
+    half = 0.5 * np.median(np.diff(ckin_rise))
+    return np.diff(np.searchsorted(ckin_rise, lclk_rise - half, side="left"))
+
+
+def codes_per_cycle(time, code, lclk_rise, hold):
+    """Code held after each lclk edge, read hold later; edges read past the data drop out."""
+    instants = lclk_rise + hold
+    instants = instants[instants <= time[-1]]
+    return np.rint(np.interp(instants, time, code)).astype(int)
+
+
+def code_moves(codes):
+    """(edge, code before, code after) for every change of the code.
+
+    codes[j] is the code held after lclk edge j, so a change between j - 1
+    and j was made by the register at edge j.
+    """
+    edges = np.nonzero(np.diff(codes))[0] + 1
+    return [(int(edge), int(codes[edge - 1]), int(codes[edge])) for edge in edges]
+
+
+def pin_errors(ckpd_rise, fb_rise, period, start, end):
+    """Each fb edge from start on and its error against the ck_pd edge before it, folded."""
+    reference, delays = next_edge_delays(ckpd_rise[ckpd_rise >= start], fb_rise, period,
+                                         end, "fb")
+    return reference + delays, fold(delays, period)
+
+
+def decision_error(move, lclk_rise, fb_times, errors, sample_edges, reach):
+    """Mean detector-pin error over the samples that made a move.
+
+    A carry down changes the code one edge after its decision, so its
+    samples lie one edge earlier.
+    """
+    edge, before, after = move
+    if after == before - 1 and before % 10 == 0:
+        edge -= 1
+    means = []
+    for back in sample_edges:
+        sample = edge - back
+        if sample < 0:
+            raise MeasurementError(f"the move at lclk edge {move[0]} has a sample before "
+                                   f"the first lclk edge")
+        instant = lclk_rise[sample]
+        inside = (fb_times < instant) & (fb_times >= instant - reach)
+        if not np.any(inside):
+            raise MeasurementError(f"no fb edge within {reach:.3g} s before lclk edge "
+                                   f"{sample}")
+        means.append(errors[inside].mean())
+    return float(np.mean(means))
+
+
+def follows_detector(move, error, offset):
+    """True when the move goes the way the detector's sign asks.
+
+    fb early (error + offset below zero) asks for more delay, a higher code.
+    """
+    _, before, after = move
+    if after == before:
+        raise MeasurementError("a move must change the code")
+    wanted = 1 if error + offset < 0 else -1
+    return (after > before) == (wanted > 0)
+
+
+def held_from_rise(time, signal, threshold, stop):
+    """First rise of a flag and whether it stays up until stop."""
+    margin = np.asarray(signal, dtype=float) - threshold
+    up = np.nonzero(margin > 0)[0]
+    if up.size == 0:
+        return None, False
+    rise = time[up[0]]
+    inside = (time >= rise) & (time <= stop)
+    return float(rise), bool(np.all(margin[inside] > 0))
 
 
 # =============================================================================

@@ -486,3 +486,153 @@ def test_step_options_go_together(good_file, capsys):
                        "--step-at", "45e-9"])
     assert exit_info.value.code != 0
     assert capsys.readouterr().out == ""
+
+
+# =============================================================================
+# Logic clock, moves and the detector
+# =============================================================================
+
+def divided_clock(divide, cycles=12, lag=180 * PS):
+    ckin_edges = 80 * PS + PERIOD * np.arange(divide * cycles + 8)
+    lclk_edges = ckin_edges[::divide][: cycles] + lag
+    return ckin_edges, lclk_edges
+
+
+def test_lclk_counts_sixteen():
+    ckin, lclk = divided_clock(16)
+    assert list(loopmeas.lclk_counts(ckin, lclk)) == [16] * 11
+
+
+def test_lclk_counts_catch_a_divide_by_eight():
+    ckin, lclk = divided_clock(8)
+    assert list(loopmeas.lclk_counts(ckin, lclk)) == [8] * 11
+
+
+@pytest.mark.parametrize("slip, expected", [(1, (16, 17)), (-1, (15, 16))])
+def test_lclk_counts_catch_one_slipped_cycle(slip, expected):
+    ckin, lclk = divided_clock(16)
+    lclk[5:] += slip * PERIOD
+    counts = loopmeas.lclk_counts(ckin, lclk)
+    assert (counts.min(), counts.max()) == expected
+
+
+@pytest.mark.parametrize("skew", [-2e-12, 0.0, 2e-12, 19e-12])
+def test_lclk_counts_do_not_turn_on_an_edge_that_lands_on_the_input(skew):
+    # every lclk edge on an input edge, the first one skewed by a few ps
+    ckin, lclk = divided_clock(16)
+    lclk = ckin[np.searchsorted(ckin, lclk)][:-1].copy()
+    lclk[0] += skew
+    assert list(loopmeas.lclk_counts(ckin, lclk)) == [16] * (lclk.size - 1)
+
+
+def test_lclk_counts_need_two_input_edges():
+    ckin, lclk = divided_clock(16)
+    with pytest.raises(loopmeas.MeasurementError):
+        loopmeas.lclk_counts(ckin[:1], lclk)
+
+
+def test_lclk_counts_need_two_edges():
+    ckin, lclk = divided_clock(16)
+    with pytest.raises(loopmeas.MeasurementError):
+        loopmeas.lclk_counts(ckin, lclk[:1])
+
+
+def test_moves_are_placed_on_their_edge():
+    # code loads 150 ps after each edge; value m holds after edge m
+    values = [20, 20, 20, 131, 131, 131, 131, 131, 132, 132, 132, 132, 132, 133, 133]
+    time, code, lclk_edges = code_case(values)
+    codes = loopmeas.codes_per_cycle(time, code, lclk_edges[:len(values)], LCLK / 2)
+    assert list(codes) == values
+    assert loopmeas.code_moves(codes) == [(3, 20, 131), (8, 131, 132), (13, 132, 133)]
+
+
+def test_code_after_the_last_edge_read_only_inside_the_data():
+    values = [131, 131, 132]
+    time, code, lclk_edges = code_case(values)
+    last = lclk_edges[2]
+    for end, expected in ((last + LCLK / 2 + 50 * PS, [131, 131, 132]),
+                          (last + LCLK / 2 - 10 * PS, [131, 131])):
+        inside = time <= end
+        codes = loopmeas.codes_per_cycle(time[inside], code[inside], lclk_edges[:3], LCLK / 2)
+        assert list(codes) == expected
+
+
+def test_moves_down_and_back():
+    codes = np.array([135, 135, 134, 134, 134, 135, 135])
+    assert loopmeas.code_moves(codes) == [(2, 135, 134), (5, 134, 135)]
+
+
+def test_pin_errors_sign():
+    time, ckpd, fb, _ = pd_pins(-12 * PS)
+    instants, errors = loopmeas.pin_errors(ckpd, fb, PERIOD, 2 * NS, time[-1])
+    assert instants.min() > 2 * NS
+    assert errors / PS == pytest.approx(np.full(errors.size, -12), abs=0.05)
+    assert np.isin(np.round(instants / PS, 3), np.round(fb / PS, 3)).all()
+
+
+def stepped_errors(per_cycle):
+    """fb edges whose error takes per_cycle[j] ps in lclk cycle j."""
+    lclk_edges = 20 * PS + LCLK * np.arange(len(per_cycle) + 1)
+    fb_times = 300 * PS + PERIOD * np.arange(4 * len(per_cycle))
+    cycle = np.searchsorted(lclk_edges, fb_times, side="right") - 1
+    return lclk_edges, fb_times, np.asarray(per_cycle, dtype=float)[cycle] * PS
+
+
+def test_decision_error_reads_the_samples_of_its_move():
+    # samples at edges 4, 5 and 6 for the move at edge 8; the reach of two
+    # input cycles sees only the cycle before each sample edge
+    lclk_edges, fb_times, errors = stepped_errors([0, 0, 0, -9, -3, -6, -20, -20, 5, 5])
+    error = loopmeas.decision_error((8, 131, 132), lclk_edges, fb_times, errors,
+                                    (4, 3, 2), 2 * PERIOD)
+    assert error / PS == pytest.approx((-9 - 3 - 6) / 3)
+
+
+def test_decision_error_of_a_carry_down_is_one_edge_earlier():
+    lclk_edges, fb_times, errors = stepped_errors([0, 0, 0, 9, 3, 6, 20, 20, -5, -5])
+    carry = loopmeas.decision_error((9, 130, 129), lclk_edges, fb_times, errors,
+                                    (4, 3, 2), 2 * PERIOD)
+    plain = loopmeas.decision_error((9, 131, 130), lclk_edges, fb_times, errors,
+                                    (4, 3, 2), 2 * PERIOD)
+    assert carry / PS == pytest.approx(6)
+    assert plain / PS == pytest.approx((3 + 6 + 20) / 3)
+
+
+def test_decision_error_without_samples_fails():
+    lclk_edges, fb_times, errors = stepped_errors([0, 0, 0, -9, -3, -6, -20, -20])
+    with pytest.raises(loopmeas.MeasurementError):
+        loopmeas.decision_error((3, 20, 131), lclk_edges, fb_times, errors, (4, 3, 2),
+                                2 * PERIOD)
+    with pytest.raises(loopmeas.MeasurementError):
+        loopmeas.decision_error((8, 131, 132), lclk_edges, fb_times[:12], errors[:12],
+                                (4, 3, 2), 2 * PERIOD)
+
+
+@pytest.mark.parametrize("move, error, offset, expected", [
+    ((8, 131, 132), -5 * PS, 0.0, True),       # fb early, code up
+    ((8, 131, 130), -5 * PS, 0.0, False),      # fb early, code down
+    ((8, 131, 130), 5 * PS, 0.0, True),        # fb late, code down
+    ((8, 131, 132), 5 * PS, 0.0, False),       # fb late, code up
+    ((8, 131, 132), 1 * PS, -2 * PS, True),    # late at the pins, early at the flip point
+    ((8, 131, 132), -1 * PS, 2 * PS, False)])
+def test_follows_detector(move, error, offset, expected):
+    assert loopmeas.follows_detector(move, error, offset) is expected
+
+
+def test_follows_detector_needs_a_move():
+    with pytest.raises(loopmeas.MeasurementError):
+        loopmeas.follows_detector((8, 131, 131), -5 * PS, 0.0)
+
+
+@pytest.mark.parametrize("drop, expected", [(None, (12, True)), (19.5, (12, False))])
+def test_held_from_rise(drop, expected):
+    time = uneven_grid(30 * NS, 50 * PS)
+    lock = np.where(time >= 12 * NS, 1.2, 0.0)
+    if drop is not None:
+        lock[(time >= drop * NS) & (time < drop * NS + 0.3 * NS)] = 0.0
+    rise, held = loopmeas.held_from_rise(time, lock, 0.6, 25 * NS)
+    assert rise / NS == pytest.approx(expected[0], abs=0.06) and held is expected[1]
+
+
+def test_held_from_rise_never_high():
+    time = uneven_grid(30 * NS, 50 * PS)
+    assert loopmeas.held_from_rise(time, np.zeros(time.size), 0.6, 25 * NS) == (None, False)

@@ -1,0 +1,159 @@
+#!/usr/bin/env python3
+# =============================================================================
+# logic.py                     self-checking logic bench around the model
+# =============================================================================
+
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import reset  # noqa: E402
+
+BINARY = Path("build/logic/bench/Vtb_logic")
+PARAMS = "model/params_{corner}.txt"
+LCLK_LIMIT = 400000
+
+# label, case, parameter corner, extra plusargs
+CASES = [
+    ("r4_stuck",        "stuck",       "tt",   []),
+    ("r5_ends",         "ends",        "tt",   []),
+    ("r6_coin",         "coin",        "tt",   []),
+    ("s1_slow_1p6ghz",  "lock",        "slow", ["+fin_hz=1.6e9"]),
+    ("s1_tt_1p45ghz",   "lock",        "tt",   ["+fin_hz=1.45e9"]),
+    ("p4_fast_0p8ghz",  "lock",        "fast", ["+fin_hz=0.8e9"]),
+    ("p4_worst",        "lock",        "fast", ["+fin_hz=0.8e9", "+place=worst"]),
+    ("no_crossing",     "no_crossing", "tt",   []),
+    ("l9_dead_band",    "dead_band",   "tt",   []),
+    ("noise",           "noise",       "tt",   []),
+    ("noise_grid",      "noise_grid",  "tt",   []),
+    ("lost",            "lost",        "tt",   []),
+    ("wrap",            "wrap",        "tt",   []),
+    ("step_tt",         "period_step", "tt",   []),
+    ("step_slow",       "period_step", "slow", []),
+    ("step_fast",       "period_step", "fast", []),
+    ("sweep",           "sweep",       "tt",   []),
+    ("force",           "force",       "tt",   []),
+    ("latency",         "latency",     "tt",   []),
+]
+
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9][0-9.e+-]*|-?inf|nan)$")
+NOTES = ("check failed:", "check error:", "model error:")
+REPORT = re.compile(r"^- (V e r i l a t i o n|S i m u l a t i o n|Verilator:|\S+\.sv:\d+: Verilog \$finish)")
+
+
+class BenchError(Exception):
+    pass
+
+
+def parse_case(text, label):
+    """Figures of one case run and its failed checks; any other line is an error."""
+    figures = {}
+    failures = None
+    notes = []
+    for line in text.splitlines():
+        if not line.strip() or REPORT.match(line):
+            continue
+        if line.startswith(NOTES):
+            notes.append(line)
+            continue
+        match = FIGURE.match(line)
+        if not match:
+            raise BenchError(f"{label}: unparsed line: {line}")
+        name, value = match.group(1), match.group(2)
+        if name == "case_failures":
+            failures = int(value)
+            continue
+        if not name.startswith(label + "_"):
+            raise BenchError(f"{label}: figure {name} does not belong to the case")
+        if name in figures:
+            raise BenchError(f"{label}: figure {name} printed twice")
+        figures[name] = float(value)
+    if failures is None:
+        raise BenchError(f"{label}: no case_failures line, the run did not finish")
+    if failures < 0:
+        raise BenchError(f"{label}: negative failure count")
+    return figures, failures, notes
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def build():
+    result = subprocess.run(["make", "-s", str(BINARY)], cwd=ROOT)
+    if result.returncode != 0:
+        raise BenchError("build of the logic bench failed")
+
+
+def run_case(label, case, corner, extra):
+    params = ROOT / PARAMS.format(corner=corner)
+    if not params.is_file():
+        raise BenchError(f"{label}: parameter file {params.relative_to(ROOT)} is missing")
+    command = [str(ROOT / BINARY), f"+case={case}", f"+label={label}",
+               f"+params={params.relative_to(ROOT)}", f"+lclk_limit={LCLK_LIMIT}", *extra]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        sys.stdout.write(result.stdout[-4000:])
+        sys.stderr.write(result.stderr[-4000:])
+        raise BenchError(f"{label}: simulation exited with {result.returncode}")
+    return parse_case(result.stdout + result.stderr, label)
+
+
+def main():
+    start = children_cpu()
+    try:
+        build()
+    except BenchError as error:
+        print(f"logic.py: {error}", file=sys.stderr)
+        return 1
+    built = children_cpu()
+
+    total = 0
+    lock_cycles = {}
+    try:
+        for label, case, corner, extra in CASES:
+            figures, failures, notes = run_case(label, case, corner, extra)
+            for note in notes:
+                print(note)
+            for name, value in figures.items():
+                print(f"{name} = {value:g}")
+                if "lock_cycles" in name and name.startswith(("s1_", "p4_", "sweep_lock_cycles_")):
+                    lock_cycles[name] = value
+            print(f"{label}_failures = {failures}")
+            total += failures
+    except BenchError as error:
+        print(f"logic.py: {error}", file=sys.stderr)
+        return 1
+    finished = children_cpu()
+
+    # Icarus reset test, whose figure belongs to this bench too
+    try:
+        reset_figures, reset_notes, reset_build, reset_run = reset.run_reset()
+    except reset.BenchError as error:
+        print(f"logic.py: reset test: {error}", file=sys.stderr)
+        return 1
+    for note in reset_notes:
+        print(note)
+    for name in reset.REQUIRED:
+        if name != "unknown_outputs":
+            print(f"reset_{name} = {reset_figures[name]}")
+
+    if lock_cycles:
+        worst = max(lock_cycles, key=lock_cycles.get)
+        print(f"lock_cycles_worst = {lock_cycles[worst]:g}")
+    print(f"cases = {len(CASES)}")
+    print(f"build_cpu_s = {built - start + reset_build:.1f}")
+    print(f"run_cpu_s = {finished - built + reset_run:.1f}")
+    print(f"cpu_minutes = {(children_cpu() - start) / 60:.2f}")
+    print(f"failures = {total}")
+    print(f"unknown_outputs = {reset_figures['unknown_outputs']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

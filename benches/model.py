@@ -1,0 +1,126 @@
+#!/usr/bin/env python3
+# =============================================================================
+# model.py                     lock from reset in the model, fitted at the corner
+# =============================================================================
+
+import argparse
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "scripts"))
+import characterise  # noqa: E402
+import charmeas      # noqa: E402
+import logic         # noqa: E402
+
+FIN        = 1.6e9
+MORE_FINS  = (1.2e9, 1.45e9)
+LCLK_LIMIT = 20000
+
+
+class ModelBenchError(Exception):
+    pass
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def frequency_name(fin):
+    """1.45e9 reads 1p45ghz."""
+    return f"{fin / 1e9:g}".replace(".", "p") + "ghz"
+
+
+def lock_from_reset(params_path, fin, label):
+    """Input cycles from reset release to lock in the model around the real logic."""
+    command = [str(ROOT / logic.BINARY), "+case=lock", f"+label={label}", f"+fin_hz={fin:.6g}",
+               f"+params={params_path}", f"+lclk_limit={LCLK_LIMIT}"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        sys.stdout.write(result.stdout[-4000:])
+        raise ModelBenchError(f"{label}: model run exited with {result.returncode}")
+    try:
+        figures, failures, notes = logic.parse_case(result.stdout + result.stderr, label)
+    except logic.BenchError as error:
+        raise ModelBenchError(str(error))
+    cycles = figures.get(f"{label}_lock_cycles")
+    if cycles is None:
+        raise ModelBenchError(f"{label}: no lock_cycles figure")
+    # A run that never locks keeps -1, which fails a maximum-only row.
+    if cycles < 0:
+        notes.append(f"{label}: no lock within {LCLK_LIMIT} lclk cycles")
+    return cycles, failures, notes
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="model.py")
+    parser.add_argument("--corner", default="tt", choices=("tt", "slow", "fast"),
+                        help="development corner; signoff sets its own")
+    parser.add_argument("--fin", type=float, default=FIN, help="input frequency in Hz")
+    parser.add_argument("--params", metavar="FILE",
+                        help="parameters that the block benches of the same corner and "
+                             "frequency wrote (the loop bench's), in place of new block runs")
+    arguments = parser.parse_args(argv)
+    fin = float(os.environ.get("SIGNOFF_FIN", arguments.fin))
+    start = children_cpu()
+    if os.environ.get("SIGNOFF_DIR"):
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        folder = ROOT / "build" / "model_bench" / f"{arguments.corner}_{frequency_name(fin)}"
+        folder.mkdir(parents=True, exist_ok=True)
+
+    # block benches at the corner, or the parameters that they wrote
+    try:
+        if arguments.params:
+            params_path = Path(arguments.params).resolve()
+            params, char_minutes = characterise.read_params(params_path), 0.0
+            if abs(params["fin_hz"] / fin - 1) > 1e-6:
+                raise characterise.CharacteriseError(
+                    f"{params_path} was measured at {params['fin_hz']:.4g} Hz, not {fin:.4g}")
+        else:
+            params, char_minutes = characterise.characterise(arguments.corner, fin,
+                                                             folder=folder / "characterise")
+            params_path = folder / f"params_{frequency_name(fin)}.txt"
+            characterise.write_params(params, params_path, "benches/model.py")
+        code, cycles = characterise.lock_code(params, fin)
+    except (characterise.CharacteriseError, charmeas.MeasurementError, OSError) as error:
+        print(f"model.py: {error}", file=sys.stderr)
+        return 1
+
+    # model from reset
+    try:
+        logic.build()
+        runs = {"lock_cycles": lock_from_reset(params_path, fin, "model")}
+        for extra in MORE_FINS:
+            name = f"lock_cycles_{frequency_name(extra)}"
+            runs[name] = lock_from_reset(params_path, extra, name.replace("lock_cycles_", "at_"))
+    except (logic.BenchError, ModelBenchError) as error:
+        print(f"model.py: {error}", file=sys.stderr)
+        return 1
+
+    # A parameter file holds the model's parameters alone, not every figure
+    # that the block benches measured.
+    if arguments.params:
+        printed = [("lock_code", code), ("lock_n", cycles)]
+    else:
+        printed = characterise.printed(params, char_minutes, code, cycles)
+    for name, value in printed:
+        print(f"{name} = {value if isinstance(value, int) else f'{value:.4g}'}")
+    failures = 0
+    for name, (lock_cycles, case_failures, notes) in runs.items():
+        for note in notes:
+            print(note)
+        failures += case_failures
+        print(f"{name} = {lock_cycles:g}")
+    print(f"model_check_failures = {failures}")
+    print(f"cpu_minutes = {(children_cpu() - start) / 60:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,78 @@
+.. ===========================================================================
+.. cpu_time.rst               CPU time of the benches against the budget
+.. ===========================================================================
+
+CPU time
+========
+
+1. Budget and measured runs
+---------------------------
+
+The architecture budgets 710 CPU-minutes for the whole of CI, about 89
+minutes on eight cores. The table below sets the measured CPU time of each
+run beside its budget. The measured figures come from development runs of
+the same benches outside signoff, on the schematic, while six to eight other
+simulations shared the eight cores, which raises the CPU time of each run
+against a quiet machine (the typical correction run at 3.1 ps took 49
+CPU-minutes alone and 77 beside seven others).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 34 18
+
+   * - Run
+     - Budget
+     - Measured
+     - Goal
+   * - Block benches of the loop bench, each corner
+     - 8
+     - 6.7 (tt, ``benches/loop.py``), 9.0 (slow) and 10.8 (fast)
+       (``make params``)
+     - 12
+   * - Settling run, each corner
+     - 20
+     - 55.1 at 5 ps (tt, ``benches/settle.py``); 79.7 at 3.125 ps (tt,
+       ``benches/loop.py``)
+     - 30
+   * - Correction run, each corner
+     - 15
+     - 48.1, 45.6 and 55.8 at 5 ps (tt, slow, fast); 77.2 at 3.1 ps (tt,
+       ``benches/loop.py``)
+     - 22.5
+   * - Lock-window run, each corner
+     - 30
+     - 84.6 at 3.1 ps (tt, ``benches/loop.py``)
+     - 45
+   * - Model bench, block benches and model at 1.6 GHz
+     - 6
+     - 6.7 to 10.8, as the loop's block benches
+     -
+   * - Model bench, block benches and model at 0.8 GHz
+     - 6
+     - 17.9 (slow) and 21.7 (fast) (``benches/model.py``)
+     -
+   * - Logic bench with the reset test
+     - with the build and tests, 10
+     - 0.04 (``benches/logic.py``)
+     -
+
+The three transistor runs of the loop bench miss their goals by a factor of
+about two. A decision takes five lclk cycles (50 ns), and each run must
+first ramp the rails and wait for the bias and the divider (lclk starts at
+33 to 47 ns), then load its code (about 60 ns more), so the correction run
+simulates 218 ns and the lock-window run about 240 ns. At 3.1 ps the whole
+transistor loop costs about 21 CPU-seconds per simulated ns on a loaded
+machine, and at 5 ps about 13. The attempts to shorten these runs are
+recorded in the notes on the time step of the loop and of the settling run
+and on the start from preset bias voltages, and the goals stand in
+``signoff/pending``.
+
+2. Whole of CI
+--------------
+
+From the runs above, one signoff run takes about 3 x (9 + 55 + 50 + 85) =
+600 CPU-minutes in the loop bench, about 85 in the model bench and 20 in
+the line bench, or about 700 CPU-minutes with the build and tests. That is
+close to the 710 budgeted for the finished specification, with the steps,
+supply, monitor, flow and drawn-block benches still to come. Each closing
+note gives the clean-clone wall time of CI.

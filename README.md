@@ -35,47 +35,73 @@ alternates between the two codes of the last reversal.
 
 ## 1. Results
 
-The table below gives every figure that the project has measured so far,
-with the run that made it. All circuit figures come from the schematics
-(xschem netlists with estimated wire loads); no block is drawn yet, so no
-figure comes from an extracted layout. Rows that are not met or not built
-stand in `signoff/pending`, which CI prints.
+The tables below give every figure that the project has measured so far,
+with the run that made it. Circuit figures come from the schematics (xschem
+netlists with estimated wire loads) and lock-time figures from the
+real-number model fitted to block benches of the schematics; no block is
+drawn yet, so no figure comes from an extracted layout. Rows that are not
+met or not built stand in `signoff/pending`, which CI prints.
 
-The closed loop below is the loop bench (`benches/loop.py`, schematic), run
-by `signoff run` in a clean clone of this tree at each corner. Every analog
-block is transistors and the tracking RTL runs in ngspice through d_cosim.
-The run starts from power-up, holds the logic in reset for 25 ns, loads the
-lock code computed from the block runs' delays, and is judged over its last
-eight lclk cycles (230 to 310 ns).
+The logic calibrates itself from reset (`doc/calibration.rst`): it scans the
+line, checks the loop latency on two known code changes, finds the stage and
+the fine code, and then tracks. The loop bench (`benches/loop.py`) first
+benches the loop path and the detector at its corner, computes the lock code
+from their delays, and then makes three runs side by side. The settling run
+keeps line, mux, interpolator and dividers behavioural, fitted to those
+block benches, starts in its lock pair and takes a step of the input period
+of 50 / N ps. The correction run starts three codes below the computed lock
+code with every block as transistors. The lock-window run starts at the lock
+code with every block as transistors and ends three lclk cycles after lock.
+The table gives the development run of the bench at typical, which made the
+settling and correction runs at 3.1 ps; the bench now makes them at 5 ps
+(`doc/notes/loop_time_step.rst`).
 
-| Figure | tt | slow | fast | Limit |
-|---|---|---|---|---|
-| Locked (lock held through the window, code within two adjacent codes) | 1 | 1 | 1 | 1 |
-| Static phase error at the detector pins (ps) | 1.4 | 4.0 | 0.4 | 18 |
-| Deterministic jitter, ckin to ckout (ps pp) | 4.9 | 6.2 | 3.5 | 12 |
-| Code spread in lock (steps) | 1 | 1 | 1 | 1 |
-| Power, both rails (mW) | 82.4 | 63.9 | 90.0 | 60 at tt |
-| ckin to the end of the host-path model (ps) | -9.0 | -14.9 | -5.0 | |
-| Settled code less the computed lock code (codes) | 0 | 1 | 1 | |
-| CPU time of the run (minutes) | 67.6 | 59.2 | 72.1 | |
+| Figure | tt | Limit | Run |
+|---|---|---|---|
+| Locked (every run does what its row says) | 1 | 1 | all three runs |
+| Static phase error at the detector pins (ps) | 0.76 | 18 | lock window |
+| Deterministic jitter, ckin to ckout (ps pp) | 5.0 | 12 | lock window |
+| Code spread in the window (steps) | 1 | 1 | lock window |
+| Power, both rails (mW) | 82.4 | 60 | lock window |
+| ckin to the end of the host-path model (ps) | -8.3 | goal within 18 | lock window |
+| Window codes less the computed lock code (codes) | -0.5 | goal within 2 | lock window |
+| Lock after the forced load (ns from power-up) | 199.9 | | lock window |
+| Start code outside the lock pair (codes) | 2 | at least 2 | correction |
+| First two corrections, error at the pins (ps) | -12.8, -7.9 | toward lock | correction |
+| Input cycles in each lclk cycle | 16 | 16 | correction |
+| Settling time after the period step (ns) | 718 | | settling |
+| Settling time in the model on the same step (ns) | 780 | | model, same parameters |
+| Settling, model against transistors (%) | 8.6 | 20 | settling and model |
 
 Power is not met: the replica, the receiver copy, the detector and the CML
-divider are over their current budgets. `doc/loop_lock.png` shows the code
-of the typical run; it is drawn by `make loop` (`benches/loop.py --plot`),
-and the committed copy was drawn from the waveforms of that signoff run.
+divider are over their current budgets. `doc/loop_lock.png` and
+`doc/loop_correction.png` show the code and the error at the detector pins
+in the lock-window and correction runs of that development run.
+
+Lock from reset is judged in the model around the real logic. The model
+bench (`benches/model.py`) benches the blocks at its corner and input
+frequency and then runs the model from reset. The table gives development
+runs of that bench, at 1.6 GHz on the committed parameter sets of
+`model/` and at 0.8 GHz on new block benches.
+
+| Input cycles from reset to lock (model) | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| 1.6 GHz | 727 | 678 | 598 | 1024 |
+| 0.8 GHz | 711 | 663 | 775 | 1024 |
+
+The logic bench (`benches/logic.py`, Verilator, around the model with the
+committed parameter sets) runs 19 cases with no failure, and the Icarus
+reset test finds no unknown output. Its worst lock time is 839 input cycles,
+at the worst crossing (tap 25, fast corner, 0.8 GHz).
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
-| Span of line, mux and interpolator (ps) | 2027 | 2529 | 1652 | at least 1400 | `benches/line.sp` in the same signoff run, schematic |
-| Smallest cell swing in the line (mV) | 305 | 264 | 329 | 255 to 345 | same run |
+| Span of line, mux and interpolator (ps) | 2027 | 2529 | 1652 | at least 1400 | `benches/line.sp` in a signoff run of an earlier tree, schematic |
+| Smallest cell swing in the line (mV) | 305 | 264 | 329 | goal 255 to 345 | same run |
 | Unit-cell delay with its tap load (ps) | 45.9 | 57.4 | 37.3 | | development chain run, schematic |
-| Delay change for 25 mV of 20 MHz ripple, line and bias to tap 14 (ps pp) | 1.3 | | | 10 (with interpolator) | development ripple run, schematic, interpolator not attached |
 | Replica delay, input to fb (ps) | 489 | 596 | 402 | | development replica run, schematic |
-| Logic benches (cases passed) | 35 of 35 | | | | `tests/logic/run.sh`, Icarus and Verilator, around a behavioural loop |
 
-The behavioural development loop (`dev/loop_behav.sp`, behavioural stand-ins
-of every analog block around the real RTL through d_cosim) locked 23 lclk
-cycles after reset with a mean phase error of -1.4 ps.
+The CPU time of each run against its budget is in `doc/cpu_time.rst`.
 
 ## 2. Use
 
@@ -85,22 +111,46 @@ the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`):
 
 | Command | What it does |
 |---|---|
-| `make loop` | Netlists every cell, builds the logic and runs the closed loop on transistors at the typical corner. It prints the loop's figures and writes `doc/loop_lock.png`. |
+| `make loop` | Netlists every cell, builds the logic and the model, runs the loop bench at the typical corner (block benches, then the settling, correction and lock-window runs side by side) and then lock from reset in the model on the same block benches' parameters. It prints their figures and draws `doc/loop_lock.png` and `doc/loop_correction.png`. It takes about 90 minutes on a machine with three free cores, most of it in the lock-window run. |
 | `bash .ci/run` | Installs what the tests use (apt and pip packages), then runs `make check`: the project's own tests, then `signoff run` on each configuration in `signoff/`. |
 
 `signoff` is the project's sign-off tool and must be installed. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item stands in `signoff/pending`, which CI prints.
 
-## 3. Layout of the repository
+## 3. Registers
+
+The logic holds four 16-bit registers on lclk behind a small synchronous
+port (`reg_address[2:0]`, `reg_write`, `reg_write_data[15:0]`, and
+`reg_read_data[15:0]`, which follows the address without a clock). A write
+takes effect on the lclk edge that samples it. The table below gives each
+register with its reset value.
+
+| Address | Register | Access | Reset | Bits |
+|---|---|---|---|---|
+| 0 | CONTROL | read, write | 0x0001 | [0] enable, [1] force, [3:2] vote length (0: 3 samples, 1: 1 sample, 2: 5 samples) |
+| 1 | FORCE | read, write | 0x0000 | [4:0] coarse, [8:5] fine, [11:9] latency |
+| 2 | STATUS | read, bit 1 write 1 to clear | 0x0000 | [0] lock, [1] lost, [2] cal_fail, [6:3] wrap count, [10:7] sequencer state, [11] scan on the shifted grid, [13:12] cal_fail reason (1 no crossing, 2 latency not 3, 3 detector failed its own test) |
+| 3 | CODE | read | 0x0000 | [4:0] coarse, [8:5] fine, [11:9] measured latency L |
+
+A write to CONTROL restarts the sequencer. With enable set and force clear
+(the reset state) the logic calibrates itself from reset as
+`doc/calibration.rst` describes, and with enable and force set it loads the
+code and latency in FORCE without a glitch on the mux selects and goes
+straight to tracking. With enable clear it holds code (2, 0). The sequencer
+states are idle 0, home 1, hold 2, scan 3, return 4, latency 5, stage 6,
+fine 7, track 8, load 9 and fail 10.
+
+## 4. Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | Leaf cells as xschem schematics |
 | `spice/` | SPICE levels above the leaf cells |
-| `rtl/` | Tracking logic in SystemVerilog |
+| `rtl/` | Calibration, tracking and register logic in SystemVerilog |
+| `model/` | Real-number model of the loop and its committed parameter sets |
 | `benches/` | ngspice benches and the closed-loop bench |
-| `scripts/` | Measurement code for the loop |
+| `scripts/` | Measurement code of the loop and block benches |
 | `signoff/` | Configuration, locked limits and the pending list |
 | `tests/` | Tests of the measurement code and logic benches |
 | `dev/` | Development decks and corner headers for runs outside signoff |
