@@ -13,8 +13,7 @@ minutes on eight cores. The table below sets the measured CPU time of each
 run beside its budget. The measured figures come from development runs of
 the same benches outside signoff, on the schematic, while six to eight other
 simulations shared the eight cores, which raises the CPU time of each run
-against a quiet machine (the typical correction run at 3.1 ps took 49
-CPU-minutes alone and 77 beside seven others).
+against a quiet machine.
 
 .. list-table::
    :header-rows: 1

@@ -62,5 +62,7 @@ lost never set, in 79.7 CPU-minutes. At 5 ps it settled on the same lclk
 edge, 718.3 ns after the step, into the same pair, in 55.1 CPU-minutes.
 The phase error before the step read 1.75 and 1.95 ps. Both runs shared the
 eight cores with six other simulations. The settling run therefore takes
-5 ps (125 steps a cycle), which also ran through at the slow and fast
-corners.
+5 ps (125 steps a cycle). At 5 ps the slow and fast runs went on without a
+stop to 383 and 309 ns, past the step at 290 ns, and were then ended to free
+the cores, so the whole run at those corners is first made by the loop bench
+in signoff.
