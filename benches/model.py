@@ -66,6 +66,11 @@ def main(argv=None):
                         help="parameters that the block benches of the same corner and "
                              "frequency wrote (the loop bench's), in place of new block runs")
     arguments = parser.parse_args(argv)
+    # Under signoff the row's fin must reach the bench, or the run would
+    # judge the default frequency twice.
+    if os.environ.get("SIGNOFF_DIR") and "SIGNOFF_FIN" not in os.environ:
+        print("model.py: SIGNOFF_FIN is not set", file=sys.stderr)
+        return 1
     fin = float(os.environ.get("SIGNOFF_FIN", arguments.fin))
     start = children_cpu()
     if os.environ.get("SIGNOFF_DIR"):
