@@ -57,6 +57,10 @@ START_OFFSET   = -3            # correction run start, codes from the computed l
 CORRECTIONS    = 2
 WINDOW_HALF    = 2 * LCLK      # lock window either side of the lock edge
 HELD_EDGES     = 3             # lclk edges with lock held that end the window run
+
+# The lock-window run is the longest, so the other two runs yield the cores
+# to it when CI runs every corner at once.
+NICENESS       = {"settling": 5, "correction": 5, "window": 0}
 SPARE_DECISIONS = 2            # decisions the window run allows past lock from the pair
 
 # -----------------------------------------------------------------------------
@@ -264,11 +268,12 @@ def check_end(text, waves_path, stop):
             raise RunFailed(interrupt[0])
 
 
-def simulate(folder, environment, stop):
+def simulate(folder, environment, stop, niceness=0):
     """One ngspice process in its own folder; returns its CPU minutes."""
     with open(folder / "loop.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "loop.sp"], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT, env=os.environ | environment)
+                                   stderr=subprocess.STDOUT, env=os.environ | environment,
+                                   preexec_fn=lambda: os.nice(niceness))
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     text = (folder / "loop.log").read_text(errors="replace")
@@ -334,7 +339,8 @@ def start_run(folder, run, environment, results):
         (run_folder / stale).unlink(missing_ok=True)
     try:
         write_setup(run_folder, run)
-        results[run.name] = {"cpu_minutes": simulate(run_folder, environment, run.stop)}
+        results[run.name] = {"cpu_minutes": simulate(run_folder, environment, run.stop,
+                                                      NICENESS[run.name])}
     except (RunFailed, SystemExit) as error:
         results[run.name] = {"error": str(error)}
 
@@ -350,7 +356,8 @@ def settling_run(folder, parameter_file, corner, code, cycles, results):
     # is kept as the run's failure.
     try:
         results["settling"] = dict(settle.run(corner, parameter_file, code, cycles,
-                                              folder / "settling"))
+                                              folder / "settling",
+                                              niceness=NICENESS["settling"]))
     except BaseException as error:
         results["settling"] = {"error": f"settling run: {type(error).__name__}: {error}"}
 

@@ -72,6 +72,10 @@ def main(argv=None):
         print("model.py: SIGNOFF_FIN is not set", file=sys.stderr)
         return 1
     fin = float(os.environ.get("SIGNOFF_FIN", arguments.fin))
+
+    # The loop bench's transistor runs are the longest of CI, so this bench
+    # and its simulations yield the cores to them.
+    os.nice(10)
     start = children_cpu()
     if os.environ.get("SIGNOFF_DIR"):
         folder = Path(os.environ["SIGNOFF_DIR"])

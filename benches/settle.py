@@ -470,7 +470,7 @@ def check_end(log, waves, stop):
         raise MeasurementError(f"run ended at {end * 1e9:.1f} ns of {stop * 1e9:.1f} ns")
 
 
-def simulate(folder, environment, stop):
+def simulate(folder, environment, stop, niceness=0):
     """CPU minutes of one ngspice run, which must end at its stop or at done."""
     shutil.copy(ROOT / "benches" / "settle.sp", folder / "settle.sp")
     waves = folder / "waves.txt"
@@ -481,7 +481,8 @@ def simulate(folder, environment, stop):
     # so the CPU time is read from this child alone.
     with open(folder / "settle.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "settle.sp"], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT, env=os.environ | environment)
+                                   stderr=subprocess.STDOUT, env=os.environ | environment,
+                                   preexec_fn=lambda: os.nice(niceness))
         _, status, usage = os.wait4(process.pid, 0)
     cpu_minutes = (usage.ru_utime + usage.ru_stime) / 60
 
@@ -626,7 +627,7 @@ def load_waves(path):
 # Run
 # =============================================================================
 
-def run(corner, parameters_path, code, n, folder=None, stop=None):
+def run(corner, parameters_path, code, n, folder=None, stop=None, niceness=0):
     """The settling run at one corner from a parameter file and the lock code."""
     parameters = read_parameters(parameters_path)
     folder, environment = corner_setup(corner, folder)
@@ -636,7 +637,7 @@ def run(corner, parameters_path, code, n, folder=None, stop=None):
     if stop is not None:
         schedule.stop = stop
     write_setup(folder, parameters, code, schedule)
-    cpu_minutes = simulate(folder, environment, schedule.stop)
+    cpu_minutes = simulate(folder, environment, schedule.stop, niceness)
     if stop is not None:
         return {"cpu_minutes": cpu_minutes}
     waves = load_waves(folder / "waves.txt")
