@@ -73,9 +73,9 @@ def main(argv=None):
         return 1
     fin = float(os.environ.get("SIGNOFF_FIN", arguments.fin))
 
-    # The loop bench's transistor runs are the longest of CI, so this bench
-    # and its simulations yield the cores to them.
-    os.nice(10)
+    # The loop bench's lock-window runs are the longest of CI, so this bench
+    # yields the cores to them as their settling and correction runs do.
+    os.nice(5)
     start = children_cpu()
     if os.environ.get("SIGNOFF_DIR"):
         folder = Path(os.environ["SIGNOFF_DIR"])
