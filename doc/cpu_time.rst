@@ -75,3 +75,34 @@ the line bench, or about 700 CPU-minutes with the build and tests. That is
 close to the 710 budgeted for the finished specification, with the steps,
 supply, monitor, flow and drawn-block benches still to come. Each closing
 note gives the clean-clone wall time of CI.
+
+In the clean-clone signoff run of the tree with the priorities of
+``doc/notes/ci_priority.rst`` before their correction, the loop bench took
+the CPU-minutes below, and CI took 94 minutes from start to verdict on
+eight cores. Four of the six model-bench runs were stopped by their
+time-out in that run, so a whole run takes longer by about 60 CPU-minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Run
+     - tt
+     - slow
+     - fast
+   * - Block benches
+     - 10.0
+     - 9.8
+     - 11.8
+   * - Settling (5 ps)
+     - 49.8
+     - 47.2
+     - 62.8
+   * - Correction (5 ps)
+     - 49.3
+     - 46.7
+     - 57.2
+   * - Lock window (3.1 ps)
+     - 76.8
+     - 71.7
+     - 77.7

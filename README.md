@@ -52,31 +52,34 @@ block benches, starts in its lock pair and takes a step of the input period
 of 50 / N ps. The correction run starts three codes below the computed lock
 code with every block as transistors. The lock-window run starts at the lock
 code with every block as transistors and ends three lclk cycles after lock.
-The table gives the development run of the bench at typical, which made the
-settling and correction runs at 3.1 ps; the bench now makes them at 5 ps
-(`doc/notes/loop_time_step.rst`).
+The table gives the loop bench in a `signoff run` of a clean clone of this
+tree, at 5 ps steps for the settling and correction runs and 3.1 ps for the
+lock window. The model bench of that run was stopped by its time-out at four
+of its six points (`doc/notes/ci_priority.rst`).
 
-| Figure | tt | Limit | Run |
-|---|---|---|---|
-| Locked (every run does what its row says) | 1 | 1 | all three runs |
-| Static phase error at the detector pins (ps) | 0.76 | 18 | lock window |
-| Deterministic jitter, ckin to ckout (ps pp) | 5.0 | 12 | lock window |
-| Code spread in the window (steps) | 1 | 1 | lock window |
-| Power, both rails (mW) | 82.4 | 60 | lock window |
-| ckin to the end of the host-path model (ps) | -8.3 | goal within 18 | lock window |
-| Window codes less the computed lock code (codes) | -0.5 | goal within 2 | lock window |
-| Lock after the forced load (ns from power-up) | 199.9 | | lock window |
-| Start code outside the lock pair (codes) | 2 | at least 2 | correction |
-| First two corrections, error at the pins (ps) | -12.8, -7.9 | toward lock | correction |
-| Input cycles in each lclk cycle | 16 | 16 | correction |
-| Settling time after the period step (ns) | 718 | | settling |
-| Settling time in the model on the same step (ns) | 780 | | model, same parameters |
-| Settling, model against transistors (%) | 8.6 | 20 | settling and model |
+| Figure | tt | slow | fast | Limit | Run |
+|---|---|---|---|---|---|
+| Locked (every run does what its row says) | 1 | 1 | 1 | 1 | all three runs |
+| Static phase error at the detector pins (ps) | 0.76 | 3.86 | 0.07 | 18 | lock window |
+| Deterministic jitter, ckin to ckout (ps pp) | 5.0 | 6.7 | 3.5 | 12 | lock window |
+| Code spread in the window (steps) | 1 | 1 | 1 | 1 | lock window |
+| Power, both rails (mW) | 82.4 | 64.0 | 89.7 | 60 at tt | lock window |
+| ckin to the end of the host-path model (ps) | -8.3 | -14.8 | -5.3 | goal within 18 | lock window |
+| Window codes less the computed lock code (codes) | -0.5 | -0.5 | -0.5 | goal within 2 | lock window |
+| Lock (ns from power-up) | 199.9 | 209.0 | 184.7 | | lock window |
+| Start code outside the lock pair (codes) | 2 | 2 | 2 | at least 2 | correction |
+| First two corrections, error at the pins (ps) | -12.4, -7.4 | -19.0, -12.8 | -7.0, -4.0 | toward lock | correction |
+| Input cycles in each lclk cycle | 16 | 16 | 16 | 16 | correction |
+| Settling time after the period step (ns) | 718 | 719 | 832 | | settling |
+| Settling time in the model on the same step (ns) | 780 | 676 | 864 | | model, same parameters |
+| Settling, model against transistors (%) | 8.6 | 5.9 | 3.8 | 20 | settling and model |
 
 Power is not met: the replica, the receiver copy, the detector and the CML
 divider are over their current budgets. `doc/loop_lock.png` and
 `doc/loop_correction.png` show the code and the error at the detector pins
-in the lock-window and correction runs of that development run.
+in the lock-window and correction runs of a development run of the bench at
+typical, made at 3.1 ps before the settling and correction runs moved to
+5 ps (`doc/notes/loop_time_step.rst`).
 
 Lock from reset is judged in the model around the real logic. The model
 bench (`benches/model.py`) benches the blocks at its corner and input
@@ -96,8 +99,8 @@ at the worst crossing (tap 25, fast corner, 0.8 GHz).
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
-| Span of line, mux and interpolator (ps) | 2027 | 2529 | 1652 | at least 1400 | `benches/line.sp` in a signoff run of an earlier tree, schematic |
-| Smallest cell swing in the line (mV) | 305 | 264 | 329 | goal 255 to 345 | same run |
+| Span of line, mux and interpolator (ps) | 2027 | 2529 | 1652 | at least 1400 | `benches/line.sp` in the same signoff run, schematic |
+| Smallest and largest cell swing in the line (mV) | 305, 317 | 264, 286 | 329, 338 | goal 255 to 345 | same run |
 | Unit-cell delay with its tap load (ps) | 45.9 | 57.4 | 37.3 | | development chain run, schematic |
 | Replica delay, input to fb (ps) | 489 | 596 | 402 | | development replica run, schematic |
 
