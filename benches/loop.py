@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.append(str(ROOT / "benches"))
 import loopmeas  # noqa: E402
+import settle    # noqa: E402
 
 LEVELS   = ["line", "interp", "replica", "pd", "cmldiv4", "cmosdiv4"]
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -57,11 +58,11 @@ START_OFFSET   = -3            # correction run start, codes from the computed l
 CORRECTIONS    = 2
 WINDOW_HALF    = 2 * LCLK      # lock window either side of the lock edge
 HELD_EDGES     = 3             # lclk edges with lock held that end the window run
+SPARE_DECISIONS = 2            # decisions the window run allows past lock from the pair
 
 # The lock-window run is the longest, so the other two runs yield the cores
 # to it when CI runs every corner at once.
 NICENESS       = {"settling": 5, "correction": 5, "window": 0}
-SPARE_DECISIONS = 2            # decisions the window run allows past lock from the pair
 
 # -----------------------------------------------------------------------------
 # d_cosim wrapper ports, msb first, in the order of its port vectors
@@ -78,14 +79,6 @@ COSIM_OUTPUTS = [*bus("en", 30), *bus("sel_even", 15), *bus("sel_odd", 15),
                  *bus("therm", 10), *bus("region", 2), "lock", "lost", "cal_fail",
                  *bus("coarse", 5), *bus("fine", 4)]
 ANALOG_INPUTS = ("lclk", "rst_n", "early")
-
-
-def forced_levels(code):
-    """Levels of the wrapper's constant inputs: its host writes FORCE with code
-    10k + f and latency L, then CONTROL with enable and force."""
-    coarse, fine = divmod(code, 10)
-    return {"force_enable": 1, "force_coarse": coarse, "force_fine": fine,
-            "force_latency": LATENCY}
 
 
 # =============================================================================
@@ -181,7 +174,7 @@ def bracket(nodes, indent="+       "):
 
 def cosim_cards(code):
     """The wrapper's instance, its constant inputs and its model."""
-    levels = forced_levels(code)
+    levels = settle.forced(code)
     cards = []
     for name, value in levels.items():
         width = sum(1 for pin in COSIM_INPUTS if re.fullmatch(rf"{name}\d+", pin))
@@ -236,7 +229,6 @@ def write_setup(folder, run):
 
 FATAL = re.compile(r"(?m)^(Error|ERROR|Fatal).*|simulation\(s\) aborted|Timestep too small"
                    r"|Transient solution failed|doAnalyses: TRAN: .*")
-INTERRUPT = re.compile(r"(?m)^doAnalyses: (.*)$")
 
 
 class RunFailed(Exception):
@@ -245,27 +237,6 @@ class RunFailed(Exception):
 
 def cpu_minutes(usage):
     return (usage.ru_utime + usage.ru_stime) / 60
-
-
-def check_end(text, waves_path, stop):
-    """The run must reach its stop, or end where done rose.
-
-    When done rises, ngspice interrupts the transient and reports a pause or,
-    in some runs, too many iterations, so an interrupted run counts only when
-    its last point has done high.
-    """
-    waves = loopmeas.read_waveforms(waves_path)
-    loopmeas.require(waves, ("time", "done_v"))
-    end = waves["time"][-1]
-    interrupt = INTERRUPT.search(text)
-    if interrupt or end < stop * (1 - 1e-6):
-        if waves["done_v"][-1] <= 0.5:
-            what = interrupt[0] if interrupt else "the transient ended early"
-            raise RunFailed(f"{what} at {end * 1e9:.1f} ns of {stop * 1e9:.1f} ns "
-                            "with done low")
-        if interrupt and interrupt[1].strip() not in (
-                "pause requested", "Too many iterations without convergence"):
-            raise RunFailed(interrupt[0])
 
 
 def simulate(folder, environment, stop, niceness=0):
@@ -282,7 +253,7 @@ def simulate(folder, environment, stop, niceness=0):
         reason = fatal[0] if fatal else f"exit code {process.returncode}"
         raise RunFailed(f"ngspice failed in {folder}: {reason}")
     try:
-        check_end(text, folder / "waves.txt", stop)
+        settle.check_end(text, loopmeas.read_waveforms(folder / "waves.txt"), stop)
     except loopmeas.MeasurementError as error:
         raise RunFailed(f"ngspice run in {folder}: {error}")
     return cpu_minutes(usage)
@@ -347,11 +318,6 @@ def start_run(folder, run, environment, results):
 
 def settling_run(folder, parameter_file, corner, code, cycles, results):
     """Thread body: the settling run of benches/settle.py."""
-    try:
-        import settle
-    except ImportError:
-        results["settling"] = {"error": "benches/settle.py is not there"}
-        return
     # A SystemExit inside a thread would end it silently, so every exception
     # is kept as the run's failure.
     try:
@@ -365,9 +331,6 @@ def settling_run(folder, parameter_file, corner, code, cycles, results):
 def block_benches(folder, corner, environment):
     """benches/characterise.py at the corner; the parameter file and CPU minutes."""
     script = ROOT / "benches" / "characterise.py"
-    if not script.is_file():
-        raise SystemExit("loop.py: benches/characterise.py is not there, so the block "
-                         "benches can't run (use --params while developing)")
     parameter_file = folder / "params.txt"
     with open(folder / "characterise.log", "w") as log:
         process = subprocess.Popen([sys.executable, str(script), "--corner", corner,
