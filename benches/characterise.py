@@ -4,10 +4,10 @@
 # =============================================================================
 
 import argparse
+import concurrent.futures
 import math
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -349,20 +349,21 @@ def simulate(folder, deck, environment):
     shutil.copy(ROOT / "benches" / deck, folder / deck)
     (folder / "waves.raw").unlink(missing_ok=True)
     log = folder / f"{Path(deck).stem}.log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # The benches run side by side, so each run's CPU time is its own child's.
     try:
         with open(log, "w") as handle:
-            done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                  stderr=subprocess.STDOUT, env=os.environ | environment)
+            process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=handle,
+                                       stderr=subprocess.STDOUT, env=os.environ | environment)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
     except FileNotFoundError:
         raise CharacteriseError("ngspice is not on the path")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    seconds = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
     fatal = re.search(r"(?m)^(Error|ERROR|Fatal).*|simulation\(s\) aborted|Timestep too small"
                       r"|Transient solution failed|doAnalyses: .*", text)
-    if done.returncode != 0 or fatal or not (folder / "waves.raw").is_file():
-        reason = fatal[0] if fatal else f"exit code {done.returncode}"
+    if process.returncode != 0 or fatal or not (folder / "waves.raw").is_file():
+        reason = fatal[0] if fatal else f"exit code {process.returncode}"
         failure = OperatingPointError if "operating point could not" in text else CharacteriseError
         error = failure(f"ngspice failed on {deck} in {folder}: {reason}")
         error.seconds = seconds
@@ -592,28 +593,33 @@ def characterise(corner=None, fin=FIN, steps=STEPS, folder=None, log=progress):
         for part in ("header.spice", "cells.spice"):
             shutil.copy(folder / part, benches[name] / part)
 
-    # loop path
-    settings = loop_schedule(period)[0]
-    seconds, used = run_bench(
-        benches["loop"], "char_loop.sp",
-        lambda **how: write_loop_setup(benches["loop"], fin, bias_nodes, **how),
-        environment, False, steps, log)
-    log(f"char_loop.sp: {seconds / 60:.2f} CPU-minutes at {used} steps a cycle")
-    cpu = seconds
-    params = loop_figures(charmeas.read_raw(benches["loop"] / "waves.raw"), settings, period,
-                          bias_nodes)
-    params["steps"] = {"loop": used}
-
+    # Both benches run at once, one ngspice thread each, because the loop
+    # bench's transistor runs wait for them.
     # The detector bench never finds its operating point at the slow corner, so
     # it always starts from a power-up run, which costs about 12 CPU-seconds.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        loop_run = pool.submit(
+            run_bench, benches["loop"], "char_loop.sp",
+            lambda **how: write_loop_setup(benches["loop"], fin, bias_nodes, **how),
+            environment, False, steps, log)
+        pd_run = pool.submit(
+            run_bench, benches["pd"], "char_pd.sp",
+            lambda **how: write_pd_setup(benches["pd"], fin, **how),
+            environment, True, steps, log)
+        loop_seconds, loop_steps = loop_run.result()
+        pd_seconds, pd_steps = pd_run.result()
+
+    # loop path
+    log(f"char_loop.sp: {loop_seconds / 60:.2f} CPU-minutes at {loop_steps} steps a cycle")
+    settings = loop_schedule(period)[0]
+    params = loop_figures(charmeas.read_raw(benches["loop"] / "waves.raw"), settings, period,
+                          bias_nodes)
+    params["steps"] = {"loop": loop_steps, "pd": pd_steps}
+
+    # detector and divider
+    log(f"char_pd.sp: {pd_seconds / 60:.2f} CPU-minutes at {pd_steps} steps a cycle")
+    cpu = loop_seconds + pd_seconds
     sweeps = pd_schedule(period)[1]
-    seconds, used = run_bench(
-        benches["pd"], "char_pd.sp",
-        lambda **how: write_pd_setup(benches["pd"], fin, **how),
-        environment, True, steps, log)
-    log(f"char_pd.sp: {seconds / 60:.2f} CPU-minutes at {used} steps a cycle")
-    cpu += seconds
-    params["steps"]["pd"] = used
     waves = charmeas.read_raw(benches["pd"] / "waves.raw")
     params.update(detector_figures(waves, sweeps, period))
     params.update(divider_figures(waves, (sweeps[0][0], waves["time"][-1]), period))

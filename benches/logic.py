@@ -38,6 +38,7 @@ CASES = [
     ("sweep",           "sweep",       "tt",   []),
     ("force",           "force",       "tt",   []),
     ("latency",         "latency",     "tt",   []),
+    ("preset",          "preset",      "tt",   []),
 ]
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9][0-9.e+-]*|-?inf|nan)$")

@@ -39,11 +39,10 @@ RESET_END    = 30e-9
 LATENCY      = 3
 
 # Logic timing in lclk edges. lclk starts once the bias has settled, after
-# reset is released. Two synchroniser edges release the logic, the wrapper's
-# host writes FORCE and CONTROL on the next two, the glitch-free load has the
-# forced code in place by the seventh, and each decision takes samples at L,
-# L + 1 and L + 2 edges after a move.
-LOAD_EDGE     = 7
+# reset is released. Two synchroniser edges release the logic, the preset
+# port puts the forced code in place on the third, and each decision takes
+# samples at L, L + 1 and L + 2 edges after a move.
+LOAD_EDGE     = 3
 DECISION      = LATENCY + 2
 SAMPLE_EDGES  = (4, 3, 2)      # raw early samples of a decision, edges before its move
 FIRST_LCLK    = 50e-9          # latest first lclk edge after power-up, 47 ns at slow
@@ -73,8 +72,8 @@ def bus(name, width):
     return [f"{name}{bit}" for bit in reversed(range(width))]
 
 
-COSIM_INPUTS  = ["lclk", "rst_n", "early", *bus("force_enable", 1),
-                 *bus("force_coarse", 5), *bus("force_fine", 4), *bus("force_latency", 3)]
+COSIM_INPUTS  = ["lclk", "rst_n", "early", *bus("preset_enable", 1),
+                 *bus("preset_coarse", 5), *bus("preset_fine", 4), *bus("preset_latency", 3)]
 COSIM_OUTPUTS = [*bus("en", 30), *bus("sel_even", 15), *bus("sel_odd", 15),
                  *bus("therm", 10), *bus("region", 2), "lock", "lost", "cal_fail",
                  *bus("coarse", 5), *bus("fine", 4)]

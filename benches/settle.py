@@ -37,8 +37,8 @@ LATENCY        = 3
 DIVISION       = 16
 DECISION       = LATENCY + 2    # lclk cycles a tracking decision takes
 STEP_PS        = 50.0           # lock-point move of the period step
-LOCK_BY        = 28             # lclk cycles from release to the step: load by
-                                # edge 7, lock two decisions later from the pair
+LOCK_BY        = 24             # lclk cycles from release to the step: preset at
+                                # edge 3, lock two decisions later from the pair
                                 # and three from a neighbour, then one held decision
 HELD_VOTES     = 8              # dead band before the first outward move
 HELD_DECISION  = 3              # lclk cycles of a vote that the dead band holds
@@ -71,17 +71,16 @@ REGIONS        = (0, 1, 3)
 # -----------------------------------------------------------------------------
 
 # Inputs are a signal of the deck or a constant that forced() fills in. With
-# force_enable set, the wrapper's host writes FORCE and then CONTROL (enable
-# and force) on the first edges after reset, so the run starts from a forced
-# code and latency.
+# preset_enable set, the logic takes the code and latency of its preset port on
+# the first edge after the reset synchroniser, so the run starts from them.
 COSIM_INPUTS = [
     ("lclk",          1, "d_lclk"),
     ("rst_n",         1, "d_rst_n"),
     ("early",         1, "d_early"),
-    ("force_enable",  1, None),
-    ("force_coarse",  5, None),
-    ("force_fine",    4, None),
-    ("force_latency", 3, None),
+    ("preset_enable",  1, None),
+    ("preset_coarse",  5, None),
+    ("preset_fine",    4, None),
+    ("preset_latency", 3, None),
 ]
 
 COSIM_OUTPUTS = [
@@ -100,8 +99,8 @@ COSIM_OUTPUTS = [
 
 def forced(code):
     coarse, fine = divmod(code, 10)
-    return {"force_enable": 1, "force_coarse": coarse, "force_fine": fine,
-            "force_latency": LATENCY}
+    return {"preset_enable": 1, "preset_coarse": coarse, "preset_fine": fine,
+            "preset_latency": LATENCY}
 
 
 # =============================================================================

@@ -128,3 +128,16 @@ With early a fair coin the two latency checks pass with probability 2^-10,
 and lock then needs two unanimous opposite decisions (1/32), about 3e-5 for
 each of the two scans. The logic bench runs at least twenty seeds of a
 random early, and every one must end in cal_fail with lock never asserted.
+
+7. Preset start
+---------------
+
+With ``preset_enable`` high at the release of reset, the sequence above is
+skipped. On the first edge after the reset synchroniser (the third after
+rst_n) the code, the idle mux's tap, the tails and the region take the
+preset code in one edge, L takes the preset latency clamped to 2 to 5, and
+tracking starts. The first decision reads its samples L, L + 1 and L + 2
+edges later, so no sample of the reset code is read. From a code in the lock
+pair lock comes on the second decision, at edge 13 with L = 3. STATUS bit 14
+records the preset start. The loop bench starts its transistor runs this
+way from codes that the block benches of the same corner give.

@@ -58,13 +58,39 @@ against a quiet machine.
 The three transistor runs of the loop bench miss their goals by a factor of
 about two. A decision takes five lclk cycles (50 ns), and each run must
 first ramp the rails and wait for the bias and the divider (lclk starts at
-33 to 47 ns), then load its code (about 60 ns more), so the correction run
-simulates 218 ns and the lock-window run about 240 ns. At 3.1 ps the whole
-transistor loop costs about 21 CPU-seconds per simulated ns on a loaded
-machine, and at 5 ps about 13. The attempts to shorten these runs are
-recorded in the notes on the time step of the loop and of the settling run
-and on the start from preset bias voltages, and the goals stand in
+33 to 47 ns). Before the preset port, each run then loaded its code through
+the registers in about 60 ns more, so the correction run simulated 218 ns
+and the lock-window run about 240 ns. With the preset port the code is in
+place on the third lclk edge, the correction run simulates 178 ns and the
+lock-window run locks at 160 ns at typical (``doc/notes/ci_time.rst``). At
+3.1 ps the whole transistor loop costs about 19 CPU-seconds per simulated
+ns, and at 5 ps about 13. The attempts to shorten these runs are recorded in
+the notes on the time step of the loop and of the settling run, on the
+start from preset bias voltages and on the CI time, and the goals stand in
 ``signoff/pending``.
+
+A ``signoff sim`` of the loop bench at typical with the preset port, on an
+otherwise quiet machine, gave the CPU-minutes below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Run
+     - CPU-minutes
+     - Simulated
+   * - Block benches, side by side
+     - 9.0
+     - loop path and detector
+   * - Settling (5 ps)
+     - 45.0
+     - 1188 ns
+   * - Correction (5 ps)
+     - 38.1
+     - 178 ns
+   * - Lock window (3.1 ps)
+     - 58.7
+     - 190 ns
 
 2. Whole of CI
 --------------

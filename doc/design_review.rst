@@ -13,7 +13,7 @@ only. The first review gave findings R1 to R11 and the second gave cases S1
 to S5. Case S6 was found while the loop was built. Each row below gives the
 failing case, its severity, the fix taken (or the reason for none) and the
 test or run that covers it. A cover marked *pending* does not exist yet and
-stands in ``signoff/pending``. Sections 2 and 3 hold the later reviews.
+stands in ``signoff/pending``. Sections 2 to 4 hold the later reviews.
 
 .. list-table::
    :header-rows: 1
@@ -168,6 +168,11 @@ gives each finding with its fix and cover, in the same form as section 1.
    :header-rows: 1
    :widths: 5 30 8 30 27
 
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
    * - L1
      - The region load switches one tap late, so the carry from (19, 9) to
        (20, 0) is a step of about 47.5 ps against a stage mean of 8 ps.
@@ -282,6 +287,11 @@ working cases edge by edge. Its findings C1 to C6 were fixed in
    :header-rows: 1
    :widths: 5 30 8 30 27
 
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
    * - C1
      - The pipelined scan reads each sample as belonging to the position
        three edges back. With L = 2, 4 or 5 the classes shift by a
@@ -334,3 +344,65 @@ working cases edge by edge. Its findings C1 to C6 were fixed in
      - A wrap passes through the reset code (2, 0), held four cycles, and
        lost keeps its value.
      - Logic bench, wrap at both ends. Existing.
+
+4. Review of the preset port
+----------------------------
+
+The preset port, which puts a code in place on the first edge after the
+reset synchroniser so that the loop bench's transistor runs start four lclk
+cycles earlier, was read by one reviewer with only the specification, the
+architecture and a description of the change. Its findings Q1 to Q5 were
+fixed before the port was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - Q1
+     - preset_latency was taken unchecked. With a real latency of 3, a
+       preset of 1 reads two samples of the reset code in its first
+       decision and the code then cycles over four codes.
+     - medium
+     - L from the port is clamped to 2 to 5, the window that calibration
+       accepts. The benches give the design value 3, which the model's
+       latency count measures at every corner.
+     - Logic bench, preset case with L pins of 0 and 7 (read back as 2 and
+       5). Existing. With L = 2 against a real 3 the model does not lock,
+       as the finding says.
+   * - Q2
+     - A code restored after power-down that has drifted eleven steps locks
+       at edge 68, 1088 input cycles, above the lock-time limit.
+     - medium
+     - The port is for test and benches and is tied low in normal use. The
+       lock-time limit holds for a start from reset with the port low.
+     - README, section 3.
+   * - Q3
+     - An assertion exemption keyed on a state or on preset_enable would
+       hide a select moving with its weight on later edges.
+     - medium
+     - No new exemption. The edge checks start on the second edge after the
+       synchroniser releases, which already excuses only the preset edge.
+       The model's own glitch check reports that edge, and the logic bench
+       accepts at most two reports (one a mux) on it and none elsewhere.
+     - Logic bench, preset case. Existing.
+   * - Q4
+     - A release of rst_n inside the setup window of lclk can delay the
+       first working edge by one, after pins that were released too soon.
+     - low
+     - The pins must hold from before the release until lock or cal_fail is
+       read.
+     - README, section 3.
+   * - Q5
+     - Nothing tested the port or showed which start ran, so a bench that
+       set preset_enable by mistake would report lock without calibration.
+     - medium
+     - STATUS bit 14 reads 1 after a preset start. Every lock in the logic
+       bench with the port low requires it to be 0, and the model bench's
+       lock from reset runs with the port low.
+     - Logic bench, preset case at the pair, at (25, 4), at (29, 5) clamped
+       to (29, 0), and with L out of range; Icarus wrapper bench. Existing.

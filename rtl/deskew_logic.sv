@@ -12,6 +12,10 @@ module deskew_logic (
     input  logic        reg_write,
     input  logic [15:0] reg_write_data,
     output logic [15:0] reg_read_data,
+    input  logic        preset_enable,
+    input  logic [4:0]  preset_coarse,
+    input  logic [3:0]  preset_fine,
+    input  logic [2:0]  preset_latency,
     output logic [29:0] en,
     output logic [14:0] sel_even,
     output logic [14:0] sel_odd,
@@ -50,6 +54,7 @@ module deskew_logic (
     logic [1:0]  fail_reason;
     logic        shifted;
     logic [3:0]  wrap_count;
+    logic        preset_start;
     // the locked pair is read only by the checks, which synthesis leaves out
     /* verilator lint_off UNUSEDSIGNAL */
     logic [8:0]  pair_low;
@@ -101,6 +106,7 @@ module deskew_logic (
         .coarse         (coarse),
         .fine           (fine),
         .latency        (latency),
+        .preset_start   (preset_start),
         .vote_length    (vote_length),
         .force_coarse   (force_coarse),
         .force_fine     (force_fine),
@@ -121,6 +127,10 @@ module deskew_logic (
         .force_coarse   (force_coarse),
         .force_fine     (force_fine),
         .force_latency  (force_latency),
+        .preset_enable  (preset_enable),
+        .preset_coarse  (preset_coarse),
+        .preset_fine    (preset_fine),
+        .preset_latency (preset_latency),
         .track_coarse   (track_coarse),
         .track_fine     (track_fine),
         .track_other    (track_other),
@@ -137,7 +147,8 @@ module deskew_logic (
         .cal_fail       (cal_fail),
         .fail_reason    (fail_reason),
         .shifted        (shifted),
-        .wrap_count     (wrap_count)
+        .wrap_count     (wrap_count),
+        .preset_start   (preset_start)
     );
 
     deskew_track tracker (

@@ -23,6 +23,7 @@ module deskew_registers (
     input  logic [4:0]  coarse,
     input  logic [3:0]  fine,
     input  logic [2:0]  latency,
+    input  logic        preset_start,
     output logic [1:0]  vote_length,
     output logic [4:0]  force_coarse,
     output logic [3:0]  force_fine,
@@ -71,8 +72,8 @@ module deskew_registers (
         case (reg_address)
             CONTROL: reg_read_data = {12'd0, vote_length, force_code, enable};
             FORCE:   reg_read_data = {4'd0, force_latency, force_fine, force_coarse};
-            STATUS:  reg_read_data = {2'd0, fail_reason, shifted, state, wrap_count,
-                                      cal_fail, lost, lock};
+            STATUS:  reg_read_data = {1'b0, preset_start, fail_reason, shifted, state,
+                                      wrap_count, cal_fail, lost, lock};
             CODE:    reg_read_data = {4'd0, latency, fine, coarse};
             default: reg_read_data = 16'd0;
         endcase

@@ -14,6 +14,10 @@ module deskew_sequencer (
     input  logic [4:0] force_coarse,
     input  logic [3:0] force_fine,
     input  logic [2:0] force_latency,
+    input  logic       preset_enable,
+    input  logic [4:0] preset_coarse,
+    input  logic [3:0] preset_fine,
+    input  logic [2:0] preset_latency,
     input  logic [4:0] track_coarse,
     input  logic [3:0] track_fine,
     input  logic [4:0] track_other,
@@ -30,7 +34,8 @@ module deskew_sequencer (
     output logic       cal_fail,
     output logic [1:0] fail_reason,
     output logic       shifted,
-    output logic [3:0] wrap_count
+    output logic [3:0] wrap_count,
+    output logic       preset_start
 );
 
     // -------------------------------------------------------------------------
@@ -70,6 +75,7 @@ module deskew_sequencer (
     logic       pattern_ok;
     logic [2:0] down_count;
     logic [2:0] up_count;
+    logic       first_edge;
 
     logic [3:0] state_next;
     logic [5:0] step_next;
@@ -86,6 +92,7 @@ module deskew_sequencer (
     logic [1:0] fail_reason_next;
     logic       shifted_next;
     logic [3:0] wrap_count_next;
+    logic       preset_start_next;
 
     // -------------------------------------------------------------------------
     // Moves of the weight
@@ -167,6 +174,10 @@ module deskew_sequencer (
     logic        load_done;
     logic        pattern_final;
     logic [2:0]  up_final;
+    logic [4:0]  start_coarse;
+    logic [3:0]  start_fine;
+    logic [4:0]  start_other;
+    logic [2:0]  start_latency;
 
     // positions base + 3j, j = 0 to 9 (first grid) or 8 (shifted grid)
     assign step_odd       = step[0];
@@ -186,6 +197,15 @@ module deskew_sequencer (
     assign load_fine    = (load_coarse == LAST_TAP) ? 4'd0 :
                           (force_fine > 4'd9)       ? 4'd9 : force_fine;
     assign load_other   = (load_coarse == LAST_TAP) ? LAST_TAP - 5'd1 : load_coarse + 5'd1;
+
+    // preset port, clamped as the forced code, with L inside the window that
+    // calibration accepts
+    assign start_coarse  = (preset_coarse > LAST_TAP) ? LAST_TAP : preset_coarse;
+    assign start_fine    = (start_coarse == LAST_TAP) ? 4'd0 :
+                           (preset_fine > 4'd9)        ? 4'd9 : preset_fine;
+    assign start_other   = (start_coarse == LAST_TAP) ? LAST_TAP - 5'd1 : start_coarse + 5'd1;
+    assign start_latency = (preset_latency < 3'd2) ? 3'd2 :
+                           (preset_latency > 3'd5) ? 3'd5 : preset_latency;
 
     assign load_move  = quick_step(coarse, fine, other, load_coarse, load_fine, load_other);
     assign reset_move = quick_step(coarse, fine, other, 5'd2, 4'd0, 5'd3);
@@ -217,6 +237,7 @@ module deskew_sequencer (
         fail_reason_next     = fail_reason;
         shifted_next         = shifted;
         wrap_count_next      = wrap_count;
+        preset_start_next    = preset_start;
 
         case (state)
 
@@ -413,6 +434,17 @@ module deskew_sequencer (
             end
         endcase
 
+        // A preset start jumps to its code in one edge, selects and weights
+        // together. Nothing is sampled before that edge, and the tracker reads
+        // its first samples L edges after it.
+        if (first_edge && preset_enable) begin
+            {coarse_next, fine_next, other_next} = {start_coarse, start_fine, start_other};
+            state_next        = TRACK;
+            step_next         = 6'd0;
+            latency_next      = start_latency;
+            preset_start_next = 1'b1;
+        end
+
         // A forced load or a return to the reset code takes its first move on
         // the CONTROL write edge. In tracking the code is held for that edge,
         // so that any move on an edge leaving tracking is the tracker's own
@@ -426,6 +458,7 @@ module deskew_sequencer (
             fail_reason_next = REASON_NONE;
             wrap_count_next  = 4'd0;
             latency_next     = DESIGN_L;
+            preset_start_next = 1'b0;
 
             if (!tracking && !restart_enable) begin
                 {coarse_next, fine_next, other_next} = reset_move;
@@ -466,6 +499,8 @@ module deskew_sequencer (
             fail_reason     <= REASON_NONE;
             shifted         <= 1'b0;
             wrap_count      <= 4'd0;
+            first_edge      <= 1'b1;
+            preset_start    <= 1'b0;
         end else begin
             coarse          <= coarse_next;
             fine            <= fine_next;
@@ -485,6 +520,8 @@ module deskew_sequencer (
             fail_reason     <= fail_reason_next;
             shifted         <= shifted_next;
             wrap_count      <= wrap_count_next;
+            first_edge      <= 1'b0;
+            preset_start    <= preset_start_next;
         end
     end
 

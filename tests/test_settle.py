@@ -313,7 +313,7 @@ def test_forced_code_reaches_the_logic_pins_msb_first():
     inputs = card.split("[", 1)[1].split("]", 1)[0].replace("+", " ").split()
     assert inputs[:3] == ["d_lclk", "d_rst_n", "d_early"]
     levels = [1 if net == "d_one" else 0 for net in inputs[3:]]
-    # force_enable, then coarse 13, fine 5 and latency 3
+    # preset_enable, then coarse 13, fine 5 and latency 3
     assert levels == [1] + [0, 1, 1, 0, 1] + [0, 1, 0, 1] + [0, 1, 1]
     outputs = card.split("[", 2)[2].split("]", 1)[0].replace("+", " ").split()
     assert outputs[0] == "d_en29" and outputs[30] == "d_se14" and outputs[-1] == "d_f0"

@@ -12,7 +12,7 @@ RTL="rtl/deskew_sync.sv rtl/deskew_decode.sv rtl/deskew_registers.sv rtl/deskew_
 CHECK_CASES="checks_clean checks_carry_one_edge checks_carry_wrong_order checks_weighted_select
              checks_spacing checks_step checks_range checks_idle_tap checks_tail checks_region
              checks_pins checks_onehot checks_therm checks_pair"
-COSIM_CASES="cosim_force cosim_calibrate"
+COSIM_CASES="cosim_preset cosim_calibrate"
 
 passed=0
 failed=0

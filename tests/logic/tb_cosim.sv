@@ -1,5 +1,5 @@
 // =============================================================================
-// tb_cosim.sv                  d_cosim wrapper: bit order and bench host
+// tb_cosim.sv                  d_cosim wrapper: bit order and preset pins
 // =============================================================================
 
 `timescale 1ns / 1ps
@@ -9,10 +9,10 @@ module tb_cosim;
     logic        lclk = 1'b0;
     logic        rst_n = 1'b0;
     logic        early = 1'b0;
-    logic        force_enable = 1'b0;
-    logic [4:0]  force_coarse = 5'd0;
-    logic [3:0]  force_fine = 4'd0;
-    logic [2:0]  force_latency = 3'd3;
+    logic        preset_enable = 1'b0;
+    logic [4:0]  preset_coarse = 5'd0;
+    logic [3:0]  preset_fine = 4'd0;
+    logic [2:0]  preset_latency = 3'd3;
     logic [15:0] pins_in;
     logic [29:0] pins_en;
     logic [29:0] pins_sel;
@@ -27,7 +27,7 @@ module tb_cosim;
 
     always #5 lclk = ~lclk;
 
-    assign pins_in = {lclk, rst_n, early, force_enable, force_coarse, force_fine, force_latency};
+    assign pins_in = {lclk, rst_n, early, preset_enable, preset_coarse, preset_fine, preset_latency};
 
     deskew_cosim wrapper (
         .pins_in     (pins_in),
@@ -65,32 +65,31 @@ module tb_cosim;
     initial begin
         if (!$value$plusargs("case=%s", case_name)) case_name = "none";
 
-        if (case_name == "cosim_force") begin
-            force_enable = 1'b1;
-            force_coarse = 5'd12;
-            force_fine   = 4'd7;
+        if (case_name == "cosim_preset") begin
+            preset_enable = 1'b1;
+            preset_coarse = 5'd12;
+            preset_fine   = 4'd7;
         end
         repeat (3) @(posedge lclk);
         #2 rst_n = 1'b1;
         scan_edges = 0;
 
-        if (case_name == "cosim_force") begin
-            // FORCE, then CONTROL, then the code and its idle tap in place by
-            // the fifth edge after the reset synchroniser releases
+        if (case_name == "cosim_preset") begin
+            // the code and its idle tap in place on the first edge after the
+            // reset synchroniser releases
             @(posedge wrapper.logic_core.rst_sync_n);
             while (!(pins_status[8:0] == {5'd12, 4'd7} && wrapper.logic_core.other == 5'd13) && load_edges < 12) begin
                 @(posedge lclk);
                 #1 load_edges++;
             end
-            check(pins_status[8:0] == {5'd12, 4'd7} && wrapper.logic_core.other == 5'd13, "forced code not loaded");
-            check(load_edges <= 5, $sformatf("forced code loaded %0d edges after the release", load_edges));
-            check(scan_edges <= 6 && rescans == 0, "calibration ran after the host's writes");
-            check(wrapper.logic_core.registers.force_code && wrapper.logic_core.registers.enable,
-                  "CONTROL not written with enable and force");
+            check(pins_status[8:0] == {5'd12, 4'd7} && wrapper.logic_core.other == 5'd13, "preset code not in place");
+            check(load_edges == 1, $sformatf("preset code in place %0d edges after the release", load_edges));
+            check(wrapper.logic_core.state == 4'd8 && wrapper.logic_core.preset_start, "not tracking from the preset");
+            check(scan_edges <= 3 && rescans == 0, "calibration ran after a preset");
         end else if (case_name == "cosim_calibrate") begin
             repeat (12) @(posedge lclk);
-            check(scan_edges >= 10, "no calibration without the host's writes");
-            check(!wrapper.logic_core.registers.force_code, "force set without force_enable");
+            check(scan_edges >= 10, "no calibration with the preset pins off");
+            check(!wrapper.logic_core.preset_start, "preset start without preset_enable");
         end else begin
             check(1'b0, {"unknown case ", case_name});
         end

@@ -27,6 +27,10 @@ module tb_logic;
     logic        reg_write = 1'b0;
     logic [15:0] reg_write_data = 16'd0;
     logic [15:0] reg_read_data;
+    logic        preset_enable = 1'b0;
+    logic [4:0]  preset_coarse = 5'd0;
+    logic [3:0]  preset_fine = 4'd0;
+    logic [2:0]  preset_latency = 3'd3;
     logic [29:0] en;
     logic [14:0] sel_even;
     logic [14:0] sel_odd;
@@ -62,6 +66,10 @@ module tb_logic;
         .reg_write      (reg_write),
         .reg_write_data (reg_write_data),
         .reg_read_data  (reg_read_data),
+        .preset_enable  (preset_enable),
+        .preset_coarse  (preset_coarse),
+        .preset_fine    (preset_fine),
+        .preset_latency (preset_latency),
         .en             (en),
         .sel_even       (sel_even),
         .sel_odd        (sel_odd),
@@ -137,8 +145,10 @@ module tb_logic;
                      cycle, dut.state, code(), dut.other, dut.early_sync, lock, lost, cal_fail);
     end
 
-    always @(posedge lock)
+    always @(posedge lock) begin
         if (lock_input < 0) lock_input = model.input_cycles - release_input;
+        if (!preset_enable) check(!dut.preset_start, "lock after a preset start with the port off");
+    end
 
     task automatic clear_range();
         low_code   = 1000;
@@ -837,6 +847,80 @@ module tb_logic;
                                                  worst_code, worst, HOST_LOAD_EDGES));
     endtask
 
+    // preset port: the code in one edge after the synchroniser, L clamped to
+    // 2 to 5, lock two decisions later from the pair
+    int lock_time_edges = 1000;
+    int preset_glitches = 0;
+
+    task automatic preset_run(input int target, input int latency_pin, input int placed,
+                              input int latency, input string what);
+        logic [15:0] data;
+        int          edges;
+        int          lock_edge;
+        int          glitches_before;
+        preset_enable  = 1'b1;
+        preset_coarse  = 5'(target / 10);
+        preset_fine    = 4'(target % 10);
+        preset_latency = 3'(latency_pin);
+        reset_logic();
+        glitches_before = model.glitch_errors;
+
+        // edges counted from the release of rst_n, the synchroniser's at 1 and 2
+        @(posedge dut.rst_sync_n);
+        @(posedge lclk);
+        #1 edges = 3;
+        check(loaded(placed), $sformatf("%s: code %0d, other %0d, state %0d at edge 3",
+                                        what, code(), dut.other, dut.state));
+
+        // The jump moves selects with their weights, which the model reports
+        // as a glitch of each mux. Those two are expected on this edge only.
+        check(model.glitch_errors - glitches_before <= 2,
+              $sformatf("%s: %0d glitches at the preset edge", what, model.glitch_errors - glitches_before));
+        preset_glitches += model.glitch_errors - glitches_before;
+        read_register(CODE, data);
+        check(data[11:9] == 3'(latency), $sformatf("%s: L reads %0d", what, data[11:9]));
+        read_register(STATUS, data);
+        check(data[14], {what, ": preset start not in STATUS"});
+        scan_seen = 1'b0;
+        while (!lock && edges < 45) begin
+            @(posedge lclk);
+            #1 edges++;
+        end
+        lock_edge = lock ? edges : -1;
+        lock_time_edges = lock ? edges : 1000;
+        figure({what, "_lock_edge"}, lock_edge);
+    endtask
+
+    task automatic case_preset();
+        int expected;
+        set_period(625.0);
+        model.added_delay_ps = 0.0;
+        expected = expected_low();
+        figure("expected", expected);
+
+        // in the pair: lock on the second decision, at edge 13 counted from
+        // the release of rst_n
+        preset_run(expected, 3, expected, 3, "pair_low");
+        check(lock && lock_time_edges <= 13, "pair_low: no lock by edge 13");
+        check_pair(expected, 100, "pair_low");
+        check(!scan_seen, "pair_low: calibration ran after a preset");
+        preset_run(expected + 1, 3, expected + 1, 3, "pair_high");
+        check(lock && lock_time_edges <= 13, "pair_high: no lock by edge 13");
+
+        // far from the pair, at the top of the line and out of range
+        preset_run(254, 3, 254, 3, "tap25");
+        preset_run(295, 3, 290, 3, "tap29");
+        preset_run(expected, 0, expected, 2, "latency0");
+        preset_run(expected, 7, expected, 5, "latency7");
+        check(lock, "latency7: no lock with L read as 5");
+
+        // port off again: calibration from reset
+        preset_enable = 1'b0;
+        reset_logic();
+        wait_lock_or_fail(200);
+        check(lock && scan_seen && !dut.preset_start, "no calibration with the port off");
+    endtask
+
     // A loop latency other than 3 fails calibration. At L = 4 the scan still
     // ends on the right position and the count reads 4 on both changes; at
     // L = 5 and 6 the scan reads each position's samples from an earlier
@@ -892,11 +976,13 @@ module tb_logic;
         else if (case_name == "period_step")  case_period_step();
         else if (case_name == "force")        case_force();
         else if (case_name == "latency")      case_latency();
+        else if (case_name == "preset")       case_preset();
         else                                  check(1'b0, {"unknown case ", case_name});
 
         $display("%s_assertion_failures = %0d", label, dut.checks.failures);
         $display("%s_model_errors = %0d", label, model.errors);
-        failures += int'(dut.checks.failures) + model.errors;
+        $display("%s_preset_edge_glitches = %0d", label, preset_glitches);
+        failures += int'(dut.checks.failures) + model.errors - preset_glitches;
         $display("case_failures = %0d", failures);
         $finish;
     end

@@ -52,10 +52,13 @@ block benches, starts in its lock pair and takes a step of the input period
 of 50 / N ps. The correction run starts three codes below the computed lock
 code with every block as transistors. The lock-window run starts at the lock
 code with every block as transistors and ends three lclk cycles after lock.
-The table gives the loop bench in a `signoff run` of a clean clone of this
-tree, at 5 ps steps for the settling and correction runs and 3.1 ps for the
-lock window. The model bench of that run was stopped by its time-out at four
-of its six points (`doc/notes/ci_priority.rst`).
+Each run takes its start code through the logic's preset port (section 3).
+The table gives the loop bench in a `signoff run` of a clean clone of the
+tree before that port, when the runs loaded their code through the
+registers four lclk cycles later, at 5 ps steps for the settling and
+correction runs and 3.1 ps for the lock window. The model bench of that run
+was stopped by its time-out at four of its six points
+(`doc/notes/ci_priority.rst`).
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
@@ -73,6 +76,11 @@ of its six points (`doc/notes/ci_priority.rst`).
 | Settling time after the period step (ns) | 718 | 719 | 832 | | settling |
 | Settling time in the model on the same step (ns) | 780 | 676 | 864 | | model, same parameters |
 | Settling, model against transistors (%) | 8.6 | 5.9 | 3.8 | 20 | settling and model |
+
+With the preset port, a `signoff sim` of the loop bench at typical gave
+the same lock code (136), static error 0.73 ps, jitter 5.04 ps, power
+82.4 mW, settling 718.3 ns against 780 ns in the model (8.6%), corrections
+of -12.2 and -7.4 ps, and lock at 159.9 ns instead of 199.9 ns.
 
 Power is not met: the replica, the receiver copy, the detector and the CML
 divider are over their current budgets. `doc/loop_lock.png` and
@@ -93,7 +101,7 @@ runs of that bench, at 1.6 GHz on the committed parameter sets of
 | 0.8 GHz | 711 | 663 | 775 | 1024 |
 
 The logic bench (`benches/logic.py`, Verilator, around the model with the
-committed parameter sets) runs 19 cases with no failure, and the Icarus
+committed parameter sets) runs 20 cases with no failure, and the Icarus
 reset test finds no unknown output. Its worst lock time is 839 input cycles,
 at the worst crossing (tap 25, fast corner, 0.8 GHz).
 
@@ -114,7 +122,7 @@ the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`):
 
 | Command | What it does |
 |---|---|
-| `make loop` | Netlists every cell, builds the logic and the model, runs the loop bench at the typical corner (block benches, then the settling, correction and lock-window runs side by side) and then lock from reset in the model on the same block benches' parameters. It prints their figures and draws `doc/loop_lock.png` and `doc/loop_correction.png`. It takes about 90 minutes on a machine with three free cores, most of it in the lock-window run. |
+| `make loop` | Netlists every cell, builds the logic and the model, runs the loop bench at the typical corner (block benches, then the settling, correction and lock-window runs side by side) and then lock from reset in the model on the same block benches' parameters. It prints their figures and draws `doc/loop_lock.png` and `doc/loop_correction.png`. It takes about 70 minutes on a machine with three free cores, most of it in the lock-window run. |
 | `bash .ci/run` | Installs what the tests use (apt and pip packages), then runs `make check`: the project's own tests, then `signoff run` on each configuration in `signoff/`. |
 
 `signoff` is the project's sign-off tool and must be installed. Its last line
@@ -133,8 +141,8 @@ register with its reset value.
 |---|---|---|---|---|
 | 0 | CONTROL | read, write | 0x0001 | [0] enable, [1] force, [3:2] vote length (0: 3 samples, 1: 1 sample, 2: 5 samples) |
 | 1 | FORCE | read, write | 0x0000 | [4:0] coarse, [8:5] fine, [11:9] latency |
-| 2 | STATUS | read, bit 1 write 1 to clear | 0x0000 | [0] lock, [1] lost, [2] cal_fail, [6:3] wrap count, [10:7] sequencer state, [11] scan on the shifted grid, [13:12] cal_fail reason (1 no crossing, 2 latency not 3, 3 detector failed its own test) |
-| 3 | CODE | read | 0x0000 | [4:0] coarse, [8:5] fine, [11:9] measured latency L |
+| 2 | STATUS | read, bit 1 write 1 to clear | 0x0180 | [0] lock, [1] lost, [2] cal_fail, [6:3] wrap count, [10:7] sequencer state, [11] scan on the shifted grid, [13:12] cal_fail reason (1 no crossing, 2 latency not 3, 3 detector failed its own test), [14] started from the preset port |
+| 3 | CODE | read | 0x0602 | [4:0] coarse, [8:5] fine, [11:9] latency L in use |
 
 A write to CONTROL restarts the sequencer. With enable set and force clear
 (the reset state) the logic calibrates itself from reset as
@@ -143,6 +151,25 @@ code and latency in FORCE without a glitch on the mux selects and goes
 straight to tracking. With enable clear it holds code (2, 0). The sequencer
 states are idle 0, home 1, hold 2, scan 3, return 4, latency 5, stage 6,
 fine 7, track 8, load 9 and fail 10.
+
+A static preset port, listed below, is meant for test and for benches, and
+is tied low in normal use. With `preset_enable` high, the logic takes the
+preset code on the first lclk edge after the reset synchroniser releases
+(the third edge after rst_n), in one edge, and starts tracking with the
+preset latency. That edge moves selects together with their weights, which
+is harmless only because no detector sample from before it is ever read.
+Lock then follows two tracking decisions later (edge 13 with L = 3) when the
+preset code lies in the lock pair. A preset far from lock takes five edges a
+code and can exceed the lock-time limit, which holds for a start from reset
+with the port low. The pins must hold from before rst_n is released until
+lock or cal_fail is read.
+
+| Pin | Width | Meaning |
+|---|---|---|
+| `preset_enable` | 1 | start from the preset code instead of calibrating |
+| `preset_coarse` | 5 | coarse tap, clamped to 29 |
+| `preset_fine` | 4 | fine code, clamped to 9, and 0 at tap 29 |
+| `preset_latency` | 3 | latency L for tracking, clamped to 2 to 5 |
 
 ## 4. Layout of the repository
 
