@@ -18,6 +18,7 @@ import charmeas      # noqa: E402
 import logic         # noqa: E402
 
 FIN        = 1.6e9
+CHAR_FIN   = 1.6e9             # block benches at the loop's frequency, for every fin
 MORE_FINS  = (1.2e9, 1.45e9)
 LCLK_LIMIT = 20000
 
@@ -63,8 +64,8 @@ def main(argv=None):
                         help="development corner; signoff sets its own")
     parser.add_argument("--fin", type=float, default=FIN, help="input frequency in Hz")
     parser.add_argument("--params", metavar="FILE",
-                        help="parameters that the block benches of the same corner and "
-                             "frequency wrote (the loop bench's), in place of new block runs")
+                        help="parameters that the block benches of the same corner wrote at "
+                             "1.6 GHz (the loop bench's), in place of new block runs")
     arguments = parser.parse_args(argv)
     # Under signoff the row's fin must reach the bench, or the run would
     # judge the default frequency twice.
@@ -83,19 +84,21 @@ def main(argv=None):
         folder = ROOT / "build" / "model_bench" / f"{arguments.corner}_{frequency_name(fin)}"
         folder.mkdir(parents=True, exist_ok=True)
 
-    # block benches at the corner, or the parameters that they wrote
+    # Block benches at the corner, or the parameters that they wrote. They run
+    # at 1.6 GHz for every fin, because at 0.8 GHz the loop-path bench costs
+    # twice the CPU time and moves the model's lock time by one lclk cycle.
     try:
         if arguments.params:
             params_path = Path(arguments.params).resolve()
             params, char_minutes = characterise.read_params(params_path), 0.0
-            if abs(params["fin_hz"] / fin - 1) > 1e-6:
-                raise characterise.CharacteriseError(
-                    f"{params_path} was measured at {params['fin_hz']:.4g} Hz, not {fin:.4g}")
         else:
-            params, char_minutes = characterise.characterise(arguments.corner, fin,
+            params, char_minutes = characterise.characterise(arguments.corner, CHAR_FIN,
                                                              folder=folder / "characterise")
-            params_path = folder / f"params_{frequency_name(fin)}.txt"
+            params_path = folder / f"params_{frequency_name(CHAR_FIN)}.txt"
             characterise.write_params(params, params_path, "benches/model.py")
+        if abs(params["fin_hz"] / CHAR_FIN - 1) > 1e-6:
+            raise characterise.CharacteriseError(
+                f"{params_path} was measured at {params['fin_hz']:.4g} Hz, not {CHAR_FIN:.4g}")
         code, cycles = characterise.lock_code(params, fin)
     except (characterise.CharacteriseError, charmeas.MeasurementError, OSError) as error:
         print(f"model.py: {error}", file=sys.stderr)

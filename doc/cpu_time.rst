@@ -48,7 +48,9 @@ against a quiet machine.
      -
    * - Model bench, block benches and model at 0.8 GHz
      - 6
-     - 17.9 (slow) and 21.7 (fast) (``benches/model.py``)
+     - 17.9 (slow) and 21.7 (fast) with block benches at 0.8 GHz
+       (``benches/model.py``); the block benches now run at 1.6 GHz, as
+       for the 1.6 GHz point
      -
    * - Logic bench with the reset test
      - with the build and tests, 10

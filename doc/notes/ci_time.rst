@@ -25,7 +25,7 @@ Correction run (5 ps)           52.0 to 64.1     fast
 Lock-window run (3.1 ps)        79.9 to 86.2     tt
 ==============================  ===============  ================
 
-Two changes shorten that chain and the whole run:
+Three changes shorten that chain and the whole run:
 
 * The logic has a preset port (README, section 3). The transistor runs
   start from their code on the third lclk edge instead of the seventh,
@@ -34,8 +34,11 @@ Two changes shorten that chain and the whole run:
   takes its step four lclk cycles earlier.
 * The two block benches run side by side, one ngspice thread each, so the
   transistor runs start about a minute and a half sooner.
+* The model bench runs its block benches at 1.6 GHz at every input
+  frequency, which saves about 10 CPU-minutes at each 0.8 GHz point
+  (``doc/notes/model_char_frequency.rst``).
 
-With both, a ``signoff sim`` of the loop bench at typical on a quiet machine
+With the first two, a ``signoff sim`` of the loop bench at typical on a quiet machine
 gave 9.0, 45.0, 38.1 and 58.7 CPU-minutes for the block benches and the
 settling, correction and lock-window runs, with lock at 159.9 ns instead of
 199.9 ns and every figure of the lock window within 0.05 ps of the run

@@ -90,15 +90,15 @@ typical, made at 3.1 ps before the settling and correction runs moved to
 5 ps (`doc/notes/loop_time_step.rst`).
 
 Lock from reset is judged in the model around the real logic. The model
-bench (`benches/model.py`) benches the blocks at its corner and input
-frequency and then runs the model from reset. The table gives development
-runs of that bench, at 1.6 GHz on the committed parameter sets of
-`model/` and at 0.8 GHz on new block benches.
+bench (`benches/model.py`) benches the blocks at its corner at 1.6 GHz and
+then runs the model from reset at its input frequency
+(`doc/notes/model_char_frequency.rst`). The table gives runs of that bench
+on the committed parameter sets of `model/`.
 
 | Input cycles from reset to lock (model) | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | 1.6 GHz | 727 | 678 | 598 | 1024 |
-| 0.8 GHz | 711 | 663 | 775 | 1024 |
+| 0.8 GHz | 727 | 679 | 791 | 1024 |
 
 The logic bench (`benches/logic.py`, Verilator, around the model with the
 committed parameter sets) runs 20 cases with no failure, and the Icarus
