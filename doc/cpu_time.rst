@@ -134,3 +134,34 @@ time-out in that run, so a whole run takes longer by about 60 CPU-minutes.
      - 76.8
      - 71.7
      - 77.7
+
+In the clean-clone run of the tree with the preset port, with the model
+bench's block benches at 1.6 GHz, CI took 99 minutes from start to verdict
+on eight cores (SIGNOFF OPEN), and the runs took the CPU-minutes below.
+The model bench took 11.0 to 13.2 CPU-minutes at each of its six points and
+the logic bench 0.04. The line bench prints no CPU time (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Run
+     - tt
+     - slow
+     - fast
+   * - Block benches
+     - 11.6
+     - 11.0
+     - 13.6
+   * - Settling (5 ps)
+     - 55.6
+     - 53.4
+     - 65.6
+   * - Correction (5 ps)
+     - 47.7
+     - 44.8
+     - 53.4
+   * - Lock window (3.1 ps)
+     - 74.6
+     - 69.2
+     - 78.3

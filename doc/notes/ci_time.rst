@@ -51,3 +51,7 @@ that typical run cut at the earlier end, the window then held three lclk
 cycles of one code of the pair and one of the other, and the static error
 read 1.30 ps against 0.73 ps for the window centred on the lock edge. The
 window therefore stays centred, two lclk cycles either side.
+
+The clean-clone run of CI with all three changes took 99 minutes, 11 fewer
+than before, with the fast corner's settling run last to end. The loop
+bench's runs still take 1.5 to 2.5 times their CPU goals (``doc/cpu_time.rst``).

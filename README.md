@@ -53,47 +53,39 @@ of 50 / N ps. The correction run starts three codes below the computed lock
 code with every block as transistors. The lock-window run starts at the lock
 code with every block as transistors and ends three lclk cycles after lock.
 Each run takes its start code through the logic's preset port (section 3).
-The table gives the loop bench in a `signoff run` of a clean clone of the
-tree before that port, when the runs loaded their code through the
-registers four lclk cycles later, at 5 ps steps for the settling and
-correction runs and 3.1 ps for the lock window. The model bench of that run
-was stopped by its time-out at four of its six points
-(`doc/notes/ci_priority.rst`).
+The table gives the loop bench in a `signoff run` of a clean clone of this
+tree (`bash .ci/run`, 99 minutes on eight cores), at 5 ps steps for the
+settling and correction runs and 3.1 ps for the lock window.
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
 | Locked (every run does what its row says) | 1 | 1 | 1 | 1 | all three runs |
-| Static phase error at the detector pins (ps) | 0.76 | 3.86 | 0.07 | 18 | lock window |
+| Static phase error at the detector pins (ps) | 0.73 | 3.84 | 0.08 | 18 | lock window |
 | Deterministic jitter, ckin to ckout (ps pp) | 5.0 | 6.7 | 3.5 | 12 | lock window |
 | Code spread in the window (steps) | 1 | 1 | 1 | 1 | lock window |
 | Power, both rails (mW) | 82.4 | 64.0 | 89.7 | 60 at tt | lock window |
-| ckin to the end of the host-path model (ps) | -8.3 | -14.8 | -5.3 | goal within 18 | lock window |
+| ckin to the end of the host-path model (ps) | -8.3 | -14.7 | -5.3 | goal within 18 | lock window |
 | Window codes less the computed lock code (codes) | -0.5 | -0.5 | -0.5 | goal within 2 | lock window |
-| Lock (ns from power-up) | 199.9 | 209.0 | 184.7 | | lock window |
+| Lock (ns from power-up) | 159.9 | 169.0 | 164.7 | | lock window |
 | Start code outside the lock pair (codes) | 2 | 2 | 2 | at least 2 | correction |
-| First two corrections, error at the pins (ps) | -12.4, -7.4 | -19.0, -12.8 | -7.0, -4.0 | toward lock | correction |
+| First two corrections, error at the pins (ps) | -12.2, -7.4 | -19.0, -12.8 | -7.0, -4.0 | toward lock | correction |
 | Input cycles in each lclk cycle | 16 | 16 | 16 | 16 | correction |
-| Settling time after the period step (ns) | 718 | 719 | 832 | | settling |
+| Settling time after the period step (ns) | 718 | 719 | 854 | | settling |
 | Settling time in the model on the same step (ns) | 780 | 676 | 864 | | model, same parameters |
-| Settling, model against transistors (%) | 8.6 | 5.9 | 3.8 | 20 | settling and model |
-
-With the preset port, a `signoff sim` of the loop bench at typical gave
-the same lock code (136), static error 0.73 ps, jitter 5.04 ps, power
-82.4 mW, settling 718.3 ns against 780 ns in the model (8.6%), corrections
-of -12.2 and -7.4 ps, and lock at 159.9 ns instead of 199.9 ns.
+| Settling, model against transistors (%) | 8.6 | 5.9 | 1.2 | 20 | settling and model |
 
 Power is not met: the replica, the receiver copy, the detector and the CML
 divider are over their current budgets. `doc/loop_lock.png` and
 `doc/loop_correction.png` show the code and the error at the detector pins
 in the lock-window and correction runs of a development run of the bench at
-typical, made at 3.1 ps before the settling and correction runs moved to
+typical, made at 3.1 ps before the preset port and before the settling and correction runs moved to
 5 ps (`doc/notes/loop_time_step.rst`).
 
 Lock from reset is judged in the model around the real logic. The model
 bench (`benches/model.py`) benches the blocks at its corner at 1.6 GHz and
 then runs the model from reset at its input frequency
 (`doc/notes/model_char_frequency.rst`). The table gives runs of that bench
-on the committed parameter sets of `model/`.
+in the same clean-clone run, on its own block benches.
 
 | Input cycles from reset to lock (model) | tt | slow | fast | Limit |
 |---|---|---|---|---|
