@@ -120,6 +120,16 @@ module deskew_sequencer (
             return {from_other, 4'd0, from_coarse};
     endfunction
 
+    // A code clamped to the line, with the idle mux on the tap above, or
+    // below at the last tap.
+    function automatic logic [13:0] in_range(input logic [4:0] to_coarse, input logic [3:0] to_fine);
+        logic [4:0] clamped;
+        clamped = (to_coarse > LAST_TAP) ? LAST_TAP : to_coarse;
+        if (clamped == LAST_TAP)
+            return {clamped, 4'd0, LAST_TAP - 5'd1};
+        return {clamped, (to_fine > 4'd9) ? 4'd9 : to_fine, clamped + 5'd1};
+    endfunction
+
     // One edge of the quick path to a code: point the idle mux at its tap,
     // move the whole weight to it, point the other mux, then set the fine
     // weight, skipping what is in place. With both muxes weighted, the weight
@@ -193,17 +203,10 @@ module deskew_sequencer (
     assign home_other    = grid_base + 5'd1;
     assign arrived_home  = coarse == home_coarse && fine == 4'd0 && other == home_other;
 
-    assign load_coarse  = (force_coarse > LAST_TAP) ? LAST_TAP : force_coarse;
-    assign load_fine    = (load_coarse == LAST_TAP) ? 4'd0 :
-                          (force_fine > 4'd9)       ? 4'd9 : force_fine;
-    assign load_other   = (load_coarse == LAST_TAP) ? LAST_TAP - 5'd1 : load_coarse + 5'd1;
-
-    // preset port, clamped as the forced code, with L inside the window that
+    // forced and preset codes, with L of a preset inside the window that
     // calibration accepts
-    assign start_coarse  = (preset_coarse > LAST_TAP) ? LAST_TAP : preset_coarse;
-    assign start_fine    = (start_coarse == LAST_TAP) ? 4'd0 :
-                           (preset_fine > 4'd9)        ? 4'd9 : preset_fine;
-    assign start_other   = (start_coarse == LAST_TAP) ? LAST_TAP - 5'd1 : start_coarse + 5'd1;
+    assign {load_coarse, load_fine, load_other}    = in_range(force_coarse, force_fine);
+    assign {start_coarse, start_fine, start_other} = in_range(preset_coarse, preset_fine);
     assign start_latency = (preset_latency < 3'd2) ? 3'd2 :
                            (preset_latency > 3'd5) ? 3'd5 : preset_latency;
 

@@ -755,8 +755,8 @@ module tb_logic;
         check_pair(expected, 100, what);
     endtask
 
-    // The d_cosim host writes FORCE on the first edge after the reset
-    // synchroniser releases and CONTROL on the second. Edges count from the
+    // A host writes FORCE on the first edge after the reset synchroniser
+    // releases and CONTROL on the second. Edges count from the
     // release to the edge that puts the code and its idle tap in place.
     localparam int HOST_LOAD_EDGES = 5;
 
@@ -849,14 +849,12 @@ module tb_logic;
 
     // preset port: the code in one edge after the synchroniser, L clamped to
     // 2 to 5, lock two decisions later from the pair
-    int lock_time_edges = 1000;
     int preset_glitches = 0;
 
     task automatic preset_run(input int target, input int latency_pin, input int placed,
-                              input int latency, input string what);
+                              input int latency, input string what, output int lock_edge);
         logic [15:0] data;
         int          edges;
-        int          lock_edge;
         int          glitches_before;
         preset_enable  = 1'b1;
         preset_coarse  = 5'(target / 10);
@@ -887,12 +885,12 @@ module tb_logic;
             #1 edges++;
         end
         lock_edge = lock ? edges : -1;
-        lock_time_edges = lock ? edges : 1000;
         figure({what, "_lock_edge"}, lock_edge);
     endtask
 
     task automatic case_preset();
         int expected;
+        int lock_edge;
         set_period(625.0);
         model.added_delay_ps = 0.0;
         expected = expected_low();
@@ -900,18 +898,18 @@ module tb_logic;
 
         // in the pair: lock on the second decision, at edge 13 counted from
         // the release of rst_n
-        preset_run(expected, 3, expected, 3, "pair_low");
-        check(lock && lock_time_edges <= 13, "pair_low: no lock by edge 13");
+        preset_run(expected, 3, expected, 3, "pair_low", lock_edge);
+        check(lock && lock_edge > 0 && lock_edge <= 13, "pair_low: no lock by edge 13");
         check_pair(expected, 100, "pair_low");
         check(!scan_seen, "pair_low: calibration ran after a preset");
-        preset_run(expected + 1, 3, expected + 1, 3, "pair_high");
-        check(lock && lock_time_edges <= 13, "pair_high: no lock by edge 13");
+        preset_run(expected + 1, 3, expected + 1, 3, "pair_high", lock_edge);
+        check(lock && lock_edge > 0 && lock_edge <= 13, "pair_high: no lock by edge 13");
 
         // far from the pair, at the top of the line and out of range
-        preset_run(254, 3, 254, 3, "tap25");
-        preset_run(295, 3, 290, 3, "tap29");
-        preset_run(expected, 0, expected, 2, "latency0");
-        preset_run(expected, 7, expected, 5, "latency7");
+        preset_run(254, 3, 254, 3, "tap25", lock_edge);
+        preset_run(295, 3, 290, 3, "tap29", lock_edge);
+        preset_run(expected, 0, expected, 2, "latency0", lock_edge);
+        preset_run(expected, 7, expected, 5, "latency7", lock_edge);
         check(lock, "latency7: no lock with L read as 5");
 
         // port off again: calibration from reset
