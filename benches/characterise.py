@@ -5,12 +5,16 @@
 
 import argparse
 import concurrent.futures
+import fcntl
+import hashlib
 import math
 import os
+import pickle
 import re
 import shutil
 import subprocess
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -583,6 +587,7 @@ def progress(text):
 
 def characterise(corner=None, fin=FIN, steps=STEPS, folder=None, log=progress):
     """Run both benches at the corner and return the parameters and the CPU minutes."""
+    started = time.process_time()
     folder, corner, environment, source = corner_setup(corner, fin, folder)
     period = 1 / fin
     bias_nodes = charmeas.internal_nodes((folder / "cells.spice").read_text(), "bias")
@@ -618,7 +623,6 @@ def characterise(corner=None, fin=FIN, steps=STEPS, folder=None, log=progress):
 
     # detector and divider
     log(f"char_pd.sp: {pd_seconds / 60:.2f} CPU-minutes at {pd_steps} steps a cycle")
-    cpu = loop_seconds + pd_seconds
     sweeps = pd_schedule(period)[1]
     waves = charmeas.read_raw(benches["pd"] / "waves.raw")
     params.update(detector_figures(waves, sweeps, period))
@@ -628,7 +632,75 @@ def characterise(corner=None, fin=FIN, steps=STEPS, folder=None, log=progress):
     params["corner"] = corner
     params["source"] = source
     check_ranges(params)
+    # both ngspice runs, and this process's own time in setting up and measuring
+    cpu = loop_seconds + pd_seconds + time.process_time() - started
     return params, cpu / 60
+
+
+# =============================================================================
+# One run of the block benches for every bench of a corner
+# =============================================================================
+
+# The loop bench and both model-bench points of a corner ask for the same block
+# benches at FIN. The first to ask runs them here, and the others wait for it
+# and read its result, so that CI runs them once a corner instead of three times.
+SHARED = ROOT / "build" / "block_benches"
+
+# lines of the header that do not bear on these benches: comments, and the fin
+# that signoff sets for the row, which no deck of these benches reads (they run
+# at the fin given to characterise)
+IGNORED = re.compile(r"^\s*(\*.*|\.param\s+fin\s*=\s*\S+\s*)$")
+
+
+def input_key(folder, fin, steps, environment):
+    """Digest of all that decides the benches' result: the corner's header and cells as
+    the run folder holds them, the levels and kit cells that the setup includes, the
+    decks, this script and its measurements, the frequency, the step and the
+    environment. The simulator and the kit's model files are taken as fixed."""
+    digest = hashlib.sha256()
+    for name in ("header.spice", "cells.spice"):
+        text = (Path(folder) / name).read_text()
+        kept = [line for line in text.splitlines() if not IGNORED.match(line)]
+        digest.update(name.encode() + b"\0" + "\n".join(kept).encode() + b"\0")
+    sources = [ROOT / "spice" / f"{level}.spice" for level in LEVELS]
+    sources += [Path(os.environ["PDK_ROOT"]) / STDCELLS]
+    sources += [ROOT / "benches" / deck for deck in ("char_loop.sp", "char_pd.sp")]
+    sources += [Path(__file__).resolve(), ROOT / "scripts" / "charmeas.py"]
+    for path in sources:
+        digest.update(str(path.name).encode() + b"\0" + path.read_bytes() + b"\0")
+    settings = {"fin": f"{fin:.9g}", "steps": str(steps), **environment}
+    for name in sorted(settings):
+        digest.update(f"{name}={settings[name]}\0".encode())
+    return digest.hexdigest()
+
+
+def shared_characterise(corner=None, fin=FIN, steps=STEPS, folder=None, log=progress,
+                        shared=None):
+    """characterise() once for every bench that asks with the same inputs.
+
+    The first caller holds a lock on the shared folder while it runs the benches
+    there; a later caller waits on the lock and reads the parameters and the CPU
+    minutes that the run left. A run that fails leaves nothing, so the next caller
+    runs the benches itself. Returns the parameters, the CPU minutes of the run
+    that made them, and whether they were read from an earlier run."""
+    folder, corner, environment, _ = corner_setup(corner, fin, folder)
+    key = input_key(folder, fin, steps, environment)
+    home = Path(shared or SHARED) / f"{corner}_{key[:16]}"
+    home.mkdir(parents=True, exist_ok=True)
+    with open(home / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        result = home / "result.pickle"
+        if result.is_file():
+            params, cpu_minutes = pickle.loads(result.read_bytes())
+            log(f"block benches: read from the run in {home / 'run'}, which took "
+                f"{cpu_minutes:.2f} CPU-minutes")
+            (Path(folder) / "shared_run.txt").write_text(f"{home / 'run'}\n")
+            return params, cpu_minutes, True
+        run = home / "run"
+        params, cpu_minutes = characterise(corner, fin, steps, run, log)
+        result.write_bytes(pickle.dumps((params, cpu_minutes)))
+        (Path(folder) / "shared_run.txt").write_text(f"{run}\n")
+        return params, cpu_minutes, False
 
 
 # =============================================================================
@@ -788,7 +860,8 @@ def main(argv=None):
         parser.error("--fin must lie within 0.5 to 2 GHz")
 
     try:
-        params, cpu_minutes = characterise(arguments.corner, arguments.fin, arguments.steps)
+        params, cpu_minutes, _ = shared_characterise(arguments.corner, arguments.fin,
+                                                     arguments.steps)
         code, cycles = lock_code(params, arguments.fin)
     except (CharacteriseError, charmeas.MeasurementError) as error:
         print(f"characterise.py: {error}", file=sys.stderr)

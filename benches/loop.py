@@ -328,10 +328,15 @@ def settling_run(folder, parameter_file, corner, code, cycles, results):
 
 
 def block_benches(folder, corner, environment):
-    """benches/characterise.py at the corner; the parameter file and CPU minutes."""
+    """benches/characterise.py at the corner; the parameter file and CPU minutes.
+
+    The CPU minutes are those that characterise.py prints for the run that made the
+    parameters, which may be a model-bench point's run at the same corner and
+    inputs (characterise.shared_characterise)."""
     script = ROOT / "benches" / "characterise.py"
     parameter_file = folder / "params.txt"
-    with open(folder / "characterise.log", "w") as log:
+    log_file = folder / "characterise.log"
+    with open(log_file, "w") as log:
         process = subprocess.Popen([sys.executable, str(script), "--corner", corner,
                                     "--fin", f"{FIN:.6g}", "--out", str(parameter_file)],
                                    cwd=ROOT,
@@ -339,8 +344,22 @@ def block_benches(folder, corner, environment):
                                    env=os.environ | environment)
         _, status, usage = os.wait4(process.pid, 0)
     if os.waitstatus_to_exitcode(status) != 0 or not parameter_file.is_file():
-        raise SystemExit(f"loop.py: block benches failed, see {folder / 'characterise.log'}")
-    return parameter_file, cpu_minutes(usage)
+        raise SystemExit(f"loop.py: block benches failed, see {log_file}")
+    return parameter_file, char_cpu_minutes(log_file.read_text(errors="replace"), log_file)
+
+
+def char_cpu_minutes(text, name):
+    """The one char_cpu_minutes line that characterise.py prints."""
+    found = re.findall(r"(?m)^char_cpu_minutes = (\S+)$", text)
+    try:
+        if len(found) != 1:
+            raise ValueError
+        minutes = float(found[0])
+        if not minutes > 0:
+            raise ValueError
+    except ValueError:
+        raise SystemExit(f"loop.py: no single positive char_cpu_minutes line in {name}")
+    return minutes
 
 
 def lock_presets(parameter_file):

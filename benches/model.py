@@ -74,9 +74,6 @@ def main(argv=None):
         return 1
     fin = float(os.environ.get("SIGNOFF_FIN", arguments.fin))
 
-    # The loop bench's lock-window runs are the longest of CI, so this bench
-    # yields the cores to them as their settling and correction runs do.
-    os.nice(5)
     start = children_cpu()
     if os.environ.get("SIGNOFF_DIR"):
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -92,8 +89,10 @@ def main(argv=None):
             params_path = Path(arguments.params).resolve()
             params, char_minutes = characterise.read_params(params_path), 0.0
         else:
-            params, char_minutes = characterise.characterise(arguments.corner, CHAR_FIN,
-                                                             folder=folder / "characterise")
+            # The loop bench and the other point of the corner ask for the same
+            # runs, and only the first to ask simulates them.
+            params, char_minutes, _ = characterise.shared_characterise(
+                arguments.corner, CHAR_FIN, folder=folder / "characterise")
             params_path = folder / f"params_{frequency_name(CHAR_FIN)}.txt"
             characterise.write_params(params, params_path, "benches/model.py")
         if abs(params["fin_hz"] / CHAR_FIN - 1) > 1e-6:
@@ -103,6 +102,12 @@ def main(argv=None):
     except (characterise.CharacteriseError, charmeas.MeasurementError, OSError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1
+
+    # The block benches above run at the loop bench's priority, since it may be
+    # waiting for them. The loop bench's lock-window runs are the longest of
+    # CI, so from here this bench yields the cores to them as their settling
+    # and correction runs do.
+    os.nice(5)
 
     # model from reset
     try:

@@ -679,3 +679,118 @@ def test_bad_parameter_file_fails(tmp_path, damage):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(characterise.CharacteriseError):
         characterise.read_params(path)
+
+
+# =============================================================================
+# One run of the block benches for every bench of a corner
+# =============================================================================
+
+def run_folder(tmp_path, name, header_extra="", cells_extra=""):
+    folder = tmp_path / name
+    folder.mkdir()
+    (folder / "header.spice").write_text(f"* tt{header_extra}\n.temp 27\n.param vdd=2.5\n")
+    (folder / "cells.spice").write_text(f"* The cells of bench {name}\n"
+                                        f".subckt a x y\nR1 x y 1k\n.ends\n{cells_extra}")
+    return folder
+
+
+def test_input_key_ignores_comments_and_the_rows_fin(tmp_path):
+    loop = run_folder(tmp_path, "loop")
+    model = run_folder(tmp_path, "model", header_extra=" fin=800000000.0")
+    (model / "header.spice").write_text((model / "header.spice").read_text()
+                                        + ".param fin=800000000.0\n")
+    assert characterise.input_key(loop, 1.6e9, 125, {}) == \
+        characterise.input_key(model, 1.6e9, 125, {})
+
+
+@pytest.mark.parametrize("change", ["cells", "header", "fin", "steps", "environment"])
+def test_input_key_follows_what_bears_on_the_runs(tmp_path, change):
+    base = run_folder(tmp_path, "base")
+    other = run_folder(tmp_path, "other",
+                       cells_extra="R2 x y 2k\n" if change == "cells" else "")
+    if change == "header":
+        (other / "header.spice").write_text((other / "header.spice").read_text()
+                                            .replace(".temp 27", ".temp 0"))
+    fin = 0.8e9 if change == "fin" else 1.6e9
+    steps = 200 if change == "steps" else 125
+    environment = {"SPICE_USERINIT_DIR": "/x"} if change == "environment" else {}
+    assert characterise.input_key(base, 1.6e9, 125, {}) != \
+        characterise.input_key(other, fin, steps, environment)
+
+
+class CountedRuns:
+    """Stand-in for characterise(): counts its calls and may fail on the first."""
+
+    def __init__(self, fail_first=False):
+        self.calls = 0
+        self.fail_first = fail_first
+
+    def __call__(self, corner, fin, steps, folder, log):
+        self.calls += 1
+        if self.fail_first and self.calls == 1:
+            raise characterise.CharacteriseError("simulated failure")
+        return {"corner": corner, "call": self.calls}, 9.5 + self.calls
+
+
+def shared_setup(tmp_path, monkeypatch, runs):
+    monkeypatch.setattr(characterise, "characterise", runs)
+    monkeypatch.setattr(characterise, "corner_setup",
+                        lambda corner, fin, folder: (Path(folder), corner, {}, "test"))
+    return [run_folder(tmp_path, name) for name in ("loop", "model_a", "model_b")]
+
+
+def test_shared_run_simulates_once_and_passes_its_cpu_on(tmp_path, monkeypatch):
+    runs = CountedRuns()
+    folders = shared_setup(tmp_path, monkeypatch, runs)
+    results = [characterise.shared_characterise("tt", 1.6e9, 125, folder, lambda text: None,
+                                                shared=tmp_path / "shared")
+               for folder in folders]
+    assert runs.calls == 1
+    assert [reused for _, _, reused in results] == [False, True, True]
+    assert all(params == {"corner": "tt", "call": 1} and minutes == pytest.approx(10.5)
+               for params, minutes, _ in results)
+    assert all((folder / "shared_run.txt").is_file() for folder in folders)
+
+
+def test_shared_run_keeps_corners_apart(tmp_path, monkeypatch):
+    runs = CountedRuns()
+    folders = shared_setup(tmp_path, monkeypatch, runs)
+    first = characterise.shared_characterise("tt", 1.6e9, 125, folders[0], lambda text: None,
+                                             shared=tmp_path / "shared")
+    second = characterise.shared_characterise("fast", 1.6e9, 125, folders[1],
+                                              lambda text: None, shared=tmp_path / "shared")
+    assert runs.calls == 2 and first[0]["corner"] == "tt" and second[0]["corner"] == "fast"
+
+
+def test_failed_shared_run_leaves_nothing_to_read(tmp_path, monkeypatch):
+    runs = CountedRuns(fail_first=True)
+    folders = shared_setup(tmp_path, monkeypatch, runs)
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.shared_characterise("tt", 1.6e9, 125, folders[0], lambda text: None,
+                                         shared=tmp_path / "shared")
+    params, minutes, reused = characterise.shared_characterise(
+        "tt", 1.6e9, 125, folders[1], lambda text: None, shared=tmp_path / "shared")
+    assert runs.calls == 2 and not reused and params["call"] == 2
+
+
+def test_shared_run_waits_for_the_holder(tmp_path, monkeypatch):
+    import fcntl
+    import threading
+    runs = CountedRuns()
+    folders = shared_setup(tmp_path, monkeypatch, runs)
+    key = characterise.input_key(folders[0], 1.6e9, 125, {})
+    home = tmp_path / "shared" / f"tt_{key[:16]}"
+    home.mkdir(parents=True)
+    holder = open(home / "lock", "w")
+    fcntl.flock(holder, fcntl.LOCK_EX)
+    done = []
+    waiter = threading.Thread(target=lambda: done.append(characterise.shared_characterise(
+        "tt", 1.6e9, 125, folders[1], lambda text: None, shared=tmp_path / "shared")))
+    waiter.start()
+    waiter.join(0.5)
+    assert not done and runs.calls == 0
+    import pickle
+    (home / "result.pickle").write_bytes(pickle.dumps(({"corner": "tt", "call": 0}, 7.25)))
+    holder.close()
+    waiter.join(10)
+    assert done and done[0] == ({"corner": "tt", "call": 0}, 7.25, True) and runs.calls == 0
