@@ -29,7 +29,7 @@ Rsrc_p   ckin_sp  ckin_p   50
 Rsrc_n   ckin_sn  ckin_n   50
 
 * -----------------------------------------------------------------------------
-* Receiver, line with every tail on, mux and interpolator
+* Receiver, line with every tail on, mux and interpolator (en_n low)
 * -----------------------------------------------------------------------------
 
 Xbias    vbt vcc gnd bias
@@ -43,9 +43,9 @@ Xline ckl_p ckl_n tap0_p tap0_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n tap4_p
 +       tap14_n tap15_p tap15_n tap16_p tap16_n tap17_p tap17_n tap18_p tap18_n
 +       tap19_p tap19_n tap20_p tap20_n tap21_p tap21_n tap22_p tap22_n tap23_p
 +       tap23_n tap24_p tap24_n tap25_p tap25_n tap26_p tap26_n tap27_p tap27_n
-+       tap28_p tap28_n tap29_p tap29_n dvdd dvdd dvdd dvdd dvdd dvdd dvdd dvdd dvdd
-+       dvdd dvdd dvdd dvdd dvdd dvdd dvdd dvdd dvdd dvdd dvdd dvdd dvdd dvdd dvdd dvdd
-+       dvdd dvdd dvdd dvdd dvdd vbt vcc dvdd gnd line
++       tap28_p tap28_n tap29_p tap29_n gnd gnd gnd gnd gnd gnd gnd gnd gnd gnd gnd
++       gnd gnd gnd gnd gnd gnd gnd gnd gnd gnd gnd gnd gnd gnd gnd gnd gnd gnd gnd
++       vbt vcc gnd line
 
 Xinterp tap0_p tap0_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n tap4_p tap4_n tap5_p
 +       tap5_n tap6_p tap6_n tap7_p tap7_n tap8_p tap8_n tap9_p tap9_n tap10_p
@@ -53,11 +53,11 @@ Xinterp tap0_p tap0_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n tap4_p tap4_n ta
 +       tap15_p tap15_n tap16_p tap16_n tap17_p tap17_n tap18_p tap18_n tap19_p
 +       tap19_n tap20_p tap20_n tap21_p tap21_n tap22_p tap22_n tap23_p tap23_n
 +       tap24_p tap24_n tap25_p tap25_n tap26_p tap26_n tap27_p tap27_n tap28_p
-+       tap28_n tap29_p tap29_n sel_even0 sel_even1 sel_even2 sel_even3 sel_even4
-+       sel_even5 sel_even6 sel_even7 sel_even8 sel_even9 sel_even10 sel_even11
-+       sel_even12 sel_even13 sel_even14 sel_odd0 sel_odd1 sel_odd2 sel_odd3
-+       sel_odd4 sel_odd5 sel_odd6 sel_odd7 sel_odd8 sel_odd9 sel_odd10 sel_odd11
-+       sel_odd12 sel_odd13 sel_odd14 therm0 therm1 therm2 therm3 therm4 therm5
++       tap28_n tap29_p tap29_n sel_even_n0 sel_even_n1 sel_even_n2 sel_even_n3 sel_even_n4
++       sel_even_n5 sel_even_n6 sel_even_n7 sel_even_n8 sel_even_n9 sel_even_n10 sel_even_n11
++       sel_even_n12 sel_even_n13 sel_even_n14 sel_odd_n0 sel_odd_n1 sel_odd_n2 sel_odd_n3
++       sel_odd_n4 sel_odd_n5 sel_odd_n6 sel_odd_n7 sel_odd_n8 sel_odd_n9 sel_odd_n10 sel_odd_n11
++       sel_odd_n12 sel_odd_n13 sel_odd_n14 therm0 therm1 therm2 therm3 therm4 therm5
 +       therm6 therm7 therm8 therm9 region0 region1 pi_p pi_n vbt vcc dvdd gnd interp
 
 * -----------------------------------------------------------------------------

@@ -231,13 +231,22 @@ def loop_schedule(period):
     return settings, time
 
 
+def analog_pin(name, value):
+    """Node and level at the block of a pin that the decode sets. The selects are
+    active low at the block, as the pin cells are inverters."""
+    found = re.fullmatch(r"sel_(even|odd)(\d+)", name)
+    if found:
+        return f"sel_{found[1]}_n{found[2]}", 1 - value
+    return name, value
+
+
 def pin_cards(settings):
     """One PWL source a pin, each change ramped over PIN_EDGE at the setting's start."""
     names = list(decode_pins(0, 0, 0))
     levels = {name: [] for name in names}
     for setting in settings:
         for name, value in decode_pins(setting.lower, setting.later, setting.region).items():
-            levels[name].append((setting.start, value))
+            levels[name].append((setting.start, analog_pin(name, value)[1]))
 
     cards = []
     for name in names:
@@ -245,7 +254,7 @@ def pin_cards(settings):
         for instant, value in levels[name][1:]:
             if value != points[-1][1]:
                 points += [(instant, points[-1][1]), (instant + PIN_EDGE, value)]
-        node = f"{name}_l" if name in BUFFERED else name
+        node = f"{name}_l" if name in BUFFERED else analog_pin(name, 0)[0]
         words = " ".join(f"{t:.6e} {{{'vddl' if v else '0'}}}" for t, v in points)
         cards.append(f"V{name} {node} 0 pwl({words})\n")
 
@@ -398,7 +407,7 @@ def power_up(folder, deck, write, environment):
     """End state of a run that ramps the supplies with the clock held still."""
     write(power_up=True)
     seconds = simulate(folder, deck, environment)
-    driven = {"vcc", "dvdd"} | set(decode_pins(0, 0, 0))
+    driven = {"vcc", "dvdd"} | {analog_pin(name, 0)[0] for name in decode_pins(0, 0, 0)}
     return final_state(charmeas.read_raw(folder / "waves.raw"), driven), seconds
 
 

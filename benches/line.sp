@@ -45,10 +45,10 @@ Xline ckin_p ckin_n
 + tap15_p tap15_n tap16_p tap16_n tap17_p tap17_n tap18_p tap18_n tap19_p tap19_n
 + tap20_p tap20_n tap21_p tap21_n tap22_p tap22_n tap23_p tap23_n tap24_p tap24_n
 + tap25_p tap25_n tap26_p tap26_n tap27_p tap27_n tap28_p tap28_n tap29_p tap29_n
-+ dvdd dvdd dvdd dvdd en4  en5  en6  en7  en8  en9
-+ en10 en11 en12 en13 en14 en15 en16 en17 en18 en19
-+ en20 en21 en22 en23 en24 en25 en26 en27 en28 en29
-+ vbt vcc dvdd 0 line
++ 0       0       0       0       en_n4   en_n5   en_n6   en_n7   en_n8   en_n9
++ en_n10  en_n11  en_n12  en_n13  en_n14  en_n15  en_n16  en_n17  en_n18  en_n19
++ en_n20  en_n21  en_n22  en_n23  en_n24  en_n25  en_n26  en_n27  en_n28  en_n29
++ vbt vcc 0 line
 
 * The fine code is 0 on every coarse code, and the ten segments move together.
 Xinterp
@@ -58,80 +58,82 @@ Xinterp
 + tap15_p tap15_n tap16_p tap16_n tap17_p tap17_n tap18_p tap18_n tap19_p tap19_n
 + tap20_p tap20_n tap21_p tap21_n tap22_p tap22_n tap23_p tap23_n tap24_p tap24_n
 + tap25_p tap25_n tap26_p tap26_n tap27_p tap27_n tap28_p tap28_n tap29_p tap29_n
-+ sel_even0 sel_even1 sel_even2  sel_even3  sel_even4  sel_even5  sel_even6  sel_even7
-+ sel_even8 sel_even9 sel_even10 sel_even11 sel_even12 sel_even13 sel_even14
-+ sel_odd0  sel_odd1  sel_odd2   sel_odd3   sel_odd4   sel_odd5   sel_odd6   sel_odd7
-+ sel_odd8  sel_odd9  sel_odd10  sel_odd11  sel_odd12  sel_odd13  sel_odd14
++ sel_even_n0 sel_even_n1 sel_even_n2  sel_even_n3  sel_even_n4  sel_even_n5  sel_even_n6  sel_even_n7
++ sel_even_n8 sel_even_n9 sel_even_n10 sel_even_n11 sel_even_n12 sel_even_n13 sel_even_n14
++ sel_odd_n0  sel_odd_n1  sel_odd_n2   sel_odd_n3   sel_odd_n4   sel_odd_n5   sel_odd_n6   sel_odd_n7
++ sel_odd_n8  sel_odd_n9  sel_odd_n10  sel_odd_n11  sel_odd_n12  sel_odd_n13  sel_odd_n14
 + therm therm therm therm therm therm therm therm therm therm
 + region0 region1 out_p out_n vbt vcc dvdd 0 interp
 
-Xload       out_p     out_n     load_p    load_n    dvdd vbt vcc dvdd 0 cml_cell
+Xload       out_p     out_n     load_p    load_n    0    vbt vcc 0 cml_cell
 
 * -----------------------------------------------------------------------------
 * codes
 * -----------------------------------------------------------------------------
 * Codes 0 to 28 select tap k alone (k, f = 0), and code 29 selects tap 29 as
-* (28, 10). Tails are on up to three stages beyond k, so en0 to en3 stay high.
-Ven4        en4       0         pwl(0 0 {ton(1)}  0 {ton(1)  + ramp} {vddl})
-Ven5        en5       0         pwl(0 0 {ton(2)}  0 {ton(2)  + ramp} {vddl})
-Ven6        en6       0         pwl(0 0 {ton(3)}  0 {ton(3)  + ramp} {vddl})
-Ven7        en7       0         pwl(0 0 {ton(4)}  0 {ton(4)  + ramp} {vddl})
-Ven8        en8       0         pwl(0 0 {ton(5)}  0 {ton(5)  + ramp} {vddl})
-Ven9        en9       0         pwl(0 0 {ton(6)}  0 {ton(6)  + ramp} {vddl})
-Ven10       en10      0         pwl(0 0 {ton(7)}  0 {ton(7)  + ramp} {vddl})
-Ven11       en11      0         pwl(0 0 {ton(8)}  0 {ton(8)  + ramp} {vddl})
-Ven12       en12      0         pwl(0 0 {ton(9)}  0 {ton(9)  + ramp} {vddl})
-Ven13       en13      0         pwl(0 0 {ton(10)} 0 {ton(10) + ramp} {vddl})
-Ven14       en14      0         pwl(0 0 {ton(11)} 0 {ton(11) + ramp} {vddl})
-Ven15       en15      0         pwl(0 0 {ton(12)} 0 {ton(12) + ramp} {vddl})
-Ven16       en16      0         pwl(0 0 {ton(13)} 0 {ton(13) + ramp} {vddl})
-Ven17       en17      0         pwl(0 0 {ton(14)} 0 {ton(14) + ramp} {vddl})
-Ven18       en18      0         pwl(0 0 {ton(15)} 0 {ton(15) + ramp} {vddl})
-Ven19       en19      0         pwl(0 0 {ton(16)} 0 {ton(16) + ramp} {vddl})
-Ven20       en20      0         pwl(0 0 {ton(17)} 0 {ton(17) + ramp} {vddl})
-Ven21       en21      0         pwl(0 0 {ton(18)} 0 {ton(18) + ramp} {vddl})
-Ven22       en22      0         pwl(0 0 {ton(19)} 0 {ton(19) + ramp} {vddl})
-Ven23       en23      0         pwl(0 0 {ton(20)} 0 {ton(20) + ramp} {vddl})
-Ven24       en24      0         pwl(0 0 {ton(21)} 0 {ton(21) + ramp} {vddl})
-Ven25       en25      0         pwl(0 0 {ton(22)} 0 {ton(22) + ramp} {vddl})
-Ven26       en26      0         pwl(0 0 {ton(23)} 0 {ton(23) + ramp} {vddl})
-Ven27       en27      0         pwl(0 0 {ton(24)} 0 {ton(24) + ramp} {vddl})
-Ven28       en28      0         pwl(0 0 {ton(25)} 0 {ton(25) + ramp} {vddl})
-Ven29       en29      0         pwl(0 0 {ton(26)} 0 {ton(26) + ramp} {vddl})
+* (28, 10). Tails are on up to three stages beyond k, so en_n0 to en_n3 stay
+* low. Enables and selects are active low at the block, as the pin cells are
+* inverters.
+Ven_n4        en_n4        0        pwl(0 {vddl} {ton(1)} {vddl} {ton(1)  + ramp} 0)
+Ven_n5        en_n5        0        pwl(0 {vddl} {ton(2)} {vddl} {ton(2)  + ramp} 0)
+Ven_n6        en_n6        0        pwl(0 {vddl} {ton(3)} {vddl} {ton(3)  + ramp} 0)
+Ven_n7        en_n7        0        pwl(0 {vddl} {ton(4)} {vddl} {ton(4)  + ramp} 0)
+Ven_n8        en_n8        0        pwl(0 {vddl} {ton(5)} {vddl} {ton(5)  + ramp} 0)
+Ven_n9        en_n9        0        pwl(0 {vddl} {ton(6)} {vddl} {ton(6)  + ramp} 0)
+Ven_n10       en_n10       0        pwl(0 {vddl} {ton(7)} {vddl} {ton(7)  + ramp} 0)
+Ven_n11       en_n11       0        pwl(0 {vddl} {ton(8)} {vddl} {ton(8)  + ramp} 0)
+Ven_n12       en_n12       0        pwl(0 {vddl} {ton(9)} {vddl} {ton(9)  + ramp} 0)
+Ven_n13       en_n13       0        pwl(0 {vddl} {ton(10)} {vddl} {ton(10) + ramp} 0)
+Ven_n14       en_n14       0        pwl(0 {vddl} {ton(11)} {vddl} {ton(11) + ramp} 0)
+Ven_n15       en_n15       0        pwl(0 {vddl} {ton(12)} {vddl} {ton(12) + ramp} 0)
+Ven_n16       en_n16       0        pwl(0 {vddl} {ton(13)} {vddl} {ton(13) + ramp} 0)
+Ven_n17       en_n17       0        pwl(0 {vddl} {ton(14)} {vddl} {ton(14) + ramp} 0)
+Ven_n18       en_n18       0        pwl(0 {vddl} {ton(15)} {vddl} {ton(15) + ramp} 0)
+Ven_n19       en_n19       0        pwl(0 {vddl} {ton(16)} {vddl} {ton(16) + ramp} 0)
+Ven_n20       en_n20       0        pwl(0 {vddl} {ton(17)} {vddl} {ton(17) + ramp} 0)
+Ven_n21       en_n21       0        pwl(0 {vddl} {ton(18)} {vddl} {ton(18) + ramp} 0)
+Ven_n22       en_n22       0        pwl(0 {vddl} {ton(19)} {vddl} {ton(19) + ramp} 0)
+Ven_n23       en_n23       0        pwl(0 {vddl} {ton(20)} {vddl} {ton(20) + ramp} 0)
+Ven_n24       en_n24       0        pwl(0 {vddl} {ton(21)} {vddl} {ton(21) + ramp} 0)
+Ven_n25       en_n25       0        pwl(0 {vddl} {ton(22)} {vddl} {ton(22) + ramp} 0)
+Ven_n26       en_n26       0        pwl(0 {vddl} {ton(23)} {vddl} {ton(23) + ramp} 0)
+Ven_n27       en_n27       0        pwl(0 {vddl} {ton(24)} {vddl} {ton(24) + ramp} 0)
+Ven_n28       en_n28       0        pwl(0 {vddl} {ton(25)} {vddl} {ton(25) + ramp} 0)
+Ven_n29       en_n29       0        pwl(0 {vddl} {ton(26)} {vddl} {ton(26) + ramp} 0)
 
-* sel_even j (tap 2j) serves codes 2j - 1 and 2j
-Vsel_even0  sel_even0  0        pwl(0 {vddl} {ton(1)}  {vddl} {ton(1)  + ramp} 0)
-Vsel_even1  sel_even1  0        pwl(0 0 {ton(1)}  0 {ton(1)  + ramp} {vddl} {ton(3)}  {vddl} {ton(3)  + ramp} 0)
-Vsel_even2  sel_even2  0        pwl(0 0 {ton(3)}  0 {ton(3)  + ramp} {vddl} {ton(5)}  {vddl} {ton(5)  + ramp} 0)
-Vsel_even3  sel_even3  0        pwl(0 0 {ton(5)}  0 {ton(5)  + ramp} {vddl} {ton(7)}  {vddl} {ton(7)  + ramp} 0)
-Vsel_even4  sel_even4  0        pwl(0 0 {ton(7)}  0 {ton(7)  + ramp} {vddl} {ton(9)}  {vddl} {ton(9)  + ramp} 0)
-Vsel_even5  sel_even5  0        pwl(0 0 {ton(9)}  0 {ton(9)  + ramp} {vddl} {ton(11)} {vddl} {ton(11) + ramp} 0)
-Vsel_even6  sel_even6  0        pwl(0 0 {ton(11)} 0 {ton(11) + ramp} {vddl} {ton(13)} {vddl} {ton(13) + ramp} 0)
-Vsel_even7  sel_even7  0        pwl(0 0 {ton(13)} 0 {ton(13) + ramp} {vddl} {ton(15)} {vddl} {ton(15) + ramp} 0)
-Vsel_even8  sel_even8  0        pwl(0 0 {ton(15)} 0 {ton(15) + ramp} {vddl} {ton(17)} {vddl} {ton(17) + ramp} 0)
-Vsel_even9  sel_even9  0        pwl(0 0 {ton(17)} 0 {ton(17) + ramp} {vddl} {ton(19)} {vddl} {ton(19) + ramp} 0)
-Vsel_even10 sel_even10 0        pwl(0 0 {ton(19)} 0 {ton(19) + ramp} {vddl} {ton(21)} {vddl} {ton(21) + ramp} 0)
-Vsel_even11 sel_even11 0        pwl(0 0 {ton(21)} 0 {ton(21) + ramp} {vddl} {ton(23)} {vddl} {ton(23) + ramp} 0)
-Vsel_even12 sel_even12 0        pwl(0 0 {ton(23)} 0 {ton(23) + ramp} {vddl} {ton(25)} {vddl} {ton(25) + ramp} 0)
-Vsel_even13 sel_even13 0        pwl(0 0 {ton(25)} 0 {ton(25) + ramp} {vddl} {ton(27)} {vddl} {ton(27) + ramp} 0)
-Vsel_even14 sel_even14 0        pwl(0 0 {ton(27)} 0 {ton(27) + ramp} {vddl})
+* sel_even_n j (tap 2j) serves codes 2j - 1 and 2j
+Vsel_even_n0  sel_even_n0  0        pwl(0 0 {ton(1)} 0 {ton(1)  + ramp} {vddl})
+Vsel_even_n1  sel_even_n1  0        pwl(0 {vddl} {ton(1)} {vddl} {ton(1)  + ramp} 0 {ton(3)} 0 {ton(3)  + ramp} {vddl})
+Vsel_even_n2  sel_even_n2  0        pwl(0 {vddl} {ton(3)} {vddl} {ton(3)  + ramp} 0 {ton(5)} 0 {ton(5)  + ramp} {vddl})
+Vsel_even_n3  sel_even_n3  0        pwl(0 {vddl} {ton(5)} {vddl} {ton(5)  + ramp} 0 {ton(7)} 0 {ton(7)  + ramp} {vddl})
+Vsel_even_n4  sel_even_n4  0        pwl(0 {vddl} {ton(7)} {vddl} {ton(7)  + ramp} 0 {ton(9)} 0 {ton(9)  + ramp} {vddl})
+Vsel_even_n5  sel_even_n5  0        pwl(0 {vddl} {ton(9)} {vddl} {ton(9)  + ramp} 0 {ton(11)} 0 {ton(11) + ramp} {vddl})
+Vsel_even_n6  sel_even_n6  0        pwl(0 {vddl} {ton(11)} {vddl} {ton(11) + ramp} 0 {ton(13)} 0 {ton(13) + ramp} {vddl})
+Vsel_even_n7  sel_even_n7  0        pwl(0 {vddl} {ton(13)} {vddl} {ton(13) + ramp} 0 {ton(15)} 0 {ton(15) + ramp} {vddl})
+Vsel_even_n8  sel_even_n8  0        pwl(0 {vddl} {ton(15)} {vddl} {ton(15) + ramp} 0 {ton(17)} 0 {ton(17) + ramp} {vddl})
+Vsel_even_n9  sel_even_n9  0        pwl(0 {vddl} {ton(17)} {vddl} {ton(17) + ramp} 0 {ton(19)} 0 {ton(19) + ramp} {vddl})
+Vsel_even_n10 sel_even_n10 0        pwl(0 {vddl} {ton(19)} {vddl} {ton(19) + ramp} 0 {ton(21)} 0 {ton(21) + ramp} {vddl})
+Vsel_even_n11 sel_even_n11 0        pwl(0 {vddl} {ton(21)} {vddl} {ton(21) + ramp} 0 {ton(23)} 0 {ton(23) + ramp} {vddl})
+Vsel_even_n12 sel_even_n12 0        pwl(0 {vddl} {ton(23)} {vddl} {ton(23) + ramp} 0 {ton(25)} 0 {ton(25) + ramp} {vddl})
+Vsel_even_n13 sel_even_n13 0        pwl(0 {vddl} {ton(25)} {vddl} {ton(25) + ramp} 0 {ton(27)} 0 {ton(27) + ramp} {vddl})
+Vsel_even_n14 sel_even_n14 0        pwl(0 {vddl} {ton(27)} {vddl} {ton(27) + ramp} 0)
 
-* sel_odd j (tap 2j + 1) serves codes 2j and 2j + 1
-Vsel_odd0   sel_odd0   0        pwl(0 {vddl} {ton(2)}  {vddl} {ton(2)  + ramp} 0)
-Vsel_odd1   sel_odd1   0        pwl(0 0 {ton(2)}  0 {ton(2)  + ramp} {vddl} {ton(4)}  {vddl} {ton(4)  + ramp} 0)
-Vsel_odd2   sel_odd2   0        pwl(0 0 {ton(4)}  0 {ton(4)  + ramp} {vddl} {ton(6)}  {vddl} {ton(6)  + ramp} 0)
-Vsel_odd3   sel_odd3   0        pwl(0 0 {ton(6)}  0 {ton(6)  + ramp} {vddl} {ton(8)}  {vddl} {ton(8)  + ramp} 0)
-Vsel_odd4   sel_odd4   0        pwl(0 0 {ton(8)}  0 {ton(8)  + ramp} {vddl} {ton(10)} {vddl} {ton(10) + ramp} 0)
-Vsel_odd5   sel_odd5   0        pwl(0 0 {ton(10)} 0 {ton(10) + ramp} {vddl} {ton(12)} {vddl} {ton(12) + ramp} 0)
-Vsel_odd6   sel_odd6   0        pwl(0 0 {ton(12)} 0 {ton(12) + ramp} {vddl} {ton(14)} {vddl} {ton(14) + ramp} 0)
-Vsel_odd7   sel_odd7   0        pwl(0 0 {ton(14)} 0 {ton(14) + ramp} {vddl} {ton(16)} {vddl} {ton(16) + ramp} 0)
-Vsel_odd8   sel_odd8   0        pwl(0 0 {ton(16)} 0 {ton(16) + ramp} {vddl} {ton(18)} {vddl} {ton(18) + ramp} 0)
-Vsel_odd9   sel_odd9   0        pwl(0 0 {ton(18)} 0 {ton(18) + ramp} {vddl} {ton(20)} {vddl} {ton(20) + ramp} 0)
-Vsel_odd10  sel_odd10  0        pwl(0 0 {ton(20)} 0 {ton(20) + ramp} {vddl} {ton(22)} {vddl} {ton(22) + ramp} 0)
-Vsel_odd11  sel_odd11  0        pwl(0 0 {ton(22)} 0 {ton(22) + ramp} {vddl} {ton(24)} {vddl} {ton(24) + ramp} 0)
-Vsel_odd12  sel_odd12  0        pwl(0 0 {ton(24)} 0 {ton(24) + ramp} {vddl} {ton(26)} {vddl} {ton(26) + ramp} 0)
-Vsel_odd13  sel_odd13  0        pwl(0 0 {ton(26)} 0 {ton(26) + ramp} {vddl} {ton(28)} {vddl} {ton(28) + ramp} 0)
-Vsel_odd14  sel_odd14  0        pwl(0 0 {ton(28)} 0 {ton(28) + ramp} {vddl})
+* sel_odd_n j (tap 2j + 1) serves codes 2j and 2j + 1
+Vsel_odd_n0   sel_odd_n0   0        pwl(0 0 {ton(2)} 0 {ton(2)  + ramp} {vddl})
+Vsel_odd_n1   sel_odd_n1   0        pwl(0 {vddl} {ton(2)} {vddl} {ton(2)  + ramp} 0 {ton(4)} 0 {ton(4)  + ramp} {vddl})
+Vsel_odd_n2   sel_odd_n2   0        pwl(0 {vddl} {ton(4)} {vddl} {ton(4)  + ramp} 0 {ton(6)} 0 {ton(6)  + ramp} {vddl})
+Vsel_odd_n3   sel_odd_n3   0        pwl(0 {vddl} {ton(6)} {vddl} {ton(6)  + ramp} 0 {ton(8)} 0 {ton(8)  + ramp} {vddl})
+Vsel_odd_n4   sel_odd_n4   0        pwl(0 {vddl} {ton(8)} {vddl} {ton(8)  + ramp} 0 {ton(10)} 0 {ton(10) + ramp} {vddl})
+Vsel_odd_n5   sel_odd_n5   0        pwl(0 {vddl} {ton(10)} {vddl} {ton(10) + ramp} 0 {ton(12)} 0 {ton(12) + ramp} {vddl})
+Vsel_odd_n6   sel_odd_n6   0        pwl(0 {vddl} {ton(12)} {vddl} {ton(12) + ramp} 0 {ton(14)} 0 {ton(14) + ramp} {vddl})
+Vsel_odd_n7   sel_odd_n7   0        pwl(0 {vddl} {ton(14)} {vddl} {ton(14) + ramp} 0 {ton(16)} 0 {ton(16) + ramp} {vddl})
+Vsel_odd_n8   sel_odd_n8   0        pwl(0 {vddl} {ton(16)} {vddl} {ton(16) + ramp} 0 {ton(18)} 0 {ton(18) + ramp} {vddl})
+Vsel_odd_n9   sel_odd_n9   0        pwl(0 {vddl} {ton(18)} {vddl} {ton(18) + ramp} 0 {ton(20)} 0 {ton(20) + ramp} {vddl})
+Vsel_odd_n10  sel_odd_n10  0        pwl(0 {vddl} {ton(20)} {vddl} {ton(20) + ramp} 0 {ton(22)} 0 {ton(22) + ramp} {vddl})
+Vsel_odd_n11  sel_odd_n11  0        pwl(0 {vddl} {ton(22)} {vddl} {ton(22) + ramp} 0 {ton(24)} 0 {ton(24) + ramp} {vddl})
+Vsel_odd_n12  sel_odd_n12  0        pwl(0 {vddl} {ton(24)} {vddl} {ton(24) + ramp} 0 {ton(26)} 0 {ton(26) + ramp} {vddl})
+Vsel_odd_n13  sel_odd_n13  0        pwl(0 {vddl} {ton(26)} {vddl} {ton(26) + ramp} 0 {ton(28)} 0 {ton(28) + ramp} {vddl})
+Vsel_odd_n14  sel_odd_n14  0        pwl(0 {vddl} {ton(28)} {vddl} {ton(28) + ramp} 0)
 
 * all ten segments on odd for odd codes and for code 29
 Vtherm      therm     0         pulse(0 {vddl} {ton(1)} {ramp} {ramp} {hold - ramp} {2*hold})

@@ -48,9 +48,10 @@ Xline ckl_p ckl_n tap0_p tap0_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n tap4_p
 +       tap14_n tap15_p tap15_n tap16_p tap16_n tap17_p tap17_n tap18_p tap18_n
 +       tap19_p tap19_n tap20_p tap20_n tap21_p tap21_n tap22_p tap22_n tap23_p
 +       tap23_n tap24_p tap24_n tap25_p tap25_n tap26_p tap26_n tap27_p tap27_n
-+       tap28_p tap28_n tap29_p tap29_n en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10
-+       en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25
-+       en26 en27 en28 en29 vbt vcc dvdd gnd line
++       tap28_p tap28_n tap29_p tap29_n en_n0 en_n1 en_n2 en_n3 en_n4 en_n5 en_n6
++       en_n7 en_n8 en_n9 en_n10 en_n11 en_n12 en_n13 en_n14 en_n15 en_n16 en_n17
++       en_n18 en_n19 en_n20 en_n21 en_n22 en_n23 en_n24 en_n25 en_n26 en_n27 en_n28
++       en_n29 vbt vcc gnd line
 
 Xinterp tap0_p tap0_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n tap4_p tap4_n tap5_p
 +       tap5_n tap6_p tap6_n tap7_p tap7_n tap8_p tap8_n tap9_p tap9_n tap10_p
@@ -58,11 +59,11 @@ Xinterp tap0_p tap0_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n tap4_p tap4_n ta
 +       tap15_p tap15_n tap16_p tap16_n tap17_p tap17_n tap18_p tap18_n tap19_p
 +       tap19_n tap20_p tap20_n tap21_p tap21_n tap22_p tap22_n tap23_p tap23_n
 +       tap24_p tap24_n tap25_p tap25_n tap26_p tap26_n tap27_p tap27_n tap28_p
-+       tap28_n tap29_p tap29_n sel_even0 sel_even1 sel_even2 sel_even3 sel_even4
-+       sel_even5 sel_even6 sel_even7 sel_even8 sel_even9 sel_even10 sel_even11
-+       sel_even12 sel_even13 sel_even14 sel_odd0 sel_odd1 sel_odd2 sel_odd3
-+       sel_odd4 sel_odd5 sel_odd6 sel_odd7 sel_odd8 sel_odd9 sel_odd10 sel_odd11
-+       sel_odd12 sel_odd13 sel_odd14 therm0 therm1 therm2 therm3 therm4 therm5
++       tap28_n tap29_p tap29_n sel_even_n0 sel_even_n1 sel_even_n2 sel_even_n3 sel_even_n4
++       sel_even_n5 sel_even_n6 sel_even_n7 sel_even_n8 sel_even_n9 sel_even_n10 sel_even_n11
++       sel_even_n12 sel_even_n13 sel_even_n14 sel_odd_n0 sel_odd_n1 sel_odd_n2 sel_odd_n3
++       sel_odd_n4 sel_odd_n5 sel_odd_n6 sel_odd_n7 sel_odd_n8 sel_odd_n9 sel_odd_n10 sel_odd_n11
++       sel_odd_n12 sel_odd_n13 sel_odd_n14 therm0 therm1 therm2 therm3 therm4 therm5
 +       therm6 therm7 therm8 therm9 region0 region1 pi_p pi_n vbt vcc dvdd gnd interp
 
 * -----------------------------------------------------------------------------
@@ -106,7 +107,8 @@ Ain      [lclk rst_n early] [d_lclk d_rst_n d_early] to_logic
 
 * The logic's d_cosim instance is in setup.spice, with its pin order.
 
-* Code pins through kit buffers
+* Code pins through kit cells: inverters for the active-low enables and
+* selects of line and mux, buffers for therm and region
 Apins
 +     [
 +       d_en0 d_en1 d_en2 d_en3 d_en4 d_en5 d_en6 d_en7 d_en8 d_en9 d_en10 d_en11
@@ -132,66 +134,66 @@ Apins
 +       region1_l ] to_pins
 .model to_pins dac_bridge(out_low=0 out_high={vddl} out_undef=0 t_rise=50p t_fall=50p)
 
-Xbuf_en0          en0         en0_l          dvdd gnd sg13g2_buf_1
-Xbuf_en1          en1         en1_l          dvdd gnd sg13g2_buf_1
-Xbuf_en2          en2         en2_l          dvdd gnd sg13g2_buf_1
-Xbuf_en3          en3         en3_l          dvdd gnd sg13g2_buf_1
-Xbuf_en4          en4         en4_l          dvdd gnd sg13g2_buf_1
-Xbuf_en5          en5         en5_l          dvdd gnd sg13g2_buf_1
-Xbuf_en6          en6         en6_l          dvdd gnd sg13g2_buf_1
-Xbuf_en7          en7         en7_l          dvdd gnd sg13g2_buf_1
-Xbuf_en8          en8         en8_l          dvdd gnd sg13g2_buf_1
-Xbuf_en9          en9         en9_l          dvdd gnd sg13g2_buf_1
-Xbuf_en10         en10        en10_l         dvdd gnd sg13g2_buf_1
-Xbuf_en11         en11        en11_l         dvdd gnd sg13g2_buf_1
-Xbuf_en12         en12        en12_l         dvdd gnd sg13g2_buf_1
-Xbuf_en13         en13        en13_l         dvdd gnd sg13g2_buf_1
-Xbuf_en14         en14        en14_l         dvdd gnd sg13g2_buf_1
-Xbuf_en15         en15        en15_l         dvdd gnd sg13g2_buf_1
-Xbuf_en16         en16        en16_l         dvdd gnd sg13g2_buf_1
-Xbuf_en17         en17        en17_l         dvdd gnd sg13g2_buf_1
-Xbuf_en18         en18        en18_l         dvdd gnd sg13g2_buf_1
-Xbuf_en19         en19        en19_l         dvdd gnd sg13g2_buf_1
-Xbuf_en20         en20        en20_l         dvdd gnd sg13g2_buf_1
-Xbuf_en21         en21        en21_l         dvdd gnd sg13g2_buf_1
-Xbuf_en22         en22        en22_l         dvdd gnd sg13g2_buf_1
-Xbuf_en23         en23        en23_l         dvdd gnd sg13g2_buf_1
-Xbuf_en24         en24        en24_l         dvdd gnd sg13g2_buf_1
-Xbuf_en25         en25        en25_l         dvdd gnd sg13g2_buf_1
-Xbuf_en26         en26        en26_l         dvdd gnd sg13g2_buf_1
-Xbuf_en27         en27        en27_l         dvdd gnd sg13g2_buf_1
-Xbuf_en28         en28        en28_l         dvdd gnd sg13g2_buf_1
-Xbuf_en29         en29        en29_l         dvdd gnd sg13g2_buf_1
-Xbuf_sel_even0    sel_even0   sel_even0_l    dvdd gnd sg13g2_buf_1
-Xbuf_sel_even1    sel_even1   sel_even1_l    dvdd gnd sg13g2_buf_1
-Xbuf_sel_even2    sel_even2   sel_even2_l    dvdd gnd sg13g2_buf_1
-Xbuf_sel_even3    sel_even3   sel_even3_l    dvdd gnd sg13g2_buf_1
-Xbuf_sel_even4    sel_even4   sel_even4_l    dvdd gnd sg13g2_buf_1
-Xbuf_sel_even5    sel_even5   sel_even5_l    dvdd gnd sg13g2_buf_1
-Xbuf_sel_even6    sel_even6   sel_even6_l    dvdd gnd sg13g2_buf_1
-Xbuf_sel_even7    sel_even7   sel_even7_l    dvdd gnd sg13g2_buf_1
-Xbuf_sel_even8    sel_even8   sel_even8_l    dvdd gnd sg13g2_buf_1
-Xbuf_sel_even9    sel_even9   sel_even9_l    dvdd gnd sg13g2_buf_1
-Xbuf_sel_even10   sel_even10  sel_even10_l   dvdd gnd sg13g2_buf_1
-Xbuf_sel_even11   sel_even11  sel_even11_l   dvdd gnd sg13g2_buf_1
-Xbuf_sel_even12   sel_even12  sel_even12_l   dvdd gnd sg13g2_buf_1
-Xbuf_sel_even13   sel_even13  sel_even13_l   dvdd gnd sg13g2_buf_1
-Xbuf_sel_even14   sel_even14  sel_even14_l   dvdd gnd sg13g2_buf_1
-Xbuf_sel_odd0     sel_odd0    sel_odd0_l     dvdd gnd sg13g2_buf_1
-Xbuf_sel_odd1     sel_odd1    sel_odd1_l     dvdd gnd sg13g2_buf_1
-Xbuf_sel_odd2     sel_odd2    sel_odd2_l     dvdd gnd sg13g2_buf_1
-Xbuf_sel_odd3     sel_odd3    sel_odd3_l     dvdd gnd sg13g2_buf_1
-Xbuf_sel_odd4     sel_odd4    sel_odd4_l     dvdd gnd sg13g2_buf_1
-Xbuf_sel_odd5     sel_odd5    sel_odd5_l     dvdd gnd sg13g2_buf_1
-Xbuf_sel_odd6     sel_odd6    sel_odd6_l     dvdd gnd sg13g2_buf_1
-Xbuf_sel_odd7     sel_odd7    sel_odd7_l     dvdd gnd sg13g2_buf_1
-Xbuf_sel_odd8     sel_odd8    sel_odd8_l     dvdd gnd sg13g2_buf_1
-Xbuf_sel_odd9     sel_odd9    sel_odd9_l     dvdd gnd sg13g2_buf_1
-Xbuf_sel_odd10    sel_odd10   sel_odd10_l    dvdd gnd sg13g2_buf_1
-Xbuf_sel_odd11    sel_odd11   sel_odd11_l    dvdd gnd sg13g2_buf_1
-Xbuf_sel_odd12    sel_odd12   sel_odd12_l    dvdd gnd sg13g2_buf_1
-Xbuf_sel_odd13    sel_odd13   sel_odd13_l    dvdd gnd sg13g2_buf_1
-Xbuf_sel_odd14    sel_odd14   sel_odd14_l    dvdd gnd sg13g2_buf_1
+Xinv_en0          en_n0       en0_l          dvdd gnd sg13g2_inv_1
+Xinv_en1          en_n1       en1_l          dvdd gnd sg13g2_inv_1
+Xinv_en2          en_n2       en2_l          dvdd gnd sg13g2_inv_1
+Xinv_en3          en_n3       en3_l          dvdd gnd sg13g2_inv_1
+Xinv_en4          en_n4       en4_l          dvdd gnd sg13g2_inv_1
+Xinv_en5          en_n5       en5_l          dvdd gnd sg13g2_inv_1
+Xinv_en6          en_n6       en6_l          dvdd gnd sg13g2_inv_1
+Xinv_en7          en_n7       en7_l          dvdd gnd sg13g2_inv_1
+Xinv_en8          en_n8       en8_l          dvdd gnd sg13g2_inv_1
+Xinv_en9          en_n9       en9_l          dvdd gnd sg13g2_inv_1
+Xinv_en10         en_n10      en10_l         dvdd gnd sg13g2_inv_1
+Xinv_en11         en_n11      en11_l         dvdd gnd sg13g2_inv_1
+Xinv_en12         en_n12      en12_l         dvdd gnd sg13g2_inv_1
+Xinv_en13         en_n13      en13_l         dvdd gnd sg13g2_inv_1
+Xinv_en14         en_n14      en14_l         dvdd gnd sg13g2_inv_1
+Xinv_en15         en_n15      en15_l         dvdd gnd sg13g2_inv_1
+Xinv_en16         en_n16      en16_l         dvdd gnd sg13g2_inv_1
+Xinv_en17         en_n17      en17_l         dvdd gnd sg13g2_inv_1
+Xinv_en18         en_n18      en18_l         dvdd gnd sg13g2_inv_1
+Xinv_en19         en_n19      en19_l         dvdd gnd sg13g2_inv_1
+Xinv_en20         en_n20      en20_l         dvdd gnd sg13g2_inv_1
+Xinv_en21         en_n21      en21_l         dvdd gnd sg13g2_inv_1
+Xinv_en22         en_n22      en22_l         dvdd gnd sg13g2_inv_1
+Xinv_en23         en_n23      en23_l         dvdd gnd sg13g2_inv_1
+Xinv_en24         en_n24      en24_l         dvdd gnd sg13g2_inv_1
+Xinv_en25         en_n25      en25_l         dvdd gnd sg13g2_inv_1
+Xinv_en26         en_n26      en26_l         dvdd gnd sg13g2_inv_1
+Xinv_en27         en_n27      en27_l         dvdd gnd sg13g2_inv_1
+Xinv_en28         en_n28      en28_l         dvdd gnd sg13g2_inv_1
+Xinv_en29         en_n29      en29_l         dvdd gnd sg13g2_inv_1
+Xinv_sel_even0    sel_even_n0 sel_even0_l    dvdd gnd sg13g2_inv_1
+Xinv_sel_even1    sel_even_n1 sel_even1_l    dvdd gnd sg13g2_inv_1
+Xinv_sel_even2    sel_even_n2 sel_even2_l    dvdd gnd sg13g2_inv_1
+Xinv_sel_even3    sel_even_n3 sel_even3_l    dvdd gnd sg13g2_inv_1
+Xinv_sel_even4    sel_even_n4 sel_even4_l    dvdd gnd sg13g2_inv_1
+Xinv_sel_even5    sel_even_n5 sel_even5_l    dvdd gnd sg13g2_inv_1
+Xinv_sel_even6    sel_even_n6 sel_even6_l    dvdd gnd sg13g2_inv_1
+Xinv_sel_even7    sel_even_n7 sel_even7_l    dvdd gnd sg13g2_inv_1
+Xinv_sel_even8    sel_even_n8 sel_even8_l    dvdd gnd sg13g2_inv_1
+Xinv_sel_even9    sel_even_n9 sel_even9_l    dvdd gnd sg13g2_inv_1
+Xinv_sel_even10   sel_even_n10 sel_even10_l   dvdd gnd sg13g2_inv_1
+Xinv_sel_even11   sel_even_n11 sel_even11_l   dvdd gnd sg13g2_inv_1
+Xinv_sel_even12   sel_even_n12 sel_even12_l   dvdd gnd sg13g2_inv_1
+Xinv_sel_even13   sel_even_n13 sel_even13_l   dvdd gnd sg13g2_inv_1
+Xinv_sel_even14   sel_even_n14 sel_even14_l   dvdd gnd sg13g2_inv_1
+Xinv_sel_odd0     sel_odd_n0  sel_odd0_l     dvdd gnd sg13g2_inv_1
+Xinv_sel_odd1     sel_odd_n1  sel_odd1_l     dvdd gnd sg13g2_inv_1
+Xinv_sel_odd2     sel_odd_n2  sel_odd2_l     dvdd gnd sg13g2_inv_1
+Xinv_sel_odd3     sel_odd_n3  sel_odd3_l     dvdd gnd sg13g2_inv_1
+Xinv_sel_odd4     sel_odd_n4  sel_odd4_l     dvdd gnd sg13g2_inv_1
+Xinv_sel_odd5     sel_odd_n5  sel_odd5_l     dvdd gnd sg13g2_inv_1
+Xinv_sel_odd6     sel_odd_n6  sel_odd6_l     dvdd gnd sg13g2_inv_1
+Xinv_sel_odd7     sel_odd_n7  sel_odd7_l     dvdd gnd sg13g2_inv_1
+Xinv_sel_odd8     sel_odd_n8  sel_odd8_l     dvdd gnd sg13g2_inv_1
+Xinv_sel_odd9     sel_odd_n9  sel_odd9_l     dvdd gnd sg13g2_inv_1
+Xinv_sel_odd10    sel_odd_n10 sel_odd10_l    dvdd gnd sg13g2_inv_1
+Xinv_sel_odd11    sel_odd_n11 sel_odd11_l    dvdd gnd sg13g2_inv_1
+Xinv_sel_odd12    sel_odd_n12 sel_odd12_l    dvdd gnd sg13g2_inv_1
+Xinv_sel_odd13    sel_odd_n13 sel_odd13_l    dvdd gnd sg13g2_inv_1
+Xinv_sel_odd14    sel_odd_n14 sel_odd14_l    dvdd gnd sg13g2_inv_1
 Xbuf_therm0       therm0      therm0_l       dvdd gnd sg13g2_buf_1
 Xbuf_therm1       therm1      therm1_l       dvdd gnd sg13g2_buf_1
 Xbuf_therm2       therm2      therm2_l       dvdd gnd sg13g2_buf_1

@@ -45,7 +45,7 @@ Xrx      ckin_p ckin_n ckl_p ckl_n ckpd_p ckpd_n ckdv_p ckdv_n ckmn_p ckmn_n
 
 * The line and divider branches keep their first stages as loads, because
 * their kick-back through the shared input stage moves ck_pd.
-Xline_load  ckl_p   ckl_n   line_out_p line_out_n dvdd vbt vcc dvdd gnd cml_cell
+Xline_load  ckl_p   ckl_n   line_out_p line_out_n gnd  vbt vcc gnd cml_cell
 Xdiv_load   div_q_n div_q_p ckdv_p     ckdv_n     div_q_p div_q_n vbt vcc gnd cml_ff
 
 * -----------------------------------------------------------------------------

@@ -11,6 +11,7 @@ T {pins} -320 -380 0 0 0.3 0.3 {}
 T {pair and loads} 160 -420 0 0 0.3 0.3 {}
 T {tail} 280 -140 0 0 0.3 0.3 {}
 T {tail switch} -100 -140 0 0 0.3 0.3 {}
+T {en_n: active low, from the inverter of the stage's pin cell} -220 -20 0 0 0.2 0.2 {}
 T {delay trim and wire load} 500 -420 0 0 0.3 0.3 {}
 T {1 kohm: 300 mV at the unit tail} 230 -330 0 0 0.2 0.2 {}
 T {1 kohm: 300 mV at the unit tail} 430 -330 0 0 0.2 0.2 {}
@@ -23,16 +24,13 @@ T {cell-to-cell wire estimate} 690 -260 0 0 0.2 0.2 {}
 T {cell-to-cell wire estimate} 770 -230 0 0 0.2 0.2 {}
 T {pass: carries the tail base current} 40 -40 0 0 0.2 0.2 {}
 T {pull-down: holds the tail off} 40 60 0 0 0.2 0.2 {}
-T {inverter: minimum, drives two gates} -220 -40 0 0 0.2 0.2 {}
-T {inverter: minimum, drives two gates} -220 60 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -360 0 0 {name=p1 lab=inp}
 C {ipin.sym} -300 -340 0 0 {name=p2 lab=inn}
 C {opin.sym} -240 -360 0 0 {name=p3 lab=outp}
 C {opin.sym} -240 -340 0 0 {name=p4 lab=outn}
-C {ipin.sym} -300 -320 0 0 {name=p5 lab=en}
+C {ipin.sym} -300 -320 0 0 {name=p5 lab=en_n}
 C {iopin.sym} -300 -300 0 0 {name=p6 lab=vbt}
 C {iopin.sym} -300 -280 0 0 {name=p7 lab=vcc}
-C {iopin.sym} -300 -260 0 0 {name=p8 lab=dvdd}
 C {iopin.sym} -300 -240 0 0 {name=p9 lab=gnd}
 C {sg13g2_pr/rppd.sym} 200 -300 0 0 {name=R1 w=0.5e-6 l=1.67e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -330 0 0 {name=l1 sig_type=std_logic lab=vcc}
@@ -72,21 +70,11 @@ C {lab_pin.sym} 760 -330 0 0 {name=l25 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 760 -270 0 0 {name=l26 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -130 0 0 {name=l27 sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 80 -100 0 0 {name=l28 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 80 -100 0 0 {name=l28 sig_type=std_logic lab=en_n}
 C {lab_pin.sym} 120 -70 0 0 {name=l29 sig_type=std_logic lab=base}
 C {lab_pin.sym} 120 -100 0 0 {name=l30 sig_type=std_logic lab=vbt}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -30 0 0 {name=l31 sig_type=std_logic lab=base}
-C {lab_pin.sym} 80 0 0 0 {name=l32 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 80 0 0 0 {name=l32 sig_type=std_logic lab=en_n}
 C {lab_pin.sym} 120 30 0 0 {name=l33 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 120 0 0 0 {name=l34 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 -100 0 0 {name=M3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -80 -130 0 0 {name=l35 sig_type=std_logic lab=dvdd}
-C {lab_pin.sym} -120 -100 0 0 {name=l36 sig_type=std_logic lab=en}
-C {lab_pin.sym} -80 -70 0 0 {name=l37 sig_type=std_logic lab=enb}
-C {lab_pin.sym} -80 -100 0 0 {name=l38 sig_type=std_logic lab=dvdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 0 0 0 {name=M4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -80 -30 0 0 {name=l39 sig_type=std_logic lab=enb}
-C {lab_pin.sym} -120 0 0 0 {name=l40 sig_type=std_logic lab=en}
-C {lab_pin.sym} -80 30 0 0 {name=l41 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} -80 0 0 0 {name=l42 sig_type=std_logic lab=gnd}

@@ -12,7 +12,7 @@ C {devices/ipin.sym} -600 -240 0 0 {name=p1 lab=in_p}
 C {devices/ipin.sym} -600 -210 0 0 {name=p2 lab=in_n}
 C {devices/opin.sym} -500 -240 0 0 {name=p3 lab=out_p}
 C {devices/opin.sym} -500 -210 0 0 {name=p4 lab=out_n}
-C {devices/ipin.sym} -600 -170 0 0 {name=p5 lab=sel}
+C {devices/ipin.sym} -600 -170 0 0 {name=p5 lab=sel_n}
 C {devices/ipin.sym} -600 -140 0 0 {name=p6 lab=vbt}
 C {devices/iopin.sym} -500 -170 0 0 {name=p7 lab=dvdd}
 C {devices/iopin.sym} -500 -140 0 0 {name=p8 lab=gnd}
@@ -50,29 +50,17 @@ C {devices/lab_pin.sym} 120 350 0 0 {name=l18 sig_type=std_logic lab=gnd}
 T {unit emitter resistor, m=2 with Nx=2} 140 310 0 0 0.2 0.2 {}
 
 T {tail switch} -280 80 0 0 0.3 0.3 {}
+T {sel_n: active low, from the inverter of the slice's pin cell} -480 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 150 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -180 120 0 0 {name=l19 sig_type=std_logic lab=vbt}
-C {devices/lab_pin.sym} -220 150 0 0 {name=l20 sig_type=std_logic lab=sel_b}
+C {devices/lab_pin.sym} -220 150 0 0 {name=l20 sig_type=std_logic lab=sel_n}
 C {devices/lab_pin.sym} -180 180 0 0 {name=l21 sig_type=std_logic lab=tail_base}
 C {devices/lab_pin.sym} -180 150 2 0 {name=l22 sig_type=std_logic lab=dvdd}
 T {pass from vbt, carries only base current} -160 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 250 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -180 220 0 0 {name=l23 sig_type=std_logic lab=tail_base}
-C {devices/lab_pin.sym} -220 250 0 0 {name=l24 sig_type=std_logic lab=sel_b}
+C {devices/lab_pin.sym} -220 250 0 0 {name=l24 sig_type=std_logic lab=sel_n}
 C {devices/lab_pin.sym} -180 280 0 0 {name=l25 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} -180 250 2 0 {name=l26 sig_type=std_logic lab=gnd}
 T {holds the off tail's base at gnd} -160 260 0 0 0.2 0.2 {}
 
-T {enable inverter} -480 80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 150 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -380 120 0 0 {name=l27 sig_type=std_logic lab=dvdd}
-C {devices/lab_pin.sym} -420 150 0 0 {name=l28 sig_type=std_logic lab=sel}
-C {devices/lab_pin.sym} -380 180 0 0 {name=l29 sig_type=std_logic lab=sel_b}
-C {devices/lab_pin.sym} -380 150 2 0 {name=l30 sig_type=std_logic lab=dvdd}
-T {twice the NMOS for even edges} -360 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 250 0 0 {name=M4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -380 220 0 0 {name=l31 sig_type=std_logic lab=sel_b}
-C {devices/lab_pin.sym} -420 250 0 0 {name=l32 sig_type=std_logic lab=sel}
-C {devices/lab_pin.sym} -380 280 0 0 {name=l33 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} -380 250 2 0 {name=l34 sig_type=std_logic lab=gnd}
-T {small, switches once per code change} -360 260 0 0 0.2 0.2 {}

@@ -26,7 +26,9 @@ against a quiet machine.
    * - Block benches of the loop bench, each corner
      - 8
      - 6.7 (tt, ``benches/loop.py``), 9.0 (slow) and 10.8 (fast)
-       (``make params``)
+       (``make params``); at fast on a quiet machine 9.09, and 7.52 with the
+       enable inverters in the pin cells (``benches/characterise.py``,
+       ``doc/notes/static_mos.rst``)
      - 12
    * - Settling run, each corner
      - 20
@@ -44,7 +46,9 @@ against a quiet machine.
      - 45
    * - Model bench, block benches and model at 1.6 GHz
      - 6
-     - 6.7 to 10.8, as the loop's block benches
+     - 6.7 to 10.8, as the loop's block benches; the model bench now reads
+       the block benches of the loop bench's run at its corner, or runs them
+       for it (``doc/notes/ci_time.rst``)
      -
    * - Model bench, block benches and model at 0.8 GHz
      - 6

@@ -406,3 +406,61 @@ fixed before the port was built.
        lock from reset runs with the port low.
      - Logic bench, preset case at the pair, at (25, 4), at (29, 5) clamped
        to (29, 0), and with L out of range; Icarus wrapper bench. Existing.
+
+5. Review of the current plan
+-----------------------------
+
+A plan to bring the power under its limit was read by one reviewer with only
+the specification, the architecture and the plan. The plan halves the unit
+tail current and raises the loads to keep the swing, trims the line's MIM
+capacitors to keep the delays, and takes the enable inverters out of the
+line and mux cells into the pin cells. The reviewer found the MOS count
+(312 to 120 in line and mux) and the arithmetic of the currents sound, and
+gave the findings V1 to V5 on the rest. Of the plan, only the move of the
+inverters into the pin cells is built (``doc/notes/static_mos.rst``); one
+pass and pull-down a stage is not. The current plan is not built, so the
+findings stand with it and the power row stays in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - V1
+     - At the halved tail the output buffer swings 336 mV, under its
+       340 mV floor.
+     - medium
+     - About 950 ohm of emitter resistance in each buffer slice and in its
+       replica copy.
+     - Pending, with the current plan.
+   * - V2
+     - The tree model drifts against the host tree by more than the 3.2 ps
+       of residual room left at slow.
+     - medium
+     - Trim the tree model's MIM so that it is never slower than the host
+       tree.
+     - Pending, with the current plan.
+   * - V3
+     - The 0.3 V forward base-collector rule fails in every cascaded pair
+       (0.32 V in line cells, 0.42 V in 400 mV blocks), so it cannot be the
+       rule for switching pairs.
+     - medium
+     - 0.3 V for tails, latches and clock pairs; the swing plus 15% for
+       switching pairs; measured at fast, hot and 2.375 V.
+     - Pending, with the current plan.
+   * - V4
+     - The interpolator's region loads were sized by two rules that give
+       86 fF and 0 for the same load.
+     - medium
+     - Take the load from the schematic and size both regions by it.
+     - Pending, with the current plan.
+   * - V5
+     - The fast span margin was overstated: the worst estimate is
+       1581 ps, 13% above the 1.4 ns floor, not the figure the plan quoted.
+     - low
+     - Quote the worst estimate.
+     - Pending, with the current plan.

@@ -2,6 +2,8 @@
 * line.spice                   graduated tapped delay line, 30 stages
 * =============================================================================
 
+* en_nk is active low: low turns on the tails of stage k. It comes from the
+* inverter of the stage's pin cell, so the cells hold no CMOS gate of their own.
 .subckt line in_p in_n
 + tap0_p  tap0_n  tap1_p  tap1_n  tap2_p  tap2_n  tap3_p  tap3_n  tap4_p  tap4_n
 + tap5_p  tap5_n  tap6_p  tap6_n  tap7_p  tap7_n  tap8_p  tap8_n  tap9_p  tap9_n
@@ -9,70 +11,70 @@
 + tap15_p tap15_n tap16_p tap16_n tap17_p tap17_n tap18_p tap18_n tap19_p tap19_n
 + tap20_p tap20_n tap21_p tap21_n tap22_p tap22_n tap23_p tap23_n tap24_p tap24_n
 + tap25_p tap25_n tap26_p tap26_n tap27_p tap27_n tap28_p tap28_n tap29_p tap29_n
-+ en0  en1  en2  en3  en4  en5  en6  en7  en8  en9
-+ en10 en11 en12 en13 en14 en15 en16 en17 en18 en19
-+ en20 en21 en22 en23 en24 en25 en26 en27 en28 en29
-+ vbt vcc dvdd gnd
++ en_n0  en_n1  en_n2  en_n3  en_n4  en_n5  en_n6  en_n7  en_n8  en_n9
++ en_n10 en_n11 en_n12 en_n13 en_n14 en_n15 en_n16 en_n17 en_n18 en_n19
++ en_n20 en_n21 en_n22 en_n23 en_n24 en_n25 en_n26 en_n27 en_n28 en_n29
++ vbt vcc gnd
 
 * -----------------------------------------------------------------------------
 * stages 0 to 19, one cell each
 * -----------------------------------------------------------------------------
-Xstage0     in_p       in_n       tap0_p     tap0_n     en0  vbt vcc dvdd gnd cml_cell
-Xstage1     tap0_p     tap0_n     tap1_p     tap1_n     en1  vbt vcc dvdd gnd cml_cell
-Xstage2     tap1_p     tap1_n     tap2_p     tap2_n     en2  vbt vcc dvdd gnd cml_cell
-Xstage3     tap2_p     tap2_n     tap3_p     tap3_n     en3  vbt vcc dvdd gnd cml_cell
-Xstage4     tap3_p     tap3_n     tap4_p     tap4_n     en4  vbt vcc dvdd gnd cml_cell
-Xstage5     tap4_p     tap4_n     tap5_p     tap5_n     en5  vbt vcc dvdd gnd cml_cell
-Xstage6     tap5_p     tap5_n     tap6_p     tap6_n     en6  vbt vcc dvdd gnd cml_cell
-Xstage7     tap6_p     tap6_n     tap7_p     tap7_n     en7  vbt vcc dvdd gnd cml_cell
-Xstage8     tap7_p     tap7_n     tap8_p     tap8_n     en8  vbt vcc dvdd gnd cml_cell
-Xstage9     tap8_p     tap8_n     tap9_p     tap9_n     en9  vbt vcc dvdd gnd cml_cell
-Xstage10    tap9_p     tap9_n     tap10_p    tap10_n    en10 vbt vcc dvdd gnd cml_cell
-Xstage11    tap10_p    tap10_n    tap11_p    tap11_n    en11 vbt vcc dvdd gnd cml_cell
-Xstage12    tap11_p    tap11_n    tap12_p    tap12_n    en12 vbt vcc dvdd gnd cml_cell
-Xstage13    tap12_p    tap12_n    tap13_p    tap13_n    en13 vbt vcc dvdd gnd cml_cell
-Xstage14    tap13_p    tap13_n    tap14_p    tap14_n    en14 vbt vcc dvdd gnd cml_cell
-Xstage15    tap14_p    tap14_n    tap15_p    tap15_n    en15 vbt vcc dvdd gnd cml_cell
-Xstage16    tap15_p    tap15_n    tap16_p    tap16_n    en16 vbt vcc dvdd gnd cml_cell
-Xstage17    tap16_p    tap16_n    tap17_p    tap17_n    en17 vbt vcc dvdd gnd cml_cell
-Xstage18    tap17_p    tap17_n    tap18_p    tap18_n    en18 vbt vcc dvdd gnd cml_cell
-Xstage19    tap18_p    tap18_n    tap19_p    tap19_n    en19 vbt vcc dvdd gnd cml_cell
+Xstage0     in_p       in_n       tap0_p     tap0_n     en_n0  vbt vcc gnd cml_cell
+Xstage1     tap0_p     tap0_n     tap1_p     tap1_n     en_n1  vbt vcc gnd cml_cell
+Xstage2     tap1_p     tap1_n     tap2_p     tap2_n     en_n2  vbt vcc gnd cml_cell
+Xstage3     tap2_p     tap2_n     tap3_p     tap3_n     en_n3  vbt vcc gnd cml_cell
+Xstage4     tap3_p     tap3_n     tap4_p     tap4_n     en_n4  vbt vcc gnd cml_cell
+Xstage5     tap4_p     tap4_n     tap5_p     tap5_n     en_n5  vbt vcc gnd cml_cell
+Xstage6     tap5_p     tap5_n     tap6_p     tap6_n     en_n6  vbt vcc gnd cml_cell
+Xstage7     tap6_p     tap6_n     tap7_p     tap7_n     en_n7  vbt vcc gnd cml_cell
+Xstage8     tap7_p     tap7_n     tap8_p     tap8_n     en_n8  vbt vcc gnd cml_cell
+Xstage9     tap8_p     tap8_n     tap9_p     tap9_n     en_n9  vbt vcc gnd cml_cell
+Xstage10    tap9_p     tap9_n     tap10_p    tap10_n    en_n10 vbt vcc gnd cml_cell
+Xstage11    tap10_p    tap10_n    tap11_p    tap11_n    en_n11 vbt vcc gnd cml_cell
+Xstage12    tap11_p    tap11_n    tap12_p    tap12_n    en_n12 vbt vcc gnd cml_cell
+Xstage13    tap12_p    tap12_n    tap13_p    tap13_n    en_n13 vbt vcc gnd cml_cell
+Xstage14    tap13_p    tap13_n    tap14_p    tap14_n    en_n14 vbt vcc gnd cml_cell
+Xstage15    tap14_p    tap14_n    tap15_p    tap15_n    en_n15 vbt vcc gnd cml_cell
+Xstage16    tap15_p    tap15_n    tap16_p    tap16_n    en_n16 vbt vcc gnd cml_cell
+Xstage17    tap16_p    tap16_n    tap17_p    tap17_n    en_n17 vbt vcc gnd cml_cell
+Xstage18    tap17_p    tap17_n    tap18_p    tap18_n    en_n18 vbt vcc gnd cml_cell
+Xstage19    tap18_p    tap18_n    tap19_p    tap19_n    en_n19 vbt vcc gnd cml_cell
 
 * -----------------------------------------------------------------------------
 * stages 20 and 21, two cells each
 * -----------------------------------------------------------------------------
-Xstage20_0  tap19_p    tap19_n    mid20_0_p  mid20_0_n  en20 vbt vcc dvdd gnd cml_cell
-Xstage20_1  mid20_0_p  mid20_0_n  tap20_p    tap20_n    en20 vbt vcc dvdd gnd cml_cell
-Xstage21_0  tap20_p    tap20_n    mid21_0_p  mid21_0_n  en21 vbt vcc dvdd gnd cml_cell
-Xstage21_1  mid21_0_p  mid21_0_n  tap21_p    tap21_n    en21 vbt vcc dvdd gnd cml_cell
+Xstage20_0  tap19_p    tap19_n    mid20_0_p  mid20_0_n  en_n20 vbt vcc gnd cml_cell
+Xstage20_1  mid20_0_p  mid20_0_n  tap20_p    tap20_n    en_n20 vbt vcc gnd cml_cell
+Xstage21_0  tap20_p    tap20_n    mid21_0_p  mid21_0_n  en_n21 vbt vcc gnd cml_cell
+Xstage21_1  mid21_0_p  mid21_0_n  tap21_p    tap21_n    en_n21 vbt vcc gnd cml_cell
 
 * -----------------------------------------------------------------------------
 * stages 22 to 29, three cells each
 * -----------------------------------------------------------------------------
-Xstage22_0  tap21_p    tap21_n    mid22_0_p  mid22_0_n  en22 vbt vcc dvdd gnd cml_cell
-Xstage22_1  mid22_0_p  mid22_0_n  mid22_1_p  mid22_1_n  en22 vbt vcc dvdd gnd cml_cell
-Xstage22_2  mid22_1_p  mid22_1_n  tap22_p    tap22_n    en22 vbt vcc dvdd gnd cml_cell
-Xstage23_0  tap22_p    tap22_n    mid23_0_p  mid23_0_n  en23 vbt vcc dvdd gnd cml_cell
-Xstage23_1  mid23_0_p  mid23_0_n  mid23_1_p  mid23_1_n  en23 vbt vcc dvdd gnd cml_cell
-Xstage23_2  mid23_1_p  mid23_1_n  tap23_p    tap23_n    en23 vbt vcc dvdd gnd cml_cell
-Xstage24_0  tap23_p    tap23_n    mid24_0_p  mid24_0_n  en24 vbt vcc dvdd gnd cml_cell
-Xstage24_1  mid24_0_p  mid24_0_n  mid24_1_p  mid24_1_n  en24 vbt vcc dvdd gnd cml_cell
-Xstage24_2  mid24_1_p  mid24_1_n  tap24_p    tap24_n    en24 vbt vcc dvdd gnd cml_cell
-Xstage25_0  tap24_p    tap24_n    mid25_0_p  mid25_0_n  en25 vbt vcc dvdd gnd cml_cell
-Xstage25_1  mid25_0_p  mid25_0_n  mid25_1_p  mid25_1_n  en25 vbt vcc dvdd gnd cml_cell
-Xstage25_2  mid25_1_p  mid25_1_n  tap25_p    tap25_n    en25 vbt vcc dvdd gnd cml_cell
-Xstage26_0  tap25_p    tap25_n    mid26_0_p  mid26_0_n  en26 vbt vcc dvdd gnd cml_cell
-Xstage26_1  mid26_0_p  mid26_0_n  mid26_1_p  mid26_1_n  en26 vbt vcc dvdd gnd cml_cell
-Xstage26_2  mid26_1_p  mid26_1_n  tap26_p    tap26_n    en26 vbt vcc dvdd gnd cml_cell
-Xstage27_0  tap26_p    tap26_n    mid27_0_p  mid27_0_n  en27 vbt vcc dvdd gnd cml_cell
-Xstage27_1  mid27_0_p  mid27_0_n  mid27_1_p  mid27_1_n  en27 vbt vcc dvdd gnd cml_cell
-Xstage27_2  mid27_1_p  mid27_1_n  tap27_p    tap27_n    en27 vbt vcc dvdd gnd cml_cell
-Xstage28_0  tap27_p    tap27_n    mid28_0_p  mid28_0_n  en28 vbt vcc dvdd gnd cml_cell
-Xstage28_1  mid28_0_p  mid28_0_n  mid28_1_p  mid28_1_n  en28 vbt vcc dvdd gnd cml_cell
-Xstage28_2  mid28_1_p  mid28_1_n  tap28_p    tap28_n    en28 vbt vcc dvdd gnd cml_cell
-Xstage29_0  tap28_p    tap28_n    mid29_0_p  mid29_0_n  en29 vbt vcc dvdd gnd cml_cell
-Xstage29_1  mid29_0_p  mid29_0_n  mid29_1_p  mid29_1_n  en29 vbt vcc dvdd gnd cml_cell
-Xstage29_2  mid29_1_p  mid29_1_n  tap29_p    tap29_n    en29 vbt vcc dvdd gnd cml_cell
+Xstage22_0  tap21_p    tap21_n    mid22_0_p  mid22_0_n  en_n22 vbt vcc gnd cml_cell
+Xstage22_1  mid22_0_p  mid22_0_n  mid22_1_p  mid22_1_n  en_n22 vbt vcc gnd cml_cell
+Xstage22_2  mid22_1_p  mid22_1_n  tap22_p    tap22_n    en_n22 vbt vcc gnd cml_cell
+Xstage23_0  tap22_p    tap22_n    mid23_0_p  mid23_0_n  en_n23 vbt vcc gnd cml_cell
+Xstage23_1  mid23_0_p  mid23_0_n  mid23_1_p  mid23_1_n  en_n23 vbt vcc gnd cml_cell
+Xstage23_2  mid23_1_p  mid23_1_n  tap23_p    tap23_n    en_n23 vbt vcc gnd cml_cell
+Xstage24_0  tap23_p    tap23_n    mid24_0_p  mid24_0_n  en_n24 vbt vcc gnd cml_cell
+Xstage24_1  mid24_0_p  mid24_0_n  mid24_1_p  mid24_1_n  en_n24 vbt vcc gnd cml_cell
+Xstage24_2  mid24_1_p  mid24_1_n  tap24_p    tap24_n    en_n24 vbt vcc gnd cml_cell
+Xstage25_0  tap24_p    tap24_n    mid25_0_p  mid25_0_n  en_n25 vbt vcc gnd cml_cell
+Xstage25_1  mid25_0_p  mid25_0_n  mid25_1_p  mid25_1_n  en_n25 vbt vcc gnd cml_cell
+Xstage25_2  mid25_1_p  mid25_1_n  tap25_p    tap25_n    en_n25 vbt vcc gnd cml_cell
+Xstage26_0  tap25_p    tap25_n    mid26_0_p  mid26_0_n  en_n26 vbt vcc gnd cml_cell
+Xstage26_1  mid26_0_p  mid26_0_n  mid26_1_p  mid26_1_n  en_n26 vbt vcc gnd cml_cell
+Xstage26_2  mid26_1_p  mid26_1_n  tap26_p    tap26_n    en_n26 vbt vcc gnd cml_cell
+Xstage27_0  tap26_p    tap26_n    mid27_0_p  mid27_0_n  en_n27 vbt vcc gnd cml_cell
+Xstage27_1  mid27_0_p  mid27_0_n  mid27_1_p  mid27_1_n  en_n27 vbt vcc gnd cml_cell
+Xstage27_2  mid27_1_p  mid27_1_n  tap27_p    tap27_n    en_n27 vbt vcc gnd cml_cell
+Xstage28_0  tap27_p    tap27_n    mid28_0_p  mid28_0_n  en_n28 vbt vcc gnd cml_cell
+Xstage28_1  mid28_0_p  mid28_0_n  mid28_1_p  mid28_1_n  en_n28 vbt vcc gnd cml_cell
+Xstage28_2  mid28_1_p  mid28_1_n  tap28_p    tap28_n    en_n28 vbt vcc gnd cml_cell
+Xstage29_0  tap28_p    tap28_n    mid29_0_p  mid29_0_n  en_n29 vbt vcc gnd cml_cell
+Xstage29_1  mid29_0_p  mid29_0_n  mid29_1_p  mid29_1_n  en_n29 vbt vcc gnd cml_cell
+Xstage29_2  mid29_1_p  mid29_1_n  tap29_p    tap29_n    en_n29 vbt vcc gnd cml_cell
 
 * -----------------------------------------------------------------------------
 * tap routes to the mux, estimated

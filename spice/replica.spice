@@ -25,7 +25,7 @@ Xrx         pin_p      pin_n
 
 * The line and divider branches get the same loads as in the receiver, because
 * their kick-back through the shared input stage moves fb by about 1 ps.
-Xline_load  line_p     line_n     line_out_p line_out_n dvdd  vbt vcc dvdd gnd cml_cell
+Xline_load  line_p     line_n     line_out_p line_out_n gnd   vbt vcc gnd cml_cell
 Xdiv_load   div_q_n    div_q_p    div_p      div_n      div_q_p    div_q_n  vbt vcc gnd cml_ff
 
 .ends replica

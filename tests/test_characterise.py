@@ -794,3 +794,28 @@ def test_shared_run_waits_for_the_holder(tmp_path, monkeypatch):
     holder.close()
     waiter.join(10)
     assert done and done[0] == ({"corner": "tt", "call": 0}, 7.25, True) and runs.calls == 0
+
+
+# =============================================================================
+# Pins at the block
+# =============================================================================
+
+def test_selects_are_active_low_at_the_block():
+    assert characterise.analog_pin("sel_even3", 1) == ("sel_even_n3", 0)
+    assert characterise.analog_pin("sel_odd14", 0) == ("sel_odd_n14", 1)
+    assert characterise.analog_pin("therm4", 1) == ("therm4", 1)
+    assert characterise.analog_pin("region1", 0) == ("region1", 0)
+
+
+def test_pin_cards_drive_the_chosen_pair_low():
+    setting = characterise.Setting("f", 13, 4, 0, 3, 2)
+    cards = {card.split()[1]: card for card in characterise.pin_cards([setting])
+             if card.startswith("V")}
+    low = {node for node, card in cards.items() if "{vddl}" not in card}
+    # code (13, 4): taps 13 and 14, so odd slice 6 and even slice 7 are chosen
+    assert {"sel_odd_n6", "sel_even_n7"} <= low
+    assert all(node not in low for node in cards
+               if node.startswith("sel_") and node not in ("sel_odd_n6", "sel_even_n7"))
+    assert not any(node.startswith("sel_") and "_n" not in node for node in cards)
+    # four segments on the later tap, which is even here: six therm bits high
+    assert sum(f"therm{i}" not in low and f"therm{i}_l" not in low for i in range(10)) == 6

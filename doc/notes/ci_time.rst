@@ -55,3 +55,43 @@ window therefore stays centred, two lclk cycles either side.
 The clean-clone run of CI with all three changes took 99 minutes, 11 fewer
 than before, with the fast corner's settling run last to end. The loop
 bench's runs still take 1.5 to 2.5 times their CPU goals (``doc/cpu_time.rst``).
+
+A met goal on the pending list
+------------------------------
+
+The CI run of the tree above, on another machine, printed 9.89 to 11.97
+CPU-minutes for the block benches, so their goal of 12 was met while
+``signoff/pending`` still listed it, and signoff failed on that row. The same
+tree had given 13.6 at fast in the clean-clone run here. The figure sat on
+the goal because the runs cost 1.3 to 1.5 times their quiet CPU time in CI.
+
+Copies of the detector bench (``char_pd.sp`` at typical, 1.6 GHz, schematic)
+run side by side on this machine show where that factor comes from:
+
+==========================  ======================
+Copies at once              CPU seconds each
+==========================  ======================
+1                           59.7
+6                           89.5 to 94.5
+9                           89.2 to 92.8
+13                          98.3 to 101.7
+==========================  ======================
+
+The cost rises by half as soon as most cores are busy, and by a tenth more
+with more runs than cores. Two changes take the block benches off the goal:
+
+* The block benches run once a corner. The loop bench and both model-bench
+  points of a corner ask for the same runs at 1.6 GHz, and
+  ``characterise.shared_characterise`` runs them for the first to ask, under
+  a lock on a folder in ``build/block_benches`` named by the corner and a
+  digest of all that bears on them (the header and cells without comments
+  and the row's fin, the levels, the kit cells, the decks, the scripts, the
+  step and the environment). The others wait and read the parameters and the
+  CPU time of that run, which is what the loop bench prints. In the first
+  minutes of CI, 9 simulations instead of 13 share the cores, and the six
+  model-bench runs of about 11 CPU-minutes each are gone. The model bench
+  runs its block benches at the loop bench's priority, as the loop bench may
+  wait for them, and lowers its priority only after them.
+* The enable inverters of line and mux moved into the pin cells, which cuts
+  the block benches at fast from 9.09 to 7.52 CPU-minutes on a quiet machine
+  (``doc/notes/static_mos.rst``).

@@ -33,6 +33,12 @@ input divided by 16, and moves the combined code 10k + f by one fine step a
 decision, on the majority of three detector samples. In lock the code
 alternates between the two codes of the last reversal.
 
+The logic's enables and selects reach line and mux through kit inverters
+(`sg13g2_inv_1`), so at the analog blocks they are active low (`en_n`,
+`sel_even_n`, `sel_odd_n`) and drive the tail switches directly; `therm` and
+`region` go through kit buffers and stay active high
+(`doc/notes/static_mos.rst`).
+
 ## 1. Results
 
 The tables below give every figure that the project has measured so far,
