@@ -357,7 +357,7 @@ class OperatingPointError(CharacteriseError):
     pass
 
 
-def simulate(folder, deck, environment):
+def simulate(folder, deck, environment, raw=True):
     """Run one deck in folder, one thread; returns its CPU seconds."""
     shutil.copy(ROOT / "benches" / deck, folder / deck)
     (folder / "waves.raw").unlink(missing_ok=True)
@@ -375,7 +375,7 @@ def simulate(folder, deck, environment):
     text = log.read_text(errors="replace")
     fatal = re.search(r"(?m)^(Error|ERROR|Fatal).*|simulation\(s\) aborted|Timestep too small"
                       r"|Transient solution failed|doAnalyses: .*", text)
-    if process.returncode != 0 or fatal or not (folder / "waves.raw").is_file():
+    if process.returncode != 0 or fatal or (raw and not (folder / "waves.raw").is_file()):
         reason = fatal[0] if fatal else f"exit code {process.returncode}"
         failure = OperatingPointError if "operating point could not" in text else CharacteriseError
         error = failure(f"ngspice failed on {deck} in {folder}: {reason}")
@@ -403,24 +403,58 @@ def nodeset_lines(state):
     return [".nodeset " + " ".join(items[i:i + 6]) + "\n" for i in range(0, len(items), 6)]
 
 
-def power_up(folder, deck, write, environment):
-    """End state of a run that ramps the supplies with the clock held still."""
+def power_up(folder, deck, write, environment, inner=True):
+    """End state of a run that ramps the supplies with the clock held still.
+
+    Without inner, only the nodes of the top level and of the bias cell are
+    kept: in the loop-path bench some inner nodes of the interpolator and the
+    replica take no nodeset under KLU, which then stops the run as out of
+    memory."""
     write(power_up=True)
     seconds = simulate(folder, deck, environment)
     driven = {"vcc", "dvdd"} | {analog_pin(name, 0)[0] for name in decode_pins(0, 0, 0)}
-    return final_state(charmeas.read_raw(folder / "waves.raw"), driven), seconds
+    state = final_state(charmeas.read_raw(folder / "waves.raw"), driven)
+    if not inner:
+        state = {node: value for node, value in state.items()
+                 if "." not in node or node.startswith("xbias.")}
+    return state, seconds
 
 
-def run_bench(folder, deck, write, environment, power_up_first, steps, log):
+def bias_start(folder, environment, bias_nodes):
+    """Node voltages of the bias cell alone at its operating point (char_bias.sp),
+    and the CPU seconds of that run."""
+    seconds = simulate(folder, "char_bias.sp", environment, raw=False)
+    text = (folder / "char_bias.log").read_text(errors="replace")
+    return bias_voltages(text, bias_nodes), seconds
+
+
+def bias_voltages(text, bias_nodes):
+    """vbt and every inner node of the bias cell from the lines 'name = value'."""
+    wanted = ["vbt"] + [f"xbias.{node}" for node in bias_nodes]
+    found = {}
+    for name, value in re.findall(r"(?m)^\s*(vbt|xbias\.[a-z0-9_]+) = (\S+)\s*$", text):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise CharacteriseError(f"bias operating point: cannot read {name} = {value}")
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise CharacteriseError(f"bias operating point: no value for {', '.join(missing)}")
+    return {name: found[name] for name in wanted}
+
+
+def run_bench(folder, deck, write, environment, power_up_first, steps, log, start=None,
+              inner=True):
     """Simulate a bench and return its CPU seconds and the time steps a cycle it took.
 
-    The bench starts from its operating point, or from the end state of a power-up
-    run where that fails. A run stopped by a time step too small is run once more
-    at RETRY_STEPS."""
+    The bench starts from its operating point, found from the nodesets in start if
+    any, or from the end state of a power-up run where that fails. A run stopped by
+    a time step too small is run once more at RETRY_STEPS."""
     seconds = 0.0
-    start = None
+    powered = False
     if power_up_first:
-        start, seconds = power_up(folder, deck, write, environment)
+        start, seconds = power_up(folder, deck, write, environment, inner)
+        powered = True
     attempts = [steps] + ([RETRY_STEPS] if steps < RETRY_STEPS else [])
     while True:
         write(start=start, steps=attempts[0])
@@ -428,10 +462,11 @@ def run_bench(folder, deck, write, environment, power_up_first, steps, log):
             return seconds + simulate(folder, deck, environment), attempts[0]
         except OperatingPointError as error:
             seconds += error.seconds
-            if start is not None:
+            if powered:
                 raise
             log(f"{deck}: no operating point, so the starting point comes from a power-up run")
-            start, spent = power_up(folder, deck, write, environment)
+            start, spent = power_up(folder, deck, write, environment, inner)
+            powered = True
             seconds += spent
         except CharacteriseError as error:
             seconds += getattr(error, "seconds", 0.0)
@@ -611,11 +646,14 @@ def characterise(corner=None, fin=FIN, steps=STEPS, folder=None, log=progress):
     # bench's transistor runs wait for them.
     # The detector bench never finds its operating point at the slow corner, so
     # it always starts from a power-up run, which costs about 12 CPU-seconds.
+    # The loop-path bench's operating point starts from the bias cell's own, without
+    # which it fails at the slow corner.
+    bias, bias_seconds = bias_start(benches["loop"], environment, bias_nodes)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         loop_run = pool.submit(
             run_bench, benches["loop"], "char_loop.sp",
             lambda **how: write_loop_setup(benches["loop"], fin, bias_nodes, **how),
-            environment, False, steps, log)
+            environment, False, steps, log, bias, False)
         pd_run = pool.submit(
             run_bench, benches["pd"], "char_pd.sp",
             lambda **how: write_pd_setup(benches["pd"], fin, **how),
@@ -642,7 +680,7 @@ def characterise(corner=None, fin=FIN, steps=STEPS, folder=None, log=progress):
     params["source"] = source
     check_ranges(params)
     # both ngspice runs, and this process's own time in setting up and measuring
-    cpu = loop_seconds + pd_seconds + time.process_time() - started
+    cpu = bias_seconds + loop_seconds + pd_seconds + time.process_time() - started
     return params, cpu / 60
 
 
@@ -673,7 +711,8 @@ def input_key(folder, fin, steps, environment):
         digest.update(name.encode() + b"\0" + "\n".join(kept).encode() + b"\0")
     sources = [ROOT / "spice" / f"{level}.spice" for level in LEVELS]
     sources += [Path(os.environ["PDK_ROOT"]) / STDCELLS]
-    sources += [ROOT / "benches" / deck for deck in ("char_loop.sp", "char_pd.sp")]
+    sources += [ROOT / "benches" / deck for deck in ("char_bias.sp", "char_loop.sp",
+                                                     "char_pd.sp")]
     sources += [Path(__file__).resolve(), ROOT / "scripts" / "charmeas.py"]
     for path in sources:
         digest.update(str(path.name).encode() + b"\0" + path.read_bytes() + b"\0")

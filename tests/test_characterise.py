@@ -588,13 +588,13 @@ class FakeRuns:
         return outcome
 
 
-def run(monkeypatch, outcomes, power_up_first=False):
+def run(monkeypatch, outcomes, power_up_first=False, start=None):
     fake = FakeRuns(outcomes)
     monkeypatch.setattr(characterise, "simulate", fake.simulate)
     monkeypatch.setattr(characterise, "power_up",
-                        lambda folder, deck, write, environment: ({"vbt": 1.0}, 2.0))
+                        lambda folder, deck, write, environment, inner=True: ({"vbt": 1.0}, 2.0))
     result = characterise.run_bench(Path("."), "deck.sp", fake.write, {}, power_up_first, 125,
-                                    lambda text: None)
+                                    lambda text: None, start)
     return result, fake.setups
 
 
@@ -619,6 +619,15 @@ def test_power_up_where_the_operating_point_fails(monkeypatch):
     assert setups[-1]["start"] == {"vbt": 1.0}
     with pytest.raises(characterise.OperatingPointError):
         run(monkeypatch, [failed, characterise.OperatingPointError("again")])
+
+
+def test_bias_start_first_then_power_up(monkeypatch):
+    failed = characterise.OperatingPointError("operating point could not be simulated")
+    (seconds, steps), setups = run(monkeypatch, [failed, 10.0], start={"vbt": 0.95})
+    assert setups[0]["start"] == {"vbt": 0.95} and setups[-1]["start"] == {"vbt": 1.0}
+    assert (seconds, steps) == (13.0, 125)
+    (seconds, steps), setups = run(monkeypatch, [10.0], start={"vbt": 0.95})
+    assert setups == [{"start": {"vbt": 0.95}, "steps": 125}] and seconds == 10.0
 
 
 def test_other_failures_are_not_retried(monkeypatch):
@@ -819,3 +828,48 @@ def test_pin_cards_drive_the_chosen_pair_low():
     assert not any(node.startswith("sel_") and "_n" not in node for node in cards)
     # four segments on the later tap, which is even here: six therm bits high
     assert sum(f"therm{i}" not in low and f"therm{i}_l" not in low for i in range(10)) == 6
+
+
+# =============================================================================
+# Starting point of the loop-path bench
+# =============================================================================
+
+BIAS_PRINT = """n.xbias.xr1.nr1#i1 = 2.3722170594e+00
+vbt = 9.5338345981e-01
+vcc = 2.3750000000e+00
+xbias.control = 1.6901812409e+00
+xbias.vref = 2.0752496068e+00
+"""
+
+
+def test_bias_voltages_read_the_cell_and_vbt():
+    values = characterise.bias_voltages(BIAS_PRINT, ["vref", "control"])
+    assert values == {"vbt": pytest.approx(0.95338345981),
+                      "xbias.vref": pytest.approx(2.0752496068),
+                      "xbias.control": pytest.approx(1.6901812409)}
+
+
+@pytest.mark.parametrize("damage", ["missing node", "missing vbt", "garbled"])
+def test_bias_voltages_missing_or_garbled_fail(damage):
+    text = BIAS_PRINT
+    if damage == "missing node":
+        text = text.replace("xbias.control", "xbias.contrl")
+    if damage == "missing vbt":
+        text = text.replace("vbt = ", "vbt_other = ")
+    if damage == "garbled":
+        text = text.replace("2.0752496068e+00", "2.07524960x8e+00")
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.bias_voltages(text, ["vref", "control"])
+
+
+def test_power_up_keeps_top_level_and_bias_nodes_without_inner(monkeypatch):
+    state = {"tap3_p": 2.1, "vbt": 0.95, "xbias.control": 1.7, "xinterp.xload.xc3.1": 2.3,
+             "xrep.root_p": 2.2}
+    monkeypatch.setattr(characterise, "simulate", lambda folder, deck, environment: 3.0)
+    monkeypatch.setattr(characterise.charmeas, "read_raw", lambda path: {})
+    monkeypatch.setattr(characterise, "final_state", lambda waves, driven: dict(state))
+    kept, seconds = characterise.power_up(Path("."), "deck.sp", lambda **how: None, {},
+                                          inner=False)
+    assert kept == {"tap3_p": 2.1, "vbt": 0.95, "xbias.control": 1.7} and seconds == 3.0
+    kept, _ = characterise.power_up(Path("."), "deck.sp", lambda **how: None, {})
+    assert kept == state

@@ -29,3 +29,38 @@ corner. The loop-path bench takes the same route only when its operating point
 fails (its power-up run takes about 45 CPU-seconds). Its two kit buffers need a
 nodeset on their outputs, without which the operating point fails at tt and
 slow.
+
+The loop-path bench at slow after the move of the enable inverters
+------------------------------------------------------------------
+
+With the enable inverters moved into the pin cells
+(``doc/notes/static_mos.rst``), the first clean-clone run of CI stopped in the
+loop-path bench at slow. Its operating point failed (dynamic gmin, true gmin
+and source stepping, then the transient operating point, after 22
+CPU-seconds), and the power-up run that followed gave 2300 nodesets, some of
+them on inner nodes of the interpolator and the replica that KLU can't take
+("the needed element doesn't exist in the matrix"), so ngspice stopped the
+run as out of memory. That path had not run since the kit buffers got their
+nodesets, as the operating point had held at every corner.
+
+Runs of the loop-path bench at slow to 0.3 ns, on the headers and cells of
+that CI run, gave:
+
+===============================================  ==========
+Start                                            Outcome
+===============================================  ==========
+operating point, no nodeset                      fails
+nodesets of the power-up run, every node         stops, KLU
+nodesets of the power-up run, inner nodes only   stops, KLU
+nodesets of the power-up run, top level only     runs
+nodesets of the power-up run, bias cell only     runs
+nodesets from the bias cell's own operating      runs, 15 CPU-seconds
+point (``char_bias.sp``)
+===============================================  ==========
+
+The loop-path bench now takes nodesets for ``vbt`` and the inner nodes of
+the bias cell from ``benches/char_bias.sp``, the bias cell alone at its
+operating point (0.3 CPU-seconds), at every corner. Where its operating point
+still fails, the power-up run gives nodesets for the nodes of the top level
+and of the bias cell only. The detector bench keeps its start from a power-up
+run with every node, which has not stopped.
