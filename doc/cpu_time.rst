@@ -169,3 +169,37 @@ the logic bench 0.04. The line bench prints no CPU time (``signoff/pending``).
      - 74.6
      - 69.2
      - 78.3
+
+In the clean-clone run of the tree with the block benches run once a corner
+and the enable inverters in the pin cells, CI took 85 minutes from start to
+verdict on eight cores (SIGNOFF OPEN), and the runs took the CPU-minutes
+below. The typical corner's block benches ran for a model-bench point and
+the loop bench read them; the slow and fast ones ran for the loop bench and
+both model-bench points read them. The model bench then took 0.00 CPU-minutes
+at each point that read them, 9.68 at the point that ran them, and the logic
+bench 0.04 (``doc/notes/ci_time.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Run
+     - tt
+     - slow
+     - fast
+   * - Block benches
+     - 9.69
+     - 9.35
+     - 11.12
+   * - Settling (5 ps)
+     - 52.6
+     - 50.4
+     - 64.1
+   * - Correction (5 ps)
+     - 37.8
+     - 34.7
+     - 43.1
+   * - Lock window (3.1 ps)
+     - 57.9
+     - 56.5
+     - 61.7

@@ -95,3 +95,16 @@ with more runs than cores. Two changes take the block benches off the goal:
 * The enable inverters of line and mux moved into the pin cells, which cuts
   the block benches at fast from 9.09 to 7.52 CPU-minutes on a quiet machine
   (``doc/notes/static_mos.rst``).
+
+The first clean-clone run with both changes stopped in the loop-path bench
+at slow, whose operating point failed once the inverters had moved
+(``doc/notes/char_operating_point.rst``), and was ended. With the bench
+started from the bias cell's operating point, the clean-clone run of CI took
+85 minutes on eight cores, 14 fewer than before, and printed 9.69, 9.35 and
+11.12 CPU-minutes for the block benches at tt, slow and fast, under their
+goal of 12. The correction and lock-window runs took 18 to 23% less CPU
+time than in the run before and the settling run, whose line is
+behavioural, 2 to 6% less (``doc/cpu_time.rst``). Against the run before,
+the span moved by 1.1 ps at most (slow), the static error by 0.06 ps, the
+jitter by 0.002 ps, the host residual by 0.06 ps and the cell swings by
+0.05 mV, and every code, lock time and cycle count was the same.

@@ -51,5 +51,17 @@ Runs
   parameter moved by 0.12 ps or less (tap 29, 1634.12 ps against
   1634.00 ps), and the lock code and N are unchanged.
 
+* Loop bench, first 90 ns of the lock-window run at typical (3.1 ps, the
+  clean-clone run's headers, schematic): ckin to ckout read 222.95 to
+  223.01 ps at code 136 against 222.92 to 222.98 ps in the clean-clone run
+  before, with the same rail currents (32.84 mA on vcc, 0.180 mA on dvdd).
+* Clean-clone run of CI (``doc/notes/ci_time.rst``): the correction and
+  lock-window runs took 18 to 23% less CPU time than before, and every
+  figure stayed within 1.1 ps of the run before.
+
+The first clean-clone run with the move found that the loop-path bench's
+operating point now failed at slow, and that the power-up start behind it
+stopped under KLU; both are mended (``doc/notes/char_operating_point.rst``).
+
 One pass and pull-down a stage, in place of one a cell in stages 20 to 29,
 would remove 36 MOS more and is not built.

@@ -60,13 +60,13 @@ code with every block as transistors. The lock-window run starts at the lock
 code with every block as transistors and ends three lclk cycles after lock.
 Each run takes its start code through the logic's preset port (section 3).
 The table gives the loop bench in a `signoff run` of a clean clone of this
-tree (`bash .ci/run`, 99 minutes on eight cores), at 5 ps steps for the
+tree (`bash .ci/run`, 85 minutes on eight cores), at 5 ps steps for the
 settling and correction runs and 3.1 ps for the lock window.
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
 | Locked (every run does what its row says) | 1 | 1 | 1 | 1 | all three runs |
-| Static phase error at the detector pins (ps) | 0.73 | 3.84 | 0.08 | 18 | lock window |
+| Static phase error at the detector pins (ps) | 0.69 | 3.78 | 0.09 | 18 | lock window |
 | Deterministic jitter, ckin to ckout (ps pp) | 5.0 | 6.7 | 3.5 | 12 | lock window |
 | Code spread in the window (steps) | 1 | 1 | 1 | 1 | lock window |
 | Power, both rails (mW) | 82.4 | 64.0 | 89.7 | 60 at tt | lock window |
@@ -74,7 +74,7 @@ settling and correction runs and 3.1 ps for the lock window.
 | Window codes less the computed lock code (codes) | -0.5 | -0.5 | -0.5 | goal within 2 | lock window |
 | Lock (ns from power-up) | 159.9 | 169.0 | 164.7 | | lock window |
 | Start code outside the lock pair (codes) | 2 | 2 | 2 | at least 2 | correction |
-| First two corrections, error at the pins (ps) | -12.2, -7.4 | -19.0, -12.8 | -7.0, -4.0 | toward lock | correction |
+| First two corrections, error at the pins (ps) | -12.2, -7.3 | -18.8, -12.7 | -7.0, -4.0 | toward lock | correction |
 | Input cycles in each lclk cycle | 16 | 16 | 16 | 16 | correction |
 | Settling time after the period step (ns) | 718 | 719 | 854 | | settling |
 | Settling time in the model on the same step (ns) | 780 | 676 | 864 | | model, same parameters |
@@ -90,8 +90,10 @@ typical, made at 3.1 ps before the preset port and before the settling and corre
 Lock from reset is judged in the model around the real logic. The model
 bench (`benches/model.py`) benches the blocks at its corner at 1.6 GHz and
 then runs the model from reset at its input frequency
-(`doc/notes/model_char_frequency.rst`). The table gives runs of that bench
-in the same clean-clone run, on its own block benches.
+(`doc/notes/model_char_frequency.rst`). The block benches of a corner run
+once for the loop bench and both model-bench points, for whichever asks
+first (`doc/notes/ci_time.rst`). The table gives runs of that bench in the
+same clean-clone run.
 
 | Input cycles from reset to lock (model) | tt | slow | fast | Limit |
 |---|---|---|---|---|
@@ -105,7 +107,7 @@ at the worst crossing (tap 25, fast corner, 0.8 GHz).
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
-| Span of line, mux and interpolator (ps) | 2027 | 2529 | 1652 | at least 1400 | `benches/line.sp` in the same signoff run, schematic |
+| Span of line, mux and interpolator (ps) | 2028 | 2530 | 1652 | at least 1400 | `benches/line.sp` in the same signoff run, schematic |
 | Smallest and largest cell swing in the line (mV) | 305, 317 | 264, 286 | 329, 338 | goal 255 to 345 | same run |
 | Unit-cell delay with its tap load (ps) | 45.9 | 57.4 | 37.3 | | development chain run, schematic |
 | Replica delay, input to fb (ps) | 489 | 596 | 402 | | development replica run, schematic |
