@@ -342,8 +342,8 @@ def block_benches(folder, corner, environment):
                                    cwd=ROOT,
                                    stdout=log, stderr=subprocess.STDOUT,
                                    env=os.environ | environment)
-        _, status, usage = os.wait4(process.pid, 0)
-    if os.waitstatus_to_exitcode(status) != 0 or not parameter_file.is_file():
+        returncode = process.wait()
+    if returncode != 0 or not parameter_file.is_file():
         raise SystemExit(f"loop.py: block benches failed, see {log_file}")
     return parameter_file, char_cpu_minutes(log_file.read_text(errors="replace"), log_file)
 
