@@ -26,7 +26,8 @@ netlist: $(NETLISTS)
 
 # xschem exits 10 in batch mode even when it writes a good netlist, so its
 # exit code is ignored and the netlist itself is checked. The top cell's
-# .subckt lines come out commented and are restored for plain decks.
+# .subckt lines, with the continuation of a long port list, come out commented
+# and are restored for plain decks.
 $(NETDIR)/%.spice: cells/%.sch
 	@mkdir -p $(NETDIR) $(HOME)/.xschem
 	@rm -f $(NETDIR)/$*.raw.spice
@@ -34,7 +35,7 @@ $(NETDIR)/%.spice: cells/%.sch
 	    -o $(abspath $(NETDIR)) -N $*.raw.spice $(abspath $<) > $(NETDIR)/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $(NETDIR)/$*.raw.spice || { echo "xschem wrote no netlist for $*"; exit 1; }
 	@! grep -q 'IS MISSING' $(NETDIR)/$*.raw.spice || { grep 'IS MISSING' $(NETDIR)/$*.raw.spice; exit 1; }
-	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*+/+/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	    $(NETDIR)/$*.raw.spice > $@
 
 # -----------------------------------------------------------------------------
@@ -123,6 +124,48 @@ params: netlist
 	python3 benches/characterise.py --corner tt   --out model/params_tt.txt   --by "make params"
 	python3 benches/characterise.py --corner slow --out model/params_slow.txt --by "make params"
 	python3 benches/characterise.py --corner fast --out model/params_fast.txt --by "make params"
+
+# -----------------------------------------------------------------------------
+# Steps bench at every corner, outside CI
+# -----------------------------------------------------------------------------
+
+.PHONY: steps
+
+# Fifteen mismatch runs of this bench do not fit CI beside the loop bench, so
+# the corners run here without mismatch, one after another.
+steps: netlist
+	@set -o pipefail; for corner in tt slow fast; do \
+	    mkdir -p $(BUILD)/steps/$$corner; \
+	    python3 benches/steps.py --corner $$corner --folder $(BUILD)/steps/$$corner \
+	        --table $(BUILD)/steps/$$corner/delays.txt | tee $(BUILD)/steps/$$corner/figures.txt \
+	        || exit 1; \
+	done
+
+# -----------------------------------------------------------------------------
+# Steps bench at 6.2 and 3.1 ps, typical, outside CI
+# -----------------------------------------------------------------------------
+
+.PHONY: steps-time-step
+
+# The two runs go side by side, one ngspice thread each, and both must pass.
+steps-time-step: netlist
+	@mkdir -p $(BUILD)/steps/tt_100 $(BUILD)/steps/tt_200
+	python3 benches/steps.py --corner tt --steps 100 --folder $(BUILD)/steps/tt_100 \
+	    --table $(BUILD)/steps/tt_100/delays.txt > $(BUILD)/steps/tt_100/figures.txt & fine=$$!; \
+	python3 benches/steps.py --corner tt --steps 200 --folder $(BUILD)/steps/tt_200 \
+	    --table $(BUILD)/steps/tt_200/delays.txt > $(BUILD)/steps/tt_200/figures.txt; status=$$?; \
+	wait $$fine && exit $$status
+
+# -----------------------------------------------------------------------------
+# Shortest block benches at the crossings, outside CI
+# -----------------------------------------------------------------------------
+
+.PHONY: crossings
+
+# Four crossings, up to four ngspice runs at once; figures go to
+# build/crossings/results.txt.
+crossings: netlist
+	nice -n 5 python3 benches/crossings.py --folder $(BUILD)/crossings
 
 # -----------------------------------------------------------------------------
 # Tests, then signoff on every configuration

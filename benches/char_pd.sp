@@ -30,8 +30,8 @@ Xbias    vbt vcc gnd bias
 Rsrc_p   ckin_sp  ckin_p   50
 Rsrc_n   ckin_sn  ckin_n   50
 Xrx      ckin_p ckin_n ckl_p ckl_n ckpd_p ckpd_n ckdv_p ckdv_n ckmn_p ckmn_n
-+        vbt vcc gnd rx
-Xline0   ckl_p ckl_n line0_p line0_n gnd  vbt vcc gnd cml_cell
++        vbt vbt vbt vbt vbt vcc gnd rx
+Xline0   ckl_p ckl_n line0_p line0_n vbt vcc gnd cml_cell
 
 Xdiv     ckdv_p ckdv_n dv_p dv_n vbt vcc gnd cmldiv4
 Xc2c_dv  dv_p dv_n dv dvdd gnd c2c
@@ -43,10 +43,9 @@ Xcdiv    dv lclk dvdd gnd cmosdiv4
 
 Rfb_p    fbin_sp  fbin_p   50
 Rfb_n    fbin_sn  fbin_n   50
+* Its line and divider branches are off and unloaded, as in the replica.
 Xrx_fb   fbin_p fbin_n fbl_p fbl_n fb_p fb_n fbdv_p fbdv_n fbmn_p fbmn_n
-+        vbt vcc gnd rx
-Xfb_line fbl_p fbl_n fbline_p fbline_n gnd  vbt vcc gnd cml_cell
-Xfb_div  fbdiv_n fbdiv_p fbdv_p fbdv_n fbdiv_p fbdiv_n vbt vcc gnd cml_ff
++        vbt gnd vbt gnd vbt vcc gnd rx
 
 * -----------------------------------------------------------------------------
 * Detector with its converter, and the monitor load

@@ -63,7 +63,7 @@ RESERVE_TAPS = 2
 # fine steps across the middle, one input cycle a value.
 SKEW_FINE    = 2.0e-12
 SKEW_STEP    = 0.5e-12
-SKEW_FAR     = 5.0e-12
+SKEW_FAR     = 15.0e-12
 SKEW_COARSE  = 1.5e-12
 PD_SETTLE    = 5e-9
 
@@ -93,8 +93,9 @@ class CharacteriseError(Exception):
 # Run folder
 # =============================================================================
 
-def corner_setup(corner=None, fin=FIN, folder=None):
-    """Header, cells and run folder, from signoff or from the local build."""
+def corner_setup(corner=None, fin=FIN, folder=None, header=None):
+    """Header, cells and run folder, from signoff or from the local build. Outside
+    signoff a given header file replaces the development header of the corner."""
     if os.environ.get("SIGNOFF_DIR"):
         base = Path(os.environ["SIGNOFF_DIR"])
         corner = os.environ["SIGNOFF_CORNER"]
@@ -109,9 +110,9 @@ def corner_setup(corner=None, fin=FIN, folder=None):
     folder = Path(folder) if folder else \
         ROOT / "build" / "characterise" / f"{corner}_{fin / 1e6:.0f}mhz"
     folder.mkdir(parents=True, exist_ok=True)
-    header = ROOT / "dev" / f"corner_{corner}.spice"
+    header = Path(header) if header else ROOT / "dev" / f"corner_{corner}.spice"
     if not header.is_file():
-        raise CharacteriseError(f"no development header {header}")
+        raise CharacteriseError(f"no header {header}")
     shutil.copy(header, folder / "header.spice")
     netlists = sorted(p for p in (ROOT / "build" / "netlist").glob("*.spice")
                       if not p.name.endswith(".raw.spice"))
@@ -320,12 +321,15 @@ def pd_schedule(period):
     """Skew of each input cycle, and the up and down sweeps as (start, stop, direction)."""
     first = math.ceil(PD_SETTLE / period)
     sweep = skew_sweep()
-    hold = 2
+
+    # Each sweep's window takes in the cycles held at its end, so that early is
+    # read after the flip-flop, level shift and converter have passed it on.
+    hold = 6
     skews = np.concatenate((np.full(first, sweep[0]), sweep, np.full(hold, sweep[-1]),
                             sweep[::-1], np.full(hold, sweep[0])))
-    up = (first * period, (first + sweep.size) * period, +1)
+    up = (first * period, (first + sweep.size + hold) * period, +1)
     down_start = first + sweep.size + hold
-    down = (down_start * period, (down_start + sweep.size) * period, -1)
+    down = (down_start * period, (down_start + sweep.size + hold) * period, -1)
     return skews, [up, down], skews.size * period
 
 
@@ -629,10 +633,10 @@ def progress(text):
     print(text, file=sys.stderr)
 
 
-def characterise(corner=None, fin=FIN, steps=STEPS, folder=None, log=progress):
+def characterise(corner=None, fin=FIN, steps=STEPS, folder=None, log=progress, header=None):
     """Run both benches at the corner and return the parameters and the CPU minutes."""
     started = time.process_time()
-    folder, corner, environment, source = corner_setup(corner, fin, folder)
+    folder, corner, environment, source = corner_setup(corner, fin, folder, header)
     period = 1 / fin
     bias_nodes = charmeas.internal_nodes((folder / "cells.spice").read_text(), "bias")
     benches = {}

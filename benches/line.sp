@@ -65,7 +65,7 @@ Xinterp
 + therm therm therm therm therm therm therm therm therm therm
 + region0 region1 out_p out_n vbt vcc dvdd 0 interp
 
-Xload       out_p     out_n     load_p    load_n    0    vbt vcc 0 cml_cell
+Xload       out_p     out_n     load_p    load_n    vbt vcc 0 cml_cell
 
 * -----------------------------------------------------------------------------
 * codes
@@ -140,6 +140,10 @@ Vtherm      therm     0         pulse(0 {vddl} {ton(1)} {ramp} {ramp} {hold - ra
 
 Vregion0    region0   0         pwl(0 0 {ton(20)} 0 {ton(20) + ramp} {vddl})
 Vregion1    region1   0         pwl(0 0 {ton(22)} 0 {ton(22) + ramp} {vddl})
+
+* Without the shunts the operating point of the re-sized line and interpolator
+* fails at typical under gmin and source stepping.
+.option rshunt=1e12
 
 .tran 5p {tstop} 0 5p
 

@@ -40,7 +40,7 @@ Rsrc_n   ckin_sn  ckin_n   50
 Xbias    vbt vcc gnd bias
 
 Xrx      ckin_p ckin_n ckl_p ckl_n ckpd_p ckpd_n ckdv_p ckdv_n ckmn_p ckmn_n
-+        vbt vcc gnd rx
++        vbt vbt vbt vbt vbt vcc gnd rx
 
 Xline ckl_p ckl_n tap0_p tap0_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n tap4_p
 +       tap4_n tap5_p tap5_n tap6_p tap6_n tap7_p tap7_n tap8_p tap8_n tap9_p tap9_n
@@ -75,7 +75,7 @@ Xtree_p  ckout_p  gnd  cap_cmim w=10e-6 l=10e-6
 Xtree_n  ckout_n  gnd  cap_cmim w=10e-6 l=10e-6
 
 * The host's own path runs from its own supply, so power_mw counts the IP only.
-Xhost    ckout_p ckout_n host_p host_n vbt vcc_host gnd replica_tree
+Xhost    ckout_p ckout_n host_p host_n vbt vcc_host gnd host_tree
 
 * -----------------------------------------------------------------------------
 * Replica and phase detector

@@ -41,11 +41,11 @@ Xsrc_n   ckin_sn  ckin_n   0    rppd w=4e-6 l=0.5e-6 m=1 b=0
 Xbias    vbt vcc gnd bias
 
 Xrx      ckin_p ckin_n ckl_p ckl_n ckpd_p ckpd_n ckdv_p ckdv_n ckmn_p ckmn_n
-+        vbt vcc gnd rx
++        vbt vbt vbt vbt vbt vcc gnd rx
 
 * The line and divider branches keep their first stages as loads, because
 * their kick-back through the shared input stage moves ck_pd.
-Xline_load  ckl_p   ckl_n   line_out_p line_out_n gnd  vbt vcc gnd cml_cell
+Xline_load  ckl_p   ckl_n   line_out_p line_out_n vbt vcc gnd cml_cell
 Xdiv_load   div_q_n div_q_p ckdv_p     ckdv_n     div_q_p div_q_n vbt vcc gnd cml_ff
 
 * -----------------------------------------------------------------------------
@@ -92,7 +92,7 @@ Xtree_p  ckout_p  gnd  cap_cmim w=10e-6 l=10e-6
 Xtree_n  ckout_n  gnd  cap_cmim w=10e-6 l=10e-6
 
 * The host's own path runs from its own supply.
-Xhost    ckout_p ckout_n host_p host_n vbt vcc_host gnd replica_tree
+Xhost    ckout_p ckout_n host_p host_n vbt vcc_host gnd host_tree
 
 * -----------------------------------------------------------------------------
 * Replica and phase detector

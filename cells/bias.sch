@@ -41,7 +41,7 @@ C {lab_pin.sym} -120 -370 0 0 {name=l2 sig_type=std_logic lab=vref}
 C {sg13g2_pr/rppd.sym} -120 -280 0 0 {name=R2 w=0.5e-6 l=84.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -120 -310 0 0 {name=l3 sig_type=std_logic lab=vref}
 C {lab_pin.sym} -120 -250 0 0 {name=l4 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 120 -400 0 0 {name=R3 w=0.5e-6 l=1.67e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 120 -400 0 0 {name=R3 w=0.5e-6 l=2.69e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 120 -430 0 0 {name=l5 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 120 -370 0 0 {name=l6 sig_type=std_logic lab=replica}
 C {sg13g2_pr/npn13G2.sym} 120 -280 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
@@ -54,7 +54,7 @@ C {lab_pin.sym} 240 -370 0 0 {name=l47 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 200 -340 0 0 {name=l48 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 240 -310 0 0 {name=l49 sig_type=std_logic lab=replica_tail}
 C {lab_pin.sym} 240 -340 0 0 {name=l50 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 140 -180 0 0 {name=R4 w=0.5e-6 l=1.03e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 140 -180 0 0 {name=R4 w=0.5e-6 l=1.67e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 140 -210 0 0 {name=l11 sig_type=std_logic lab=degen}
 C {lab_pin.sym} 140 -150 0 0 {name=l12 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 360 -400 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}

@@ -17,21 +17,24 @@ Without it d had to lead ck by 16 ps at typical.
 Q19 and Q20 cancel the kick of the slave's collectors into the master through its track pair,
 which otherwise held each decision towards the previous one over a band of up to 2.4 ps.
 R11 and R12 drop 0.2 V ahead of the follower tails, which keeps their Vce under the kit's
-1.6 V at the fast corner with 110 C and 2.625 V.} -420 320 0 0 0.2 0.2 {}
-T {unit resistor: tail Vce} 60 -250 0 0 0.2 0.2 {}
-T {unit resistor: tail Vce} 260 -250 0 0 0.2 0.2 {}
-T {unit follower} -40 -355 0 0 0.2 0.2 {}
-T {unit follower} 160 -355 0 0 0.2 0.2 {}
-T {unit tail} -40 -155 0 0 0.2 0.2 {}
-T {unit tail} 160 -155 0 0 0.2 0.2 {}
-T {unit tail resistor} -60 -15 0 0 0.2 0.2 {}
-T {unit tail resistor} 140 -15 0 0 0.2 0.2 {}
-T {1.0 kohm: aperture centring} -60 125 0 0 0.2 0.2 {}
-T {1.0 kohm: aperture centring} 140 125 0 0 0.2 0.2 {}
+1.6 V at the fast corner with 110 C and 2.625 V.
+The latch tails are 4x mirrors of Q21 with no emitter resistor, so their bases sit a Vbe at
+a quarter of the density below vbt less a degeneration drop. A base on vbt sat 0.37 V above the
+tail collector at the clock crossing at slow process, 0 C and 2.375 V.} -420 320 0 0 0.2 0.2 {}
+T {2.0 kohm: tail Vce, 0.2 V drop} 60 -250 0 0 0.2 0.2 {}
+T {2.0 kohm: tail Vce, 0.2 V drop} 260 -250 0 0 0.2 0.2 {}
+T {half-unit follower} -40 -355 0 0 0.2 0.2 {}
+T {half-unit follower} 160 -355 0 0 0.2 0.2 {}
+T {half-unit tail} -40 -155 0 0 0.2 0.2 {}
+T {half-unit tail} 160 -155 0 0 0.2 0.2 {}
+T {2.0 kohm: half unit, 0.11 mA} -60 -15 0 0 0.2 0.2 {}
+T {2.0 kohm: half unit, 0.11 mA} 140 -15 0 0 0.2 0.2 {}
+T {3.5 kohm: aperture centring, 2.0k master loads} -60 125 0 0 0.2 0.2 {}
+T {3.5 kohm: aperture centring, 2.0k master loads} 140 125 0 0 0.2 0.2 {}
 T {wire estimate} -20 265 0 0 0.2 0.2 {}
 T {wire estimate} 180 265 0 0 0.2 0.2 {}
-T {1.35 kohm: 400 mV at 0.3 mA} 440 -555 0 0 0.2 0.2 {}
-T {1.35 kohm: 400 mV at 0.3 mA} 640 -555 0 0 0.2 0.2 {}
+T {2.0 kohm: 400 mV at 0.21 mA} 440 -555 0 0 0.2 0.2 {}
+T {2.0 kohm: 400 mV at 0.21 mA} 640 -555 0 0 0.2 0.2 {}
 T {wire estimate} 880 -555 0 0 0.2 0.2 {}
 T {wire estimate} 980 -535 0 0 0.2 0.2 {}
 T {unit device} 460 -355 0 0 0.2 0.2 {}
@@ -40,10 +43,9 @@ T {unit device} 860 -355 0 0 0.2 0.2 {}
 T {unit device} 1060 -355 0 0 0.2 0.2 {}
 T {unit device} 560 -155 0 0 0.2 0.2 {}
 T {unit device} 960 -155 0 0 0.2 0.2 {}
-T {unit tail} 760 -15 0 0 0.2 0.2 {}
-T {unit tail resistor} 740 125 0 0 0.2 0.2 {}
-T {1.35 kohm: 400 mV at 0.3 mA} 1340 -555 0 0 0.2 0.2 {}
-T {1.35 kohm: 400 mV at 0.3 mA} 1540 -555 0 0 0.2 0.2 {}
+T {4x tail, mirror of Q21} 760 -15 0 0 0.2 0.2 {}
+T {2.0 kohm: 400 mV at 0.21 mA} 1340 -555 0 0 0.2 0.2 {}
+T {2.0 kohm: 400 mV at 0.21 mA} 1540 -555 0 0 0.2 0.2 {}
 T {output wire estimate} 1780 -555 0 0 0.2 0.2 {}
 T {output wire estimate} 1880 -535 0 0 0.2 0.2 {}
 T {unit device} 1360 -355 0 0 0.2 0.2 {}
@@ -52,8 +54,10 @@ T {unit device} 1760 -355 0 0 0.2 0.2 {}
 T {unit device} 1960 -355 0 0 0.2 0.2 {}
 T {unit device} 1460 -155 0 0 0.2 0.2 {}
 T {unit device} 1860 -155 0 0 0.2 0.2 {}
-T {unit tail} 1660 -15 0 0 0.2 0.2 {}
-T {unit tail resistor} 1640 125 0 0 0.2 0.2 {}
+T {4x tail, mirror of Q21} 1660 -15 0 0 0.2 0.2 {}
+T {latch tail bias} 1140 20 0 0 0.3 0.3 {}
+T {4.9 kohm: a quarter of the tail current} 1240 65 0 0 0.2 0.2 {}
+T {reference, 1x} 1240 185 0 0 0.2 0.2 {}
 T {unit device, kick cancel} 1140 -155 0 0 0.2 0.2 {}
 T {unit device, kick cancel} 2040 -155 0 0 0.2 0.2 {}
 C {ipin.sym} -380 -700 0 0 {name=p1 lab=d_p}
@@ -85,16 +89,16 @@ C {lab_pin.sym} 220 -230 0 1 {name=l13 sig_type=std_logic lab=sink_n}
 C {lab_pin.sym} 180 -200 0 0 {name=l14 sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 220 -170 0 1 {name=l15 sig_type=std_logic lab=follower_emitter_n}
 C {lab_pin.sym} 220 -200 0 1 {name=l16 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 20 -60 0 0 {name=R1 w=0.5e-6 l=1.03e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 -60 0 0 {name=R1 w=0.5e-6 l=3.69e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 -90 0 1 {name=l17 sig_type=std_logic lab=follower_emitter_p}
 C {lab_pin.sym} 20 -30 0 1 {name=l18 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 220 -60 0 0 {name=R2 w=0.5e-6 l=1.03e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 220 -60 0 0 {name=R2 w=0.5e-6 l=3.69e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 220 -90 0 1 {name=l19 sig_type=std_logic lab=follower_emitter_n}
 C {lab_pin.sym} 220 -30 0 1 {name=l20 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 20 80 0 0 {name=R3 w=0.5e-6 l=1.67e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 80 0 0 {name=R3 w=0.5e-6 l=6.69e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 50 0 1 {name=l21 sig_type=std_logic lab=ck_low_p}
 C {lab_pin.sym} 20 110 0 1 {name=l22 sig_type=std_logic lab=ck_base_p}
-C {sg13g2_pr/rppd.sym} 220 80 0 0 {name=R4 w=0.5e-6 l=1.67e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 220 80 0 0 {name=R4 w=0.5e-6 l=6.69e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 220 50 0 1 {name=l23 sig_type=std_logic lab=ck_low_n}
 C {lab_pin.sym} 220 110 0 1 {name=l24 sig_type=std_logic lab=ck_base_n}
 C {sg13g2_pr/cap_cpara.sym} 20 220 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
@@ -103,10 +107,10 @@ C {lab_pin.sym} 20 250 0 1 {name=l26 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 220 220 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 220 190 0 1 {name=l27 sig_type=std_logic lab=ck_base_n}
 C {lab_pin.sym} 220 250 0 1 {name=l28 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 720 -600 0 0 {name=R6 w=0.5e-6 l=2.35e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 -600 0 0 {name=R6 w=0.5e-6 l=3.69e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 -630 0 1 {name=l29 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 720 -570 0 1 {name=l30 sig_type=std_logic lab=master_p}
-C {sg13g2_pr/rppd.sym} 520 -600 0 0 {name=R7 w=0.5e-6 l=2.35e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 -600 0 0 {name=R7 w=0.5e-6 l=3.69e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 -630 0 1 {name=l31 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 520 -570 0 1 {name=l32 sig_type=std_logic lab=master_n}
 C {sg13g2_pr/cap_cpara.sym} 920 -600 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
@@ -145,18 +149,15 @@ C {lab_pin.sym} 1020 -230 0 1 {name=l57 sig_type=std_logic lab=master_hold}
 C {lab_pin.sym} 980 -200 0 0 {name=l58 sig_type=std_logic lab=ck_base_p}
 C {lab_pin.sym} 1020 -170 0 1 {name=l59 sig_type=std_logic lab=master_tail}
 C {lab_pin.sym} 1020 -200 0 1 {name=l60 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 800 -60 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 800 -60 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 820 -90 0 1 {name=l61 sig_type=std_logic lab=master_tail}
-C {lab_pin.sym} 780 -60 0 0 {name=l62 sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 820 -30 0 1 {name=l63 sig_type=std_logic lab=master_emitter}
+C {lab_pin.sym} 780 -60 0 0 {name=l62 sig_type=std_logic lab=tail_base}
+C {lab_pin.sym} 820 -30 0 1 {name=l63 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 820 -60 0 1 {name=l64 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 820 80 0 0 {name=R5 w=0.5e-6 l=1.03e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 820 50 0 1 {name=l65 sig_type=std_logic lab=master_emitter}
-C {lab_pin.sym} 820 110 0 1 {name=l66 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 1620 -600 0 0 {name=R9 w=0.5e-6 l=2.35e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1620 -600 0 0 {name=R9 w=0.5e-6 l=3.69e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1620 -630 0 1 {name=l67 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1620 -570 0 1 {name=l68 sig_type=std_logic lab=q_p}
-C {sg13g2_pr/rppd.sym} 1420 -600 0 0 {name=R10 w=0.5e-6 l=2.35e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1420 -600 0 0 {name=R10 w=0.5e-6 l=3.69e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1420 -630 0 1 {name=l69 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1420 -570 0 1 {name=l70 sig_type=std_logic lab=q_n}
 C {sg13g2_pr/cap_cpara.sym} 1820 -600 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
@@ -195,14 +196,11 @@ C {lab_pin.sym} 1920 -230 0 1 {name=l95 sig_type=std_logic lab=slave_hold}
 C {lab_pin.sym} 1880 -200 0 0 {name=l96 sig_type=std_logic lab=ck_base_n}
 C {lab_pin.sym} 1920 -170 0 1 {name=l97 sig_type=std_logic lab=slave_tail}
 C {lab_pin.sym} 1920 -200 0 1 {name=l98 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 1700 -60 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1700 -60 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 1720 -90 0 1 {name=l99 sig_type=std_logic lab=slave_tail}
-C {lab_pin.sym} 1680 -60 0 0 {name=l100 sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 1720 -30 0 1 {name=l101 sig_type=std_logic lab=slave_emitter}
+C {lab_pin.sym} 1680 -60 0 0 {name=l100 sig_type=std_logic lab=tail_base}
+C {lab_pin.sym} 1720 -30 0 1 {name=l101 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1720 -60 0 1 {name=l102 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 1720 80 0 0 {name=R8 w=0.5e-6 l=1.03e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1720 50 0 1 {name=l103 sig_type=std_logic lab=slave_emitter}
-C {lab_pin.sym} 1720 110 0 1 {name=l104 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 1200 -200 0 0 {name=Q19 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1220 -230 0 1 {name=l105 sig_type=std_logic lab=q_p}
 C {lab_pin.sym} 1180 -200 0 0 {name=l106 sig_type=std_logic lab=master_p}
@@ -213,9 +211,17 @@ C {lab_pin.sym} 2120 -230 0 1 {name=l109 sig_type=std_logic lab=q_n}
 C {lab_pin.sym} 2080 -200 0 0 {name=l110 sig_type=std_logic lab=master_n}
 C {lab_pin.sym} 2120 -170 0 1 {name=l111 sig_type=std_logic lab=master_n}
 C {lab_pin.sym} 2120 -200 0 1 {name=l112 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 100 -300 0 0 {name=R11 w=0.5e-6 l=1.03e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -300 0 0 {name=R11 w=0.5e-6 l=3.69e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -330 0 1 {name=l113 sig_type=std_logic lab=ck_low_p}
 C {lab_pin.sym} 100 -270 0 1 {name=l114 sig_type=std_logic lab=sink_p}
-C {sg13g2_pr/rppd.sym} 300 -300 0 0 {name=R12 w=0.5e-6 l=1.03e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 -300 0 0 {name=R12 w=0.5e-6 l=3.69e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -330 0 1 {name=l115 sig_type=std_logic lab=ck_low_n}
 C {lab_pin.sym} 300 -270 0 1 {name=l116 sig_type=std_logic lab=sink_n}
+C {sg13g2_pr/rppd.sym} 1220 80 0 0 {name=R13 w=0.5e-6 l=9.45e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1220 50 0 1 {name=l117 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 1220 110 0 1 {name=l118 sig_type=std_logic lab=tail_base}
+C {sg13g2_pr/npn13G2.sym} 1200 200 0 0 {name=Q21 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1220 170 0 1 {name=l119 sig_type=std_logic lab=tail_base}
+C {lab_pin.sym} 1180 200 0 0 {name=l120 sig_type=std_logic lab=tail_base}
+C {lab_pin.sym} 1220 230 0 1 {name=l121 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1220 200 0 1 {name=l122 sig_type=std_logic lab=gnd}

@@ -17,6 +17,7 @@ C {devices/ipin.sym} -700 -150 0 0 {name=p14 lab=odd_n}
 C {devices/opin.sym} -500 -240 0 0 {name=p3 lab=out_p}
 C {devices/opin.sym} -500 -210 0 0 {name=p4 lab=out_n}
 C {devices/ipin.sym} -600 -180 0 0 {name=p5 lab=region0}
+T {region0 connects to nothing, because region 01 adds no load} -760 -60 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -600 -150 0 0 {name=p6 lab=region1}
 C {devices/ipin.sym} -600 -120 0 0 {name=p7 lab=vbt}
 C {devices/iopin.sym} -500 -180 0 0 {name=p8 lab=vcc}
@@ -24,13 +25,13 @@ C {devices/iopin.sym} -500 -150 0 0 {name=p9 lab=dvdd}
 C {devices/iopin.sym} -500 -120 0 0 {name=p10 lab=gnd}
 
 T {summing node load} 0 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=1.0e-6 l=1.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=1.0e-6 l=4.0e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=sum_p}
-C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=R2 w=1.0e-6 l=1.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=R2 w=1.0e-6 l=4.0e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l3 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l4 sig_type=std_logic lab=sum_n}
-T {about 400 ohm, 300 mV from ten 75 uA segments} 20 -60 0 0 0.2 0.2 {}
+T {about 1.1k, 550 mV DC from ten 50 uA segments, so region 11 keeps 150 mV at slow. The bare node then sits at 130 ps, so region 01 needs no added load} 20 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 120 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
 C {devices/lab_pin.sym} 0 90 0 0 {name=l5 sig_type=std_logic lab=sum_p}
 C {devices/lab_pin.sym} 0 150 0 0 {name=l6 sig_type=std_logic lab=gnd}
@@ -39,61 +40,33 @@ C {devices/lab_pin.sym} 200 90 0 0 {name=l7 sig_type=std_logic lab=sum_n}
 C {devices/lab_pin.sym} 200 150 0 0 {name=l8 sig_type=std_logic lab=gnd}
 T {estimated bus past ten segments} 20 110 0 0 0.2 0.2 {}
 
-T {region 0 capacitance} 400 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C3 model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 -30 0 0 {name=l9 sig_type=std_logic lab=sum_p}
-C {devices/lab_pin.sym} 400 30 0 0 {name=l10 sig_type=std_logic lab=plate0_p}
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C4 model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 -30 0 0 {name=l11 sig_type=std_logic lab=sum_n}
-C {devices/lab_pin.sym} 600 30 0 0 {name=l12 sig_type=std_logic lab=plate0_n}
-T {253 fF, brings the node near 135 ps} 420 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 120 0 0 {name=M1 l=0.13u w=10u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 400 90 0 0 {name=l13 sig_type=std_logic lab=plate0_p}
-C {devices/lab_pin.sym} 360 120 0 0 {name=l14 sig_type=std_logic lab=region0}
-C {devices/lab_pin.sym} 400 150 0 0 {name=l15 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 400 120 2 0 {name=l16 sig_type=std_logic lab=gnd}
-T {about 15 ohm, keeps the plate within 20 mV of gnd} 420 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 120 0 0 {name=M2 l=0.13u w=10u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 600 90 0 0 {name=l17 sig_type=std_logic lab=plate0_n}
-C {devices/lab_pin.sym} 560 120 0 0 {name=l18 sig_type=std_logic lab=region0}
-C {devices/lab_pin.sym} 600 150 0 0 {name=l19 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 600 120 2 0 {name=l20 sig_type=std_logic lab=gnd}
-T {same as M1} 620 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 250 0 0 {name=R3 w=0.5e-6 l=39e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 400 220 0 0 {name=l21 sig_type=std_logic lab=plate0_p}
-C {devices/lab_pin.sym} 400 280 0 0 {name=l22 sig_type=std_logic lab=plate_bias}
-C {sg13g2_pr/rppd.sym} 600 250 0 0 {name=R4 w=0.5e-6 l=39e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 600 220 0 0 {name=l23 sig_type=std_logic lab=plate0_n}
-C {devices/lab_pin.sym} 600 280 0 0 {name=l24 sig_type=std_logic lab=plate_bias}
-T {20 kohm, holds an open plate mid-rail} 420 240 0 0 0.2 0.2 {}
-
-T {region 1 capacitance} 800 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C5 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+T {region 11 capacitance} 800 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C5 model=cap_cmim w=6.1e-6 l=6.1e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l25 sig_type=std_logic lab=sum_p}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l26 sig_type=std_logic lab=plate1_p}
-C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C6 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C6 model=cap_cmim w=6.1e-6 l=6.1e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -30 0 0 {name=l27 sig_type=std_logic lab=sum_n}
 C {devices/lab_pin.sym} 1000 30 0 0 {name=l28 sig_type=std_logic lab=plate1_n}
-T {150 fF more, near 200 ps} 820 -60 0 0 0.2 0.2 {}
+T {about 45 fF more, 180 ps, 1.5 times the three-cell stage} 820 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 120 0 0 {name=M3 l=0.13u w=10u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 90 0 0 {name=l29 sig_type=std_logic lab=plate1_p}
 C {devices/lab_pin.sym} 760 120 0 0 {name=l30 sig_type=std_logic lab=region1}
 C {devices/lab_pin.sym} 800 150 0 0 {name=l31 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 800 120 2 0 {name=l32 sig_type=std_logic lab=gnd}
-T {same as M1} 820 100 0 0 0.2 0.2 {}
+T {about 15 ohm, keeps the plate within 20 mV of gnd} 820 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 120 0 0 {name=M4 l=0.13u w=10u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1000 90 0 0 {name=l33 sig_type=std_logic lab=plate1_n}
 C {devices/lab_pin.sym} 960 120 0 0 {name=l34 sig_type=std_logic lab=region1}
 C {devices/lab_pin.sym} 1000 150 0 0 {name=l35 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1000 120 2 0 {name=l36 sig_type=std_logic lab=gnd}
-T {same as M1} 1020 100 0 0 0.2 0.2 {}
+T {same as M3} 1020 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 250 0 0 {name=R5 w=0.5e-6 l=39e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 220 0 0 {name=l37 sig_type=std_logic lab=plate1_p}
 C {devices/lab_pin.sym} 800 280 0 0 {name=l38 sig_type=std_logic lab=plate_bias}
 C {sg13g2_pr/rppd.sym} 1000 250 0 0 {name=R6 w=0.5e-6 l=39e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1000 220 0 0 {name=l39 sig_type=std_logic lab=plate1_n}
 C {devices/lab_pin.sym} 1000 280 0 0 {name=l40 sig_type=std_logic lab=plate_bias}
-T {same as R3} 1020 240 0 0 0.2 0.2 {}
+T {20 kohm, holds an open plate mid-rail} 1020 240 0 0 0.2 0.2 {}
 
 T {Open plates sit at half of dvdd, so the swing they follow stays inside the 1.2 V range} 400 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 450 0 0 {name=R7 w=0.5e-6 l=39e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
@@ -138,14 +111,14 @@ C {devices/lab_pin.sym} 80 540 0 0 {name=l54 sig_type=std_logic lab=vbt}
 C {devices/lab_pin.sym} 120 570 0 0 {name=l55 sig_type=std_logic lab=out_tail_emitter}
 C {devices/lab_pin.sym} 120 540 2 0 {name=l56 sig_type=std_logic lab=gnd}
 T {unit tail, always on} 140 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 120 640 0 0 {name=R9 w=0.5e-6 l=1.03e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 120 640 0 0 {name=R9 w=0.5e-6 l=1.67e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 120 610 0 0 {name=l57 sig_type=std_logic lab=out_tail_emitter}
 C {devices/lab_pin.sym} 120 670 0 0 {name=l58 sig_type=std_logic lab=gnd}
-T {unit emitter resistor} 140 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -100 420 0 0 {name=R10 w=0.5e-6 l=1.9e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {unit emitter resistor 1.0k, 0.21 mA} 140 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -100 420 0 0 {name=R10 w=0.5e-6 l=2.99e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -100 390 0 0 {name=l59 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} -100 450 0 0 {name=l60 sig_type=std_logic lab=out_p}
-C {sg13g2_pr/rppd.sym} 300 420 0 0 {name=R11 w=0.5e-6 l=1.9e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 420 0 0 {name=R11 w=0.5e-6 l=2.99e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 300 390 0 0 {name=l61 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 300 450 0 0 {name=l62 sig_type=std_logic lab=out_n}
-T {line-cell load, 330 mV at 0.3 mA} 320 410 0 0 0.2 0.2 {}
+T {about 1.65k, 348 mV at 0.21 mA} 320 410 0 0 0.2 0.2 {}

@@ -26,11 +26,11 @@ C {sg13g2_pr/cap_cpara.sym} -20 -330 0 0 {name=C2 model=cparasitic C=5f spicepre
 C {lab_pin.sym} -20 -360 0 0 {name=l3 sig_type=std_logic lab=in_n}
 C {lab_pin.sym} -20 -300 0 0 {name=l4 sig_type=std_logic lab=gnd}
 
-T {2 x 1.33 kohm: 400 mV at two unit tails} 110 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 -330 0 0 {name=R1 w=0.5e-6 l=2.35e-6 model=rppd body=gnd spiceprefix=X b=0 m=2}
+T {3 x 2.0 kohm: 420 mV at three 0.21 mA tails} 110 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 -330 0 0 {name=R1 w=0.5e-6 l=3.69e-6 model=rppd body=gnd spiceprefix=X b=0 m=3}
 C {lab_pin.sym} 100 -360 0 0 {name=l5 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 100 -300 0 0 {name=l6 sig_type=std_logic lab=drive_n}
-C {sg13g2_pr/rppd.sym} 260 -330 0 0 {name=R2 w=0.5e-6 l=2.35e-6 model=rppd body=gnd spiceprefix=X b=0 m=2}
+C {sg13g2_pr/rppd.sym} 260 -330 0 0 {name=R2 w=0.5e-6 l=3.69e-6 model=rppd body=gnd spiceprefix=X b=0 m=3}
 C {lab_pin.sym} 260 -360 0 0 {name=l7 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 260 -300 0 0 {name=l8 sig_type=std_logic lab=drive_p}
 T {unit pair, light load on the interpolator} 60 -150 0 0 0.2 0.2 {}
@@ -44,14 +44,14 @@ C {lab_pin.sym} 260 -230 0 0 {name=l13 sig_type=std_logic lab=drive_p}
 C {lab_pin.sym} 220 -200 0 0 {name=l14 sig_type=std_logic lab=in_n}
 C {lab_pin.sym} 260 -170 0 0 {name=l15 sig_type=std_logic lab=tail_drive}
 C {lab_pin.sym} 260 -200 0 0 {name=l16 sig_type=std_logic lab=gnd}
-T {two unit tails: about 35 ps edges into the Nx=2 pair} 200 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 160 -100 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=2}
+T {three 0.21 mA tails: about 35 ps edges into the Nx=2 pair} 200 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 160 -100 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 180 -130 0 0 {name=l17 sig_type=std_logic lab=tail_drive}
 C {lab_pin.sym} 140 -100 0 0 {name=l18 sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 180 -70 0 0 {name=l19 sig_type=std_logic lab=degen_drive}
 C {lab_pin.sym} 180 -100 0 0 {name=l20 sig_type=std_logic lab=gnd}
-T {670 ohm / 2: unit degeneration} 200 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 180 0 0 0 {name=R3 w=0.5e-6 l=1.03e-6 model=rppd body=gnd spiceprefix=X b=0 m=2}
+T {1.0 kohm / 3: degeneration of the 0.21 mA unit} 200 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 180 0 0 0 {name=R3 w=0.5e-6 l=1.67e-6 model=rppd body=gnd spiceprefix=X b=0 m=3}
 C {lab_pin.sym} 180 -30 0 0 {name=l21 sig_type=std_logic lab=degen_drive}
 C {lab_pin.sym} 180 30 0 0 {name=l22 sig_type=std_logic lab=gnd}
 T {stage wire estimate} 330 -280 0 0 0.2 0.2 {}
@@ -62,11 +62,11 @@ C {sg13g2_pr/cap_cpara.sym} 420 -330 0 0 {name=C4 model=cparasitic C=5f spicepre
 C {lab_pin.sym} 420 -360 0 0 {name=l25 sig_type=std_logic lab=drive_n}
 C {lab_pin.sym} 420 -300 0 0 {name=l26 sig_type=std_logic lab=gnd}
 
-T {7 x 1.33 kohm: 400 mV at seven unit tails} 710 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 -330 0 0 {name=R4 w=0.5e-6 l=2.35e-6 model=rppd body=gnd spiceprefix=X b=0 m=7}
+T {10 x 1.9 kohm: 400 mV at ten slices} 710 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 -330 0 0 {name=R4 w=0.5e-6 l=3.49e-6 model=rppd body=gnd spiceprefix=X b=0 m=10}
 C {lab_pin.sym} 700 -360 0 0 {name=l27 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 700 -300 0 0 {name=l28 sig_type=std_logic lab=out_n}
-C {sg13g2_pr/rppd.sym} 860 -330 0 0 {name=R5 w=0.5e-6 l=2.35e-6 model=rppd body=gnd spiceprefix=X b=0 m=7}
+C {sg13g2_pr/rppd.sym} 860 -330 0 0 {name=R5 w=0.5e-6 l=3.49e-6 model=rppd body=gnd spiceprefix=X b=0 m=10}
 C {lab_pin.sym} 860 -360 0 0 {name=l29 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 860 -300 0 0 {name=l30 sig_type=std_logic lab=out_p}
 T {Nx=2: 2.1 mA without high injection} 660 -150 0 0 0.2 0.2 {}
@@ -80,14 +80,14 @@ C {lab_pin.sym} 860 -230 0 0 {name=l35 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 820 -200 0 0 {name=l36 sig_type=std_logic lab=drive_n}
 C {lab_pin.sym} 860 -170 0 0 {name=l37 sig_type=std_logic lab=tail_out}
 C {lab_pin.sym} 860 -200 0 0 {name=l38 sig_type=std_logic lab=gnd}
-T {seven unit tails: edges under 60 ps into 150 fF slow} 800 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 760 -100 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=7}
+T {ten slices: edges under 60 ps into 150 fF slow} 800 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 760 -100 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 780 -130 0 0 {name=l39 sig_type=std_logic lab=tail_out}
 C {lab_pin.sym} 740 -100 0 0 {name=l40 sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 780 -70 0 0 {name=l41 sig_type=std_logic lab=degen_out}
 C {lab_pin.sym} 780 -100 0 0 {name=l42 sig_type=std_logic lab=gnd}
-T {670 ohm / 7: unit degeneration} 800 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 780 0 0 0 {name=R6 w=0.5e-6 l=1.03e-6 model=rppd body=gnd spiceprefix=X b=0 m=7}
+T {950 ohm / 10: 5% under the unit, so the swing stays over 340 mV at every corner} 800 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 780 0 0 0 {name=R6 w=0.5e-6 l=1.59e-6 model=rppd body=gnd spiceprefix=X b=0 m=10}
 C {lab_pin.sym} 780 -30 0 0 {name=l43 sig_type=std_logic lab=degen_out}
 C {lab_pin.sym} 780 30 0 0 {name=l44 sig_type=std_logic lab=gnd}
 T {route to the tree root} 930 -280 0 0 0.2 0.2 {}

@@ -31,23 +31,23 @@ C {devices/lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=even_n}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=even_emitter_n}
 C {devices/lab_pin.sym} 220 0 2 0 {name=l8 sig_type=std_logic lab=gnd}
 T {smallest HBT, ten of them load each mux node} 40 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 100 0 0 {name=R1 w=0.5e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 100 0 0 {name=R1 w=0.5e-6 l=0.89e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l9 sig_type=std_logic lab=even_emitter_p}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l10 sig_type=std_logic lab=even_tail}
-C {sg13g2_pr/rppd.sym} 220 100 0 0 {name=R2 w=0.5e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 220 100 0 0 {name=R2 w=0.5e-6 l=0.89e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 220 70 0 0 {name=l11 sig_type=std_logic lab=even_emitter_n}
 C {devices/lab_pin.sym} 220 130 0 0 {name=l12 sig_type=std_logic lab=even_tail}
-T {about 400 ohm, sets the input capacitance equal on and off} 240 90 0 0 0.2 0.2 {}
+T {about 600 ohm, 1.5 times for two thirds of the segment, keeps the input capacitance equal on and off} 240 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 100 220 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 120 190 0 0 {name=l13 sig_type=std_logic lab=even_tail}
 C {devices/lab_pin.sym} 80 220 0 0 {name=l14 sig_type=std_logic lab=even_base}
 C {devices/lab_pin.sym} 120 250 0 0 {name=l15 sig_type=std_logic lab=even_tail_emitter}
 C {devices/lab_pin.sym} 120 220 2 0 {name=l16 sig_type=std_logic lab=gnd}
-T {one segment, a quarter of the unit tail} 140 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 120 320 0 0 {name=R3 w=0.5e-6 l=6.0e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {one segment, a quarter of the unit tail, 50 uA} 140 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 120 320 0 0 {name=R3 w=0.5e-6 l=9.69e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 120 290 0 0 {name=l17 sig_type=std_logic lab=even_tail_emitter}
 C {devices/lab_pin.sym} 120 350 0 0 {name=l18 sig_type=std_logic lab=gnd}
-T {about 3.2 kohm for 75 uA from vbt} 140 310 0 0 0.2 0.2 {}
+T {about 5.0 kohm for 50 uA from vbt} 140 310 0 0 0.2 0.2 {}
 
 T {odd pair, on while therm is high} 400 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
@@ -61,10 +61,10 @@ C {devices/lab_pin.sym} 580 0 0 0 {name=l40 sig_type=std_logic lab=odd_n}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l41 sig_type=std_logic lab=odd_emitter_n}
 C {devices/lab_pin.sym} 620 0 2 0 {name=l42 sig_type=std_logic lab=gnd}
 T {same as the even pair} 440 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 100 0 0 {name=R4 w=0.5e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 100 0 0 {name=R4 w=0.5e-6 l=0.89e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 420 70 0 0 {name=l43 sig_type=std_logic lab=odd_emitter_p}
 C {devices/lab_pin.sym} 420 130 0 0 {name=l44 sig_type=std_logic lab=odd_tail}
-C {sg13g2_pr/rppd.sym} 620 100 0 0 {name=R5 w=0.5e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 620 100 0 0 {name=R5 w=0.5e-6 l=0.89e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 620 70 0 0 {name=l45 sig_type=std_logic lab=odd_emitter_n}
 C {devices/lab_pin.sym} 620 130 0 0 {name=l46 sig_type=std_logic lab=odd_tail}
 T {same as the even pair} 640 90 0 0 0.2 0.2 {}
@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} 480 220 0 0 {name=l48 sig_type=std_logic lab=odd_base}
 C {devices/lab_pin.sym} 520 250 0 0 {name=l49 sig_type=std_logic lab=odd_tail_emitter}
 C {devices/lab_pin.sym} 520 220 2 0 {name=l50 sig_type=std_logic lab=gnd}
 T {same as the even tail} 540 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 320 0 0 {name=R6 w=0.5e-6 l=6.0e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 320 0 0 {name=R6 w=0.5e-6 l=9.69e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 520 290 0 0 {name=l51 sig_type=std_logic lab=odd_tail_emitter}
 C {devices/lab_pin.sym} 520 350 0 0 {name=l52 sig_type=std_logic lab=gnd}
 T {same as the even tail} 540 310 0 0 0.2 0.2 {}
@@ -84,8 +84,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -200 150 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model
 C {devices/lab_pin.sym} -180 120 0 0 {name=l19 sig_type=std_logic lab=vbt}
 C {devices/lab_pin.sym} -220 150 0 0 {name=l20 sig_type=std_logic lab=therm}
 C {devices/lab_pin.sym} -180 180 0 0 {name=l21 sig_type=std_logic lab=even_base}
-C {devices/lab_pin.sym} -180 150 2 0 {name=l22 sig_type=std_logic lab=dvdd}
-T {pass from vbt, carries only base current} -160 130 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -180 150 2 0 {name=l22 sig_type=std_logic lab=vbt}
+T {pass from vbt, carries only base current. Well on vbt, so it never clamps vbt while dvdd is down} -160 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 250 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -180 220 0 0 {name=l23 sig_type=std_logic lab=even_base}
 C {devices/lab_pin.sym} -220 250 0 0 {name=l24 sig_type=std_logic lab=therm}
@@ -96,7 +96,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -200 400 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model
 C {devices/lab_pin.sym} -180 370 0 0 {name=l53 sig_type=std_logic lab=vbt}
 C {devices/lab_pin.sym} -220 400 0 0 {name=l54 sig_type=std_logic lab=therm_b}
 C {devices/lab_pin.sym} -180 430 0 0 {name=l55 sig_type=std_logic lab=odd_base}
-C {devices/lab_pin.sym} -180 400 2 0 {name=l56 sig_type=std_logic lab=dvdd}
+C {devices/lab_pin.sym} -180 400 2 0 {name=l56 sig_type=std_logic lab=vbt}
 T {same as the even pass} -160 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 500 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -180 470 0 0 {name=l57 sig_type=std_logic lab=odd_base}

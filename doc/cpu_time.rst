@@ -60,6 +60,25 @@ against a quiet machine.
      - with the build and tests, 10
      - 0.04 (``benches/logic.py``)
      -
+   * - Steps bench, each corner and sample
+     - 15
+     - 22.7 at tt without mismatch and 23.6 at tt with one mismatch sample
+       (6.25 ps, 4.4 to 5.4 CPU-seconds a simulated ns, development runs of
+       ``benches/steps.py``, schematic); 39.3 at 3.125 ps. The bench runs
+       outside CI (``make steps``), because fifteen runs would take about
+       350 CPU-minutes beside the loop bench's 470.
+     -
+   * - Supply bench, each corner
+     - 8
+     - 10.3, 12.9 and 10.2 at tt, slow and fast (80 ns at 6.25 ps,
+       ``benches/supply.py`` on the cells before the last re-size, schematic),
+       with the block benches read from the shared run of the corner
+     -
+   * - c2c bench, each corner
+     -
+     - under 1.1 at tt, slow and fast (``benches/c2c.sp``, ten converters
+       side by side)
+     -
 
 The three transistor runs of the loop bench miss their goals by a factor of
 about two. A decision takes five lclk cycles (50 ns), and each run must

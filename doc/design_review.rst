@@ -180,7 +180,9 @@ gives each finding with its fix and cover, in the same form as section 1.
      - Region from tap 19 and tap 21, with the added load split over the
        thermometer code across the boundary gap.
      - Steps bench over every code and a decode test against the stage
-       table. Pending (``review_L1_S4``).
+       table. In part: region 01 now adds no load, so the carry into (20, 0)
+       steps 7.2 ps at typical (``doc/notes/interp_swing.rst``); the decode
+       at tap 21 and the split load are pending (``review_L1_S4``).
    * - L2
      - The loop bench started inside its lock pair, so a random detector
        held lock in 163 of 200 runs of the same schedule.
@@ -195,15 +197,16 @@ gives each finding with its fix and cover, in the same form as section 1.
      - Power is 82 mW against 60 mW, with the monitor still to come.
      - high
      - Re-plan of the unit tail and the copies.
-     - ``loop.power_mw`` at typical under a goal of 50 mW. Pending
-       (``deskew:spec:power``).
+     - ``loop.power_mw`` at typical under a goal of 50 mW. Existing, with
+       the blocks re-sized to the 0.21 mA unit.
    * - L4
      - Line benches read self-heating drift and rise-only edges as delay.
      - medium
      - Block runs read at least 25 ns after power-up and average rising and
        falling edges.
-     - The characterisation of the model and loop benches does so. The
-       steps bench's drift figure is pending (``review_L4``).
+     - The characterisation of the model and loop benches does so, and so
+       do the supply and steps benches. The steps bench prints its drift but
+       runs outside CI (``review_L4``).
    * - L5
      - The loop run cost 60 to 72 CPU-minutes a corner.
      - medium
@@ -216,13 +219,16 @@ gives each finding with its fix and cover, in the same form as section 1.
      - The flip-flop latch tails saturate at slow and cold.
      - medium
      - Lower base bias for the latch tails.
-     - Detector and divider benches at the crossings. Pending
-       (``review_L6``).
+     - Detector and divider benches at the crossings. The tails meet the
+       rule; transient peaks of the switching pairs and a start-up at fast
+       and hot are pending (``review_L6``).
    * - L7
      - The summing-node swing collapses in the wide regions.
      - medium
      - A floor on the interpolator's output swing in every region.
-     - Steps bench figure under a goal. Pending (``review_L7``).
+     - Steps bench figure under a goal. The floor is met in development
+       runs at every corner; the steps bench runs outside CI, so no goal
+       bounds it yet (``review_L7``).
    * - L8
      - Cell swing, host-path residual, preset offset and CPU time were
        printed but bounded by nothing.
@@ -241,13 +247,17 @@ gives each finding with its fix and cover, in the same form as section 1.
        switches' wells sit on the 1.2 V rail.
      - low
      - c2c bench at slow and cold, wells on vbt.
-     - Crossing runs. Pending (``review_L10``).
+     - Crossing runs. The wells are on vbt; the c2c tail at slow and cold
+       is pending (``review_L10``).
    * - P1
      - The steps bench can't fit its CPU budget.
      - high
      - 15 CPU-minutes a run from a measured run, fewer static MOS in line
        and mux, 6.2 ps steps after a recorded comparison.
-     - Steps bench CPU time under a goal. Pending (``deskew:spec:fine_*``).
+     - Steps bench CPU time under a goal. One pair a stage is built and the
+       6.25 ps step is recorded (``doc/notes/steps_time_step.rst``); the
+       bench takes 23.6 CPU-minutes a run and runs outside CI
+       (``deskew:spec:fine_*``).
    * - P2
      - A 50 ps step takes about 32 decisions and sets lost on decisions
        that the dead band holds.
@@ -273,7 +283,7 @@ gives each finding with its fix and cover, in the same form as section 1.
      - The power budget was mis-summed and under-counted the monitor.
      - medium
      - A budget of 20.7 mA, and a goal of 50 mW before the monitor exists.
-     - ``loop.power_mw`` under that goal. Pending (``deskew:spec:power``).
+     - ``loop.power_mw`` under that goal. Existing.
 
 3. Review of the calibration plan
 ---------------------------------
@@ -416,10 +426,12 @@ tail current and raises the loads to keep the swing, trims the line's MIM
 capacitors to keep the delays, and takes the enable inverters out of the
 line and mux cells into the pin cells. The reviewer found the MOS count
 (312 to 120 in line and mux) and the arithmetic of the currents sound, and
-gave the findings V1 to V5 on the rest. Of the plan, only the move of the
-inverters into the pin cells is built (``doc/notes/static_mos.rst``); one
-pass and pull-down a stage is not. The current plan is not built, so the
-findings stand with it and the power row stays in ``signoff/pending``.
+gave the findings V1 to V5 on the rest. The plan is now built: the unit
+tail is 0.21 mA, the inverters sit in the pin cells and the line has one
+pass and pull-down a stage (``doc/notes/static_mos.rst``). Where the built
+circuit departs from the plan, the note of its block says why
+(``doc/notes/interp_swing.rst``, ``doc/notes/line_trim.rst``,
+``doc/notes/pd_aperture_resize.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -436,14 +448,18 @@ findings stand with it and the power row stays in ``signoff/pending``.
      - medium
      - About 950 ohm of emitter resistance in each buffer slice and in its
        replica copy.
-     - Pending, with the current plan.
+     - Built: ten slices of 1.9 kohm load on 950 ohm emitters. outbuf swings
+       419, 390 and 444 mV at tt, slow and fast (open-loop path bench,
+       schematic, ``doc/notes/receiver_swing_fast.rst``).
    * - V2
      - The tree model drifts against the host tree by more than the 3.2 ps
        of residual room left at slow.
      - medium
      - Trim the tree model's MIM so that it is never slower than the host
        tree.
-     - Pending, with the current plan.
+     - Built: the tree model is 4.7, 2.1 and 5.4 ps faster than the host
+       tree at tt, slow and fast (``doc/notes/tree_model_trim.rst``). The
+       loop bench's host residual goals cover it.
    * - V3
      - The 0.3 V forward base-collector rule fails in every cascaded pair
        (0.32 V in line cells, 0.42 V in 400 mV blocks), so it cannot be the
@@ -451,16 +467,23 @@ findings stand with it and the power row stays in ``signoff/pending``.
      - medium
      - 0.3 V for tails, latches and clock pairs; the swing plus 15% for
        switching pairs; measured at fast, hot and 2.375 V.
-     - Pending, with the current plan.
+     - Rule adopted and measured at both low-supply crossings on line,
+       interpolator, receiver, replica and flip-flop. The tree's pin driver
+       (``doc/notes/pin_driver_vbc.rst``) and the flip-flop's switching
+       pairs in transients (``doc/notes/latch_tail_saturation.rst``) stand
+       over it and are listed in ``signoff/pending``.
    * - V4
      - The interpolator's region loads were sized by two rules that give
        86 fF and 0 for the same load.
      - medium
      - Take the load from the schematic and size both regions by it.
-     - Pending, with the current plan.
+     - Built: the summing-node time constant was measured by an AC run of
+       the schematic, region 01 needs no added load and region 11 holds
+       45 fF (``doc/notes/interp_swing.rst``).
    * - V5
      - The fast span margin was overstated: the worst estimate is
        1581 ps, 13% above the 1.4 ns floor, not the figure the plan quoted.
      - low
      - Quote the worst estimate.
-     - Pending, with the current plan.
+     - The re-sized line measures 1606 ps at fast, 14.7% over the floor
+       (line bench, schematic); the README quotes it.

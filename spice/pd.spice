@@ -16,12 +16,6 @@ Xshift         sample_p   sample_n   q_p        q_n        vbt vcc gnd lshift
 * -----------------------------------------------------------------------------
 * d and ck swap roles here, so each input drives one data pair and one pair of
 * clock followers.
-Xdummy         ck_p       ck_n       d_p        d_n
-+              dummy_p    dummy_n    vbt vcc gnd cml_ff
-Xdummy_shift   dummy_p    dummy_n    dummy_out_p dummy_out_n vbt vcc gnd lshift
-
-* c2c input copy
-Xdummy_load_p  dummy_out_p gnd       cparasitic C=10f
-Xdummy_load_n  dummy_out_n gnd       cparasitic C=10f
+Xdummy         ck_p       ck_n       d_p        d_n        vbt vcc gnd pd_dummy
 
 .ends

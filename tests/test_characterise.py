@@ -321,7 +321,7 @@ def test_detector_wrong_sign_fails():
 
 
 def test_detector_that_never_flips_fails():
-    time, ckpd, fb, early, sweeps = detector_waves(9 * PS, 9 * PS)
+    time, ckpd, fb, early, sweeps = detector_waves(20 * PS, 20 * PS)
     level = charmeas.LogicLevel(time, np.full(time.size, 1.2))
     with pytest.raises(charmeas.MeasurementError, match="never flips"):
         charmeas.detector_flips(time, ckpd, fb, early, level, PERIOD, sweeps)

@@ -63,5 +63,88 @@ The first clean-clone run with the move found that the loop-path bench's
 operating point now failed at slow, and that the power-up start behind it
 stopped under KLU; both are mended (``doc/notes/char_operating_point.rst``).
 
-One pass and pull-down a stage, in place of one a cell in stages 20 to 29,
-would remove 36 MOS more and is not built.
+One pass and pull-down a stage
+------------------------------
+
+The tail switches have left the unit cell. ``cml_cell`` now takes its tail
+base on a pin (``base``), and ``spice/line.spice`` holds one pass PMOS and one
+pull-down NMOS for each of the 30 stages, driving the bases of every cell of
+the stage. The always-on cells of the detector, settling and line decks tie
+the base to ``vbt`` directly.
+
+The pass is 0.5 um wide for each cell it feeds, so every tail base sees the
+base-current drop of a single-cell stage. Its well is on ``vbt``. The
+pull-down keeps its 0.3 um. The MOS count is given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Pass
+     - Pull-down
+     - MOS
+   * - one pair a cell, 48 cells
+     - 48 of 0.5 um
+     - 48 of 0.3 um
+     - 96
+   * - one pair a stage, 30 stages
+     - 20 of 0.5 um, 2 of 1.0 um, 8 of 1.5 um
+     - 30 of 0.3 um
+     - 60
+
+Both lines were run with the re-sized cell at 0.21 mA, one pair a cell and
+one pair a stage, on frozen mux and interpolator netlists (schematic).
+
+Tail turn-on, slow corner, stages 19 and 24 to 29 switched on together (en_n
+falls in 50 ps, time from its midpoint to 90% of the final emitter voltage).
+One stage of three cells shares the 1.5 um pass.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - One pair a cell, ps
+     - One pair a stage, ps
+   * - stage 19
+     - 481
+     - 461
+   * - stage 24, cells 0, 1, 2
+     - 400, 470, 458
+     - 417, 417, 417
+   * - stage 29, last cell
+     - 493
+     - 473
+
+The shared base turns on no later than the slowest of three separate ones.
+Either way the tails are on within 0.5 ns of en_n, well inside one lclk
+cycle.
+
+CPU time of the line bench at typical (38.75 ns simulated, 5 ps steps). The
+two runs followed each other, but the machine's load average fell from about
+4.5 to about 3 between them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - CPU s
+     - CPU s per ns
+     - Newton iterations
+   * - one pair a cell
+     - 430.8
+     - 11.1
+     - 32315
+   * - one pair a stage
+     - 357.8
+     - 9.2
+     - 32320
+
+The iterations are the same, so the gap comes from the cost of each one.
+The 36 PSP devices removed account for about 9 CPU seconds at 7.6 us an
+evaluation, so most of the measured 73 s is the change in load. The same
+bench with one pair a stage took 302, 441 and 358 CPU seconds in three runs at
+load averages from 3 to 7, and a fair comparison needs a quiet machine.
+
+With one pair a stage each stage of 20 to 29 runs 1.2 to 1.4 ps slower than
+with one pair a cell (span 2026.37 against 2014.19 ps at typical). The MIM
+trim of ``doc/notes/line_trim.rst`` was set on the line with one pair a stage.
