@@ -133,9 +133,11 @@ def write_setup(folder, code, steps, ripple):
     for node, level in pin_levels(code).items():
         lines.append(f"V{node:<14s} {node:<14s} 0 {{{'vddl' if level else '0'}}}\n")
 
-    # Without the shunts the operating point of line and interpolator fails at
-    # typical (doc/notes/line_operating_point.rst).
-    lines.append(".option rshunt=1e12\n")
+    # Without a start for the bias the operating point fails at typical, and
+    # shunts in its place fail it at slow (doc/notes/line_operating_point.rst).
+    # The block benches of the corner give the bias voltages.
+    bias = characterise.read_params(folder / "params.txt")["bias_node"]
+    lines += characterise.nodeset_lines(bias)
 
     step = PERIOD / steps
     lines.append(f".tran {step:.4e} {STOP:.4e} {SAVE_FROM:.4e} {step:.4e}\n")

@@ -25,5 +25,10 @@ operating point, run alone on the signoff deck, converged with a nodeset of
 once. The bench now carries the shunts alone, which set no value of the
 circuit, and its operating point converges at tt, slow and fast. The supply
 bench, whose deck holds the same line and interpolator at the lock code,
-stopped the same way at tt and carries the same option. The line
+stopped the same way at tt. With the shunts it started at tt but stopped at
+slow in the clean-clone run of CI, with a time step too small in the bias
+cell's replica transistor at the first time point. It now takes the bias
+voltages of the block benches of its corner as nodesets, without the shunts,
+and its operating point converges at the lock code of tt, slow and fast
+(122, 69 and 185, on the decks of that CI run). The line
 bench then ran at every corner (``doc/notes/line_trim.rst``).

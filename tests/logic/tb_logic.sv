@@ -202,6 +202,14 @@ module tb_logic;
         return -1;
     endfunction
 
+    // lower code of the first pair at or above a code, the crossing that the
+    // loop tracks after a small move
+    function automatic int pair_from(input int start);
+        for (int point = start; point < 290; point++)
+            if (early_at(point) && !early_at(point + 1)) return point;
+        return -1;
+    endfunction
+
     // added delay that puts N T at a point between codes, N T above it
     task automatic place_crossing(input real point);
         real delay;
@@ -712,7 +720,11 @@ module tb_logic;
         model.set_period(period + step);
         tick();
         lost_seen = 1'b0;
-        after     = expected_low();
+
+        // A longer period moves the tracked crossing up. At fast the lock can
+        // sit at N = 2 while the step opens a lower crossing at N = 1, which
+        // the loop never reaches, so the pair is looked for from the old one.
+        after     = pair_from(expected - 2);
 
         settled = -1;
         for (int i = 1; i <= window; i++) begin

@@ -125,6 +125,14 @@ the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`):
 | `make loop` | Netlists every cell, builds the logic and the model, runs the loop bench at the typical corner (block benches, then the settling, correction and lock-window runs side by side) and then lock from reset in the model on the same block benches' parameters. It prints their figures and draws `doc/loop_lock.png` and `doc/loop_correction.png`. It takes about 70 minutes on a machine with three free cores, most of it in the lock-window run. |
 | `bash .ci/run` | Installs what the tests use (apt and pip packages), then runs `make check`: the project's own tests, then `signoff run` on each configuration in `signoff/`. |
 
+Two longer runs are make targets outside CI, and their results are recorded
+in `doc/`.
+
+| Command | What it does |
+|---|---|
+| `make steps` | The steps bench (line, mux and interpolator over every code) at tt, slow and fast without mismatch, about 25 CPU-minutes a corner. |
+| `make crossings` | Line, block and c2c benches at the four crossings (`doc/crossings.rst`), about 70 CPU-minutes on four cores. |
+
 `signoff` is the project's sign-off tool and must be installed. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item stands in `signoff/pending`, which CI prints.
