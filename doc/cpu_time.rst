@@ -222,3 +222,39 @@ bench 0.04 (``doc/notes/ci_time.rst``).
      - 57.9
      - 56.5
      - 61.7
+
+In the clean-clone run of the tree with the blocks re-sized to the 0.21 mA
+unit, CI took 91 minutes from start to verdict on eight cores and ended
+SIGNOFF FAIL (``doc/notes/fast_window_pair.rst``,
+``doc/notes/period_step_order.rst``). For its first 30 minutes a development
+lock-window run at typical and two supply runs shared the machine. The loop
+bench took the CPU-minutes below. The settling and correction runs cost 10 to
+30% less than before, with the lighter replica and detector. The lock-window
+run at fast took 78.1, because its lock came at 254 ns instead of about 165.
+The supply bench took 16.0 and 11.5 CPU-minutes at tt and fast, and the c2c
+bench about a minute a corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Run
+     - tt
+     - slow
+     - fast
+   * - Block benches
+     - 9.29
+     - 9.14
+     - 10.82
+   * - Settling (5 ps)
+     - 40.9
+     - 35.8
+     - 45.2
+   * - Correction (5 ps)
+     - 32.1
+     - 30.9
+     - 36.8
+   * - Lock window (3.1 ps)
+     - 52.8
+     - 50.0
+     - 78.1

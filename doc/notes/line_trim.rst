@@ -160,8 +160,7 @@ every current cell gave the figures below (schematic).
      - 323.9 to 339.8
      - 170.7
 
-The slow and fast runs were made with the 16.4 fF MIM and the tt run with
-17.0 fF, so the slow and fast spans here are about 1.5% short of the final
-cell's. The fast span keeps 14.7% over the specification's 1.4 ns.
+The clean-clone run of CI on the same cells gave the same figures. The fast
+span keeps 14.7% over the specification's 1.4 ns.
 ``delay_first_ps`` grew by about 60 ps against the old interpolator, whose
 summing node is now slower (``doc/notes/interp_swing.rst``).

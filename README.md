@@ -48,6 +48,11 @@ real-number model fitted to block benches of the schematics; no block is
 drawn yet, so no figure comes from an extracted layout. Rows that are not
 met or not built stand in `signoff/pending`, which CI prints.
 
+Every CML block runs on a unit tail of 0.21 mA with loads 1.5 times those of
+the first loop, so swings and common modes hold, and smaller MIM trims keep
+the delays (`doc/design_review.rst`, section 5). The line has one tail switch
+pair a stage (`doc/notes/static_mos.rst`).
+
 The logic calibrates itself from reset (`doc/calibration.rst`): it scans the
 line, checks the loop latency on two known code changes, finds the stage and
 the fine code, and then tracks. The loop bench (`benches/loop.py`) first
@@ -59,33 +64,53 @@ of 50 / N ps. The correction run starts three codes below the computed lock
 code with every block as transistors. The lock-window run starts at the lock
 code with every block as transistors and ends three lclk cycles after lock.
 Each run takes its start code through the logic's preset port (section 3).
-The table gives the loop bench in a `signoff run` of a clean clone of this
-tree (`bash .ci/run`, 85 minutes on eight cores), at 5 ps steps for the
-settling and correction runs and 3.1 ps for the lock window.
+The table gives the loop bench in a `signoff run` of a clean clone of the
+re-sized tree (`bash .ci/run`), at 5 ps steps for the settling and
+correction runs and 3.1 ps for the lock window. That run ended SIGNOFF
+FAIL. At fast the lock-window run wandered over three codes before lock, so
+the loop bench read locked = 0 there (`doc/notes/fast_window_pair.rst`), and
+the logic bench and the model's settling time at fast failed on the
+period-step case, since corrected (`doc/notes/period_step_order.rst`). The
+fast figures below are read from that run's printout, and the model's
+settling time at fast from the corrected case on the same parameters.
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
-| Locked (every run does what its row says) | 1 | 1 | 1 | 1 | all three runs |
-| Static phase error at the detector pins (ps) | 0.69 | 3.78 | 0.09 | 18 | lock window |
-| Deterministic jitter, ckin to ckout (ps pp) | 5.0 | 6.7 | 3.5 | 12 | lock window |
+| Locked (every run does what its row says) | 1 | 1 | 0 | 1 | all three runs |
+| Static phase error at the detector pins (ps) | 0.83 | 7.81 | 4.33 | 18 | lock window |
+| Deterministic jitter, ckin to ckout (ps pp) | 5.3 | 4.9 | 4.6 | 12 | lock window |
 | Code spread in the window (steps) | 1 | 1 | 1 | 1 | lock window |
-| Power, both rails (mW) | 82.4 | 64.0 | 89.7 | 60 at tt | lock window |
-| ckin to the end of the host-path model (ps) | -8.3 | -14.7 | -5.3 | goal within 18 | lock window |
-| Window codes less the computed lock code (codes) | -0.5 | -0.5 | -0.5 | goal within 2 | lock window |
-| Lock (ns from power-up) | 159.9 | 169.0 | 164.7 | | lock window |
-| Start code outside the lock pair (codes) | 2 | 2 | 2 | at least 2 | correction |
-| First two corrections, error at the pins (ps) | -12.2, -7.3 | -18.8, -12.7 | -7.0, -4.0 | toward lock | correction |
-| Input cycles in each lclk cycle | 16 | 16 | 16 | 16 | correction |
-| Settling time after the period step (ns) | 718 | 719 | 854 | | settling |
-| Settling time in the model on the same step (ns) | 780 | 676 | 864 | | model, same parameters |
-| Settling, model against transistors (%) | 8.6 | 5.9 | 1.2 | 20 | settling and model |
+| Power, both rails (mW) | 46.6 | 35.2 | 62.0 | 60 at tt, goal 50 | lock window |
+| ckin to the end of the host-path model (ps) | 7.7 | -1.8 | 13.5 | goal within 18 | lock window |
+| Lock code at 1.6 GHz, N | 122, 2 | 69, 2 | 185, 2 | | block benches |
+| Settling time after the period step (ns) | 718 | 563 | 625 | | settling |
+| Settling time in the model on the same step (ns) | 780 | 624 | 676 | | model, same parameters |
+| Settling, model against transistors (%) | 8.6 | 10.9 | 8.2 | 20 | settling and model |
 
-Power is not met: the replica, the receiver copy, the detector and the CML
-divider are over their current budgets. `doc/loop_lock.png` and
-`doc/loop_correction.png` show the code and the error at the detector pins
-in the lock-window and correction runs of a development run of the bench at
-typical, made at 3.1 ps before the preset port and before the settling and correction runs moved to
-5 ps (`doc/notes/loop_time_step.rst`).
+At fast the lock now falls at N = 2 near tap 18, because F grew by about
+50 ps with the re-sized interpolator and replica and T - F lies below tap 2.
+The static error at slow follows the detector's aperture offset of +8.6 ps
+there, which is listed in `signoff/pending` (`doc/notes/pd_aperture_resize.rst`).
+`doc/loop_lock.png` and `doc/loop_correction.png` show the code and the
+error at the detector pins in the lock-window and correction runs of a
+development run of the bench at typical, made at 3.1 ps before the preset
+port and before the re-size.
+
+Power in lock at typical by block, from the blocks' own operating points
+(development runs, schematic), is given below. The lock-window run measures
+46.6 mW in all, both rails.
+
+| Block | mA at 2.5 V | Budget |
+|---|---|---|
+| bias | 0.71 | 0.8 |
+| rx | 1.99 | 1.3 |
+| line, 17 cells on | 3.57 | 3.6 |
+| mux and interpolator | 1.54 | 1.6 |
+| outbuf | 2.82 | 2.9 |
+| replica (outbuf copy, tree model, rx copy) | 4.45 | 4.0 |
+| pd | 1.34 | 1.9 |
+| cmldiv4 | 1.54 | 1.7 |
+| monitor load (one cml_ff) | 0.62 | 2.9 for the monitor |
 
 Lock from reset is judged in the model around the real logic. The model
 bench (`benches/model.py`) benches the blocks at its corner at 1.6 GHz and
@@ -97,22 +122,32 @@ same clean-clone run.
 
 | Input cycles from reset to lock (model) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| 1.6 GHz | 727 | 678 | 598 | 1024 |
-| 0.8 GHz | 727 | 679 | 791 | 1024 |
+| 1.6 GHz | 695 | 678 | 790 | 1024 |
+| 0.8 GHz | 695 | 679 | 791 | 1024 |
 
 The logic bench (`benches/logic.py`, Verilator, around the model with the
-committed parameter sets) runs 20 cases with no failure, and the Icarus
-reset test finds no unknown output. Its worst lock time is 839 input cycles,
-at the worst crossing (tap 25, fast corner, 0.8 GHz).
+committed parameter sets) runs 20 cases with no failure once the
+period-step case follows the crossing that the loop holds, and the Icarus
+reset test finds no unknown output.
+
+The block benches below come from the same clean-clone run, except the
+steps bench, which runs outside CI (`make steps`).
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
-| Span of line, mux and interpolator (ps) | 2028 | 2530 | 1652 | at least 1400 | `benches/line.sp` in the same signoff run, schematic |
-| Smallest and largest cell swing in the line (mV) | 305, 317 | 264, 286 | 329, 338 | goal 255 to 345 | same run |
-| Unit-cell delay with its tap load (ps) | 45.9 | 57.4 | 37.3 | | development chain run, schematic |
-| Replica delay, input to fb (ps) | 489 | 596 | 402 | | development replica run, schematic |
+| Span of line, mux and interpolator (ps) | 1994 | 2519 | 1606 | at least 1400 | `benches/line.sp` |
+| Smallest and largest cell swing in the line (mV) | 297, 318 | 258, 289 | 324, 340 | goal 255 to 345 | `benches/line.sp` |
+| Delay change for 25 mV of 20 MHz ripple (ps pp) | 1.77 | 1.95 | 1.27 | 10 | `benches/supply.py`; slow from a development run of the bench as committed |
+| c2c common modes of 0.50 to 0.95 V that fail | 1 | 0 | 2 | goal 0 | `benches/c2c.sp` |
+| c2c largest duty error (%) | 7.5 | 9.7 | 7.6 | goal 10 | `benches/c2c.sp` |
+| c2c largest delay (ps) | 281 | 356 | 205 | goal 400 | `benches/c2c.sp` |
+| Smallest fine step (ps) | 2.40 | | | at least 0.1, with mismatch | `benches/steps.py`, one mismatch sample, outside CI |
+| Largest fine step over its stage mean | 2.07 | | | 2.0, with mismatch | same run |
+| Unit-cell delay with its tap load (ps) | 45.9 | 58.0 | 36.9 | | block benches |
+| F, fixed delay of the loop (ps) | 650 | 794 | 530 | | block benches |
 
-The CPU time of each run against its budget is in `doc/cpu_time.rst`.
+The crossings are reported in `doc/crossings.rst` and the CPU time of each
+run against its budget in `doc/cpu_time.rst`.
 
 ## 2. Use
 
