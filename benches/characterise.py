@@ -114,12 +114,17 @@ def corner_setup(corner=None, fin=FIN, folder=None, header=None):
     if not header.is_file():
         raise CharacteriseError(f"no header {header}")
     shutil.copy(header, folder / "header.spice")
-    netlists = sorted(p for p in (ROOT / "build" / "netlist").glob("*.spice")
+    (folder / "cells.spice").write_text(netlist_text())
+    return folder, corner, {"SPICE_USERINIT_DIR": str(ROOT / "dev")}, "schematic netlists"
+
+
+def netlist_text(root=None):
+    """Every leaf-cell netlist of the local build, one after another."""
+    netlists = sorted(p for p in ((root or ROOT) / "build" / "netlist").glob("*.spice")
                       if not p.name.endswith(".raw.spice"))
     if not netlists:
         raise CharacteriseError("no netlists in build/netlist; run make netlist first")
-    (folder / "cells.spice").write_text("".join(p.read_text() for p in netlists))
-    return folder, corner, {"SPICE_USERINIT_DIR": str(ROOT / "dev")}, "schematic netlists"
+    return "".join(p.read_text() for p in netlists)
 
 
 # =============================================================================

@@ -114,12 +114,10 @@ def deck_text(bench_text, header, root=None, pdk_root=None):
 
 
 def cells_text(root=None):
-    root = root or ROOT
-    netlists = sorted(path for path in (root / "build" / "netlist").glob("*.spice")
-                      if not path.name.endswith(".raw.spice"))
-    if not netlists:
-        raise CrossingError("no netlists in build/netlist; run make netlist first")
-    return "".join(path.read_text() for path in netlists)
+    try:
+        return characterise.netlist_text(root or ROOT)
+    except characterise.CharacteriseError as error:
+        raise CrossingError(str(error))
 
 
 # =============================================================================

@@ -75,11 +75,10 @@ def corner_setup(corner, ripple, folder=None):
     if not header.is_file():
         raise SupplyError(f"no development header {header}")
     shutil.copy(header, folder / "header.spice")
-    netlists = sorted(p for p in (ROOT / "build" / "netlist").glob("*.spice")
-                      if not p.name.endswith(".raw.spice"))
-    if not netlists:
-        raise SupplyError("no netlists in build/netlist; run make netlist first")
-    (folder / "cells.spice").write_text("".join(p.read_text() for p in netlists))
+    try:
+        (folder / "cells.spice").write_text(characterise.netlist_text())
+    except characterise.CharacteriseError as error:
+        raise SupplyError(str(error))
     return folder, corner, {"SPICE_USERINIT_DIR": str(ROOT / "dev")}
 
 
