@@ -168,6 +168,23 @@ crossings: netlist
 	nice -n 5 python3 benches/crossings.py --folder $(BUILD)/crossings
 
 # -----------------------------------------------------------------------------
+# Transistor loop through the 50 ps period step, outside CI
+# -----------------------------------------------------------------------------
+
+.PHONY: loop-long
+
+CORNERS    ?= tt
+
+# A corner takes hours on one ngspice thread, so the corners run one after
+# another; figures go to build/loop_long/<corner>/figures.txt.
+loop-long: netlist rtl
+	@set -o pipefail; for corner in $(CORNERS); do \
+	    mkdir -p $(BUILD)/loop_long/$$corner; \
+	    python3 benches/loop_long.py --corner $$corner --folder $(BUILD)/loop_long/$$corner \
+	        | tee $(BUILD)/loop_long/$$corner/figures.txt || exit 1; \
+	done
+
+# -----------------------------------------------------------------------------
 # Tests, then signoff on every configuration
 # -----------------------------------------------------------------------------
 

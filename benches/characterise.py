@@ -103,8 +103,7 @@ def corner_setup(corner=None, fin=FIN, folder=None, header=None):
         cells = Path(os.environ["SIGNOFF_NETLIST"])
         folder = Path(folder) if folder else base / "characterise"
         folder.mkdir(parents=True, exist_ok=True)
-        shutil.copy(header, folder / "header.spice")
-        shutil.copy(cells, folder / "cells.spice")
+        signoff_files(folder)
         return folder, corner, {}, "signoff netlists"
 
     folder = Path(folder) if folder else \
@@ -118,13 +117,23 @@ def corner_setup(corner=None, fin=FIN, folder=None, header=None):
     return folder, corner, {"SPICE_USERINIT_DIR": str(ROOT / "dev")}, "schematic netlists"
 
 
-def netlist_text(root=None):
-    """Every leaf-cell netlist of the local build, one after another."""
-    netlists = sorted(p for p in ((root or ROOT) / "build" / "netlist").glob("*.spice")
-                      if not p.name.endswith(".raw.spice"))
-    if not netlists:
-        raise CharacteriseError("no netlists in build/netlist; run make netlist first")
-    return "".join(p.read_text() for p in netlists)
+def signoff_files(folder):
+    """signoff's corner header and netlist, copied into the run folder as
+    header.spice and cells.spice unless they are those files already."""
+    for name, variable in (("header", "SIGNOFF_HEADER"), ("cells", "SIGNOFF_NETLIST")):
+        source = Path(os.environ[variable])
+        if source != Path(folder) / f"{name}.spice":
+            shutil.copy(source, Path(folder) / f"{name}.spice")
+
+
+def netlist_text(root=None, netlists=None):
+    """Every leaf-cell netlist of the local build, or of another netlist folder,
+    one after another."""
+    netlists = Path(netlists) if netlists else (root or ROOT) / "build" / "netlist"
+    files = sorted(p for p in netlists.glob("*.spice") if not p.name.endswith(".raw.spice"))
+    if not files:
+        raise CharacteriseError(f"no netlists in {netlists}; run make netlist first")
+    return "".join(p.read_text() for p in files)
 
 
 # =============================================================================
@@ -382,8 +391,7 @@ def simulate(folder, deck, environment, raw=True):
         raise CharacteriseError("ngspice is not on the path")
     seconds = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
-    fatal = re.search(r"(?m)^(Error|ERROR|Fatal).*|simulation\(s\) aborted|Timestep too small"
-                      r"|Transient solution failed|doAnalyses: .*", text)
+    fatal = charmeas.NGSPICE_FATAL.search(text)
     if process.returncode != 0 or fatal or (raw and not (folder / "waves.raw").is_file()):
         reason = fatal[0] if fatal else f"exit code {process.returncode}"
         failure = OperatingPointError if "operating point could not" in text else CharacteriseError

@@ -86,26 +86,20 @@ ANALOG_INPUTS = ("lclk", "rst_n", "early")
 
 def corner_setup(arguments):
     """Header, cells and run folder, from signoff or from the local build."""
+    import characterise
     if os.environ.get("SIGNOFF_DIR"):
         folder = Path(os.environ["SIGNOFF_DIR"])
-        corner = os.environ["SIGNOFF_CORNER"]
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        cells = Path(os.environ["SIGNOFF_NETLIST"])
-        if folder / "header.spice" != header:
-            shutil.copy(header, folder / "header.spice")
-        if folder / "cells.spice" != cells:
-            shutil.copy(cells, folder / "cells.spice")
-        return folder, corner, {}
+        characterise.signoff_files(folder)
+        return folder, os.environ["SIGNOFF_CORNER"], {}
 
     corner = arguments.corner
     folder = ROOT / "build" / "loop" / corner
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(ROOT / "dev" / f"corner_{corner}.spice", folder / "header.spice")
-    netlists = sorted(p for p in (ROOT / "build" / "netlist").glob("*.spice")
-                      if not p.name.endswith(".raw.spice"))
-    if not netlists:
-        raise SystemExit("loop.py: no netlists in build/netlist; run make first")
-    (folder / "cells.spice").write_text("".join(p.read_text() for p in netlists))
+    try:
+        (folder / "cells.spice").write_text(characterise.netlist_text())
+    except characterise.CharacteriseError as error:
+        raise SystemExit(f"loop.py: {error}")
     return folder, corner, {"SPICE_USERINIT_DIR": str(ROOT / "dev")}
 
 
@@ -416,15 +410,23 @@ def logic_moves(waves, rise, forced):
     return codes[loaded[0]:], moves, rise["lclk"][loaded[0]]
 
 
+def detector_resolution():
+    """Half the skew step of the detector sweep, which places its flip point."""
+    import characterise
+    return characterise.SKEW_STEP / 2
+
+
 def judged_moves(waves, rise, moves, offset, start):
-    """Each move with the error at the pins over its samples, from the load edge on."""
+    """Each move with the error at the pins over its samples, from the load edge on,
+    and its verdict against the detector's sign."""
     fb_times, errors = loopmeas.pin_errors(rise["ckpd"], rise["fb"], PERIOD,
                                            start, waves["time"][-1])
+    resolution = detector_resolution()
     judged = []
     for move in moves:
         error = loopmeas.decision_error(move, rise["lclk"], fb_times, errors, SAMPLE_EDGES,
                                         4 * PERIOD)
-        judged.append((move, error, loopmeas.follows_detector(move, error, offset)))
+        judged.append((move, error, loopmeas.move_verdict(move, error, offset, resolution)))
     return judged
 
 
@@ -439,7 +441,7 @@ def correction_figures(folder, forced, offset):
         "correction_lclk_cycles_min": int(counts.min()),
         "correction_lclk_cycles_max": int(counts.max()),
         "correction_moves":          len(moves),
-        "correction_follow":         int(all(ok for _, _, ok in judged)),
+        "correction_follow":         int(all(verdict == "follows" for _, _, verdict in judged)),
     }
     for index, (move, error, _) in enumerate(judged, 1):
         found[f"correction_move{index}_steps"] = move[2] - move[1]
@@ -482,15 +484,21 @@ def window_figures(folder, forced, offset, lock_code):
         "window_lock_ns":    lock_at * 1e9,
         "window_lock_held":  int(held),
         "window_moves":      len(moves),
-        "window_follow":     int(all(ok for _, _, ok in judged)),
+        "window_follow":     int(all(verdict != "against" for _, _, verdict in judged)),
+        "window_unresolved": sum(verdict == "unresolved" for _, _, verdict in judged),
         "window_codes_spread": int(codes.max() - codes.min()),
     }
     if found["power_mw"] < 0:
         raise loopmeas.MeasurementError("mean power is negative, so a supply current "
                                         "has the wrong sign")
-    pair = (int(codes.min()), int(codes.max()))
-    passed = (held and found["window_follow"] == 1 and pair[1] - pair[0] == 1
-              and np.unique(window_codes).size == 2)
+
+    # The pair is the one the window holds. Before lock the code may also sit
+    # beside a code where the detector could not resolve its decision.
+    pair = (int(window_codes.min()), int(window_codes.max()))
+    two = np.unique(window_codes).size == 2 and pair[1] - pair[0] == 1
+    unresolved = {move[1] for move, _, verdict in judged if verdict == "unresolved"}
+    found["window_holds_pair"] = int(two and loopmeas.holds_pair(codes, pair, unresolved))
+    passed = held and found["window_follow"] == 1 and found["window_holds_pair"] == 1
     return found, passed, (waves, rise, judged, loaded, (start, stop), pair)
 
 
@@ -509,11 +517,14 @@ def plot_code(path, waves, rise, judged, loaded, title, window=None):
 
     # code, moves and lock
     upper.plot(time, waves["code"], linewidth=1.0, label="code 10k + f")
-    labels = {True: "move as the detector asks", False: "move against the detector"}
-    for (edge, _, after), _, follows in judged:
-        upper.plot(rise["lclk"][edge] * 1e9, after, "o" if follows else "x",
-                   color="tab:green" if follows else "tab:red", markersize=5,
-                   label=labels.pop(follows, None))
+    labels = {"follows": "move as the detector asks", "against": "move against the detector",
+              "unresolved": "move within the detector's resolution"}
+    markers = {"follows": ("o", "tab:green"), "against": ("x", "tab:red"),
+               "unresolved": ("s", "tab:grey")}
+    for (edge, _, after), _, verdict in judged:
+        marker, colour = markers[verdict]
+        upper.plot(rise["lclk"][edge] * 1e9, after, marker, color=colour, markersize=5,
+                   label=labels.pop(verdict, None))
     lock = waves["lock"] > 0.5 * waves["vdd_v"]
     if lock.any():
         upper.axvline(time[np.argmax(lock)], color="tab:green", linewidth=1.0,

@@ -285,22 +285,21 @@ def edge_sharpness(edge, period):
 
 def corner_setup(corner, folder=None):
     """Header, cells and run folder, from signoff or from the local build."""
+    import characterise
     if os.environ.get("SIGNOFF_DIR"):
         base = Path(os.environ["SIGNOFF_DIR"])
         folder = Path(folder) if folder else base / "settle"
         folder.mkdir(parents=True, exist_ok=True)
-        shutil.copy(os.environ["SIGNOFF_HEADER"], folder / "header.spice")
-        shutil.copy(os.environ["SIGNOFF_NETLIST"], folder / "cells.spice")
+        characterise.signoff_files(folder)
         return folder, {}
 
     folder = Path(folder) if folder else ROOT / "build" / "settle" / corner
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(ROOT / "dev" / f"corner_{corner}.spice", folder / "header.spice")
-    netlists = sorted(p for p in (ROOT / "build" / "netlist").glob("*.spice")
-                      if not p.name.endswith(".raw.spice"))
-    if not netlists:
-        raise SettleError("no netlists in build/netlist; run make first")
-    (folder / "cells.spice").write_text("".join(p.read_text() for p in netlists))
+    try:
+        (folder / "cells.spice").write_text(characterise.netlist_text())
+    except characterise.CharacteriseError as error:
+        raise SettleError(str(error))
     return folder, {"SPICE_USERINIT_DIR": str(ROOT / "dev")}
 
 

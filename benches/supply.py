@@ -61,12 +61,8 @@ def corner_setup(corner, ripple, folder=None):
     """Run folder with its header and cells, the corner and the environment."""
     if os.environ.get("SIGNOFF_DIR"):
         folder = Path(os.environ["SIGNOFF_DIR"])
-        corner = os.environ["SIGNOFF_CORNER"]
-        for name, variable in (("header", "SIGNOFF_HEADER"), ("cells", "SIGNOFF_NETLIST")):
-            source = Path(os.environ[variable])
-            if source != folder / f"{name}.spice":
-                shutil.copy(source, folder / f"{name}.spice")
-        return folder, corner, {}
+        characterise.signoff_files(folder)
+        return folder, os.environ["SIGNOFF_CORNER"], {}
 
     name = corner if ripple == RIPPLE else f"{corner}_ripple{ripple * 1e3:g}mv"
     folder = Path(folder) if folder else ROOT / "build" / "supply" / name

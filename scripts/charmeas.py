@@ -13,6 +13,10 @@ CELL_DELAY_MAX = 100e-12
 WEIGHT_SLACK   = 0.03
 END_RATIO      = (0.7, 1.3)
 
+# Lines of an ngspice log that end a block bench
+NGSPICE_FATAL  = re.compile(r"(?m)^(Error|ERROR|Fatal).*|simulation\(s\) aborted"
+                            r"|Timestep too small|Transient solution failed|doAnalyses: .*")
+
 
 class MeasurementError(Exception):
     pass

@@ -326,6 +326,36 @@ def follows_detector(move, error, offset):
     return (after > before) == (wanted > 0)
 
 
+def move_verdict(move, error, offset, resolution):
+    """'follows', 'against' or 'unresolved' for a move and its decision's error.
+
+    Within the resolution of the detector's flip point its sign is not known,
+    so a move there is neither for nor against it.
+    """
+    if not resolution >= 0:
+        raise MeasurementError("the detector's resolution must be zero or more")
+    follows = follows_detector(move, error, offset)
+    if abs(error + offset) <= resolution:
+        return "unresolved"
+    return "follows" if follows else "against"
+
+
+def holds_pair(codes, pair, unresolved_codes):
+    """True when every code lies in the pair or next to a code where the detector
+    took a decision that it could not resolve.
+
+    A crossing on a code within the detector's resolution has a lock pair on
+    either side of it, so the loop may visit both before it locks.
+    """
+    low, high = pair
+    if high - low != 1:
+        raise MeasurementError(f"{low} and {high} are not a pair of adjacent codes")
+    allowed = {low, high}
+    for code in unresolved_codes:
+        allowed |= {code - 1, code, code + 1}
+    return bool(np.all(np.isin(np.asarray(codes), sorted(allowed))))
+
+
 def held_from_rise(time, signal, threshold, stop):
     """First rise of a flag and whether it stays up until stop."""
     margin = np.asarray(signal, dtype=float) - threshold

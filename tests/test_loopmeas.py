@@ -623,6 +623,50 @@ def test_follows_detector_needs_a_move():
         loopmeas.follows_detector((8, 131, 131), -5 * PS, 0.0)
 
 
+@pytest.mark.parametrize("move, error, offset, expected", [
+    ((8, 185, 186), 0.04 * PS, 0.0, "unresolved"),     # fast window run, third move
+    ((8, 185, 184), 0.55 * PS, 0.0, "follows"),
+    ((8, 185, 186), 0.55 * PS, 0.0, "against"),
+    ((8, 185, 186), 0.1 * PS, -0.5 * PS, "follows"),    # offset moves the flip point
+    ((8, 185, 184), -0.1 * PS, 0.5 * PS, "follows"),
+    ((8, 185, 186), 0.5 * PS, -0.4 * PS, "unresolved")])
+def test_move_verdict(move, error, offset, expected):
+    assert loopmeas.move_verdict(move, error, offset, 0.25 * PS) == expected
+
+
+def test_move_verdict_with_no_band_is_the_sign():
+    assert loopmeas.move_verdict((8, 185, 186), 0.04 * PS, 0.0, 0.0) == "against"
+    assert loopmeas.move_verdict((8, 185, 186), -0.04 * PS, 0.0, 0.0) == "follows"
+
+
+def test_move_verdict_needs_a_move_and_a_band():
+    with pytest.raises(loopmeas.MeasurementError):
+        loopmeas.move_verdict((8, 185, 185), 0.0, 0.0, 0.25 * PS)
+    with pytest.raises(loopmeas.MeasurementError):
+        loopmeas.move_verdict((8, 185, 186), 0.0, 0.0, -0.25 * PS)
+    with pytest.raises(loopmeas.MeasurementError):
+        loopmeas.move_verdict((8, 185, 186), 0.0, 0.0, float("nan"))
+
+
+@pytest.mark.parametrize("codes, pair, unresolved, expected", [
+    ([185, 186, 185, 186], (185, 186), set(), True),
+    ([185, 184, 185, 186, 185, 186], (185, 186), set(), False),
+    ([185, 184, 185, 186, 185, 186], (185, 186), {185}, True),      # fast window run
+    ([185, 184, 185, 186, 185, 186], (185, 186), {186}, False),     # band on the far code
+    ([186, 185, 184, 185, 184], (184, 185), {185}, True),
+    ([183, 184, 185, 184, 185], (184, 185), {185}, False),          # two codes out
+    ([183, 184, 185, 184, 185], (184, 185), {184}, True)])
+def test_holds_pair(codes, pair, unresolved, expected):
+    assert loopmeas.holds_pair(codes, pair, unresolved) is expected
+
+
+def test_holds_pair_needs_adjacent_codes():
+    with pytest.raises(loopmeas.MeasurementError):
+        loopmeas.holds_pair([185, 187], (185, 187), set())
+    with pytest.raises(loopmeas.MeasurementError):
+        loopmeas.holds_pair([185], (185, 185), set())
+
+
 @pytest.mark.parametrize("drop, expected", [(None, (12, True)), (19.5, (12, False))])
 def test_held_from_rise(drop, expected):
     time = uneven_grid(30 * NS, 50 * PS)

@@ -92,9 +92,10 @@ At fast the lock now falls at N = 2 near tap 18, because F grew by about
 The static error at slow follows the detector's aperture offset of +8.6 ps
 there, which is listed in `signoff/pending` (`doc/notes/pd_aperture_resize.rst`).
 `doc/loop_lock.png` and `doc/loop_correction.png` show the code and the
-error at the detector pins in the lock-window and correction runs of a
-development run of the bench at typical, made at 3.1 ps before the preset
-port and before the re-size.
+error at the detector pins in the lock-window and correction runs at
+typical, and `doc/loop_lock_fast.png` the lock-window run at fast, from
+development runs of the bench on the re-sized cells that repeated the
+clean-clone figures (schematic, `doc/notes/fast_window_pair.rst`).
 
 Power in lock at typical by block, from the blocks' own operating points
 (development runs, schematic), is given below. The lock-window run measures
