@@ -7,6 +7,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -20,8 +21,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "scripts"))
+import characterise  # noqa: E402
 import stepsmeas  # noqa: E402
-from charmeas import read_raw, MeasurementError as RawError  # noqa: E402
+from charmeas import NGSPICE_FATAL, read_raw, MeasurementError as RawError  # noqa: E402
 
 # -----------------------------------------------------------------------------
 # Bench settings
@@ -32,7 +34,7 @@ PERIOD        = 1 / FIN
 EDGE          = 40e-12 / 0.6      # full ramp of the source, 40 ps from 20 to 80 %
 PIN_EDGE      = 50e-12
 RAMP          = 20e-9
-BIAS_READY    = 45e-9             # from the start of the ramp
+BIAS_READY    = 60e-9             # from the start of the ramp, 48 ns taken at slow
 BIAS_LIMIT    = 2e-3
 SETTLE        = 25e-9             # from the bias settling to the first read
 STEPS         = 100
@@ -272,8 +274,7 @@ def simulate(folder, environment):
         raise BenchError("ngspice is not on the path")
     seconds = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
-    fatal = re.search(r"(?m)^(Error|ERROR|Fatal).*|simulation\(s\) aborted|Timestep too small"
-                      r"|Transient solution failed|doAnalyses: .*", text)
+    fatal = NGSPICE_FATAL.search(text)
     code = os.waitstatus_to_exitcode(status)
     if code != 0 or fatal or not (folder / "waves.raw").is_file():
         reason = fatal[0] if fatal else f"exit code {code}"
@@ -327,13 +328,14 @@ def probe(folder, levels, environment, steps):
         polarity = polarities[-1]
 
     # pin-to-output delays from the weight changes
+    whole = stepsmeas.without_runts(time_axis, differential("out"), output_edges)
     points = {}
     ends = [state.switch for state in states[1:]] + [stop]
-    for state, end in zip(states, ends):
+    for before, state, end in zip(states, states[1:], ends[1:]):
         if state.kind == "pin":
+            delays = (predict(before, taps, intrinsic), predict(state, taps, intrinsic))
             points.setdefault(state.region, []).extend(stepsmeas.pin_response(
-                input_edges, output_edges, state.switch, end, predict(state, taps, intrinsic),
-                polarity, PERIOD))
+                input_edges, whole, state.switch, end, delays, polarity, PERIOD))
     pin = {region: stepsmeas.pin_delays(found, PIN_TOLERANCE) for region, found in points.items()}
     return taps, intrinsic, pin, polarity, seconds
 
@@ -443,11 +445,10 @@ def setup(arguments):
         raise BenchError(f"no corner header {header}")
     shutil.copy(header, folder / "header.spice")
     if cells.is_dir():
-        netlists = sorted(path for path in cells.glob("*.spice")
-                          if not path.name.endswith(".raw.spice"))
-        if not netlists:
-            raise BenchError(f"no netlists in {cells}")
-        (folder / "cells.spice").write_text("".join(path.read_text() for path in netlists))
+        try:
+            (folder / "cells.spice").write_text(characterise.netlist_text(netlists=cells))
+        except characterise.CharacteriseError as error:
+            raise BenchError(str(error))
     elif cells.is_file():
         shutil.copy(cells, folder / "cells.spice")
     else:
@@ -485,7 +486,10 @@ def main(argv=None):
         result, where, table = figures(states, arguments.codes is not None)
         result["bias_settled_ns"] = settled * 1e9
     except (BenchError, stepsmeas.MeasurementError) as error:
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = children.ru_utime + children.ru_stime + time.process_time() - started
         print(f"steps.py: {error}", file=sys.stderr)
+        print(f"steps.py: stopped after {cpu / 60:.2f} CPU minutes", file=sys.stderr)
         return 1
 
     cpu = probe_seconds + sweep_seconds + time.process_time() - started

@@ -113,37 +113,68 @@ def state_reading(input_edges, output_edges, rise_expected, predicted, polarity,
     return Reading(rise, fall)
 
 
-def launched(input_edges, output_edges, direction, start, stop, predicted, polarity, period):
-    """Output time and delay of every output edge between start and stop that
-    an input edge of the given direction launched.
+def without_runts(time, values, edges):
+    """Crossings of a waveform less those that bound a runt, a pulse whose peak
+    stays under half the median peak of the waveform's pulses.
 
-    A runt pulse, two crossings less than an eighth of a cycle apart, is left
-    out, because a weight change in the middle of an edge can make one."""
-    instants, directions = output_edges
-    gaps = np.diff(instants)
+    The peak sets the limit, not the pulse width, because a pin change in the
+    middle of an edge leaves a runt as wide as the output's own edges."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    instants, directions = edges
+    if time.shape != values.shape or not np.all(np.isfinite(values)):
+        raise MeasurementError("a waveform holds a value that is not a number")
+    if instants.size < 3:
+        raise MeasurementError("a waveform has fewer than two whole pulses")
+    bounds = np.searchsorted(time, instants)
+    peaks = np.array([np.abs(values[low:high]).max() if high > low else 0.0
+                      for low, high in zip(bounds[:-1], bounds[1:])])
     runt = np.zeros(instants.size, dtype=bool)
-    runt[1:] |= gaps < period / 8
-    runt[:-1] |= gaps < period / 8
-    chosen = (directions == direction * polarity) & (instants >= start) & (instants < stop) & ~runt
+    small = peaks < np.median(peaks) / 2
+    runt[:-1] |= small
+    runt[1:] |= small
+    return instants[~runt], directions[~runt]
+
+
+def launched(input_edges, output_edges, direction, start, stop, delays, polarity, period):
+    """Output time and delay of every output edge between start and stop that
+    an input edge of the given direction launched, with delays holding the
+    predicted delays before and after a pin change.
+
+    The launching edge is looked for around the middle of the two delays,
+    within half their span and a quarter of the cycle that the span leaves.
+    A quarter cycle around the new delay alone leaves little room once a
+    weight change moves the delay by a fifth of a cycle, as in region 11 at
+    the slow corner."""
+    low, high = sorted(delays)
+    span = high - low
+    if span >= period:
+        raise MeasurementError(f"the expected delays {low * 1e12:.0f} and {high * 1e12:.0f} ps "
+                               "lie a cycle or more apart")
+    tolerance = span / 2 + (period - span) / 4
+    instants, directions = output_edges
+    chosen = (directions == direction * polarity) & (instants >= start) & (instants < stop)
     result = []
     for out in instants[chosen]:
-        launch = nearest(*input_edges, out - predicted, direction, period / 4)
+        launch = nearest(*input_edges, out - (low + high) / 2, direction, tolerance)
         result.append((float(out), float(out) - launch))
     if not result:
         raise MeasurementError(f"no output edge between {start * 1e9:.4f} and {stop * 1e9:.4f} ns")
     return result
 
 
-def pin_response(input_edges, output_edges, switch, end, predicted, polarity, period):
+def pin_response(input_edges, output_edges, switch, end, delays, polarity, period):
     """Offset of each output edge from a pin change, and the part of the delay
     change it shows (0 before, 1 settled).
 
-    The old delay is that of the last edge out before the change, the new one
-    that of the last edge out before end, the next change."""
+    delays holds the predicted delays before and after the change, and the
+    output edges are those left after without_runts. The old delay is that of
+    the last edge out before the change, the new one that of the last edge out
+    before end, the next change."""
     points = []
     for direction in (+1, -1):
         edges = launched(input_edges, output_edges, direction, switch - period, end,
-                         predicted, polarity, period)
+                         delays, polarity, period)
         earlier = [delay for out, delay in edges if out < switch]
         if not earlier:
             raise MeasurementError(f"no output edge before the pin change at {switch * 1e9:.4f} ns")

@@ -83,6 +83,13 @@ def test_garbled_waveform_fails():
         stepsmeas.crossings(time, source)
 
 
+def test_failed_run_prints_its_cpu_time(tmp_path, capsys):
+    assert steps.main(["--header", str(tmp_path / "none.spice"), "--folder", str(tmp_path)]) == 1
+    lines = capsys.readouterr().err.splitlines()
+    assert lines[0].startswith("steps.py: no corner header")
+    assert lines[1].startswith("steps.py: stopped after ") and lines[1].endswith(" CPU minutes")
+
+
 def test_garbled_raw_file_fails(tmp_path):
     (tmp_path / "waves.raw").write_bytes((CASES / "steps_garbled.raw").read_bytes())
     with pytest.raises(steps.BenchError):
@@ -106,7 +113,8 @@ def pin_case(change, onset, span):
 @pytest.mark.parametrize("change", [40 * PS, -40 * PS])
 def test_pin_response_of_known_edges(change):
     inputs, outputs = case = pin_case(change, 100 * PS, 400 * PS)
-    points = stepsmeas.pin_response(inputs, outputs, 10e-9, 13e-9, 300 * PS, +1, PERIOD)
+    points = stepsmeas.pin_response(inputs, outputs, 10e-9, 13e-9, (300 * PS, 300 * PS + change),
+                                    +1, PERIOD)
     for offset, part in points:
         assert part == pytest.approx(np.clip((offset - 100 * PS) / (400 * PS), 0, 1), abs=1e-6)
     offsets = sorted(offset for offset, _ in points)
@@ -124,17 +132,78 @@ def test_pin_delays_in_either_order():
         stepsmeas.pin_delays([(0.0, 0.5), (PS, 0.5)], 0.1)
 
 
-def test_pin_response_skips_a_runt_and_fails_without_change():
-    inputs, (out, directions) = pin_case(40 * PS, 100 * PS, 400 * PS)
-    runt = out[33] + 60 * PS
-    out = np.concatenate((out[:34], [runt, runt + 10 * PS], out[34:]))
-    directions = np.concatenate((directions[:34], [-directions[33], directions[33]], directions[34:]))
-    points = stepsmeas.pin_response(inputs, (out, directions), 10e-9, 13e-9, 300 * PS, +1, PERIOD)
-    assert len(points) == len(stepsmeas.pin_response(inputs, pin_case(40 * PS, 100 * PS, 400 * PS)[1],
-                                                     10e-9, 13e-9, 300 * PS, +1, PERIOD)) - 1
+def piecewise(edges, ramp, stop):
+    """Differential output of +-0.3 V through the given crossings, each edge
+    taking ramp (s) from one level to the other."""
+    instants, directions = edges
+    knots = [(0.0, -0.3 * directions[0])]
+    for instant, direction in zip(instants, directions):
+        knots += [(instant - ramp / 2, -0.3 * direction), (instant + ramp / 2, 0.3 * direction)]
+    knots.append((stop, knots[-1][1]))
+    time = np.arange(0.0, stop, 2 * PS)
+    return time, np.interp(time, *zip(*knots))
+
+
+def test_runt_is_told_by_its_peak_not_its_width():
+    instants = np.arange(1, 16) * PERIOD
+    directions = np.where(np.arange(15) % 2 == 0, 1, -1)
+    time, values = piecewise((instants, directions), 100 * PS, 10e-9)
+
+    # a dip of a high pulse to -0.08 V and a full pulse of a low one, both
+    # about 140 ps wide
+    dip = (time > 2000 * PS) & (time < 2300 * PS)
+    values[dip] = np.interp(time[dip], [2000 * PS, 2100 * PS, 2200 * PS, 2300 * PS],
+                            [0.3, -0.08, -0.08, 0.3])
+    narrow = (time > 2600 * PS) & (time < 2840 * PS)
+    values[narrow] = np.interp(time[narrow], [2600 * PS, 2700 * PS, 2740 * PS, 2840 * PS],
+                               [-0.3, 0.3, 0.3, -0.3])
+    edges = stepsmeas.crossings(time, values)
+    kept, kept_directions = stepsmeas.without_runts(time, values, edges)
+    removed = sorted(set(edges[0]) - set(kept))
+    assert removed == pytest.approx([2000 * PS + 300 / 380 * 100 * PS,
+                                     2200 * PS + 80 / 380 * 100 * PS], abs=0.1 * PS)
+    assert kept[(kept > 2600 * PS) & (kept < 2840 * PS)] == pytest.approx([2650 * PS, 2790 * PS],
+                                                                           abs=0.1 * PS)
+    assert kept.size == edges[0].size - 2
+    assert np.all(kept_directions[1:] != kept_directions[:-1])
+
+    values[100] = np.nan
+    with pytest.raises(stepsmeas.MeasurementError):
+        stepsmeas.without_runts(time, values, edges)
+    with pytest.raises(stepsmeas.MeasurementError):
+        stepsmeas.without_runts(time, values, (edges[0][:2], edges[1][:2]))
+
+
+def test_pin_response_across_a_change_of_over_a_quarter_cycle():
+    # the delay falls by more than a quarter cycle, so the edges before the
+    # change lie beyond a quarter cycle of the new delay
+    change = -170 * PS
+    inputs, outputs = pin_case(change, 100 * PS, 400 * PS)
+    last = np.nonzero(outputs[0] < 10e-9)[0][-1]
+    with pytest.raises(stepsmeas.MeasurementError):
+        stepsmeas.nearest(*inputs, outputs[0][last] - (300 * PS + change), outputs[1][last],
+                          PERIOD / 4)
+    for delays in ((300 * PS, 300 * PS + change), (300 * PS + change, 300 * PS)):
+        points = stepsmeas.pin_response(inputs, outputs, 10e-9, 13e-9, delays, +1, PERIOD)
+        assert len(points) == 10
+        for offset, part in points:
+            assert part == pytest.approx(np.clip((offset - 100 * PS) / (400 * PS), 0, 1), abs=1e-6)
+
+
+def test_pin_response_fails_without_change_or_launching_edge():
     flat = pin_case(0.0, 100 * PS, 400 * PS)
     with pytest.raises(stepsmeas.MeasurementError):
-        stepsmeas.pin_response(*flat, 10e-9, 13e-9, 300 * PS, +1, PERIOD)
+        stepsmeas.pin_response(*flat, 10e-9, 13e-9, (300 * PS, 300 * PS), +1, PERIOD)
+    (launches, directions), outputs = pin_case(-170 * PS, 100 * PS, 400 * PS)
+    stepsmeas.pin_response((launches, directions), outputs, 10e-9, 13e-9,
+                           (300 * PS, 130 * PS), +1, PERIOD)
+    kept = np.arange(launches.size) != np.argmax(outputs[0] >= 10e-9)
+    with pytest.raises(stepsmeas.MeasurementError):
+        stepsmeas.pin_response((launches[kept], directions[kept]), outputs, 10e-9, 13e-9,
+                               (300 * PS, 130 * PS), +1, PERIOD)
+    with pytest.raises(stepsmeas.MeasurementError):
+        stepsmeas.pin_response((launches, directions), outputs, 10e-9, 13e-9,
+                               (300 * PS, 300 * PS + PERIOD), +1, PERIOD)
 
 
 def test_swing_of_known_signal():

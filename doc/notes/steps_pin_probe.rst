@@ -21,7 +21,9 @@ and every edge is selected by its output time.
 At tap 23, a change that arrived in the middle of an output edge made a
 runt pulse (two crossings 27 ps apart), and the launching input edge of the
 second crossing could not be found. Crossings less than an eighth of a cycle
-apart are now left out of the reading.
+apart were then left out of the reading. A slower runt at the slow corner
+later replaced that rule by one on the pulse's peak
+(``doc/notes/steps_slow_probe.rst``).
 
 The table below gives the delays that the probe then measured. An output
 edge is quiet when it shows at most a tenth of the change, and settled when
