@@ -258,3 +258,246 @@ bench about a minute a corner.
      - 52.8
      - 50.0
      - 78.1
+
+3. Plan for the steps bench and the faults
+------------------------------------------
+
+CI has to take fifteen runs of the steps bench (rows fine_monotonic and
+fine_uniform, five mismatch samples at each of tt, slow and fast) and the
+four planted faults of the specification. Later it has to take the drawn
+interpolator, alone and extracted in every bench that holds it, the monitor
+in its bench and in the lock-window run, the logic's OpenROAD flow and the
+slave line. Nothing was simulated for this plan. Its figures are CPU-minutes
+as CI prints them unless given in minutes of wall time, and come from the
+schematic runs named here and in sections 1 and 2, or from arithmetic.
+
+3.1 Basis
+~~~~~~~~~
+
+The table below gives the cost of each run of one CI and its basis. CI here
+is the clean-clone run of the re-sized blocks (91 minutes, section 2).
+
+=====================  =====  =====  =====  ==================================
+Run                    tt     slow   fast   Basis
+=====================  =====  =====  =====  ==================================
+Loop bench, four runs  135.1  125.8  170.9  measured in CI (section 2, last
+                                            table)
+Supply                 16.0   16     11.5   measured in CI, slow taken as tt
+c2c                    1.1    1.1    1.1    measured in CI, upper bound
+Line                   10     10     10     11 to 13 minutes of wall time in
+                                            CI, where it prints no CPU time
+Model, each point      0.00   0.00   0.00   reads the loop's block benches
+Steps, one sample      30.2   26.2   34.1   1.6 times the quiet runs below
+=====================  =====  =====  =====  ==================================
+
+Build, own tests and the logic bench are taken at the architecture's 10.
+Settling and correction run at 5 ps because the architecture's 6.2 ps stops
+in the npn13G2 model (notes "The settling run stops at 6.2 ps steps" and
+"Loop run stopped at a 6.2 ps step"), a recorded change and no saving.
+
+The contention factor of 1.6 comes from three loop runs made both in CI
+and, on the same netlists, beside four to six other runs: correction at tt
+(19.95 against 32.1, 1.61) and lock window at tt (31.07 against 52.8, 1.70)
+and fast (52.67 against 78.1, 1.48). These runs hold several threads at
+niceness 0 and 5, while a steps run is one thread, and the load beside the
+quiet steps runs was not recorded. Over the spread of 1.48 to 1.70 the
+steps runs take 419 to 481 as they stand, and 332 to 381 with the options.
+The architecture's estimates came out 1.1 to 2.6 times lower than their
+runs in CI, so the later items are taken at 1.6 times their estimates (2
+times would add 54). The first CI with the steps bench replaces the factor.
+
+The quiet steps runs were made on the re-sized blocks without mismatch
+(note "Steps probe and bias start at the slow corner"). The sweep took 2.71
+and 3.43 CPU-seconds a ns at slow and fast and the probe 2.4 and 3.6, and
+the present 60 ns bias start adds 0.9 at fast. tt is taken as their mean
+and a mismatch sample adds 4%, so a run costs 18.9, 16.4 and 21.3 quiet at
+tt, slow and fast. The sweep holds 473 input cycles:
+137 of start (20 ns ramp, 60 ns for the bias, 25 ns of settled bias), 318
+one-cycle states (290 codes after (0, 0) and 28 carry cycles in which only
+the idle mux moves) and 18 of revisits.
+
+In the quiet lock-window run at fast the code moves at 104, 154, 204 and
+254 ns, lock is asserted with the last move at 254.1 ns, and the run ends
+three lclk edges later at 284.1 ns. The window runs from 234.1 to 274.1 ns,
+two lclk cycles either side of the lock edge, so it holds both codes.
+
+3.2 Launch order and wall time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff keeps eight runs going and launches them in the order of the rows
+of the locked limits file, as the logs of earlier clean-clone runs show,
+and then in the order of the project's own rows:
+
+   span, fine_monotonic, fine_uniform, supply_ripple, lock_typical,
+   lock_corners, static_error, static_error_stretch, jitter_dj, code_spread,
+   power, model_agreement, lock_time, lock_time_stretch, monitor_flags_45ps,
+   monitor_quiet_10ps, logic_bench, logic_reset, flow_*
+
+The line bench's three runs go first, then the fifteen steps runs and the
+supply bench's three, and the loop bench's runs come 22nd to 24th. The help
+text of signoff does not say how the runs of one row are ordered across
+corners and seeds, and no key sets the order, so no option depends on it.
+A loop run holds one slot but up to four ngspice threads, its settling and
+correction runs at niceness 5 and its lock-window run at 0.
+
+While runs wait for slots the eight cores are full, so the main runs end
+about 6 minutes after their CPU-minutes over eight (the launch tail, from a
+model of the cores that shares them by niceness), unless the loop chain at
+fast ends later. The faults then add about 12 minutes (section 3.4). CI
+fits 100 minutes with main runs of at most 656 CPU-minutes, and 120 minutes
+with at most 816.
+
+With the steps runs as they stand (453, beside 432 for the loop bench and
+87 for the rest) the fast chain of 9.3 minutes of block benches and 78.1 of
+lock window starts when 16 earlier runs have ended, 67 minutes in, and sets
+the end. One cycle a code reads part of a step late (note "Steps bench reads
+part of a step a code late"). Two cycles at every state raise the steps
+runs to 706 and the start of the fast chain to 104 minutes.
+
+3.3 Options
+~~~~~~~~~~~
+
+The options below cut the total or the fast chain, with savings estimated
+against the runs as they stand. The minutes of options 2 to 4 come off the
+fast chain. None is built yet. Options 5, 6, 10 and 11 change the
+architecture, section 7 (the correction run, 100 steps a cycle and the
+start of the settling run), and are built only after review.
+
+===  ========================================================  =======  =======
+No.  Option                                                    CPU-min  Minutes
+===  ========================================================  =======  =======
+1    Second cycle only at each carry and the code after it     +45      +5.6
+     (56 cycles), against one cycle a code
+2    The first steps run launched, at any corner and seed,     0        43
+     starts the loop chains of all three corners and waits
+     for them
+3    Steps runs at niceness 10 (with option 2)                 0        29
+4    Block benches alone started early (without option 2)      0        9
+5    No correction run. The lock-window run also prints the    89       11
+     lclk count and shows that its moves follow the detector.
+6    80 steps a cycle (7.8 ps) instead of 100                  60       7.5
+7    One probe a corner, run by its first sample under a       60       7.5
+     lock and read by all five, with the 10 ps guard kept
+8    10 ns supply ramp, the first read still 25 ns after the   13       1.6
+     bias settles (up to 16 cycles less)
+9    Loop start-up with a 10 ns ramp and the preset code in    30       3.7
+     place at reset release, 20 ns less in every transistor
+     run (5.5 minutes off the fast chain)
+10   One correction instead of two, 50 ns less                 28       3.5
+11   Settling run with the tracking state preset, the step     20       2.4
+     19 lclk cycles (16%) earlier, the model preset the same
+===  ========================================================  =======  =======
+
+Options 2 to 4 are not taken. Each would start the loop bench's runs from
+another bench so that they run before signoff launches them, which works
+round the command's launch order instead of making the runs cheaper. As
+estimated for the option, option 2 would end the fast chain at about 84
+minutes. Without it the fast chain starts about 45 minutes in and ends near
+127, whatever else is built, so the fast chain itself must come down.
+Option 11 needs the model preset identically,
+because eight held votes of difference move settling by 400 ns, 36% of the
+fast settling time of about 1100 ns against the 20% allowed.
+
+The experiments below will measure the options, with their expected quiet
+CPU-minutes. None has been run, and they run one at a time in this order.
+
+====  ==============================================================  =======
+No.   Experiment                                                      CPU-min
+====  ==============================================================  =======
+1     Steps at slow, mismatch sample 1, with option 1 and with two    18, 26
+      cycles at every state, every step within 0.3 ps. Slow leaves
+      the largest residual after one cycle (9% against 5% at tt).
+6     Steps at slow and fast without mismatch against ``slow3`` and   13, 17
+      ``fast``, every step within 0.3 ps
+7     Steps at tt, mismatch sample 2, with its own probe and with     19, 16
+      that of sample 1
+8     Steps at slow (110 °C) and fast (0 °C), mismatch sample 1,      16, 21
+      short and present start, bias settling, drift and every step    each
+9     Lock window at fast and correction at slow, logic bench and     49, 18
+      reset test
+11    Settling run and model at fast with the preset,                 24
+      ``settle_error_pct`` against the present run, after review
+5     Lock window at tt, one move that follows the detector           29
+      outright, after review
+2, 3  Clean-clone CI with the steps bench, which also measures the
+      steps runs in CI, the launch tail, the faults and option 10
+====  ==============================================================  =======
+
+3.4 Faults
+~~~~~~~~~~
+
+The faults run side by side after the last main run. A patched cell changes
+the digest of the shared block benches, so a fault on a bench that needs
+them runs them again at every corner. The table below gives each fault with
+the row that it is aimed at (estimated).
+
+===============  ===========  ====================================  ===  ====
+Fault            Row          Runs of the fault                     CPU  Tail
+===============  ===========  ====================================  ===  ====
+Circuit (model)  lock_time    block benches at three corners, then  29   10
+                              six model points
+Circuit (short)  span         line bench at three corners           30   12
+Logic            logic_bench  Verilator build and the logic bench   2    1
+Layout (later)   interp LVS   extraction and LVS of interp          5    3
+===============  ===========  ====================================  ===  ====
+
+The line bench sets the tail at about 12 minutes. The logic fault is
+estimated from the logic bench's 0.04 and its build, and the layout fault
+as one drawn-interpolator run. Aimed at model_agreement the model fault
+would run the loop bench again (432, tail 85), and a logic fault aimed at
+slack would run the flow again (24).
+
+3.5 Budget
+~~~~~~~~~~
+
+The budget below is in the form of the architecture, section 7, with
+options 1, 5 to 9 and 11. Each line is its estimate. It does not fit,
+because the fast chain of the loop bench ends near 127 minutes.
+
+=================================================================  =======
+Runs                                                               CPU-min
+=================================================================  =======
+build, own tests, logic and reset benches                          10
+line, three corners at 10                                          30
+steps, fifteen runs at 23.9, 21.0 and 26.8 (options 1, 6, 7, 8)    359
+supply, three corners                                              44
+c2c, three corners                                                 3
+model, six points on the loop bench's block benches                0
+loop, block benches 29, settling 100, lock window 165              294
+main runs now (800 with option 10 in place of option 5)            740
+monitor in the three lock-window runs, about 5% (device count)     8
+interp drawn alone, fifteen runs at 4.8                            72
+monitor, fifteen runs at 8                                         120
+flow                                                               24
+extracted interp in line, steps, supply and loop, 5% (no run)      36
+slave line, as the line bench (its power in lock not costed)       30
+main runs with the later items                                     1030
+faults, circuit, logic and (later) layout                          66
+total (CI ends at about 147 minutes on 8 cores)                    1096
+=================================================================  =======
+
+The table below gives the end of CI on this arithmetic, in minutes, for the
+steps runs as they stand and with the options. The spread of the
+contention factor moves the rows with options by about 3 minutes.
+
+=================================  =======  ==========  =========  =======
+Case                               CPU-min  Fast chain  Main runs  CI ends
+                                            ends        end
+=================================  =======  ==========  =========  =======
+As they stand, one cycle a code    971      154         154        166
+As they stand, two cycles a state  1225     191         191        203
+Options 1 and 6 to 11              800      127         127        139
+Options 1, 5 to 9 and 11           740      127         127        139
+The same with the later items      1030     131         135        147
+=================================  =======  ==========  =========  =======
+
+Nothing found so far fits 100 minutes, which needs main runs of at most
+656 CPU-minutes, 84 below the best case, and nothing fits 120 minutes. The
+options cut the total to 740 CPU-minutes, but the loop bench's fast chain
+(9.3 minutes of block benches and 78.1 of lock window in CI) starts only
+when the line, steps and supply runs ahead of it have freed a slot, and
+ends near 127 minutes. The steps bench can enter CI only when that chain
+is about 30 minutes shorter or the steps runs are cheap enough to clear
+the slots by about 15 minutes, and the later items need about 214
+CPU-minutes more off the main runs. The experiments of section
+3.3 take about 300 quiet CPU-minutes.

@@ -13,7 +13,7 @@ only. The first review gave findings R1 to R11 and the second gave cases S1
 to S5. Case S6 was found while the loop was built. Each row below gives the
 failing case, its severity, the fix taken (or the reason for none) and the
 test or run that covers it. A cover marked *pending* does not exist yet and
-stands in ``signoff/pending``. Sections 2 to 4 hold the later reviews.
+stands in ``signoff/pending``. Sections 2 to 6 hold the later reviews.
 
 .. list-table::
    :header-rows: 1
@@ -487,3 +487,137 @@ circuit departs from the plan, the note of its block says why
      - Quote the worst estimate.
      - The re-sized line measures 1606 ps at fast, 14.7% over the floor
        (line bench, schematic); the README quotes it.
+
+6. Review of the CI budget plan
+-------------------------------
+
+The plan for the steps bench and the faults (CPU time, section 3), a
+re-plan of the CI budget by arithmetic on measured runs, was read by one
+reviewer with only the specification, the architecture and the plan. Its
+findings B1 to B11 were fixed in the plan, which now states what fits 100
+and 120 minutes. None of the plan's options has been built or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - B1
+     - The budget's 99 minutes is 793 over eight, while the faults start
+       only after the main runs and the main runs end about 6 minutes
+       after their total over eight. On the plan's own figures CI ends at
+       about 111 minutes, and 942 CPU-minutes give about 128, not 118.
+     - high
+     - Wall time is the main runs over eight, plus a launch tail of 6
+       minutes, plus a fault tail of 12. 100 minutes then holds main runs
+       of 656 CPU-minutes and 120 minutes 816.
+     - Arithmetic of the plan. The launch tail will be measured by the
+       clean-clone CI with the steps bench, planned and not run.
+   * - B2
+     - Option 2 needed seed 1 first at every corner. Launched corner by
+       corner, the fast chain starts about 49 minutes in and CI ends at
+       134 to 142 minutes. The chains run outside the slot count, and a
+       steps run that fails early leaves the loop bench without figures.
+     - high
+     - Options 2 to 4 are dropped. Starting the loop bench's runs from
+       another bench would work round signoff's launch order, which no key
+       sets. The plan now concludes that the fast chain must itself come
+       down by about 30 minutes before the steps bench can enter CI.
+     - Arithmetic of the plan (section 3.5 of the CPU-time document).
+   * - B3
+     - The fast chain takes 9.3 + 78.1 = 87.4 minutes, so the main runs
+       as they stand end at 154 and 191 minutes, not 148 and 183, and CI
+       at 166 and 203.
+     - medium
+     - Both rows recomputed. CI as it stands stays over 120 minutes.
+     - Arithmetic of the plan.
+   * - B4
+     - The plan ranked the loop runs 22nd to 24th without quoting the
+       launch order, while the specification lists static error and
+       jitter ahead of the fine steps.
+     - medium
+     - The plan quotes the order of the rows of the locked limits file,
+       which the runs follow (span, fine_monotonic, fine_uniform,
+       supply_ripple, lock_typical and on).
+     - Logs of earlier clean-clone signoff runs. Existing.
+   * - B5
+     - The fast lock-window run asserts lock at 254.1 ns and ends at
+       284.1 ns, so the stretch after lock holds one code, and running to
+       310 ns would add about 7 minutes to the fast chain.
+     - medium
+     - None. The window is centred on the lock edge, two lclk cycles
+       either side (234.1 to 274.1 ns), with one code of the pair before
+       the lock edge and the other after it, so static error and jitter
+       are read over both codes. A window ending after lock biased the
+       static error (note "CI over its 100-minute hold"), so the run keeps
+       its length.
+     - Loop bench, lock-window run, whose measurement fails when the run
+       ends before 0.9 of the half window after lock. Existing.
+   * - B6
+     - The factor of 1.6 came from loop runs and was applied to
+       single-thread steps runs, its spread of 1.48 to 1.70 moves the
+       steps from 453 to 419 to 481, the later items were carried at the
+       architecture's figures (about 216 at 1.6), and the 5% for the
+       extracted interpolator had no basis.
+     - medium
+     - The basis and spread are stated for each kind of run, the later
+       items are taken at 1.6 times their estimates, and the 5% is marked
+       as an estimate with no run behind it.
+     - The first CI with the steps bench measures all fifteen runs, and
+       the first extracted run measures the 5%. Planned, not run.
+   * - B7
+     - Two of the specification's four faults were budgeted, and the
+       monitor in the lock-window run and the slave line had no line.
+     - medium
+     - Lines for the logic fault (2, aimed at the logic bench rather than
+       at slack), the layout fault with the layout (5), the monitor in the
+       three lock-window runs (8) and the slave line (30).
+     - Budget of the plan. The logic and layout faults are pending
+       (``fault_logic``, ``fault_layout``).
+   * - B8
+     - With option 11, a model preset that differs by the eight held
+       votes moves settling by 400 ns against about 1100 ns at fast
+       (36%, over the 20% of model_agreement), and the option was tested
+       at tt only.
+     - medium
+     - The model is preset identically and the option is flagged for
+       review.
+     - Settling run and model at fast with the preset,
+       ``settle_error_pct`` against the present run. Planned, not run.
+   * - B9
+     - Option 8 read 15 ns after a 10 ns ramp, against 25 ns of settled
+       bias for self-heating, undid the 60 ns bias start that slow
+       needed, and was tested at slow only.
+     - medium
+     - The first read stays 25 ns after the bias settles, with the
+       bench's check kept, so only the ramp shortens (up to 13 instead of
+       38 CPU-minutes).
+     - Steps at slow (110 °C) and fast (0 °C), mismatch sample 1, with
+       both starts. Planned, not run.
+   * - B10
+     - Option 1 was tested at tt, where one 625 ps cycle leaves about 5%
+       of a change against 9% at slow, and two cycles at every code
+       should add 300 cycles, not 318.
+     - low
+     - Tested at slow. The sweep holds 318 one-cycle states (290 codes
+       after (0, 0) and 28 carry cycles), so two cycles at every state
+       add 318.
+     - Steps at slow, mismatch sample 1, with option 1 and with two
+       cycles at every state. Planned, not run.
+   * - B11
+     - Option 6 (80 steps a cycle against 100) was not flagged for
+       review, settling and correction were costed at 5 ps against the
+       architecture's 6.2 ps, the supply and lock-window lines sat under
+       their estimates, and the line bench prints no CPU time.
+     - low
+     - Option 6 is flagged for review. 6.2 ps stops in the npn13G2 model,
+       so 5 ps is a recorded change and claims no saving. Every budget
+       line now stands at its estimate, and the line is costed from its
+       wall time.
+     - Notes "The settling run stops at 6.2 ps steps" and "Loop run
+       stopped at a 6.2 ps step". The missing CPU time stands in
+       ``signoff/pending`` (``line_cpu``).
