@@ -259,6 +259,41 @@ bench about a minute a corner.
      - 50.0
      - 78.1
 
+In the clean-clone run of the tree with the lock-window verdicts of
+``doc/notes/fast_window_pair.rst``, CI took 70 minutes from start to verdict
+on eight cores (SIGNOFF OPEN, 351 CPU-minutes of user time), and the loop
+bench took the CPU-minutes below. Nothing else ran on the machine beside it
+except the long loop run at niceness 19 and, for its last 25 minutes, three
+steps runs at niceness 10. Each run of the loop bench cost 23 to 37% less
+than in the run before, which shared the machine for its first 30 minutes,
+and the supply bench took 7.2, 9.2 and 7.7 CPU-minutes at tt, slow and fast
+against 16.0 and 11.5 at tt and fast before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Run
+     - tt
+     - slow
+     - fast
+   * - Block benches
+     - 5.82
+     - 6.11
+     - 6.86
+   * - Settling (5 ps)
+     - 28.7
+     - 24.7
+     - 31.7
+   * - Correction (5 ps)
+     - 23.0
+     - 22.2
+     - 26.8
+   * - Lock window (3.1 ps)
+     - 37.9
+     - 34.8
+     - 60.2
+
 3. Plan for the steps bench and the faults
 ------------------------------------------
 
@@ -501,3 +536,37 @@ is about 30 minutes shorter or the steps runs are cheap enough to clear
 the slots by about 15 minutes, and the later items need about 214
 CPU-minutes more off the main runs. The experiments of section
 3.3 take about 300 quiet CPU-minutes.
+
+3.6 Runs since the plan
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone CI of section 2 with the lock-window verdicts, on a machine
+that nothing else loaded, gave the loop bench 1.14 to 1.22 times the quiet
+CPU-minutes of section 3.1 (lock window 37.9 against 31.07 at tt and 60.2
+against 52.67 at fast, correction 23.0 against 19.95 at tt), not 1.6. The
+fast chain took 6.9 minutes of block benches and 60.2 of lock window, 67 in
+all against the 87 that the plan takes. The arithmetic of sections 3.2 to
+3.5 has not been redone on these figures.
+
+Three development runs of the steps bench on the present netlists, without
+mismatch, ran beside the last 25 minutes of that CI (schematic, folders
+under ``build/steps``). The table
+below gives them with the runs of the note "Steps probe and bias start at
+the slow corner".
+
+=========================  ==========  =========  ========  ===============
+Run                        Steps a     CPU-min    step_min  step_ratio_max
+                           cycle                  (ps)
+=========================  ==========  =========  ========  ===============
+tt (``tt_now``)            100         17.81      2.46      2.003 at (22, 0)
+slow (``slow3``)           100         15.74      2.68      1.98 at (22, 0)
+slow (``slow_80``)         80          14.94      2.69      1.98 at (22, 0)
+fast (``fast``, 45 ns      100         19.67      2.23      2.18 at (22, 0)
+bias start)
+fast (``fast_80``)         80          18.30      2.26      2.16 at (22, 0)
+=========================  ==========  =========  ========  ===============
+
+Option 6 saved 5% at slow, against the 20% that section 3.3 estimates, and
+its figures moved by at most 0.01 ps and 0.01. The fast pair differs also
+by the 15 ns longer bias start of the present bench, so its 7% is not the
+option's alone.

@@ -65,21 +65,19 @@ code with every block as transistors. The lock-window run starts at the lock
 code with every block as transistors and ends three lclk cycles after lock.
 Each run takes its start code through the logic's preset port (section 3).
 The table gives the loop bench in a `signoff run` of a clean clone of the
-re-sized tree (`bash .ci/run`), at 5 ps steps for the settling and
-correction runs and 3.1 ps for the lock window. That run ended SIGNOFF
-FAIL. At fast the lock-window run wandered over three codes before lock, so
-the loop bench read locked = 0 there (`doc/notes/fast_window_pair.rst`), and
-the logic bench and the model's settling time at fast failed on the
-period-step case, since corrected (`doc/notes/period_step_order.rst`). The
-fast figures below are read from that run's printout, and the model's
-settling time at fast from the corrected case on the same parameters.
+re-sized tree (`bash .ci/run`, SIGNOFF OPEN), at 5 ps steps for the settling
+and correction runs and 3.1 ps for the lock window. At fast the crossing
+sits on code 185 within the detector's resolution, so the lock-window run
+visits 184, 185 and 186 before it locks in 185/186. The bench judges such a
+decision as unresolved (`doc/notes/fast_window_pair.rst`).
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
-| Locked (every run does what its row says) | 1 | 1 | 0 | 1 | all three runs |
+| Locked (every run does what its row says) | 1 | 1 | 1 | 1 | all three runs |
 | Static phase error at the detector pins (ps) | 0.83 | 7.81 | 4.33 | 18 | lock window |
 | Deterministic jitter, ckin to ckout (ps pp) | 5.3 | 4.9 | 4.6 | 12 | lock window |
 | Code spread in the window (steps) | 1 | 1 | 1 | 1 | lock window |
+| Decisions within the detector's resolution | 0 | 0 | 1 | | lock window |
 | Power, both rails (mW) | 46.6 | 35.2 | 62.0 | 60 at tt, goal 50 | lock window |
 | ckin to the end of the host-path model (ps) | 7.7 | -1.8 | 13.5 | goal within 18 | lock window |
 | Lock code at 1.6 GHz, N | 122, 2 | 69, 2 | 185, 2 | | block benches |
@@ -132,18 +130,20 @@ period-step case follows the crossing that the loop holds, and the Icarus
 reset test finds no unknown output.
 
 The block benches below come from the same clean-clone run, except the
-steps bench, which runs outside CI (`make steps`).
+steps bench, which runs outside CI (`make steps`). Its figures come from
+development runs of the bench without mismatch (`doc/cpu_time.rst`, section
+3.6). One mismatch sample at typical gave 2.40 ps and 2.07.
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
 | Span of line, mux and interpolator (ps) | 1994 | 2519 | 1606 | at least 1400 | `benches/line.sp` |
 | Smallest and largest cell swing in the line (mV) | 297, 318 | 258, 289 | 324, 340 | goal 255 to 345 | `benches/line.sp` |
-| Delay change for 25 mV of 20 MHz ripple (ps pp) | 1.77 | 1.95 | 1.27 | 10 | `benches/supply.py`; slow from a development run of the bench as committed |
+| Delay change for 25 mV of 20 MHz ripple (ps pp) | 1.73 | 1.95 | 1.30 | 10 | `benches/supply.py` |
 | c2c common modes of 0.50 to 0.95 V that fail | 1 | 0 | 2 | goal 0 | `benches/c2c.sp` |
 | c2c largest duty error (%) | 7.5 | 9.7 | 7.6 | goal 10 | `benches/c2c.sp` |
 | c2c largest delay (ps) | 281 | 356 | 205 | goal 400 | `benches/c2c.sp` |
-| Smallest fine step (ps) | 2.40 | | | at least 0.1, with mismatch | `benches/steps.py`, one mismatch sample, outside CI |
-| Largest fine step over its stage mean | 2.07 | | | 2.0, with mismatch | same run |
+| Smallest fine step (ps) | 2.46 | 2.68 | 2.23 | at least 0.1, with mismatch | `benches/steps.py` without mismatch, outside CI |
+| Largest fine step over its stage mean | 2.003 | 1.98 | 2.18 | 2.0, with mismatch | same runs |
 | Unit-cell delay with its tap load (ps) | 45.9 | 58.0 | 36.9 | | block benches |
 | F, fixed delay of the loop (ps) | 650 | 794 | 530 | | block benches |
 
@@ -158,16 +158,17 @@ the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`):
 
 | Command | What it does |
 |---|---|
-| `make loop` | Netlists every cell, builds the logic and the model, runs the loop bench at the typical corner (block benches, then the settling, correction and lock-window runs side by side) and then lock from reset in the model on the same block benches' parameters. It prints their figures and draws `doc/loop_lock.png` and `doc/loop_correction.png`. It takes about 70 minutes on a machine with three free cores, most of it in the lock-window run. |
+| `make loop` | Netlists every cell, builds the logic and the model, runs the loop bench at the typical corner (block benches, then the settling, correction and lock-window runs side by side) and then lock from reset in the model on the same block benches' parameters. It prints their figures and draws `doc/loop_lock.png` and `doc/loop_correction.png`. It takes about 45 minutes on a machine with three free cores, most of it in the lock-window run. |
 | `bash .ci/run` | Installs what the tests use (apt and pip packages), then runs `make check`: the project's own tests, then `signoff run` on each configuration in `signoff/`. |
 
-Two longer runs are make targets outside CI, and their results are recorded
+Three longer runs are make targets outside CI, and their results are recorded
 in `doc/`.
 
 | Command | What it does |
 |---|---|
-| `make steps` | The steps bench (line, mux and interpolator over every code) at tt, slow and fast without mismatch, about 25 CPU-minutes a corner. |
+| `make steps` | The steps bench (line, mux and interpolator over every code) at tt, slow and fast without mismatch, 15 to 20 CPU-minutes a corner. |
 | `make crossings` | Line, block and c2c benches at the four crossings (`doc/crossings.rst`), about 70 CPU-minutes on four cores. |
+| `make loop-long` | The whole transistor loop at tt (`CORNERS` sets others) from its lock pair through the 50 / N ps period step until it holds its new pair, with the model's settling time on the same parameters. It takes hours a corner on one ngspice thread. |
 
 `signoff` is the project's sign-off tool and must be installed. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
