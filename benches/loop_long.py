@@ -57,7 +57,7 @@ class Schedule:
 # Deck
 # =============================================================================
 
-def write_deck(folder, code, schedule):
+def write_deck(folder, code, schedule, time_step=loop.CORRECTION_STEP):
     lines = [f'.include "{ROOT / "spice" / level}.spice"\n' for level in loop.LEVELS]
     lines.append(f'.include "{Path(os.environ["PDK_ROOT"]) / loop.STDCELLS}"\n')
     lines.append(f".param ramp={loop.RAMP:.4e}\n")
@@ -77,7 +77,7 @@ def write_deck(folder, code, schedule):
     lines.append("Azero d_zero logic_zero\n")
     lines.append(settle.end_card(schedule.step_at, HELD_EDGES))
 
-    lines.append(f".tran 1p {schedule.stop:.6e} 0 {loop.CORRECTION_STEP:.4e} uic\n")
+    lines.append(f".tran 1p {schedule.stop:.6e} 0 {time_step:.4e} uic\n")
     (folder / "setup.spice").write_text("".join(lines))
     shutil.copy(ROOT / "benches" / "loop.sp", folder / "loop.sp")
 
@@ -145,6 +145,8 @@ def main(argv=None):
     parser.add_argument("--folder", help="run folder, build/loop_long/<corner> if not given")
     parser.add_argument("--stop", type=float, metavar="NS",
                         help="development: simulate only this long, no figures")
+    parser.add_argument("--time-step", type=float, metavar="PS",
+                        default=loop.CORRECTION_STEP * 1e12, help="largest time step")
     arguments = parser.parse_args(argv)
     corner = arguments.corner
     parameter_file = Path(arguments.params or ROOT / "model" / f"params_{corner}.txt").resolve()
@@ -162,7 +164,7 @@ def main(argv=None):
         folder, environment = settle.corner_setup(corner, folder)
         for stale in ("waves.txt", "loop.log"):
             (folder / stale).unlink(missing_ok=True)
-        write_deck(folder, code, schedule)
+        write_deck(folder, code, schedule, arguments.time_step * 1e-12)
         loop.simulate(folder, environment, schedule.stop)
         waves = loopmeas.read_waveforms(folder / "waves.txt")
 
@@ -177,6 +179,7 @@ def main(argv=None):
                      "simulated_ns": waves["time"][-1] * 1e9}
     except (settle.SettleError, loop.RunFailed, MeasurementError) as error:
         print(f"loop_long.py: {error}", file=sys.stderr)
+        print(f"cpu_minutes = {cpu_minutes():.4g}")
         return 1
 
     found["cpu_minutes"] = cpu_minutes()
