@@ -546,7 +546,11 @@ CPU-minutes of section 3.1 (lock window 37.9 against 31.07 at tt and 60.2
 against 52.67 at fast, correction 23.0 against 19.95 at tt), not 1.6. The
 fast chain took 6.9 minutes of block benches and 60.2 of lock window, 67 in
 all against the 87 that the plan takes. The arithmetic of sections 3.2 to
-3.5 has not been redone on these figures.
+3.5 has not been redone on these figures. On them the two circuit faults
+alone, without the steps bench, would add a tail of about 15 minutes to
+the 70 of that CI (estimated), set by a fault on supply_ripple, whose
+supply bench and block benches take about 13 to 16 CPU-minutes a corner
+side by side.
 
 Three development runs of the steps bench on the present netlists, without
 mismatch, ran beside the last 25 minutes of that CI (schematic, folders
