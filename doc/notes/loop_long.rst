@@ -47,11 +47,20 @@ the same pattern for the seven moves it made. The model gives 780 ns on
 the same parameters. The transistor run ended before it reached its new
 pair, so it gives no settling time.
 
-Cause and status
-----------------
+Cause and fix
+-------------
 
-The stop came within the 5 ps time step of ``CORRECTION_STEP``, which the
-correction run takes, in the npn13G2 pin driver of the tree model whose
-base-collector forward bias is listed in ``signoff/pending``
-(``pin_driver_vbc``). ``benches/loop_long.py`` now takes ``--time-step``,
-and the run is made again at 4 and 4.5 ps.
+The stop came within the 5 ps time step of ``CORRECTION_STEP`` in the
+npn13G2 pin driver of the tree model, whose base-collector forward bias is
+listed in ``signoff/pending`` (``pin_driver_vbc``). ``benches/loop_long.py``
+now takes ``--time-step``. A run at 4.5 ps with a development stop at
+1170 ns (``build/loop_long/tt_4.5ps_stop``, 146.3 CPU-minutes) passed
+997.6 ns. It made the same moves as the first run, then went on to 130 at
+995.6 ns, 131 at 1047.6 ns and 132 at 1099.6 ns, and came back to 131 at
+1151.6 ns, where lock was asserted again. lost was never set. The code
+entered the pair 131/132 757.3 ns after the step, against 780 ns in the
+model on the same parameters (3.0% apart) and 718 ns in the behavioural
+settling run. The run ended 18 ns after lock, so it shows one reversal in
+the new pair and not the eleven held edges that end a full run. A full run
+at 4 ps was still running at 1076 ns when this note was written. Slow and
+fast have not been run.
