@@ -99,8 +99,6 @@ def corner_setup(corner=None, fin=FIN, folder=None, header=None):
     if os.environ.get("SIGNOFF_DIR"):
         base = Path(os.environ["SIGNOFF_DIR"])
         corner = os.environ["SIGNOFF_CORNER"]
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        cells = Path(os.environ["SIGNOFF_NETLIST"])
         folder = Path(folder) if folder else base / "characterise"
         folder.mkdir(parents=True, exist_ok=True)
         signoff_files(folder)
