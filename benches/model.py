@@ -129,13 +129,21 @@ def main(argv=None):
     for name, value in printed:
         print(f"{name} = {value if isinstance(value, int) else f'{value:.4g}'}")
     failures = 0
+    unlocked = 0
     for name, (lock_cycles, case_failures, notes) in runs.items():
         for note in notes:
             print(note)
         failures += case_failures
+        unlocked += lock_cycles < 0
         print(f"{name} = {lock_cycles:g}")
     print(f"model_check_failures = {failures}")
     print(f"cpu_minutes = {(children_cpu() - start) / 60:.2f}")
+
+    # A lock in the wrong pair, an assertion or a model error fails the bench,
+    # whatever its lock time.
+    if failures or unlocked:
+        print(f"model.py: {failures} failed model checks, {unlocked} runs without lock", file=sys.stderr)
+        return 1
     return 0
 
 
