@@ -37,12 +37,24 @@ CASES = [
     ("step_fast",       "period_step", "fast", []),
     ("sweep",           "sweep",       "tt",   []),
     ("force",           "force",       "tt",   []),
-    ("latency",         "latency",     "tt",   []),
     ("preset",          "preset",      "tt",   []),
+    ("t14_latency_tt",  "latency",     "tt",   []),
+    ("t14_latency_slow", "latency",    "slow", []),
+    ("t14_latency_fast", "latency",    "fast", []),
+    ("u2_worst",        "worst",       "fast", []),
+    ("t12_coin",        "coin_many",   "tt",   ["+seeds=2000"]),
+    ("u5_noise_tap",    "noise_tap",   "tt",   []),
+    ("t13_noise_tt",    "noise_lock",  "tt",   []),
+    ("t13_noise_slow",  "noise_lock",  "slow", []),
+    ("t13_noise_fast",  "noise_lock",  "fast", []),
+    ("t11_dead",        "dead",        "tt",   []),
+    ("t11_health_tt",   "health",      "tt",   []),
+    ("t11_health_fast", "health",      "fast", []),
+    ("drift",           "drift",       "tt",   []),
 ]
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9][0-9.e+-]*|-?inf|nan)$")
-NOTES = ("check failed:", "check error:", "model error:")
+NOTES = ("check failed:", "check error:", "model error:", "listed miss:")
 REPORT = re.compile(r"^- (V e r i l a t i o n|S i m u l a t i o n|Verilator:|\S+\.sv:\d+: Verilog \$finish)")
 
 
@@ -75,6 +87,8 @@ def parse_case(text, label):
         figures[name] = float(value)
     if failures is None:
         raise BenchError(f"{label}: no case_failures line, the run did not finish")
+    if f"{label}_listed_misses" not in figures:
+        raise BenchError(f"{label}: no listed_misses line")
     if failures < 0:
         raise BenchError(f"{label}: negative failure count")
     return figures, failures, notes
@@ -115,6 +129,7 @@ def main():
     built = children_cpu()
 
     total = 0
+    missed = 0
     lock_cycles = {}
     try:
         for label, case, corner, extra in CASES:
@@ -127,6 +142,8 @@ def main():
                     lock_cycles[name] = value
             print(f"{label}_failures = {failures}")
             total += failures
+            # a listed miss stands in signoff/pending and is not a failure
+            missed += int(figures[f"{label}_listed_misses"])
     except BenchError as error:
         print(f"logic.py: {error}", file=sys.stderr)
         return 1
@@ -151,6 +168,7 @@ def main():
     print(f"build_cpu_s = {built - start + reset_build:.1f}")
     print(f"run_cpu_s = {finished - built + reset_run:.1f}")
     print(f"cpu_minutes = {(children_cpu() - start) / 60:.2f}")
+    print(f"listed_misses = {missed}")
     print(f"failures = {total}")
     print(f"unknown_outputs = {reset_figures['unknown_outputs']}")
     return 0

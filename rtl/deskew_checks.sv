@@ -10,8 +10,9 @@ module deskew_checks (
     input  logic        lclk,
     input  logic        rst_n,
     input  logic        tracking,
-    input  logic [2:0]  latency,
+    input  logic        vote_start,
     input  logic        lock,
+    input  logic        roaming,
     input  logic [8:0]  pair_low,
     input  logic [8:0]  pair_high,
     input  logic [4:0]  coarse,
@@ -48,6 +49,12 @@ module deskew_checks (
     logic [12:0] caught   = 13'd0;
     /* verilator lint_on UNUSEDSIGNAL */
 
+    // Loop latency in lclk edges as the bench states it, by +loop_latency or
+    // by writing this variable; the logic's own measured L is not used.
+    int unsigned loop_latency = 0;
+
+    initial void'($value$plusargs("loop_latency=%d", loop_latency));
+
     logic [29:0] en_decoded;
     logic [14:0] sel_even_decoded;
     logic [14:0] sel_odd_decoded;
@@ -64,6 +71,7 @@ module deskew_checks (
     logic [9:0]  therm_before;
     logic        tracking_before;
     int unsigned since_shift;
+    int unsigned shift_distance;
 
     int          code_now;
     int          code_then;
@@ -103,6 +111,7 @@ module deskew_checks (
         code_now          = 10 * int'(coarse) + int'(fine);
         code_then         = 10 * int'(coarse_before) + int'(fine_before);
         shift             = {coarse, fine} != code_before;
+        shift_distance    = shift ? 1 : since_shift + 1;
         even_tap          = -1;
         odd_tap           = -1;
         for (int j = 0; j < 15; j++) begin
@@ -129,7 +138,7 @@ module deskew_checks (
             fail(CHECK_RANGE, "code out of range");
         if (other > 5'd29 || other[0] == coarse[0] || (fine != 4'd0 && other != coarse + 5'd1))
             fail(CHECK_IDLE, "idle tap out of place");
-        if (lock && ({coarse, fine} != pair_low && {coarse, fine} != pair_high))
+        if (lock && !roaming && ({coarse, fine} != pair_low && {coarse, fine} != pair_high))
             fail(CHECK_PAIR, "code left the locked pair");
 
         // pins
@@ -153,8 +162,12 @@ module deskew_checks (
                 fail(CHECK_ODD_SELECT, "odd select moved while it carries weight");
             if (sel_even != sel_even_before && (odd_weight != 10 || odd_weight_before != 10))
                 fail(CHECK_EVEN_SELECT, "even select moved while it carries weight");
-            if (tracking_before && shift && since_shift < int'(latency))
-                fail(CHECK_SPACING, $sformatf("tracking shift %0d cycles after the last", since_shift));
+            // A sample read L edges after a shift is the first that reflects it.
+            if (tracking && vote_start && loop_latency == 0)
+                fail(CHECK_SPACING, "vote taken with no loop latency from the bench");
+            else if (tracking && vote_start && shift_distance < loop_latency)
+                fail(CHECK_SPACING, $sformatf("vote sampled %0d edges after the last shift, L is %0d",
+                                              shift_distance, loop_latency));
             if (tracking_before && shift && (code_now - code_then > 1 || code_then - code_now > 1))
                 fail(CHECK_STEP, "tracking shift of more than one step");
         end

@@ -53,4 +53,9 @@ module deskew_cosim (
         .fine           (pins_status[3:0])
     );
 
+`ifndef SYNTHESIS
+    // the transistor loop is built for L = 3, the latency its spacing check takes
+    initial logic_core.checks.loop_latency = 3;
+`endif
+
 endmodule

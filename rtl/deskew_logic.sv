@@ -52,13 +52,16 @@ module deskew_logic (
     logic        tracking;
     logic [2:0]  latency;
     logic [1:0]  fail_reason;
-    logic        shifted;
+    logic        retried;
     logic [3:0]  wrap_count;
     logic        preset_start;
-    // the locked pair is read only by the checks, which synthesis leaves out
+    // the locked pair and the vote strobe are read only by the checks, which
+    // synthesis leaves out
     /* verilator lint_off UNUSEDSIGNAL */
     logic [8:0]  pair_low;
     logic [8:0]  pair_high;
+    logic        roaming;
+    logic        vote_start;
     /* verilator lint_on UNUSEDSIGNAL */
 
     logic [29:0] en_next;
@@ -101,7 +104,7 @@ module deskew_logic (
         .cal_fail       (cal_fail),
         .wrap_count     (wrap_count),
         .state          (state),
-        .shifted        (shifted),
+        .retried        (retried),
         .fail_reason    (fail_reason),
         .coarse         (coarse),
         .fine           (fine),
@@ -146,7 +149,7 @@ module deskew_logic (
         .latency        (latency),
         .cal_fail       (cal_fail),
         .fail_reason    (fail_reason),
-        .shifted        (shifted),
+        .retried        (retried),
         .wrap_count     (wrap_count),
         .preset_start   (preset_start)
     );
@@ -169,6 +172,8 @@ module deskew_logic (
         .wrap        (track_wrap),
         .lock        (lock),
         .lost        (lost),
+        .roaming     (roaming),
+        .vote_start  (vote_start),
         .pair_low    (pair_low),
         .pair_high   (pair_high)
     );
@@ -209,21 +214,22 @@ module deskew_logic (
 
 `ifndef SYNTHESIS
     deskew_checks checks (
-        .lclk      (lclk),
-        .rst_n     (rst_sync_n),
-        .tracking  (tracking),
-        .latency   (latency),
-        .lock      (lock),
-        .pair_low  (pair_low),
-        .pair_high (pair_high),
-        .coarse    (coarse),
-        .fine      (fine),
-        .other     (other),
-        .en        (en),
-        .sel_even  (sel_even),
-        .sel_odd   (sel_odd),
-        .therm     (therm),
-        .region    (region)
+        .lclk       (lclk),
+        .rst_n      (rst_sync_n),
+        .tracking   (tracking),
+        .vote_start (vote_start),
+        .lock       (lock),
+        .roaming    (roaming),
+        .pair_low   (pair_low),
+        .pair_high  (pair_high),
+        .coarse     (coarse),
+        .fine       (fine),
+        .other      (other),
+        .en         (en),
+        .sel_even   (sel_even),
+        .sel_odd    (sel_odd),
+        .therm      (therm),
+        .region     (region)
     );
 `endif
 

@@ -18,7 +18,7 @@ module deskew_registers (
     input  logic        cal_fail,
     input  logic [3:0]  wrap_count,
     input  logic [3:0]  state,
-    input  logic        shifted,
+    input  logic        retried,
     input  logic [1:0]  fail_reason,
     input  logic [4:0]  coarse,
     input  logic [3:0]  fine,
@@ -72,7 +72,7 @@ module deskew_registers (
         case (reg_address)
             CONTROL: reg_read_data = {12'd0, vote_length, force_code, enable};
             FORCE:   reg_read_data = {4'd0, force_latency, force_fine, force_coarse};
-            STATUS:  reg_read_data = {1'b0, preset_start, fail_reason, shifted, state,
+            STATUS:  reg_read_data = {1'b0, preset_start, fail_reason, retried, state,
                                       wrap_count, cal_fail, lost, lock};
             CODE:    reg_read_data = {4'd0, latency, fine, coarse};
             default: reg_read_data = 16'd0;

@@ -33,7 +33,7 @@ module deskew_sequencer (
     output logic [2:0] latency,
     output logic       cal_fail,
     output logic [1:0] fail_reason,
-    output logic       shifted,
+    output logic       retried,
     output logic [3:0] wrap_count,
     output logic       preset_start
 );
@@ -46,9 +46,8 @@ module deskew_sequencer (
     localparam logic [3:0] HOME    = 4'd1;
     localparam logic [3:0] HOLD    = 4'd2;
     localparam logic [3:0] SCAN    = 4'd3;
-    localparam logic [3:0] RETURN  = 4'd4;
+    localparam logic [3:0] RETRY   = 4'd4;
     localparam logic [3:0] LATENCY = 4'd5;
-    localparam logic [3:0] STAGE   = 4'd6;
     localparam logic [3:0] FINE    = 4'd7;
     localparam logic [3:0] TRACK   = 4'd8;
     localparam logic [3:0] LOAD    = 4'd9;
@@ -59,40 +58,60 @@ module deskew_sequencer (
     localparam logic [1:0] REASON_LATENCY  = 2'd2;
     localparam logic [1:0] REASON_DETECTOR = 2'd3;
 
-    localparam logic [4:0] LAST_TAP = 5'd29;
-    localparam logic [2:0] DESIGN_L = 3'd3;
+    localparam logic [1:0] PLAN_PROBE   = 2'd0;
+    localparam logic [1:0] PLAN_PREPARE = 2'd1;
+    localparam logic [1:0] PLAN_SWEEP   = 2'd2;
+
+    localparam logic [4:0] LAST_TAP     = 5'd29;
+    localparam logic [4:0] LAST_BASE    = 5'd25;
+    localparam logic [2:0] DESIGN_L     = 3'd3;
+    localparam logic [2:0] MIN_L        = 3'd2;
+    localparam logic [2:0] MAX_L        = 3'd4;
+    localparam logic [5:0] SCAN_END     = 6'd22;   // read of the last position, tap 29
+
+    // Latency pattern on the toggle taps, one code an edge from step 1, 1 for
+    // the lower tap (early) and 0 for the upper one, with three changes each
+    // way. A healthy detector returns it, oldest sample first, L edges later.
+    // The retry, which only confirms L = 2, runs its first eight steps.
+    localparam int          PATTERN_LENGTH = 14;
+    localparam logic [13:0] PATTERN        = 14'b11_0010_1100_0111;
+    localparam int          RETRY_LENGTH   = 8;
+    localparam logic [5:0]  HYPOTHESES     = 6'd5;
 
     // -------------------------------------------------------------------------
     // Registers
     // -------------------------------------------------------------------------
 
     logic [5:0] step;
-    logic [4:0] crossing;        // p_x
-    logic [4:0] stage;           // k
+    logic [4:0] crossing;        // p_x, first scan position read late
+    logic [4:0] base;            // the crossing lies above base, at most three stages
     logic       previous_class1;
-    logic       first_one;
-    logic       stage_above;     // p_x - 1 is class 1
-    logic       pattern_ok;
-    logic [2:0] down_count;
-    logic [2:0] up_count;
+    logic       first_sample;
+    logic [PATTERN_LENGTH - 2:0] history;   // earlier samples, newest in bit 0
+    logic       upper_early;     // at L = 2 the upper toggle tap read early
+    logic [1:0] plan;
+    logic [4:0] sweep_base;
+    logic       sweep_up;
+    logic [5:0] sweep_start;
     logic       first_edge;
 
     logic [3:0] state_next;
     logic [5:0] step_next;
     logic [4:0] crossing_next;
-    logic [4:0] stage_next;
+    logic [4:0] base_next;
     logic       previous_class1_next;
-    logic       first_one_next;
-    logic       stage_above_next;
-    logic       pattern_ok_next;
-    logic [2:0] down_count_next;
-    logic [2:0] up_count_next;
+    logic       first_sample_next;
+    logic [1:0] plan_next;
+    logic [4:0] sweep_base_next;
+    logic       sweep_up_next;
+    logic [5:0] sweep_start_next;
     logic [2:0] latency_next;
     logic       cal_fail_next;
     logic [1:0] fail_reason_next;
-    logic       shifted_next;
+    logic       retried_next;
     logic [3:0] wrap_count_next;
     logic       preset_start_next;
+    logic       upper_early_next;
 
     // -------------------------------------------------------------------------
     // Moves of the weight
@@ -110,11 +129,13 @@ module deskew_sequencer (
     );
         if (from_coarse == to_coarse && from_other == to_other)
             return {from_coarse, to_fine, from_other};
+        else if (from_other == to_coarse)
+            return {from_other, 4'd0, from_coarse};
         else if (from_fine != 4'd0)
             return {from_coarse, 4'd0, from_other};
         else if (from_coarse == to_coarse)
             return {from_coarse, 4'd0, to_other};
-        else if (((from_coarse ^ to_coarse) & 5'd1) != 5'd0 && from_other != to_coarse)
+        else if (((from_coarse ^ to_coarse) & 5'd1) != 5'd0)
             return {from_coarse, 4'd0, to_coarse};
         else
             return {from_other, 4'd0, from_coarse};
@@ -128,6 +149,10 @@ module deskew_sequencer (
         if (clamped == LAST_TAP)
             return {clamped, 4'd0, LAST_TAP - 5'd1};
         return {clamped, (to_fine > 4'd9) ? 4'd9 : to_fine, clamped + 5'd1};
+    endfunction
+
+    function automatic logic [2:0] accepted(input logic [2:0] value);
+        return (value < MIN_L) ? MIN_L : (value > MAX_L) ? MAX_L : value;
     endfunction
 
     // One edge of the quick path to a code: point the idle mux at its tap,
@@ -162,62 +187,129 @@ module deskew_sequencer (
     endfunction
 
     // -------------------------------------------------------------------------
-    // Scan grid and targets
+    // Scan grid, toggle taps and targets
     // -------------------------------------------------------------------------
 
-    logic        step_odd;
-    logic [4:0]  step_half;
-    logic [4:0]  grid_base;
-    logic [5:0]  scan_last_step;
     logic [4:0]  scan_index;
     logic [4:0]  scan_position;
     logic [4:0]  next_position;
-    logic [4:0]  home_coarse;
-    logic [4:0]  home_other;
+    logic [4:0]  toggle_low;
+    logic [4:0]  toggle_high;
+    logic [4:0]  probe_low;
+    logic [4:0]  probe_high;
+    logic [4:0]  retry_base;
+    logic [5:0]  pattern_last;
+    logic [5:0]  probe_high_step;
+    logic [5:0]  probe_low_step;
+    logic [5:0]  sweep_first;
+    logic [5:0]  hypothesis;
+    logic [2:0]  hypothesis_latency;
+    logic        step_odd;
+    logic        pattern_seen;
+    logic        upper_early_seen;
+    logic        pattern_change;
+    logic [5:0]  probe_read;
+    logic [5:0]  sweep_read;
+    logic [3:0]  sweep_fine;
+    logic [3:0]  sweep_code_fine;
+    logic [13:0] sweep_target;
+    logic [13:0] prepare_move;
+    logic [13:0] probe_move;
+    logic [4:0]  switch_base;
+    logic        switch_up;
+    logic [13:0] switch_target;
+    logic [13:0] switch_move;
+    logic        arrived_home;
     logic [4:0]  load_coarse;
     logic [3:0]  load_fine;
     logic [4:0]  load_other;
-    logic [4:0]  below;
-    logic        arrived_home;
     logic [13:0] load_move;
     logic [13:0] reset_move;
+    logic [13:0] retry_move;
     logic        load_done;
-    logic        pattern_final;
-    logic [2:0]  up_final;
     logic [4:0]  start_coarse;
     logic [3:0]  start_fine;
     logic [4:0]  start_other;
-    logic [2:0]  start_latency;
 
-    // positions base + 3j, j = 0 to 9 (first grid) or 8 (shifted grid)
+    // Positions 2 + 3j, j = 0 to 9, one move every two edges (select, then
+    // weight at step 2j). Position j is read once, at step 2j + 4, which
+    // belongs to it for L of 3 and 4; tap 2, held through reset, also at 3.
+    assign scan_index    = step[5:1] - 5'd2;
+    assign scan_position = 5'd2 + 5'd3 * scan_index;
+    assign next_position = 5'd2 + 5'd3 * step[5:1] + 5'd3;
+
+    // toggle taps one stage outside the three stages above base, one on each
+    // mux, and the two probes between them
+    assign toggle_low  = base - 5'd1;
+    assign toggle_high = base + 5'd4;
+    assign probe_low   = base + 5'd1;
+    assign probe_high  = base + 5'd2;
+    assign retry_base  = (crossing > LAST_BASE) ? LAST_BASE : crossing;
+
+    // The eight samples that end at this edge, against the pattern, give
+    // the hypothesis L = step - 8.
+    assign pattern_last    = retried ? 6'(RETRY_LENGTH) : 6'(PATTERN_LENGTH);
+    assign probe_high_step = pattern_last + 6'd1;
+    assign probe_low_step  = pattern_last + 6'd3;
+    assign sweep_first     = pattern_last + 6'd4;
+
+    assign hypothesis     = step - pattern_last;
+    assign hypothesis_latency = (hypothesis > 6'd7) ? 3'd7 : hypothesis[2:0];
     assign step_odd       = step[0];
-    assign step_half      = step[5:1];
-    assign grid_base      = shifted ? 5'd3 : 5'd2;
-    assign scan_last_step = shifted ? 6'd20 : 6'd22;
-    assign scan_index     = step_odd ? step_half - 5'd1 : step_half - 5'd2;
-    assign scan_position  = grid_base + 5'd3 * scan_index;
-    assign next_position  = grid_base + 5'd3 * step_half + 5'd3;
-    assign below          = crossing - 5'd3;
+    assign pattern_seen   = retried ? {history[RETRY_LENGTH - 2:0], early} ==
+                                      PATTERN[PATTERN_LENGTH - 1:PATTERN_LENGTH - RETRY_LENGTH]
+                                    : {history, early} == PATTERN;
+    assign upper_early_seen = &({history, early} | PATTERN);
+    assign pattern_change = PATTERN[PATTERN_LENGTH - 32'(step)] != PATTERN[PATTERN_LENGTH - 32'(step) + 1];
 
-    assign home_coarse   = grid_base;
-    assign home_other    = grid_base + 5'd1;
-    assign arrived_home  = coarse == home_coarse && fine == 4'd0 && other == home_other;
+    // step of the code whose sample this edge reads
+    assign probe_read = step - 6'(latency);
+    assign sweep_read = probe_read - sweep_start;
 
-    // forced and preset codes, with L of a preset inside the window that
-    // calibration accepts
+    // fine code of sweep index i, read or applied
+    assign sweep_fine      = sweep_up ? 4'(sweep_read) + 4'd1 : 4'd9 - 4'(sweep_read);
+    assign sweep_code_fine = sweep_up ? 4'(step - sweep_start) + 4'd1 : 4'd9 - 4'(step - sweep_start);
+
+    // A sweep up starts from the whole weight on its lower tap, a sweep down
+    // from the whole weight on its upper tap.
+    assign sweep_target = sweep_up ? {sweep_base, 4'd0, sweep_base + 5'd1}
+                                   : {sweep_base + 5'd1, 4'd0, sweep_base};
+    assign prepare_move = goto_step(coarse, fine, other, sweep_target[13:9], 4'd0, sweep_target[4:0]);
+
+    // After the pattern: probe the upper inner tap on the idle upper mux,
+    // then the lower one, then sweep the stage between them upward.
+    always_comb begin
+        probe_move = {coarse, fine, other};
+        if (step == pattern_last)
+            probe_move = {coarse, fine, probe_high};
+        else if (step == probe_high_step)
+            probe_move = {other, fine, coarse};
+        else if (step == probe_high_step + 6'd1)
+            probe_move = {coarse, fine, probe_low};
+        else if (step == probe_low_step)
+            probe_move = {other, fine, coarse};
+        else if (step >= sweep_first && step < sweep_first + 6'd9)
+            probe_move = {coarse, 4'(step - sweep_first) + 4'd1, other};
+    end
+
+    // A probe read that places the crossing outside the swept stage sends
+    // the sweep there: up from the upper probe, or down from the lower one.
+    assign switch_base   = early ? probe_high : base;
+    assign switch_up     = early;
+    assign switch_target = switch_up ? {switch_base, 4'd0, switch_base + 5'd1}
+                                     : {switch_base + 5'd1, 4'd0, switch_base};
+    assign switch_move   = goto_step(coarse, fine, other, switch_target[13:9], 4'd0, switch_target[4:0]);
+
+    assign arrived_home = coarse == 5'd2 && fine == 4'd0 && other == 5'd3;
+
+    // forced and preset codes
     assign {load_coarse, load_fine, load_other}    = in_range(force_coarse, force_fine);
     assign {start_coarse, start_fine, start_other} = in_range(preset_coarse, preset_fine);
-    assign start_latency = (preset_latency < 3'd2) ? 3'd2 :
-                           (preset_latency > 3'd5) ? 3'd5 : preset_latency;
 
     assign load_move  = quick_step(coarse, fine, other, load_coarse, load_fine, load_other);
     assign reset_move = quick_step(coarse, fine, other, 5'd2, 4'd0, 5'd3);
+    assign retry_move = goto_step(coarse, fine, other, retry_base - 5'd1, 4'd0, retry_base + 5'd4);
     assign load_done  = load_move == {load_coarse, load_fine, load_other};
-
-    // latency count: s(c + 1), s(c + 2) read 0, s(c + 3) to s(c + 6) read 1,
-    // s(c + 7) to s(c + 10) read 0, with c the edge of step 2
-    assign pattern_final = pattern_ok && !early;
-    assign up_final      = (up_count != 3'd0) ? up_count : (!early ? 3'd6 : 3'd0);
 
     // -------------------------------------------------------------------------
     // Next state
@@ -226,21 +318,22 @@ module deskew_sequencer (
     always_comb begin
         {coarse_next, fine_next, other_next} = {coarse, fine, other};
         state_next           = state;
-        step_next            = step + 6'd1;
+        step_next            = (step == 6'h3f) ? step : step + 6'd1;
         crossing_next        = crossing;
-        stage_next           = stage;
+        base_next            = base;
         previous_class1_next = previous_class1;
-        first_one_next       = first_one;
-        stage_above_next     = stage_above;
-        pattern_ok_next      = pattern_ok;
-        down_count_next      = down_count;
-        up_count_next        = up_count;
+        first_sample_next    = first_sample;
+        plan_next            = plan;
+        sweep_base_next      = sweep_base;
+        sweep_up_next        = sweep_up;
+        sweep_start_next     = sweep_start;
         latency_next         = latency;
         cal_fail_next        = cal_fail;
         fail_reason_next     = fail_reason;
-        shifted_next         = shifted;
+        retried_next         = retried;
         wrap_count_next      = wrap_count;
         preset_start_next    = preset_start;
+        upper_early_next     = upper_early;
 
         case (state)
 
@@ -255,111 +348,95 @@ module deskew_sequencer (
                 if (arrived_home)
                     state_next = HOLD;
                 else
-                    {coarse_next, fine_next, other_next} =
-                        goto_step(coarse, fine, other, home_coarse, 4'd0, home_other);
+                    {coarse_next, fine_next, other_next} = reset_move;
             end
 
-            // The base position stays four edges, so that the samples the
-            // scan reads belong to it.
+            // Tap 2 stays two more edges, so that the first reads of the scan
+            // belong to it at the largest L.
             HOLD: begin
                 if (step == 6'd1) begin
-                    state_next           = SCAN;
-                    step_next            = 6'd1;
-                    previous_class1_next = 1'b0;
-                    first_one_next       = 1'b0;
+                    state_next = SCAN;
+                    step_next  = 6'd1;
                 end
             end
 
             SCAN: begin
-                // samples three edges after a position's weight edge: tap
-                // 2 (weighted through reset) at edge 3, position j at 2j + 3
-                // and 2j + 4
                 if (step == 6'd3) begin
-                    previous_class1_next = early;
-                end else if (step >= 6'd5 && step_odd) begin
-                    first_one_next = early;
-                    if (!early && previous_class1) begin
-                        state_next    = LATENCY;
-                        crossing_next = scan_position;
-                    end
+                    first_sample_next = early;
+                end else if (step == 6'd4) begin
+                    previous_class1_next = first_sample && early;
                 end else if (step >= 6'd6 && !step_odd) begin
-                    previous_class1_next = first_one && early;
-                    if (!early && first_one && previous_class1) begin
+                    previous_class1_next = early;
+                    if (!early && previous_class1) begin
+                        // the crossing lies above the last early position
                         state_next    = LATENCY;
+                        step_next     = 6'd1;
                         crossing_next = scan_position;
-                    end else if (step == scan_last_step) begin
+                        base_next     = (scan_position - 5'd3 > LAST_BASE) ? LAST_BASE
+                                                                          : scan_position - 5'd3;
+                        retried_next  = 1'b0;
+                        upper_early_next = 1'b0;
+                        // pattern step 0: the idle mux to the lower toggle tap
+                        other_next    = base_next - 5'd1;
+                    end else if (step == SCAN_END) begin
                         state_next       = FAIL;
                         cal_fail_next    = 1'b1;
                         fail_reason_next = REASON_CROSSING;
                     end
                 end
 
-                // end of the scan: weight back to p_x, the select first
-                // where its mux has moved on
-                if (state_next == LATENCY) begin
-                    pattern_ok_next = 1'b1;
-                    down_count_next = 3'd0;
-                    up_count_next   = 3'd0;
-                    step_next       = 6'd1;
-                    if (coarse == scan_position) begin
-                        // weight already there
-                    end else if (other == scan_position) begin
-                        {coarse_next, other_next} = {other, coarse};
-                    end else begin
-                        other_next = scan_position;
-                        state_next = RETURN;
-                    end
-                end else if (state_next == SCAN) begin
-                    // one move every two edges, select then weight
-                    if (step_odd && step < scan_last_step - 6'd4)
+                // one move every two edges, select then weight, up to tap 29
+                if (state_next == SCAN && step <= 6'd18) begin
+                    if (step_odd)
                         other_next = next_position;
-                    else if (!step_odd && step != 6'd0 && step <= scan_last_step - 6'd4)
+                    else if (step != 6'd0)
                         {coarse_next, other_next} = {other, coarse};
                 end
             end
 
-            RETURN: begin
-                {coarse_next, other_next} = {other, coarse};
-                state_next = LATENCY;
-                step_next  = 6'd1;
-            end
-
+            // The weight goes to the lower toggle tap, whose mux the scan left
+            // idle, and alternates with the upper one; the step that matches
+            // the pattern gives L.
             LATENCY: begin
-                case (step)
-                    6'd1:  other_next = below;
-                    6'd2:  {coarse_next, other_next} = {other, coarse};
-                    6'd6:  {coarse_next, other_next} = {other, coarse};
-                    6'd7:  other_next = crossing - 5'd1;
-                    6'd10: {coarse_next, other_next} = {other, coarse};
-                    6'd11: other_next = crossing - 5'd2;
-                    default: ;
-                endcase
+                if (step == 6'd1)
+                    {coarse_next, other_next} = {other, coarse};
+                else if (step == 6'd2)
+                    other_next = toggle_high;
+                else if (step < pattern_last) begin
+                    if (pattern_change) {coarse_next, other_next} = {other, coarse};
+                end else
+                    {coarse_next, fine_next, other_next} = probe_move;
 
-                if (step >= 6'd3) begin
-                    if (step <= 6'd4 || step >= 6'd9)
-                        pattern_ok_next = pattern_ok && !early;
-                    else
-                        pattern_ok_next = pattern_ok && early;
-                    if (down_count == 3'd0 && step <= 6'd8 && early)
-                        down_count_next = 3'(step - 6'd2);
-                    if (up_count == 3'd0 && step >= 6'd7 && !early)
-                        up_count_next = 3'(step - 6'd6);
-                end
+                // A retry is taken only for L = 2, whose upper toggle tap
+                // reads early when the crossing lies above it.
+                if (hypothesis == 6'd2 && upper_early_seen)
+                    upper_early_next = 1'b1;
 
-                if (step == 6'd12) begin
-                    if (pattern_final) begin
-                        {coarse_next, other_next} = {other, coarse};
-                        latency_next = DESIGN_L;
-                        state_next   = STAGE;
-                    end else begin
-                        latency_next = down_count;
-                        if (down_count != 3'd0 && down_count == up_final && down_count != DESIGN_L) begin
+                if (step > pattern_last) begin
+                    if (pattern_seen) begin
+                        if (hypothesis >= 6'(MIN_L) && hypothesis <= 6'(MAX_L) && !retried ||
+                            hypothesis == 6'd2) begin
+                            state_next         = FINE;
+                            latency_next       = hypothesis_latency;
+                            plan_next          = PLAN_PROBE;
+                            // At L = 2 each scan read saw the next position,
+                            // so the crossing lies above p_x, below the upper
+                            // toggle tap that read late.
+                            if (hypothesis == 6'd2 && !retried && crossing != LAST_TAP) begin
+                                plan_next       = PLAN_PREPARE;
+                                sweep_base_next = crossing;
+                                sweep_up_next   = 1'b1;
+                            end
+                        end else begin
                             state_next       = FAIL;
                             cal_fail_next    = 1'b1;
                             fail_reason_next = REASON_LATENCY;
-                        end else if (!shifted) begin
-                            state_next   = HOME;
-                            shifted_next = 1'b1;
+                            latency_next     = hypothesis_latency;
+                        end
+                    end else if (hypothesis == (retried ? 6'd2 : HYPOTHESES)) begin
+                        if (!retried && upper_early) begin
+                            state_next = RETRY;
+                            base_next  = retry_base;
                         end else begin
                             state_next       = FAIL;
                             cal_fail_next    = 1'b1;
@@ -369,46 +446,72 @@ module deskew_sequencer (
                 end
             end
 
-            // p_x - 1 read at steps 13 and 14, p_x - 2 at 15 and 16
-            STAGE: begin
-                case (step)
-                    6'd13: first_one_next = early;
-                    6'd14: stage_above_next = first_one && early;
-                    6'd15: begin
-                        first_one_next = early;
-                        if (stage_above) begin
-                            stage_next = crossing - 5'd1;
-                            {coarse_next, other_next} = {other, coarse};
-                        end
-                    end
-                    default: begin
-                        state_next = FINE;
-                        if (stage_above) begin
-                            other_next = crossing;
-                        end else if (first_one && early) begin
-                            stage_next = crossing - 5'd2;
-                        end else begin
-                            stage_next = below;
-                            other_next = below;
-                        end
-                    end
-                endcase
+            // The pattern once more, one scan position higher: the crossing
+            // lay within noise of a scan position, or L is 2.
+            RETRY: begin
+                {coarse_next, fine_next, other_next} = retry_move;
+                if (retry_move == {toggle_low, 4'd0, toggle_high}) begin
+                    state_next   = LATENCY;
+                    step_next    = 6'd2;
+                    retried_next = 1'b1;
+                end
             end
 
-            // fine codes 2, 4, 6, 8 applied at steps 17 to 20 and read at
-            // steps 20 to 23; the code ends one above the last that read 1
+            // Probes of the two taps inside the bracket and a sweep of the
+            // stage between them go out before their reads; a read that
+            // places the crossing in another stage sweeps that stage instead.
             FINE: begin
-                case (step)
-                    6'd17: {coarse_next, fine_next, other_next} = {stage, 4'd2, stage + 5'd1};
-                    6'd18: fine_next = 4'd4;
-                    6'd19: fine_next = 4'd6;
-                    6'd20: fine_next = early ? 4'd8 : 4'd1;
-                    6'd21: if (!early) fine_next = 4'd3;
-                    6'd22: if (!early) fine_next = 4'd5;
-                    default: fine_next = early ? 4'd9 : 4'd7;
+                case (plan)
+                    PLAN_PROBE: begin
+                        {coarse_next, fine_next, other_next} = probe_move;
+
+                        if ((probe_read == probe_high_step && early) || (probe_read == probe_low_step && !early)) begin
+                            {coarse_next, fine_next, other_next} = switch_move;
+                            sweep_base_next  = switch_base;
+                            sweep_up_next    = switch_up;
+                            sweep_start_next = step + 6'd1;
+                            plan_next        = (switch_move == switch_target) ? PLAN_SWEEP : PLAN_PREPARE;
+                        end else if (probe_read >= sweep_first && probe_read < sweep_first + 6'd9) begin
+                            if (!early || probe_read == sweep_first + 6'd8) begin
+                                state_next = TRACK;
+                                {coarse_next, fine_next, other_next} =
+                                    {probe_low, early ? 4'd9 : 4'(probe_read - sweep_first) + 4'd1, probe_high};
+                            end
+                        end
+                    end
+
+                    PLAN_PREPARE: begin
+                        {coarse_next, fine_next, other_next} = prepare_move;
+                        if (prepare_move == sweep_target) begin
+                            plan_next        = PLAN_SWEEP;
+                            sweep_start_next = step + 6'd1;
+                        end
+                    end
+
+                    default: begin
+                        if (step >= sweep_start && step - sweep_start < 6'd9)
+                            {coarse_next, fine_next, other_next} =
+                                {sweep_base, sweep_code_fine, sweep_base + 5'd1};
+
+                        // The first read on the far side ends the sweep there. A
+                        // sweep up that ends early below p_x goes on with the
+                        // next stage, which only a bracket held at tap 28 has.
+                        if (probe_read >= sweep_start && sweep_read < 6'd9) begin
+                            if (early && sweep_up && sweep_read == 6'd8 && sweep_base + 5'd1 < crossing) begin
+                                plan_next       = PLAN_PREPARE;
+                                sweep_base_next = sweep_base + 5'd1;
+                                {coarse_next, fine_next, other_next} =
+                                    {sweep_base + 5'd1, 4'd0, sweep_base};
+                            end else if (early != sweep_up || sweep_read == 6'd8) begin
+                                state_next = TRACK;
+                                {coarse_next, fine_next, other_next} =
+                                    {sweep_base,
+                                     (early != sweep_up) ? sweep_fine : (sweep_up ? 4'd9 : 4'd0),
+                                     sweep_base + 5'd1};
+                            end
+                        end
+                    end
                 endcase
-                if (!early || step == 6'd23)
-                    if (step >= 6'd20) state_next = TRACK;
             end
 
             TRACK: begin
@@ -416,7 +519,7 @@ module deskew_sequencer (
                 {coarse_next, fine_next, other_next} = {track_coarse, track_fine, track_other};
                 if (track_wrap) begin
                     state_next      = HOME;
-                    shifted_next    = 1'b0;
+                    retried_next    = 1'b0;
                     wrap_count_next = (wrap_count == 4'hf) ? wrap_count : wrap_count + 4'd1;
                 end
             end
@@ -427,7 +530,7 @@ module deskew_sequencer (
                 {coarse_next, fine_next, other_next} = load_move;
                 if (load_done) begin
                     state_next   = TRACK;
-                    latency_next = force_latency;
+                    latency_next = accepted(force_latency);
                 end
             end
 
@@ -444,7 +547,7 @@ module deskew_sequencer (
             {coarse_next, fine_next, other_next} = {start_coarse, start_fine, start_other};
             state_next        = TRACK;
             step_next         = 6'd0;
-            latency_next      = start_latency;
+            latency_next      = accepted(preset_latency);
             preset_start_next = 1'b1;
         end
 
@@ -454,14 +557,14 @@ module deskew_sequencer (
         // and stays under the spacing and step checks.
         if (restart) begin
             {coarse_next, fine_next, other_next} = {coarse, fine, other};
-            state_next       = !restart_enable ? IDLE : restart_force ? LOAD : HOME;
-            step_next        = 6'd0;
-            shifted_next     = 1'b0;
-            cal_fail_next    = 1'b0;
-            fail_reason_next = REASON_NONE;
-            wrap_count_next  = 4'd0;
-            latency_next     = DESIGN_L;
-            preset_start_next = 1'b0;
+            state_next         = !restart_enable ? IDLE : restart_force ? LOAD : HOME;
+            step_next          = 6'd0;
+            retried_next       = 1'b0;
+            cal_fail_next      = 1'b0;
+            fail_reason_next   = REASON_NONE;
+            wrap_count_next    = 4'd0;
+            latency_next       = DESIGN_L;
+            preset_start_next  = 1'b0;
 
             if (!tracking && !restart_enable) begin
                 {coarse_next, fine_next, other_next} = reset_move;
@@ -469,7 +572,7 @@ module deskew_sequencer (
                 {coarse_next, fine_next, other_next} = load_move;
                 if (load_done) begin
                     state_next   = TRACK;
-                    latency_next = force_latency;
+                    latency_next = accepted(force_latency);
                 end
             end
         end
@@ -481,26 +584,29 @@ module deskew_sequencer (
     // Registers
     // -------------------------------------------------------------------------
 
-    // reset code (2, 0): weight on tap 2, odd mux idle on tap 3
+    // Reset code (2, 0): weight on tap 2, odd mux idle on tap 3. The scan
+    // starts on the first edge after the reset synchroniser.
     always_ff @(posedge lclk or negedge rst_n) begin
         if (!rst_n) begin
             coarse          <= 5'd2;
             fine            <= 4'd0;
             other           <= 5'd3;
             state           <= SCAN;
-            step            <= 6'd0;
+            step            <= 6'd1;
             crossing        <= 5'd0;
-            stage           <= 5'd0;
+            base            <= 5'd0;
             previous_class1 <= 1'b0;
-            first_one       <= 1'b0;
-            stage_above     <= 1'b0;
-            pattern_ok      <= 1'b0;
-            down_count      <= 3'd0;
-            up_count        <= 3'd0;
+            first_sample    <= 1'b0;
+            history         <= '0;
+            upper_early     <= 1'b0;
+            plan            <= PLAN_PROBE;
+            sweep_base      <= 5'd0;
+            sweep_up        <= 1'b0;
+            sweep_start     <= 6'd0;
             latency         <= DESIGN_L;
             cal_fail        <= 1'b0;
             fail_reason     <= REASON_NONE;
-            shifted         <= 1'b0;
+            retried         <= 1'b0;
             wrap_count      <= 4'd0;
             first_edge      <= 1'b1;
             preset_start    <= 1'b0;
@@ -511,17 +617,19 @@ module deskew_sequencer (
             state           <= state_next;
             step            <= step_next;
             crossing        <= crossing_next;
-            stage           <= stage_next;
+            base            <= base_next;
             previous_class1 <= previous_class1_next;
-            first_one       <= first_one_next;
-            stage_above     <= stage_above_next;
-            pattern_ok      <= pattern_ok_next;
-            down_count      <= down_count_next;
-            up_count        <= up_count_next;
+            first_sample    <= first_sample_next;
+            history         <= {history[PATTERN_LENGTH - 3:0], early};
+            upper_early     <= upper_early_next;
+            plan            <= plan_next;
+            sweep_base      <= sweep_base_next;
+            sweep_up        <= sweep_up_next;
+            sweep_start     <= sweep_start_next;
             latency         <= latency_next;
             cal_fail        <= cal_fail_next;
             fail_reason     <= fail_reason_next;
-            shifted         <= shifted_next;
+            retried         <= retried_next;
             wrap_count      <= wrap_count_next;
             first_edge      <= 1'b0;
             preset_start    <= preset_start_next;

@@ -22,6 +22,8 @@ module deskew_track (
     output logic       wrap,
     output logic       lock,
     output logic       lost,
+    output logic       roaming,
+    output logic       vote_start,
     output logic [8:0] pair_low,
     output logic [8:0] pair_high
 );
@@ -30,6 +32,8 @@ module deskew_track (
     localparam logic [8:0] TOP_CODE      = {LAST_TAP, 4'd0};
     localparam logic [2:0] OUTWARD_LIMIT = 3'd7;
     localparam logic [4:0] LOST_RUN      = 5'd16;
+    localparam logic [4:0] HEALTH_WINDOW = 5'd31;  // decisions 0 to 31
+    localparam logic [4:0] HEALTH_LIMIT  = 5'd7;   // outward decisions at each code
 
     typedef enum logic [1:0] {
         CARRY_NONE,
@@ -48,11 +52,13 @@ module deskew_track (
     logic [2:0] votes;
     logic [2:0] ups;
     logic       last_up;
-    logic       last_unanimous;
     logic       last_valid;
     logic [2:0] outward_count;
     logic [4:0] run;
     logic [4:0] run_next;
+    logic [4:0] health_count;
+    logic [4:0] low_outward;
+    logic [4:0] high_outward;
 
     // -------------------------------------------------------------------------
     // Decision
@@ -68,6 +74,7 @@ module deskew_track (
     logic [8:0] code;
     logic [8:0] code_above;
     logic [8:0] code_below;
+    logic       in_pair;
     logic       outward;
     logic       leave;
     logic       band_hold;
@@ -75,6 +82,8 @@ module deskew_track (
     logic       move;
     logic       reversal;
     logic       lost_set;
+    logic       health_end;
+    logic       health_fault;
 
     assign wait_cycles = (latency == 3'd0) ? 3'd1 : latency;
 
@@ -91,22 +100,35 @@ module deskew_track (
     assign total_ups    = ups + {2'd0, early};
     assign vote_up      = {total_ups, 1'b0} > {1'b0, samples};
     assign unanimous    = total_ups == samples || total_ups == 3'd0;
+    assign vote_start   = sample_valid && votes == 3'd0;
 
     assign code       = {coarse, fine};
     assign code_above = (fine == 4'd9) ? {coarse + 5'd1, 4'd0} : {coarse, fine + 4'd1};
     assign code_below = (fine == 4'd0) ? {coarse - 5'd1, 4'd9} : {coarse, fine - 4'd1};
 
-    // In lock the code leaves its pair after eight outward votes in a row.
-    // Only unanimous votes count toward the eight, because a code sitting on
-    // the threshold splits its samples and would leave once in 256 visits.
-    assign outward   = lock && (vote_up ? code == pair_high : code == pair_low);
+    // In lock the code leaves its pair on a net count of eight unanimous
+    // outward votes, each inward vote taking one back. A split outward vote
+    // is held and leaves the count as it is, because a code on the threshold
+    // splits its samples and would otherwise leave once in 256 visits. Once
+    // out, the code moves on every decision until the next reversal makes a
+    // new pair, and lock stays asserted.
+    assign in_pair   = lock && !roaming;
+    assign outward   = in_pair && (vote_up ? code == pair_high : code == pair_low);
     assign leave     = outward && unanimous && outward_count == OUTWARD_LIMIT;
     assign band_hold = decide && outward && !leave;
     assign counted   = decide && !band_hold;
     assign wrap      = counted && (vote_up ? code == TOP_CODE : code == 9'd0);
     assign move      = counted && !wrap;
-    assign reversal  = move && unanimous && last_valid && last_unanimous && vote_up != last_up;
+    assign reversal  = move && last_valid && vote_up != last_up;
     assign lost_set  = move && run_next == LOST_RUN;
+
+    // Health: over 32 decisions in lock, the outward decisions at each code
+    // of the pair. A working detector puts them on one code at most; a dead
+    // one on both.
+    assign health_end   = decide && lock && health_count == HEALTH_WINDOW;
+    assign health_fault = health_end &&
+                          (low_outward + {4'd0, outward && code == pair_low}) >= HEALTH_LIMIT &&
+                          (high_outward + {4'd0, outward && code == pair_high}) >= HEALTH_LIMIT;
 
     // -------------------------------------------------------------------------
     // Next code and carry sequence
@@ -174,12 +196,15 @@ module deskew_track (
             votes          <= 3'd0;
             ups            <= 3'd0;
             last_up        <= 1'b0;
-            last_unanimous <= 1'b0;
             last_valid     <= 1'b0;
             outward_count  <= 3'd0;
             run            <= 5'd0;
+            health_count   <= 5'd0;
+            low_outward    <= 5'd0;
+            high_outward   <= 5'd0;
             lock           <= 1'b0;
             lost           <= 1'b0;
+            roaming        <= 1'b0;
             pair_low       <= 9'd0;
             pair_high      <= 9'd0;
         end else begin
@@ -201,33 +226,50 @@ module deskew_track (
                 run        <= 5'd0;
             end else if (move) begin
                 last_up        <= vote_up;
-                last_unanimous <= unanimous;
                 last_valid     <= 1'b1;
                 run            <= run_next;
             end
 
-            // dead band
-            if (!active)
+            // dead band, net of inward votes
+            if (!active || !in_pair || (decide && leave))
                 outward_count <= 3'd0;
-            else if (decide)
-                outward_count <= (band_hold && unanimous) ? outward_count + 3'd1 : 3'd0;
+            else if (band_hold && unanimous)
+                outward_count <= outward_count + 3'd1;
+            else if (decide && !band_hold && outward_count != 3'd0)
+                outward_count <= outward_count - 3'd1;
+
+            // health window, from the edge that asserts lock
+            if (!lock || health_end) begin
+                health_count <= 5'd0;
+                low_outward  <= 5'd0;
+                high_outward <= 5'd0;
+            end else if (decide) begin
+                health_count <= health_count + 5'd1;
+                if (outward && code == pair_low)  low_outward  <= low_outward + 5'd1;
+                if (outward && code == pair_high) high_outward <= high_outward + 5'd1;
+            end
 
             // loss of lock, sticky; a new loss wins over a clear on one edge
             if (restart)
                 lost <= 1'b0;
-            else if (active && lost_set)
+            else if (active && (lost_set || health_fault))
                 lost <= 1'b1;
             else if (lost_clear)
                 lost <= 1'b0;
 
-            // lock on a reversal of two unanimous decisions, with its two
-            // codes as the band
-            if (!active || wrap || lost_set || (decide && leave)) begin
-                lock <= 1'b0;
-            end else if (reversal && !lock) begin
+            // Lock on a reversal of two majority decisions, with its two
+            // codes as the pair; in lock a reversal after leaving the pair
+            // makes the new one.
+            if (!active || wrap || lost_set || health_fault) begin
+                lock    <= 1'b0;
+                roaming <= 1'b0;
+            end else if (reversal) begin
                 lock      <= 1'b1;
+                roaming   <= 1'b0;
                 pair_low  <= vote_up ? code       : code_below;
                 pair_high <= vote_up ? code_above : code;
+            end else if (decide && leave) begin
+                roaming <= 1'b1;
             end
         end
     end

@@ -10,7 +10,7 @@ BUILD=build/logic/unit
 RTL="rtl/deskew_sync.sv rtl/deskew_decode.sv rtl/deskew_registers.sv rtl/deskew_sequencer.sv
      rtl/deskew_track.sv rtl/deskew_checks.sv rtl/deskew_logic.sv"
 CHECK_CASES="checks_clean checks_carry_one_edge checks_carry_wrong_order checks_weighted_select
-             checks_spacing checks_step checks_range checks_idle_tap checks_tail checks_region
+             checks_spacing checks_no_latency checks_step checks_range checks_idle_tap checks_tail checks_region
              checks_pins checks_onehot checks_therm checks_pair"
 COSIM_CASES="cosim_preset cosim_calibrate"
 

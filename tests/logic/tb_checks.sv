@@ -9,8 +9,9 @@ module tb_checks;
     logic        lclk = 1'b0;
     logic        rst_n;
     logic        tracking = 1'b0;
-    logic [2:0]  latency = 3'd3;
+    logic        vote_start = 1'b0;
     logic        lock = 1'b0;
+    logic        roaming = 1'b0;
     logic [8:0]  pair_low = 9'd0;
     logic [8:0]  pair_high = 9'd0;
     logic [4:0]  coarse;
@@ -46,9 +47,10 @@ module tb_checks;
     deskew_checks checks (
         .lclk      (lclk),
         .rst_n     (rst_n),
-        .tracking  (tracking),
-        .latency   (latency),
-        .lock      (lock),
+        .tracking   (tracking),
+        .vote_start (vote_start),
+        .lock       (lock),
+        .roaming    (roaming),
         .pair_low  (pair_low),
         .pair_high (pair_high),
         .coarse    (coarse),
@@ -86,6 +88,13 @@ module tb_checks;
         end
     endtask
 
+    // first sample of a vote on the next edge
+    task automatic vote();
+        vote_start = 1'b1;
+        @(posedge lclk);
+        #1 vote_start = 1'b0;
+    endtask
+
     // start code loaded in reset, where no check runs
     task automatic start(input int code, input int idle);
         rst_n = 1'b0;
@@ -97,6 +106,7 @@ module tb_checks;
     initial begin
         if (!$value$plusargs("case=%s", case_name))
             case_name = "none";
+        checks.loop_latency = (case_name == "checks_no_latency") ? 0 : 3;
 
         if (case_name == "checks_clean") begin
             start(120, 13);
@@ -106,9 +116,11 @@ module tb_checks;
             apply(150, 18, 2);
             apply(180, 15, 2);
             apply(180, 19, 1);
-            // tracking: fine steps, carry down, carry up, all L apart
+            // tracking: fine steps, carry down, carry up, all L apart, and a
+            // vote sampled L after a shift
             tracking = 1'b1;
             apply(181, 19, 3);
+            vote();
             apply(182, 19, 3);
             apply(181, 19, 3);
             apply(180, 19, 3);
@@ -120,8 +132,12 @@ module tb_checks;
             pair_low  = {5'd18, 4'd0};
             pair_high = {5'd18, 4'd1};
             lock      = 1'b1;
-            apply(181, 19, 3);
             apply(180, 19, 3);
+            apply(181, 19, 3);
+            // out of the pair, one step a decision, with lock held
+            roaming   = 1'b1;
+            apply(182, 19, 3);
+            roaming   = 1'b0;
             lock      = 1'b0;
             // a shift sooner than L outside tracking is exempt
             tracking = 1'b0;
@@ -145,10 +161,18 @@ module tb_checks;
             #1 sel_odd = 15'h0080;
             expect_caught(checks.CHECK_ODD_SELECT);
         end else if (case_name == "checks_spacing") begin
+            // a vote sampled two edges after its shift, with L = 3
             start(128, 13);
             tracking = 1'b1;
             apply(129, 13, 2);
-            apply(128, 13, 5);
+            vote();
+            expect_caught(checks.CHECK_SPACING);
+        end else if (case_name == "checks_no_latency") begin
+            // a vote with no latency from the bench
+            start(128, 13);
+            tracking = 1'b1;
+            apply(129, 13, 4);
+            vote();
             expect_caught(checks.CHECK_SPACING);
         end else if (case_name == "checks_step") begin
             start(125, 13);

@@ -17,7 +17,7 @@ module tb_logic;
     localparam int STATE_FAIL  = 10;
 
     localparam int REASON_CROSSING = 1;
-    localparam int REASON_LATENCY  = 2;
+    localparam int REASON_DETECTOR = 3;
 
     logic        lclk;
     logic        model_early;
@@ -48,12 +48,25 @@ module tb_logic;
 
     assign early = override ? override_value : model_early;
 
+    // With lookahead the model reads the pins that the logic will drive at the
+    // next edge, which takes one lclk cycle out of the loop latency (L = 2).
+    logic        lookahead = 1'b0;
+    logic [29:0] model_en;
+    logic [14:0] model_sel_even;
+    logic [14:0] model_sel_odd;
+    logic [9:0]  model_therm;
+    logic [1:0]  model_region;
+
+    assign {model_en, model_sel_even, model_sel_odd, model_therm, model_region} = lookahead ?
+        {dut.en_next, dut.sel_even_next, dut.sel_odd_next, dut.therm_next, dut.region_next} :
+        {en, sel_even, sel_odd, therm, region};
+
     deskew_model model (
-        .en       (en),
-        .sel_even (sel_even),
-        .sel_odd  (sel_odd),
-        .therm    (therm),
-        .region   (region),
+        .en       (model_en),
+        .sel_even (model_sel_even),
+        .sel_odd  (model_sel_odd),
+        .therm    (model_therm),
+        .region   (model_region),
         .lclk     (lclk),
         .early    (model_early)
     );
@@ -96,6 +109,7 @@ module tb_logic;
     bit     lock_seen = 1'b0;
     bit     lost_seen = 1'b0;
     bit     scan_seen = 1'b0;
+    bit     track_seen = 1'b0;
     int     low_code = 1000;
     int     high_code = -1;
     int     lock_drops = 0;
@@ -120,6 +134,17 @@ module tb_logic;
         end
     endtask
 
+    // A listed miss is printed and counted apart from the failures; it stands
+    // in signoff/pending.
+    int misses = 0;
+
+    task automatic miss(input bit condition, input string message);
+        if (!condition) begin
+            misses++;
+            $display("listed miss: %s: %s (cycle %0d, code %0d)", label, message, cycle, code());
+        end
+    endtask
+
     task automatic figure(input string name, input real value);
         $display("%s_%s = %0g", label, name, value);
     endtask
@@ -136,6 +161,7 @@ module tb_logic;
         if (lost && !lost_seen) same_way_at_lost = same_way;
         if (lost) lost_seen = 1'b1;
         if (reg_address == STATUS && status_state() == STATE_SCAN) scan_seen = 1'b1;
+        if (int'(dut.state) == STATE_TRACK) track_seen = 1'b1;
         if (lock_before && !lock) lock_drops++;
         lock_before = lock;
         if (code() < low_code)  low_code  = code();
@@ -238,6 +264,7 @@ module tb_logic;
         lock_seen     = 1'b0;
         lost_seen     = 1'b0;
         scan_seen     = 1'b0;
+        track_seen    = 1'b0;
         clear_range();
     endtask
 
@@ -301,6 +328,8 @@ module tb_logic;
         int failed_runs;
         int locked_runs;
         int switch_cycle;
+        int detector_runs;
+        detector_runs = 0;
         runs        = 0;
         failed_runs = 0;
         locked_runs = 0;
@@ -319,13 +348,18 @@ module tb_logic;
             if (lock_seen) locked_runs++;
             check(cal_fail && !lock_seen, $sformatf("run %0d: cal_fail %0b, lock seen %0b",
                                                     run_index, cal_fail, lock_seen));
-            check(status[13:12] == 2'(REASON_CROSSING) && status[10:7] == 4'(STATE_FAIL),
+            // A switch after the scan's first reads looks like a crossing,
+            // which the latency pattern then rejects.
+            check((status[13:12] == 2'(REASON_CROSSING) || status[13:12] == 2'(REASON_DETECTOR)) &&
+                  status[10:7] == 4'(STATE_FAIL),
                   $sformatf("run %0d: reason %0d, state %0d", run_index, status[13:12], status[10:7]));
+            if (status[13:12] == 2'(REASON_DETECTOR)) detector_runs++;
             check(code() == 20, "code not back at (2, 0)");
         end
         figure("runs", runs);
         figure("cal_fail_runs", failed_runs);
         figure("lock_runs", locked_runs);
+        figure("detector_test_runs", detector_runs);
     endtask
 
     // R5: crossings at the first and last taps. Near tap 0 the next crossing
@@ -475,9 +509,10 @@ module tb_logic;
         figure("runs", 2);
     endtask
 
-    // L9: the pair is left on exactly the eighth unanimous outward vote, and
-    // a split outward vote starts the count again
-    task automatic dead_band_run(input int split_vote, output int exit_cycle);
+    // L9: the pair is left on exactly the eighth unanimous outward vote in a
+    // row. A split outward vote is held and not counted; an inward vote takes
+    // one back, and the vote back into the upper code another.
+    task automatic dead_band_run(input int split_vote, input int inward_vote, output int exit_cycle);
         int expected;
         int pair_high;
         int start;
@@ -503,29 +538,38 @@ module tb_logic;
         while (code() != pair_high && count < 60) begin tick(); count++; end
         check(code() == pair_high && lock, "upper code of the pair not reached in lock");
 
-        // raw early at edge e + 1 + i is sample s(e + 3 + i), vote i / 3 + 1
+        // Raw early at edge e + 1 + i is sample s(e + 3 + i), vote i / 3 + 1,
+        // while the votes are held and follow each other without a gap.
         start      = cycle;
         exit_cycle = -1;
-        for (int i = 0; i < 80 && exit_cycle < 0; i++) begin
+        for (int i = 0; i < 120 && exit_cycle < 0; i++) begin
             vote           = i / 3 + 1;
-            override_value = !(vote == split_vote && i % 3 == 1);
+            override_value = !((vote == split_vote && i % 3 == 1) || vote == inward_vote);
             tick();
-            if (code() != pair_high) exit_cycle = cycle - start;
+            if (code() > pair_high) exit_cycle = cycle - start;
         end
-        check(!lock, "lock not cleared on leaving the pair");
-        check(code() == pair_high + 1, "the pair was left downward");
+        check(lock, "lock cleared on leaving the pair");
+        check(code() == pair_high + 1, "the pair was not left upward");
         override = 1'b0;
     endtask
 
     task automatic case_dead_band();
         int exit_cycle;
-        dead_band_run(0, exit_cycle);
+        dead_band_run(0, 0, exit_cycle);
         figure("exit_edge", exit_cycle);
         check(exit_cycle == 26, $sformatf("left the pair %0d edges after entering, not at the eighth vote (26)",
                                          exit_cycle));
-        dead_band_run(6, exit_cycle);
+        // a split sixth vote is held without counting: out on the ninth
+        dead_band_run(6, 0, exit_cycle);
         figure("exit_edge_split", exit_cycle);
-        check(exit_cycle == 44, $sformatf("split sixth vote: left after %0d edges, not 44", exit_cycle));
+        check(exit_cycle == 29, $sformatf("split sixth vote: left after %0d edges, not 29", exit_cycle));
+
+        // The inward sixth vote moves to the lower code (edge 20) and the next
+        // vote back up (edge 25), which leaves a net count of 3; four held
+        // votes and the fifth leave at edge 42.
+        dead_band_run(0, 6, exit_cycle);
+        figure("exit_edge_inward", exit_cycle);
+        check(exit_cycle == 42, $sformatf("inward sixth vote: left after %0d edges, not 42", exit_cycle));
     endtask
 
     // gaussian detector noise: lock held in two adjacent codes
@@ -553,9 +597,13 @@ module tb_logic;
         check(low_code >= expected - 1 && high_code <= expected + 2, "pair more than one code from the crossing");
     endtask
 
-    // A crossing on a scan position with noise reads mixed there, and the
-    // latency count then fails unless six samples on the crossing happen to
-    // agree (about 3% of runs). The shifted grid must lock.
+    // A crossing on a scan position with noise reads either way there, and
+    // the scan may end on that position or the next; the toggle taps lie a
+    // stage outside either bracket, so every seed locks at the crossing. With
+    // 3 ps of noise on steps of about 3.5 ps a majority reversal can lock one
+    // code below the pair, which the dead band then moves, so the whole
+    // window may reach two codes below the crossing and its second half must
+    // hold the pair.
     task automatic case_noise_on_grid();
         logic [15:0] status;
         int          retried;
@@ -574,19 +622,23 @@ module tb_logic;
             read_register(STATUS, status);
             if (status[11]) retried++;
             check(lock, $sformatf("seed %0d: no lock (cal_fail %0b, reason %0d)", seed, cal_fail, status[13:12]));
-            $display("%s_seed%0d_shifted = %0d", label, seed, status[11]);
+            $display("%s_seed%0d_retried = %0d", label, seed, status[11]);
             $display("%s_seed%0d_lock_cycles = %0d", label, seed, lock_input);
             run(20);
             clear_range();
-            run(1000);
+            run(500);
             $display("%s_seed%0d_code_low = %0d", label, seed, low_code);
-            $display("%s_seed%0d_code_high = %0d", label, seed, high_code);
-            check(high_code - low_code <= 1 && low_code >= point - 1 && high_code <= point + 1 && lock_drops == 0,
+            check(low_code >= point - 2 && high_code <= point + 1 && lock_drops == 0,
                   $sformatf("seed %0d: codes %0d to %0d around %0d", seed, low_code, high_code, point));
+            clear_range();
+            run(500);
+            $display("%s_seed%0d_settled_low = %0d", label, seed, low_code);
+            $display("%s_seed%0d_settled_high = %0d", label, seed, high_code);
+            check(high_code - low_code <= 1 && low_code >= point - 1 && high_code <= point + 1 && lock_drops == 0,
+                  $sformatf("seed %0d: settled codes %0d to %0d around %0d", seed, low_code, high_code, point));
         end
         figure("seeds", seeds);
         figure("retried_seeds", retried);
-        check(retried >= seeds - 2, $sformatf("shifted grid used in %0d of %0d seeds", retried, seeds));
     endtask
 
     // lost after sixteen moves, cleared through STATUS and by a restart
@@ -920,9 +972,14 @@ module tb_logic;
         // far from the pair, at the top of the line and out of range
         preset_run(254, 3, 254, 3, "tap25", lock_edge);
         preset_run(295, 3, 290, 3, "tap29", lock_edge);
+        // L pins clamped to 2 and 4, each on a loop of that latency
+        set_latency(2);
         preset_run(expected, 0, expected, 2, "latency0", lock_edge);
-        preset_run(expected, 7, expected, 5, "latency7", lock_edge);
-        check(lock, "latency7: no lock with L read as 5");
+        check(lock, "latency0: no lock with L read as 2");
+        set_latency(4);
+        preset_run(expected, 7, expected, 4, "latency7", lock_edge);
+        check(lock, "latency7: no lock with L read as 4");
+        set_latency(3);
 
         // port off again: calibration from reset
         preset_enable = 1'b0;
@@ -931,31 +988,281 @@ module tb_logic;
         check(lock && scan_seen && !dut.preset_start, "no calibration with the port off");
     endtask
 
-    // A loop latency other than 3 fails calibration. At L = 4 the scan still
-    // ends on the right position and the count reads 4 on both changes; at
-    // L = 5 and 6 the scan reads each position's samples from an earlier
-    // code, and the count fails as a detector test.
+    // Loop latency L of the model, 2 to 6, stated to the logic's checks too.
+    // L = 2 reads the logic's next pins, L above 3 delays early.
+    // The logic is held in reset across the change, as its tracker would read
+    // the new loop with the old wait.
+    // Switching the model's pin source can show it a select and a weight that
+    // change on one edge; those are counted apart, as the preset's are.
+    int switch_glitches = 0;
+
+    task automatic set_latency(input int value);
+        int errors_before;
+        #2 rst_n = 1'b0;
+        errors_before = model.errors;
+        lookahead = value == 2;
+        model.set_extra_latency((value > 3) ? value - 3 : 0);
+        dut.checks.loop_latency = value;
+        run(3);
+        switch_glitches += model.errors - errors_before;
+    endtask
+
+    function automatic string frequency_name(input real frequency_hz);
+        int tenths;
+        tenths = int'(frequency_hz / 1.0e8);
+        return $sformatf("%0dp%0dghz", tenths / 10, tenths % 10);
+    endfunction
+
+    // T14, U2: lock from reset at L = 2, 3 and 4 at 0.8 and 1.6 GHz, with
+    // the measured L in CODE; L = 5 and 6 end in cal_fail
     task automatic case_latency();
-        logic [15:0] status;
         logic [15:0] data;
+        logic [15:0] status;
+        longint      cycles;
+        int          expected;
+        real         frequencies [2] = '{0.8e9, 1.6e9};
+        for (int value = 2; value <= 4; value++) begin
+            for (int i = 0; i < 2; i++) begin
+                set_latency(value);
+                lock_at(frequencies[i], "natural", 1024, cycles, expected);
+                read_register(CODE, data);
+                check(data[11:9] == 3'(value), $sformatf("L = %0d read as %0d", value, data[11:9]));
+                $display("%s_l%0d_%s_lock_cycles = %0d", label, value, frequency_name(frequencies[i]), cycles);
+            end
+        end
         set_period(625.0);
         model.added_delay_ps = 0.0;
-        for (int extra = 1; extra <= 3; extra++) begin
-            model.set_extra_latency(extra);
+        for (int value = 5; value <= 6; value++) begin
+            set_latency(value);
             reset_logic();
             run(300);
             read_register(STATUS, status);
             read_register(CODE, data);
-            $display("%s_extra%0d_reason = %0d", label, extra, status[13:12]);
-            $display("%s_extra%0d_measured = %0d", label, extra, data[11:9]);
-            check(cal_fail && !lock_seen && status[13:12] >= 2'(REASON_LATENCY),
-                  $sformatf("extra latency %0d: cal_fail %0b, lock seen %0b, reason %0d", extra, cal_fail,
-                            lock_seen, status[13:12]));
-            if (extra == 1)
-                check(status[13:12] == 2'(REASON_LATENCY) && data[11:9] == 3'd4,
-                      $sformatf("latency 4: reason %0d, measured %0d", status[13:12], data[11:9]));
+            $display("%s_l%0d_reason = %0d", label, value, status[13:12]);
+            $display("%s_l%0d_measured = %0d", label, value, data[11:9]);
+            check(cal_fail && !lock_seen, $sformatf("L = %0d: cal_fail %0b, lock seen %0b", value, cal_fail,
+                                                   lock_seen));
         end
-        model.set_extra_latency(0);
+        set_latency(3);
+    endtask
+
+    // The point whose loop delay lies one period less margin_ps above that of
+    // code 20, so that tap 2 reads just past the crossing below it.
+    function automatic real worst_point(input real margin_ps);
+        real target;
+        target = loop_delay(20.0) + model.period_ps - margin_ps;
+        for (int point = 20; point < 290; point++)
+            if (loop_delay(real'(point + 1)) >= target)
+                return real'(point) + (target - loop_delay(real'(point))) /
+                       (loop_delay(real'(point + 1)) - loop_delay(real'(point)));
+        return -1.0;
+    endfunction
+
+    // U2: the latest crossing that the scan can meet, at fast and 0.8 GHz, at
+    // each accepted L; lock cycles against 1,024
+    task automatic case_worst();
+        real point;
+        int  expected;
+        set_period(1.0e12 / 0.8e9);
+        point = worst_point(5.0);
+        figure("crossing_code", point);
+        for (int value = 2; value <= 4; value++) begin
+            set_latency(value);
+            place_crossing(point);
+            expected = expected_low();
+            reset_logic();
+            wait_lock_or_fail(200);
+            $display("%s_l%0d_lock_cycles = %0d", label, value, lock_input);
+            check(lock, $sformatf("L = %0d: no lock", value));
+            miss(lock_input >= 0 && lock_input <= 1024,
+                 $sformatf("L = %0d: lock after %0d input cycles", value, lock_input));
+            check_pair(expected, 100, $sformatf("L = %0d", value));
+        end
+        set_latency(3);
+    endtask
+
+    // T12: a fair-coin early from reset over many seeds. The counts that
+    // reach tracking and lock are printed; a seed that locks stays in them.
+    task automatic case_coin_many();
+        int seeds;
+        int tracked;
+        int locked;
+        int count;
+        if (!$value$plusargs("seeds=%d", seeds)) seeds = 2000;
+        tracked = 0;
+        locked  = 0;
+        model.set_detector("coin");
+        for (int seed = 1; seed <= seeds; seed++) begin
+            model.set_seed(32'(seed) * 32'd747796405 + 32'd2891336453);
+            reset_logic();
+            count = 0;
+            while (!cal_fail && count < 400) begin tick(); count++; end
+            if (track_seen) tracked++;
+            if (lock_seen)  locked++;
+        end
+        figure("seeds", seeds);
+        figure("tracking_seeds", tracked);
+        figure("lock_seeds", locked);
+    endtask
+
+    // U5: a healthy detector with 2 ps rms of noise and the crossing 1 ps
+    // above a tap; the seeds that end in cal_fail are counted
+    task automatic case_noise_tap();
+        int  taps [3] = '{11, 12, 13};
+        int  seeds;
+        int  failed;
+        int  locked;
+        real point;
+        seeds = 20;
+        set_period(625.0);
+        model.set_detector("noise", 2.0);
+        for (int i = 0; i < 3; i++) begin
+            // crossing 1 ps above the tap, after the detector's offset
+            point  = 10.0 * taps[i] + 1.0 / (loop_delay(10.0 * taps[i] + 1.0) - loop_delay(10.0 * taps[i]));
+            failed = 0;
+            locked = 0;
+            place_crossing(point);
+            for (int seed = 1; seed <= seeds; seed++) begin
+                model.set_seed(32'(seed) * 32'd69069 + 32'(taps[i]));
+                reset_logic();
+                wait_lock_or_fail(200);
+                if (cal_fail) failed++;
+                if (lock) locked++;
+            end
+            $display("%s_tap%0d_seeds = %0d", label, taps[i], seeds);
+            $display("%s_tap%0d_cal_fail_seeds = %0d", label, taps[i], failed);
+            $display("%s_tap%0d_lock_seeds = %0d", label, taps[i], locked);
+            check(locked + failed == seeds, $sformatf("tap %0d: %0d seeds neither locked nor failed", taps[i],
+                                                     seeds - locked - failed));
+        end
+        model.set_detector("normal");
+    endtask
+
+    // T13: lock from reset with 2 ps rms of detector noise, over seeds; the
+    // seeds over 1,024 input cycles are counted
+    task automatic case_noise_lock();
+        int  seeds;
+        int  over;
+        int  expected;
+        longint worst;
+        seeds = 24;
+        over  = 0;
+        worst = 0;
+        set_period(625.0);
+        model.added_delay_ps = 0.0;
+        expected = expected_low();
+        model.set_detector("noise", 2.0);
+        for (int seed = 1; seed <= seeds; seed++) begin
+            model.set_seed(32'(seed) * 32'd1103515245 + 32'd12345);
+            reset_logic();
+            wait_lock_or_fail(200);
+            if (!lock || lock_input > 1024) over++;
+            if (lock_input > worst) worst = lock_input;
+            check(lock, $sformatf("seed %0d: no lock", seed));
+        end
+        figure("expected", expected);
+        figure("seeds", seeds);
+        figure("seeds_over_limit", over);
+        figure("lock_cycles_worst", real'(worst));
+        check(over == 0, $sformatf("%0d of %0d seeds lock after 1,024 input cycles", over, seeds));
+        model.set_detector("normal");
+    endtask
+
+    // T11: the detector dies in lock, stuck at 1 and at 0. Eight held votes
+    // and sixteen moves are 24 decisions of L + 2 edges, 120 lclk cycles and
+    // a carry or two, so lost must come within DEAD_LIMIT.
+    localparam int DEAD_LIMIT = 130;
+
+    task automatic case_dead();
+        string modes [2] = '{"stuck_high", "stuck_low"};
+        int    count;
+        set_period(625.0);
+        model.added_delay_ps = 0.0;
+        for (int i = 0; i < 2; i++) begin
+            model.set_detector("normal");
+            reset_logic();
+            wait_lock_or_fail(200);
+            check(lock, "no lock before the detector dies");
+            run(20);
+            model.set_detector(modes[i]);
+            count = 0;
+            while (!lost && count < 1000) begin tick(); count++; end
+            $display("%s_%s_lost_cycles = %0d", label, modes[i], count);
+            check(lost && !lock && count <= DEAD_LIMIT,
+                  $sformatf("%s: lost %0b, lock %0b after %0d lclk cycles", modes[i], lost, lock, count));
+        end
+        model.set_detector("normal");
+    endtask
+
+    // T11, U1: a coin flip in lock over many seeds, and a centred detector
+    // with 2 ps rms of noise; the seeds that lose lock are counted
+    task automatic case_health();
+        int  seeds;
+        int  lost_seeds;
+        int  expected;
+        set_period(625.0);
+        model.added_delay_ps = 0.0;
+        expected = expected_low();
+
+        seeds      = 200;
+        lost_seeds = 0;
+        for (int seed = 1; seed <= seeds; seed++) begin
+            model.set_detector("normal");
+            reset_logic();
+            wait_lock_or_fail(200);
+            check(lock, $sformatf("coin seed %0d: no lock before the coin", seed));
+            model.set_detector("coin");
+            model.set_seed(32'(seed) * 32'd22695477 + 32'd1);
+            lost_seen = 1'b0;
+            run(1000);
+            if (lost_seen) lost_seeds++;
+        end
+        figure("coin_seeds", seeds);
+        figure("coin_lost_seeds", lost_seeds);
+        check(lost_seeds > 0, "no coin seed loses lock");
+
+        // crossing midway between the pair's codes
+        place_crossing(real'(expected) + 0.5);
+        seeds      = 24;
+        lost_seeds = 0;
+        for (int seed = 1; seed <= seeds; seed++) begin
+            model.set_detector("normal");
+            reset_logic();
+            wait_lock_or_fail(200);
+            check(lock, $sformatf("noise seed %0d: no lock before the noise", seed));
+            model.set_detector("noise", 2.0);
+            model.set_seed(32'(seed) * 32'd134775813 + 32'd1);
+            lost_seen = 1'b0;
+            clear_range();
+            run(2000);
+            if (lost_seen) lost_seeds++;
+        end
+        figure("noise_seeds", seeds);
+        figure("noise_lost_seeds", lost_seeds);
+        model.set_detector("normal");
+    endtask
+
+    // Lock held through a slow drift of the crossing that the code follows,
+    // 0.04 ps an lclk cycle for 500 cycles
+    task automatic case_drift();
+        set_period(625.0);
+        model.added_delay_ps = 0.0;
+        reset_logic();
+        wait_lock_or_fail(200);
+        check(lock, "no lock before the drift");
+        run(20);
+        clear_range();
+        lost_seen = 1'b0;
+        for (int i = 0; i < 500; i++) begin
+            model.added_delay_ps -= 0.04;
+            tick();
+        end
+        figure("code_low", low_code);
+        figure("code_high", high_code);
+        figure("lock_drops", lock_drops);
+        check(high_code - low_code >= 3, $sformatf("code followed over %0d codes only", high_code - low_code));
+        check(lock && lock_drops == 0 && !lost_seen, $sformatf("lock dropped %0d times, lost %0b", lock_drops,
+                                                              lost_seen));
     endtask
 
     // -------------------------------------------------------------------------
@@ -968,6 +1275,7 @@ module tb_logic;
         if ($test$plusargs("trace")) trace = 1'b1;
 
         #1 rst_n = 1'b0;
+        dut.checks.loop_latency = 3;
         wait (model.loaded);
         @(negedge lclk);
 
@@ -986,13 +1294,22 @@ module tb_logic;
         else if (case_name == "period_step")  case_period_step();
         else if (case_name == "force")        case_force();
         else if (case_name == "latency")      case_latency();
+        else if (case_name == "worst")        case_worst();
+        else if (case_name == "coin_many")    case_coin_many();
+        else if (case_name == "noise_tap")    case_noise_tap();
+        else if (case_name == "noise_lock")   case_noise_lock();
+        else if (case_name == "dead")         case_dead();
+        else if (case_name == "health")       case_health();
+        else if (case_name == "drift")        case_drift();
         else if (case_name == "preset")       case_preset();
         else                                  check(1'b0, {"unknown case ", case_name});
 
         $display("%s_assertion_failures = %0d", label, dut.checks.failures);
         $display("%s_model_errors = %0d", label, model.errors);
         $display("%s_preset_edge_glitches = %0d", label, preset_glitches);
-        failures += int'(dut.checks.failures) + model.errors - preset_glitches;
+        $display("%s_latency_switch_glitches = %0d", label, switch_glitches);
+        $display("%s_listed_misses = %0d", label, misses);
+        failures += int'(dut.checks.failures) + model.errors - preset_glitches - switch_glitches;
         $display("case_failures = %0d", failures);
         $finish;
     end

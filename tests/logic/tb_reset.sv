@@ -60,6 +60,8 @@ module tb_reset;
 
     // a detector that crosses between codes 110 and 111, read half a cycle
     // after each edge for a loop latency of three edges
+    initial dut.checks.loop_latency = 3;
+
     always @(negedge lclk) begin
         seed  = seed ^ (seed << 13);
         seed  = seed ^ (seed >> 17);

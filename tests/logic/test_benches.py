@@ -26,6 +26,8 @@ sweep_expected_0p8ghz = 135
 check failed: sweep: 1.60 GHz: no lock (cycle 12, code 20)
 - tests/logic/tb_logic.sv:820: Verilog $finish
 sweep_assertion_failures = 0
+listed miss: sweep: L = 4: lock after 1063 input cycles (cycle 67, code 259)
+sweep_listed_misses = 1
 case_failures = 2
 - S i m u l a t i o n   R e p o r t: Verilator 5.046 2026-02-28
 """
@@ -40,7 +42,20 @@ def test_case_figures_and_failures():
     assert figures["sweep_lock_cycles_0p8ghz"] == 728
     assert figures["sweep_expected_0p8ghz"] == 135
     assert failures == 2
-    assert notes == ["check failed: sweep: 1.60 GHz: no lock (cycle 12, code 20)"]
+    assert notes[0] == "check failed: sweep: 1.60 GHz: no lock (cycle 12, code 20)"
+
+
+def test_listed_miss_is_a_note_and_a_figure():
+    figures, failures, notes = logic.parse_case(CASE, "sweep")
+    assert figures["sweep_listed_misses"] == 1
+    assert notes[-1].startswith("listed miss: sweep: L = 4")
+    assert failures == 2
+
+
+def test_case_without_its_listed_misses_fails():
+    text = CASE.replace("sweep_listed_misses = 1\n", "")
+    with pytest.raises(logic.BenchError, match="listed_misses"):
+        logic.parse_case(text, "sweep")
 
 
 def test_case_without_its_failure_count_fails():
