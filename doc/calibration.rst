@@ -1,15 +1,18 @@
 .. ===========================================================================
-.. calibration.rst            start-up, scan, latency count and fine search
+.. calibration.rst            start-up, scan, latency pattern and fine search
 .. ===========================================================================
 
 Calibration from reset
 ======================
 
 The logic finds the lock code by itself after reset. It scans the coarse line
-upward from tap 2 until the detector turns from early to late, checks the loop
-latency on two known code changes around that crossing, finds the stage and
-the fine code inside it, and hands over to tracking. The whole sequence runs
-on lclk (input / 16) and takes at most 55 lclk cycles at the worst crossing.
+upward from tap 2 until the detector turns from early to late, measures the
+loop latency L with a fixed pattern of code changes on two taps outside the
+crossing, finds the stage and the fine code inside it on that L, and hands
+over to tracking, which waits L edges after each shift. Everything runs on
+lclk (input / 16). The figures below come from the logic bench
+(``benches/logic.py``, Verilator, the real logic around the real-number model
+with the committed parameter sets, schematic block benches).
 
 1. Moves of the weight
 ----------------------
@@ -20,7 +23,7 @@ carries the whole weight. Moving the weight from one mux to the other is a
 weight edge, and re-pointing a mux is a select edge. A mux is only re-pointed
 on an edge where its weight is zero before and after, so the weight reaches
 another position in two edges (select the idle mux, then move the weight),
-and only a tap of the other parity: moves of one or three taps.
+and only a tap of the other parity.
 
 The tails are on up to two taps beyond the highest selected tap, so a tail
 turns on with the select edge, one lclk cycle before its tap gets weight. The
@@ -32,18 +35,21 @@ region pins follow the tap that carries the weight, exactly as for code
 
 A code applied at lclk edge e is seen in the synchronised early sample used
 at edge e + L. The code register, the two synchroniser flops and an analog
-path that settles within one lclk cycle give L = 3, and the scan, the stage
-search and the fine search are pipelined on that value. The latency count
-measures L on a downward and an upward change and must find 3 on both,
-otherwise calibration fails its own test. Tracking waits by the measured
-count.
+path that settles within one lclk cycle give L = 3. A loop one lclk cycle
+slower gives L = 4. The logic accepts L from 2 to 4 and measures it before
+it reads any sample that depends on it.
+
+The scan runs before L is known. It moves one position every two edges and
+reads each position once, four edges after its weight edge, which belongs to
+that position for L of 3 and 4. At L = 2 the same read belongs to the next
+position, so the scan names the crossing one position low, and the latency
+pattern corrects it (section 3).
 
 3. Sequence
 -----------
 
-The table below gives the phases in order, with the edges of the worst
-crossing (fast corner, 0.8 GHz, stage 26), counted from the first lclk edge
-after the reset synchroniser releases.
+The table below gives the phases in order, in edges counted from the first
+lclk edge after the reset synchroniser releases (step 1).
 
 .. list-table::
    :header-rows: 1
@@ -51,83 +57,197 @@ after the reset synchroniser releases.
 
    * - Phase
      - Action
-     - Worst edges
+     - Edges
    * - Reset
      - Code (2, 0): even mux on tap 2 with the whole weight, odd mux idle on
        tap 3, tails on up to tap 5. fb runs at tap 2's delay through reset,
        so the first samples after release already belong to tap 2.
      - 0
    * - Scan
-     - Positions 2, 5, 8, ... 29, one move every two edges, samples read
-       three edges after the position's edge, two samples a position (one
-       for tap 2). A position is class 1 when both samples are 1. The first
-       position that is not class 1 after a class-1 position is p_x, the
-       last class-1 position is p_low = p_x - 3. A position on the crossing
-       reads mixed and ends the scan, because the crossing then lies within
-       noise of it. No end by tap 29 is cal_fail.
-     - 1 to 19
-   * - Latency count, down
-     - Weight back to p_x for two edges, then to p_low (edge c). s(c + 1)
-       and s(c + 2) must read 0 and s(c + 3) to s(c + 6) must read 1.
-     - c = 21, checked at 27
-   * - Latency count, up
-     - Weight from p_low back to p_x at c + 4. s(c + 5) and s(c + 6) must
-       read 1 and s(c + 7) to s(c + 10) must read 0.
-     - 25, checked at 31
-   * - Stage search
-     - Positions p_x - 1 (weight at c + 8) and p_x - 2 (weight at c + 10),
-       two samples each. k is the highest of p_low, p_x - 2 and p_x - 1
-       that is class 1, and the crossing lies in the stage (k, k + 1).
-     - to c + 14
-   * - Fine search
-     - Inside the stage (k, k + 1), fine codes in steps of two, one weight
-       edge a cycle, pipelined on L. The first code that changes class gives
-       the crossing between c_a and c_a + 2, and the code is set to c_a + 1.
-     - to c + 21
+     - Positions 2 + 3j (j = 0 to 9, up to tap 29), each selected at step
+       2j - 1, weighted at 2j and read at 2j + 4, and tap 2 read at steps 3
+       and 4. The first position read late after one read early is p_x. No
+       such position by tap 29 is cal_fail (reason 1). The edge that reads
+       p_x is step 0 of the phases below.
+     - 2j + 4
+   * - Latency pattern
+     - The crossing lies above base = p_x - 3 (25 at most), within three
+       stages. The weight alternates between the toggle taps base - 1 (early)
+       and base + 4 (late), one on each mux and a stage outside the bracket,
+       one code an edge for fourteen edges: lo lo hi hi lo hi lo lo hi hi hi
+       lo lo lo. The eight changes are four upward and four downward. The
+       fourteen samples that end at edge 14 + L' are compared with the
+       pattern for L' = 1 to 5, and the first match gives L.
+     - 14 + L
+   * - Stage probes
+     - Before L is known, the inner taps base + 2 and base + 1 get the whole
+       weight in turn (steps 15 and 17), and the stage between them is swept
+       upward from step 18, one fine code an edge. Each read is taken at its
+       step + L once L is known.
+     - 17 + L
+   * - Fine sweep
+     - A probe read that puts the crossing in the stage above (base + 2 read
+       early) or below (base + 1 read late) moves the weight there in two
+       edges and sweeps that stage, upward or downward. The first read on the
+       far side ends the sweep, and tracking starts from that code.
+     - 27 + 2L at most
    * - Tracking
      - Decisions on the majority of samples at L, L + 1 and L + 2 after each
-       shift. Lock is asserted on a reversal of two consecutive unanimous
-       decisions, so the code has visited exactly two adjacent codes.
-     - lock at c + 31 = 52
+       shift. Lock is asserted on a reversal of two majority decisions, so
+       the code has visited two adjacent codes.
+     - two decisions, 2L + 4
 
-With the first lclk edge up to one cycle after reset and the two-flop reset
-synchroniser, lock comes at most 55 lclk cycles (880 input cycles) after
-reset at the worst crossing. At 1.6 GHz the scan ends by edge 11 and lock
-comes within about 48 lclk cycles (768 input cycles).
+The pattern at L = 2 works on the bracket one position above the one it
+toggled around. When its upper toggle tap read late, the crossing lies in the
+stage just above p_x and that stage is swept. When the upper tap read early
+in every one of its samples, the pattern is run once more on the taps one
+scan position higher (p_x - 1 and p_x + 4) for eight edges, and only L = 2 is
+accepted there.
 
-4. Failures and retry
----------------------
+4. Lock time
+------------
 
-A failed latency count usually means that p_low or p_x sits within the
-detector's noise of the crossing. The logic then scans once more on a grid
-moved up one tap (positions 3, 6, ... 27), which keeps every position at
-least one tap from that crossing. A second failure, a scan with no crossing,
-or a count other than 3 sets cal_fail. The code then returns to (2, 0) and
-the logic waits for reset or a write of CONTROL.
+Lock from reset is limited to 1,024 input cycles, 64 lclk cycles. The table
+below gives the lock time of the logic bench's cases, in input cycles from
+the release of rst_n, at the natural crossing of each corner's parameters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 28
+
+   * - Case
+     - tt
+     - slow
+     - fast
+     - Run
+   * - 1.6 GHz, L = 3
+     - 727
+     - 758
+     - 854
+     - ``t14_latency_*``
+   * - 0.8 GHz, L = 3
+     - 727
+     - 759
+     - 855
+     - ``t14_latency_*``
+   * - 1.6 GHz, L = 2
+     - 871
+     - 902
+     - 998
+     - ``t14_latency_*``
+   * - 1.6 GHz, L = 4
+     - 775
+     - 806
+     - 902
+     - ``t14_latency_*``
+   * - 2 ps rms of detector noise, worst of 24 seeds, L = 3
+     - 823
+     - 758
+     - 950
+     - ``t13_noise_*``
+
+At typical the sweep from 0.8 to 1.6 GHz in steps of 0.1 GHz locks within 935
+input cycles (1.5 GHz, ``sweep``). The worst crossing that the scan can meet
+is the one just under d(tap 2) + T, with the crossing below it just under tap
+2. At the fast corner and 0.8 GHz it lies at code 258 and locks in 1,111, 999
+and 1,063 input cycles at L = 2, 3 and 4 (``u2_worst``). The runs at L = 2
+and 4 miss 1,024 and stand as listed misses in ``signoff/pending``. Each
+sample of the latency pattern costs one lclk cycle of lock time, and the
+pattern's length is set by the random-early rate of section 6
+(``doc/notes/latency_pattern_length.rst``).
 
 5. Tracking, lock and loss of lock
 ----------------------------------
 
-In lock the code alternates between the two codes of the last reversal and
-leaves them only after eight unanimous outward votes in a row. Leaving the
-pair clears lock, which is asserted again on the next reversal of two
-unanimous decisions. lost is set when sixteen moves in a row go the same way
-(votes held by the dead band are not moves), clears lock too, and stays set
-until it is cleared through STATUS or calibration restarts.
+In lock the code alternates between the two codes of the last reversal. It
+leaves them on a net count of eight unanimous outward votes, each inward vote
+taking one back and a split outward vote leaving the count as it is. A code
+on the detector's threshold splits its samples, and with majority votes
+counted it would leave the pair once in 256 visits. After leaving, the code
+moves on every decision until the next reversal makes a new pair, and lock
+stays asserted, so a slow drift of temperature or supply moves the pair one
+code at a time under lock (case ``drift``, 0.04 ps an lclk cycle for 500
+cycles, five codes, no drop of lock).
+
+lost is set when sixteen moves in a row go the same way. Votes held by the
+dead band are not moves, so a period step of 50 / N ps (eight held votes and
+nine to fourteen moves) never sets it. lost clears lock, stays set until it
+is cleared through STATUS or calibration restarts, and tracking goes on.
+
+Lock also checks the detector. Over each window of 32 decisions in lock the
+logic counts, at each code of the pair, the decisions taken there that point
+away from the other code. lost is set and lock cleared when both counts reach
+7. A working detector puts outward decisions on one code at most, because a
+crossing sits nearer one code of the pair or between them, and a step puts
+them all on the code it pushes against. A dead detector puts them on both.
+The table below gives the rate at which a window trips, from the binomial
+tail of 7 or more in 16 decisions at each code, with a majority of three
+samples wrong with probability q.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Detector
+     - q
+     - Per code
+     - Window
+   * - Fair coin
+     - 0.5
+     - 0.77
+     - 0.60
+   * - 2 ps rms, centred on a 4.6 ps step (tt)
+     - 0.043
+     - 2.2e-6
+     - 4.9e-12
+   * - 2 ps rms, centred on a 3.7 ps step (fast, mean step)
+     - 0.083
+     - 1.6e-4
+     - 2.6e-8
+   * - 2 ps rms, centred on a 2.2 ps step (fast, smallest step)
+     - 0.205
+     - 0.030
+     - 9.1e-4
+
+A limit of 6 would trip the smallest fast step's window in 0.8% of windows,
+about one in 800 decisions, so 7 is used. In the logic bench a coin flip in
+lock loses lock within 1,000 lclk cycles in 190 of 200 seeds, and a centred
+detector with 2 ps rms of noise keeps it for 2,000 lclk cycles in 24 of 24
+seeds, at the tt and fast parameters (``t11_health_*``). A detector stuck at
+1 or at 0 in lock sets lost after 96 and 103 lclk cycles (``t11_dead``): eight
+held votes and sixteen moves.
 
 When a tracking move would leave the line (below code 0 or above tap 29),
 the logic clears lock, counts a wrap and restarts the scan through the reset
-code (2, 0), held for four cycles so that the samples belong to it again.
+code (2, 0), held for three cycles so that the samples belong to it again.
 lost keeps its value.
 
 6. Dead or random detector
 --------------------------
 
 With early stuck at 0 or 1 the scan finds no crossing and ends in cal_fail.
-With early a fair coin the two latency checks pass with probability 2^-10,
-and lock then needs two unanimous opposite decisions (1/32), about 3e-5 for
-each of the two scans. The logic bench runs at least twenty seeds of a
-random early, and every one must end in cal_fail with lock never asserted.
+A detector that turns from 1 to 0 during the scan shows a crossing, which the
+latency pattern then rejects (``r4_stuck``). With early a fair coin, each of
+the three accepted hypotheses matches the fourteen samples with probability
+2^-14, and the retry is only taken when all six upper-tap samples read early
+(2^-6) and then matches eight samples at L = 2 only, so about 3 x 2^-14 =
+1.8e-4 of resets reach tracking, and most of those lock within two decisions.
+In the logic bench 0 of 2,000 seeds reached tracking (``t12_coin``), and a
+development run of the same case over 20,000 seeds had 6 reach tracking and
+lock (3.0e-4). A coin that locks is then caught by the window count of
+section 5.
+
+A healthy detector with 2 ps rms of noise and its crossing 1 ps above a tap
+must still calibrate, because the toggle taps lie a stage outside the
+bracket. With the crossing 1 ps above taps 11 (a scan position), 12 and 13,
+60 of 60 seeds lock and none ends in cal_fail (``u5_noise_tap``).
+
+A failed pattern with no retry due, or a failed retry, sets cal_fail with
+reason 3 (detector failed its own test). A match at L' = 1 or 5 sets cal_fail
+with reason 2 (latency outside 2 to 4). In both cases the code returns to
+(2, 0) and the logic waits for reset or a write of CONTROL. A loop with
+L = 5 or 6 ends in cal_fail (``t14_latency_*``); its scan reads each
+position one edge late, so the pattern mostly fails as a detector test.
 
 7. Preset start
 ---------------
@@ -135,7 +255,7 @@ random early, and every one must end in cal_fail with lock never asserted.
 With ``preset_enable`` high at the release of reset, the sequence above is
 skipped. On the first edge after the reset synchroniser (the third after
 rst_n) the code, the idle mux's tap, the tails and the region take the
-preset code in one edge, L takes the preset latency clamped to 2 to 5, and
+preset code in one edge, L takes the preset latency clamped to 2 to 4, and
 tracking starts. The first decision reads its samples L, L + 1 and L + 2
 edges later, so no sample of the reset code is read. From a code in the lock
 pair lock comes on the second decision, at edge 13 with L = 3. STATUS bit 14

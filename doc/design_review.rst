@@ -13,7 +13,7 @@ only. The first review gave findings R1 to R11 and the second gave cases S1
 to S5. Case S6 was found while the loop was built. Each row below gives the
 failing case, its severity, the fix taken (or the reason for none) and the
 test or run that covers it. A cover marked *pending* does not exist yet and
-stands in ``signoff/pending``. Sections 2 to 6 hold the later reviews.
+stands in ``signoff/pending``. Sections 2 to 7 hold the later reviews.
 
 .. list-table::
    :header-rows: 1
@@ -109,10 +109,10 @@ stands in ``signoff/pending``. Sections 2 to 6 hold the later reviews.
      - At the slow corner the latency count reads the next half-cycle and
        gives L = 1, so start-up ends in cal_fail.
      - high
-     - The latency count reads four samples after the two old ones on each
-       change and accepts L = 3 only (section 3, C1); the scan moves three
-       taps a position and stays within T/2 of the crossing for every sample
-       it reads (``doc/calibration.rst``).
+     - The scan moves three taps a position and stays within T/2 of the
+       crossing for every sample it reads. The latency count of that time
+       accepted L = 3 only (section 3, C1); the latency pattern that
+       replaced it measures L from 2 to 4 (section 7, T14).
      - Logic-bench cases at the slow corner at 1.6 GHz and at typical at
        1.45 GHz, and the sweep from 0.8 to 1.6 GHz. Existing.
    * - S2
@@ -239,9 +239,10 @@ gives each finding with its fix and cover, in the same form as section 1.
      - With the outward limit cut from eight votes to four, every logic case
        still passed.
      - medium
-     - A case whose exit falls on exactly the eighth unanimous outward vote,
-       and one in which a split vote restarts the count.
-     - Logic bench. Existing.
+     - A case whose exit falls on exactly the eighth unanimous outward vote.
+       Since the net count (section 7, T13), a split sixth vote delays the
+       exit by one vote and an inward sixth vote takes two back.
+     - Logic bench ``l9_dead_band`` (edges 26, 29 and 42). Existing.
    * - L10
      - The c2c runs on half its current at slow and cold, and the pass
        switches' wells sit on the 1.2 V rail.
@@ -269,14 +270,16 @@ gives each finding with its fix and cover, in the same form as section 1.
      - A dead detector passes calibration and locks in about a third of
        runs.
      - high
-     - The latency count checks the detector on a downward and an upward
-       change with unanimous runs, else cal_fail.
-     - Logic bench, random early over twenty seeds. Existing.
+     - The detector is tested on known code changes during calibration,
+       else cal_fail; now the latency pattern of section 7, T12.
+     - Logic bench, random early over 24 seeds (``r6_coin``) and over 2,000
+       (``t12_coin``). Existing.
    * - P4
      - The lock-time budget missed 64 lclk cycles at its own worst case.
      - medium
      - Pipelined scan of three-tap moves, every select and weight edge
-       counted (55 cycles at the worst crossing).
+       counted. With the latency pattern of section 7 the worst crossing
+       misses at L = 2 and 4 (U2).
      - Logic bench at the worst crossing with its lock cycles printed, and
        the model bench at 0.8 GHz at every corner. Existing.
    * - P5
@@ -621,3 +624,170 @@ and 120 minutes. None of the plan's options has been built or run.
      - Notes "The settling run stops at 6.2 ps steps" and "Loop run
        stopped at a 6.2 ps step". The missing CPU time stands in
        ``signoff/pending`` (``line_cpu``).
+
+7. Review of the second landing and of the plan revised after it
+----------------------------------------------------------------
+
+The calibrated loop was reviewed once it landed, by a clean-clone CI run,
+by reading the netlists, logic, model and benches, and by runs of the logic
+and model around the real RTL at the three corners (findings T1 to T16). The
+revised plan was then read by one fresh reviewer with only the specification
+and the plan, by arithmetic (U1 to U5). The table below gives each finding
+with its fix and cover. A cover marked *pending* stands in
+``signoff/pending`` under the key it names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - T1
+     - The region decode switches a stage late and adds its whole load at
+       the carry into (22, 0), 1.85 to 2.18 times the stage mean.
+     - high
+     - Region from the gap stage, load split over ten segments, thresholds
+       from the line's stage table.
+     - Pending (``review_L1_S4``, ``deskew:spec:fine_uniform``).
+   * - T2
+     - The detector's aperture offset moves 12 ps over temperature and its
+       dummy's collector loads differ.
+     - medium
+     - Temperature sweep, matched dummy loads.
+     - Pending (``pd_offset_slow``).
+   * - T3
+     - Mux and interpolator are not ready to draw: 3% summing-node margin
+       at slow and flat wire loads.
+     - medium
+     - 15% margin and floorplan wire loads before the first shape.
+     - Pending (``review_L7``).
+   * - T4
+     - Base-collector junctions forward by up to 0.59 V by construction.
+     - medium
+     - Common-mode drops or lower loads, 0.4 V for switching pairs.
+     - Pending (``pin_driver_vbc``, ``review_L6``).
+   * - T5
+     - The slow corner sits within 1 to 3% of its swing floors.
+     - medium
+     - More bias-loop gain and 10 to 15% margin at slow.
+     - Pending (``review_T5``).
+   * - T6
+     - Block-bench results are cached and shared between benches.
+     - high
+     - No cache, each bench runs its own block benches.
+     - Pending (``review_T6``).
+   * - T7
+     - Four goals gate CI on the CPU time of the loop bench's runs, which
+       moves 1.2 to 1.7 times with the machine's load, and a met goal left
+       on the pending list fails signoff.
+     - high
+     - The goals and their pending rows are removed. CPU time stays
+       printed by every run and is kept in ``doc/cpu_time.rst``.
+     - ``signoff/deskew.toml`` holds no CPU goal. Existing.
+   * - T8
+     - The model bench printed its failed checks and exited 0, so a lock in
+       a wrong pair within 1,024 cycles passed lock_time.
+     - medium
+     - The bench exits 1 on any failed check or run without lock.
+     - ``tests/test_model_bench.py`` (a wrong pair at one frequency, a run
+       without lock). Existing.
+   * - T9
+     - The lock-window run ends three edges after lock, so "holds lock"
+       cannot fail.
+     - high
+     - The run goes on for two decisions after lock, each checked against
+       the detector's sign.
+     - Pending (``review_T9``).
+   * - T10
+     - The steps bench reads codes before they settle and exits 0 on a
+       negative settling margin.
+     - high
+     - Two cycles at a carry and the code after it, failure on a negative
+       margin.
+     - Pending (``review_T10``).
+   * - T11
+     - A detector that dies in lock is never reported.
+     - high
+     - In lock, outward decisions are counted at each code of the pair
+       over 32 decisions, and lost is set when both reach 7
+       (``doc/calibration.rst``, section 5).
+     - Logic bench ``t11_dead`` (stuck at 1 and 0, lost within 130 lclk
+       cycles, measured 96 and 103) and ``t11_health_*`` (coin in lock, 200
+       seeds, count printed). Existing.
+   * - T12
+     - A random early passed calibration in about 1 of 700 resets and
+       locked.
+     - high
+     - A latency pattern of fourteen samples with eight changes, and a
+       retry only for L = 2 (``doc/notes/latency_pattern_length.rst``).
+     - Logic bench ``t12_coin``, 2,000 seeds, counts printed with no bar
+       (0 reach tracking), and ``r6_coin``. Existing.
+   * - T13
+     - With 2 ps rms of detector noise 5 of 20 seeds locked after 1,024
+       cycles, because lock needed a reversal of unanimous decisions.
+     - medium
+     - Lock on a reversal of majority decisions.
+     - Logic bench ``t13_noise_*``, 24 seeds at each corner's parameters,
+       judged against 1,024 (worst 950 at fast). Existing.
+   * - T14
+     - The latency count never set the wait, and a loop one cycle slower
+       ended in cal_fail.
+     - high
+     - L measured from 2 to 4 by the latency pattern, every later read and
+       the tracking wait on it (``doc/notes/latency_count.rst``).
+     - Logic bench ``t14_latency_*``, L = 2, 3 and 4 at 0.8 and 1.6 GHz at
+       each corner's parameters, L = 5 and 6 ending in cal_fail. Existing.
+   * - T15
+     - The spacing assertion used the logic's own latency and could not
+       catch a wrong one.
+     - medium
+     - The check takes L from the bench (``+loop_latency`` or the bench's
+       own write) and fails a vote whose first sample comes sooner than L
+       after the last shift, or any vote when no L was given.
+     - ``tests/logic`` cases ``checks_spacing`` and ``checks_no_latency``,
+       and the planted fault ``tracker_waits_short`` on logic_bench.
+       Existing.
+   * - T16
+     - The longest loop run started behind the line and supply runs.
+     - medium
+     - The locked limits list the closed-loop rows first, and the project
+       copy equals them.
+     - The launch order in the CI log. Pending (``review_T16``).
+   * - U1
+     - A health count of all outward decisions trips on a genuine step and
+       on a healthy crossing that sits on one code.
+     - high
+     - Counts kept at each code of the pair, both must reach the limit.
+     - Logic bench ``step_*`` (period step, lost never set), ``noise_grid``
+       (crossing on a code, 3 ps rms) and ``t11_health_*`` (24 centred
+       seeds, none lost). Existing.
+   * - U2
+     - At L = 4 the plan's rows give 71 to 80 lclk cycles, and the scan
+       cannot be pipelined on an L it has not measured.
+     - high
+     - The scan is paced and read for L of 3 and 4, L = 2 is corrected by
+       the pattern, and every later read is pipelined on the measured L.
+     - Logic bench ``u2_worst`` at the fast corner and 0.8 GHz, printed at
+       each L: 999 input cycles at L = 3, and 1,111 and 1,063 at L = 2 and
+       4, listed misses (``worst_crossing_lock``).
+   * - U3
+     - The CI budget divided quiet CPU time by eight.
+     - medium
+     - Budget at the measured load factor of 1.14 to 1.22.
+     - Pending (``ci_budget``).
+   * - U4
+     - A lock-window run can start inside its own pair when the preset is
+       two codes off.
+     - medium
+     - A short hold at the computed code measures the pair first.
+     - Pending (``review_T9``).
+   * - U5
+     - A latency test at taps k and k + 1 fails a healthy noisy detector
+       whose crossing sits 1 ps above tap k.
+     - medium
+     - The toggle taps lie a stage outside the three-stage bracket.
+     - Logic bench ``u5_noise_tap``, 2 ps rms, crossing 1 ps above taps
+       11, 12 and 13, 20 seeds each, cal_fail counted (0 of 60). Existing.

@@ -1,22 +1,21 @@
 .. ===========================================================================
-.. latency_count.rst          a loop latency above 4 fails as a detector fault
+.. latency_count.rst          a loop one cycle slower ended in cal_fail
 .. ===========================================================================
 
-A loop latency above 4 fails as a detector fault
-================================================
+A loop one cycle slower ended in cal_fail
+=========================================
 
-The latency count reads the detector on a known downward and upward change
-and passes only when both show the change three edges later. With one extra
-lclk cycle in the detector path (L = 4) the scan still ends on the right
-position, both changes read 4, and calibration fails with the latency reason
-and 4 in CODE (logic bench, case ``latency``, model).
+The first latency count toggled the scan's last two positions once down and
+once up and passed only when both changes showed three edges later. The
+scan, the stage search and the fine search were pipelined on a fixed L of 3.
+With one extra lclk cycle in the detector path (model, extra latency 1) both
+changes read 4 and calibration ended in cal_fail with the latency reason, so
+the count never set the wait it measured (review T14).
 
-With L = 5 or 6 the scan itself is misled. Each position's two samples then
-belong to the position before it, so the scan ends one position above the
-crossing and the count's change never reaches the detector. The count sees
-only late samples, or a sample of a position more than T/2 past the crossing,
-and calibration fails on the shifted grid with the detector reason, or with
-an equal but wrong count. cal_fail is set and lock is never asserted in every
-case, which is all the design promises for a latency other than 3. The fail
-reason in STATUS is therefore a hint only, and a latency above 4 shows as a
-detector fault.
+The scan now moves one position every two edges and reads each position four
+edges after its weight edge, a read that belongs to the position for L of 3
+and 4. The latency pattern (``doc/calibration.rst``, section 3) measures L
+from 2 to 4 on two taps a stage outside the bracket, every later read is
+taken at step + L, and tracking waits L. The logic bench locks from reset at
+L = 2, 3 and 4 at 0.8 and 1.6 GHz at every corner's parameters
+(``t14_latency_*``), and L = 5 and 6 end in cal_fail.

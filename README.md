@@ -185,8 +185,8 @@ register with its reset value.
 | Address | Register | Access | Reset | Bits |
 |---|---|---|---|---|
 | 0 | CONTROL | read, write | 0x0001 | [0] enable, [1] force, [3:2] vote length (0: 3 samples, 1: 1 sample, 2: 5 samples) |
-| 1 | FORCE | read, write | 0x0000 | [4:0] coarse, [8:5] fine, [11:9] latency |
-| 2 | STATUS | read, bit 1 write 1 to clear | 0x0180 | [0] lock, [1] lost, [2] cal_fail, [6:3] wrap count, [10:7] sequencer state, [11] scan on the shifted grid, [13:12] cal_fail reason (1 no crossing, 2 latency not 3, 3 detector failed its own test), [14] started from the preset port |
+| 1 | FORCE | read, write | 0x0000 | [4:0] coarse, [8:5] fine, [11:9] latency, clamped to 2 to 4 when loaded |
+| 2 | STATUS | read, bit 1 write 1 to clear | 0x0180 | [0] lock, [1] lost, [2] cal_fail, [6:3] wrap count, [10:7] sequencer state, [11] latency pattern retried one scan position higher, [13:12] cal_fail reason (1 no crossing, 2 latency outside 2 to 4, 3 detector failed its own test), [14] started from the preset port |
 | 3 | CODE | read | 0x0602 | [4:0] coarse, [8:5] fine, [11:9] latency L in use |
 
 A write to CONTROL restarts the sequencer. With enable set and force clear
@@ -194,8 +194,8 @@ A write to CONTROL restarts the sequencer. With enable set and force clear
 `doc/calibration.rst` describes, and with enable and force set it loads the
 code and latency in FORCE without a glitch on the mux selects and goes
 straight to tracking. With enable clear it holds code (2, 0). The sequencer
-states are idle 0, home 1, hold 2, scan 3, return 4, latency 5, stage 6,
-fine 7, track 8, load 9 and fail 10.
+states are idle 0, home 1, hold 2, scan 3, retry 4, latency 5, fine 7,
+track 8, load 9 and fail 10.
 
 A static preset port, listed below, is meant for test and for benches, and
 is tied low in normal use. With `preset_enable` high, the logic takes the
@@ -214,7 +214,7 @@ lock or cal_fail is read.
 | `preset_enable` | 1 | start from the preset code instead of calibrating |
 | `preset_coarse` | 5 | coarse tap, clamped to 29 |
 | `preset_fine` | 4 | fine code, clamped to 9, and 0 at tap 29 |
-| `preset_latency` | 3 | latency L for tracking, clamped to 2 to 5 |
+| `preset_latency` | 3 | latency L for tracking, clamped to 2 to 4 |
 
 ## 4. Layout of the repository
 
