@@ -15,7 +15,7 @@ import reset  # noqa: E402
 
 BINARY = Path("build/logic/bench/Vtb_logic")
 PARAMS = "model/params_{corner}.txt"
-LCLK_LIMIT = 400000
+LCLK_LIMIT = 2000000
 
 # label, case, parameter corner, extra plusargs
 CASES = [
@@ -51,6 +51,12 @@ CASES = [
     ("t11_health_tt",   "health",      "tt",   []),
     ("t11_health_fast", "health",      "fast", []),
     ("drift",           "drift",       "tt",   []),
+    ("u2_placements_tt",   "placements", "tt",   ["+latency=3"]),
+    ("u2_placements_slow", "placements", "slow", ["+latency=3"]),
+    ("u2_placements_fast", "placements", "fast", ["+latency=3"]),
+    ("u2_placements_l4",   "placements", "fast", ["+latency=4"]),
+    ("u2_placements_l2",   "placements", "fast", ["+latency=2"]),
+    ("u2_placements_noise", "placements", "fast", ["+latency=3", "+noise_ps=2.0"]),
 ]
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9][0-9.e+-]*|-?inf|nan)$")

@@ -87,8 +87,11 @@ module deskew_sequencer (
     logic [4:0] base;            // the crossing lies above base, at most three stages
     logic       previous_class1;
     logic       first_sample;
+    logic       second_sample;   // tap 2 at L of 3 and 4, tap 5 at L = 2
     logic [PATTERN_LENGTH - 2:0] history;   // earlier samples, newest in bit 0
-    logic       upper_early;     // at L = 2 the upper toggle tap read early
+    logic       upper_early;     // at L = 2 one toggle tap read early throughout
+    logic       invert;          // the late toggle tap goes first
+    logic       retry_up;        // the retry runs one scan position higher
     logic [1:0] plan;
     logic [4:0] sweep_base;
     logic       sweep_up;
@@ -101,6 +104,7 @@ module deskew_sequencer (
     logic [4:0] base_next;
     logic       previous_class1_next;
     logic       first_sample_next;
+    logic       second_sample_next;
     logic [1:0] plan_next;
     logic [4:0] sweep_base_next;
     logic       sweep_up_next;
@@ -112,6 +116,8 @@ module deskew_sequencer (
     logic [3:0] wrap_count_next;
     logic       preset_start_next;
     logic       upper_early_next;
+    logic       invert_next;
+    logic       retry_up_next;
 
     // -------------------------------------------------------------------------
     // Moves of the weight
@@ -193,8 +199,12 @@ module deskew_sequencer (
     logic [4:0]  scan_index;
     logic [4:0]  scan_position;
     logic [4:0]  next_position;
-    logic [4:0]  toggle_low;
-    logic [4:0]  toggle_high;
+    logic [4:0]  toggle_first;
+    logic [4:0]  toggle_second;
+    logic [4:0]  stop_base;
+    logic        stop_invert;
+    logic [PATTERN_LENGTH - 1:0] expected;
+    logic [RETRY_LENGTH - 1:0]   retry_expected;
     logic [4:0]  probe_low;
     logic [4:0]  probe_high;
     logic [4:0]  retry_base;
@@ -207,10 +217,14 @@ module deskew_sequencer (
     logic        step_odd;
     logic        pattern_seen;
     logic        upper_early_seen;
+    logic        lower_early_seen;
     logic        pattern_change;
     logic [5:0]  probe_read;
     logic [5:0]  sweep_read;
     logic [3:0]  sweep_fine;
+    logic [2:0]  sweep_step;
+    logic [2:0]  probe_step;
+    logic [2:0]  probe_index;
     logic [3:0]  sweep_code_fine;
     logic [13:0] sweep_target;
     logic [13:0] prepare_move;
@@ -240,15 +254,22 @@ module deskew_sequencer (
 
     // toggle taps one stage outside the three stages above base, one on each
     // mux, and the two probes between them
-    assign toggle_low  = base - 5'd1;
-    assign toggle_high = base + 5'd4;
+    // Toggle taps, one on each mux, a stage outside the three stages above
+    // base. Above tap 20 the stages hold two and three cells, and a crossing
+    // just above base leaves base + 4 past T/2 when T is only as long as
+    // the scan, so there the late toggle tap is p_x itself and the early one
+    // base - 2. The first toggle tap takes the mux that the scan left idle.
+    assign toggle_first  = invert ? crossing : base - 5'd1;
+    assign toggle_second = invert ? crossing - 5'd5 : base + 5'd4;
+    assign stop_base     = (scan_position - 5'd3 > LAST_BASE) ? LAST_BASE : scan_position - 5'd3;
+    assign stop_invert   = scan_position - 5'd3 >= 5'd20 && scan_position != LAST_TAP;
     assign probe_low   = base + 5'd1;
     assign probe_high  = base + 5'd2;
     assign retry_base  = (crossing > LAST_BASE) ? LAST_BASE : crossing;
 
     // The eight samples that end at this edge, against the pattern, give
     // the hypothesis L = step - 8.
-    assign pattern_last    = retried ? 6'(RETRY_LENGTH) : 6'(PATTERN_LENGTH);
+    assign pattern_last    = retry_up ? 6'(RETRY_LENGTH) : 6'(PATTERN_LENGTH);
     assign probe_high_step = pattern_last + 6'd1;
     assign probe_low_step  = pattern_last + 6'd3;
     assign sweep_first     = pattern_last + 6'd4;
@@ -256,19 +277,27 @@ module deskew_sequencer (
     assign hypothesis     = step - pattern_last;
     assign hypothesis_latency = (hypothesis > 6'd7) ? 3'd7 : hypothesis[2:0];
     assign step_odd       = step[0];
-    assign pattern_seen   = retried ? {history[RETRY_LENGTH - 2:0], early} ==
-                                      PATTERN[PATTERN_LENGTH - 1:PATTERN_LENGTH - RETRY_LENGTH]
-                                    : {history, early} == PATTERN;
-    assign upper_early_seen = &({history, early} | PATTERN);
+    assign expected       = invert ? ~PATTERN : PATTERN;
+    assign retry_expected = PATTERN[PATTERN_LENGTH - 1:PATTERN_LENGTH - RETRY_LENGTH];
+    assign pattern_seen   = retry_up ? {history[RETRY_LENGTH - 2:0], early} == retry_expected
+                                     : {history, early} == expected;
+    assign upper_early_seen = &({history, early} | expected);
+    assign lower_early_seen = &({history, early} | ~expected);
     assign pattern_change = PATTERN[PATTERN_LENGTH - 32'(step)] != PATTERN[PATTERN_LENGTH - 32'(step) + 1];
 
     // step of the code whose sample this edge reads
-    assign probe_read = step - 6'(latency);
-    assign sweep_read = probe_read - sweep_start;
+    assign probe_read  = step - 6'(latency);
+    assign sweep_read  = probe_read - sweep_start;
+    assign sweep_step  = 3'(step - sweep_start);
+    assign probe_step  = 3'(step - sweep_first);
+    assign probe_index = 3'(probe_read - sweep_first);
 
-    // fine code of sweep index i, read or applied
-    assign sweep_fine      = sweep_up ? 4'(sweep_read) + 4'd1 : 4'd9 - 4'(sweep_read);
-    assign sweep_code_fine = sweep_up ? 4'(step - sweep_start) + 4'd1 : 4'd9 - 4'(step - sweep_start);
+    // Sweeps go two codes an edge, 2, 4, 6 and 8, up or down. The first read
+    // on the far side leaves the crossing within the two steps below it, and
+    // tracking starts on the code between them, whose first two decisions
+    // find the pair.
+    assign sweep_fine      = sweep_up ? {sweep_read[2:0], 1'b1} : 4'd9 - {sweep_read[2:0], 1'b0};
+    assign sweep_code_fine = sweep_up ? {sweep_step, 1'b0} + 4'd2 : 4'd8 - {sweep_step, 1'b0};
 
     // A sweep up starts from the whole weight on its lower tap, a sweep down
     // from the whole weight on its upper tap.
@@ -288,8 +317,8 @@ module deskew_sequencer (
             probe_move = {coarse, fine, probe_low};
         else if (step == probe_low_step)
             probe_move = {other, fine, coarse};
-        else if (step >= sweep_first && step < sweep_first + 6'd9)
-            probe_move = {coarse, 4'(step - sweep_first) + 4'd1, other};
+        else if (step >= sweep_first && step < sweep_first + 6'd4)
+            probe_move = {coarse, {probe_step, 1'b0} + 4'd2, other};
     end
 
     // A probe read that places the crossing outside the swept stage sends
@@ -308,7 +337,7 @@ module deskew_sequencer (
 
     assign load_move  = quick_step(coarse, fine, other, load_coarse, load_fine, load_other);
     assign reset_move = quick_step(coarse, fine, other, 5'd2, 4'd0, 5'd3);
-    assign retry_move = goto_step(coarse, fine, other, retry_base - 5'd1, 4'd0, retry_base + 5'd4);
+    assign retry_move = goto_step(coarse, fine, other, base - 5'd1, 4'd0, base + 5'd4);
     assign load_done  = load_move == {load_coarse, load_fine, load_other};
 
     // -------------------------------------------------------------------------
@@ -323,6 +352,7 @@ module deskew_sequencer (
         base_next            = base;
         previous_class1_next = previous_class1;
         first_sample_next    = first_sample;
+        second_sample_next   = second_sample;
         plan_next            = plan;
         sweep_base_next      = sweep_base;
         sweep_up_next        = sweep_up;
@@ -334,6 +364,8 @@ module deskew_sequencer (
         wrap_count_next      = wrap_count;
         preset_start_next    = preset_start;
         upper_early_next     = upper_early;
+        invert_next          = invert;
+        retry_up_next        = retry_up;
 
         case (state)
 
@@ -361,10 +393,16 @@ module deskew_sequencer (
             end
 
             SCAN: begin
+                // The read at step 3 belongs to tap 2 at every L, the read at
+                // step 4 to tap 2 at L of 3 and 4 and to tap 5 at L = 2, whose
+                // next read belongs to tap 8. Either read early makes the
+                // first position early, so that L = 2 still sees a crossing
+                // between taps 2 and 8.
                 if (step == 6'd3) begin
                     first_sample_next = early;
                 end else if (step == 6'd4) begin
-                    previous_class1_next = first_sample && early;
+                    previous_class1_next = first_sample || early;
+                    second_sample_next   = early;
                 end else if (step >= 6'd6 && !step_odd) begin
                     previous_class1_next = early;
                     if (!early && previous_class1) begin
@@ -372,12 +410,13 @@ module deskew_sequencer (
                         state_next    = LATENCY;
                         step_next     = 6'd1;
                         crossing_next = scan_position;
-                        base_next     = (scan_position - 5'd3 > LAST_BASE) ? LAST_BASE
-                                                                          : scan_position - 5'd3;
+                        base_next     = stop_base;
+                        invert_next   = stop_invert;
                         retried_next  = 1'b0;
+                        retry_up_next = 1'b0;
                         upper_early_next = 1'b0;
-                        // pattern step 0: the idle mux to the lower toggle tap
-                        other_next    = base_next - 5'd1;
+                        // pattern step 0: the idle mux to the first toggle tap
+                        other_next    = stop_invert ? scan_position : stop_base - 5'd1;
                     end else if (step == SCAN_END) begin
                         state_next       = FAIL;
                         cal_fail_next    = 1'b1;
@@ -401,28 +440,33 @@ module deskew_sequencer (
                 if (step == 6'd1)
                     {coarse_next, other_next} = {other, coarse};
                 else if (step == 6'd2)
-                    other_next = toggle_high;
+                    other_next = toggle_second;
                 else if (step < pattern_last) begin
                     if (pattern_change) {coarse_next, other_next} = {other, coarse};
                 end else
                     {coarse_next, fine_next, other_next} = probe_move;
 
-                // A retry is taken only for L = 2, whose upper toggle tap
-                // reads early when the crossing lies above it.
-                if (hypothesis == 6'd2 && upper_early_seen)
+                // A retry is taken for L = 2, whose upper toggle tap reads
+                // early when the crossing lies above it, or reads either way
+                // when the crossing lies within noise of it while the lower
+                // tap reads early throughout. At L of 3 and 4 the upper tap
+                // lies a stage above the crossing and neither happens.
+                if (hypothesis == 6'd2 && (upper_early_seen || (lower_early_seen && !invert)))
                     upper_early_next = 1'b1;
 
                 if (step > pattern_last) begin
                     if (pattern_seen) begin
-                        if (hypothesis >= 6'(MIN_L) && hypothesis <= 6'(MAX_L) && !retried ||
+                        if (hypothesis >= 6'(MIN_L) && hypothesis <= 6'(MAX_L) && !retry_up ||
                             hypothesis == 6'd2) begin
                             state_next         = FINE;
                             latency_next       = hypothesis_latency;
                             plan_next          = PLAN_PROBE;
                             // At L = 2 each scan read saw the next position,
                             // so the crossing lies above p_x, below the upper
-                            // toggle tap that read late.
-                            if (hypothesis == 6'd2 && !retried && crossing != LAST_TAP) begin
+                            // toggle tap that read late, unless tap 5 read
+                            // late at step 4 and the crossing lies below it.
+                            if (hypothesis == 6'd2 && !retried && !invert && crossing != LAST_TAP &&
+                                !(crossing == 5'd5 && !second_sample)) begin
                                 plan_next       = PLAN_PREPARE;
                                 sweep_base_next = crossing;
                                 sweep_up_next   = 1'b1;
@@ -433,10 +477,15 @@ module deskew_sequencer (
                             fail_reason_next = REASON_LATENCY;
                             latency_next     = hypothesis_latency;
                         end
-                    end else if (hypothesis == (retried ? 6'd2 : HYPOTHESES)) begin
+                    end else if (hypothesis == (retry_up ? 6'd2 : HYPOTHESES)) begin
                         if (!retried && upper_early) begin
-                            state_next = RETRY;
-                            base_next  = retry_base;
+                            state_next    = RETRY;
+                            base_next     = retry_base;
+                            invert_next   = 1'b0;
+                            retry_up_next = 1'b1;
+                        end else if (!retried && invert) begin
+                            state_next    = RETRY;
+                            invert_next   = 1'b0;
                         end else begin
                             state_next       = FAIL;
                             cal_fail_next    = 1'b1;
@@ -446,11 +495,13 @@ module deskew_sequencer (
                 end
             end
 
-            // The pattern once more, one scan position higher: the crossing
-            // lay within noise of a scan position, or L is 2.
+            // The pattern once more on the taps a stage outside the bracket:
+            // one scan position higher when the late toggle read early (L is
+            // 2), or on the same bracket when p_x, the late toggle above tap
+            // 20, lay within noise of the crossing.
             RETRY: begin
                 {coarse_next, fine_next, other_next} = retry_move;
-                if (retry_move == {toggle_low, 4'd0, toggle_high}) begin
+                if (retry_move == {toggle_first, 4'd0, toggle_second}) begin
                     state_next   = LATENCY;
                     step_next    = 6'd2;
                     retried_next = 1'b1;
@@ -471,11 +522,11 @@ module deskew_sequencer (
                             sweep_up_next    = switch_up;
                             sweep_start_next = step + 6'd1;
                             plan_next        = (switch_move == switch_target) ? PLAN_SWEEP : PLAN_PREPARE;
-                        end else if (probe_read >= sweep_first && probe_read < sweep_first + 6'd9) begin
-                            if (!early || probe_read == sweep_first + 6'd8) begin
+                        end else if (probe_read >= sweep_first && probe_read < sweep_first + 6'd4) begin
+                            if (!early || probe_read == sweep_first + 6'd3) begin
                                 state_next = TRACK;
                                 {coarse_next, fine_next, other_next} =
-                                    {probe_low, early ? 4'd9 : 4'(probe_read - sweep_first) + 4'd1, probe_high};
+                                    {probe_low, early ? 4'd9 : {probe_index, 1'b1}, probe_high};
                             end
                         end
                     end
@@ -489,24 +540,24 @@ module deskew_sequencer (
                     end
 
                     default: begin
-                        if (step >= sweep_start && step - sweep_start < 6'd9)
+                        if (step >= sweep_start && step - sweep_start < 6'd4)
                             {coarse_next, fine_next, other_next} =
                                 {sweep_base, sweep_code_fine, sweep_base + 5'd1};
 
                         // The first read on the far side ends the sweep there. A
                         // sweep up that ends early below p_x goes on with the
                         // next stage, which only a bracket held at tap 28 has.
-                        if (probe_read >= sweep_start && sweep_read < 6'd9) begin
-                            if (early && sweep_up && sweep_read == 6'd8 && sweep_base + 5'd1 < crossing) begin
+                        if (probe_read >= sweep_start && sweep_read < 6'd4) begin
+                            if (early && sweep_up && sweep_read == 6'd3 && sweep_base + 5'd1 < crossing) begin
                                 plan_next       = PLAN_PREPARE;
                                 sweep_base_next = sweep_base + 5'd1;
                                 {coarse_next, fine_next, other_next} =
                                     {sweep_base + 5'd1, 4'd0, sweep_base};
-                            end else if (early != sweep_up || sweep_read == 6'd8) begin
+                            end else if (early != sweep_up || sweep_read == 6'd3) begin
                                 state_next = TRACK;
                                 {coarse_next, fine_next, other_next} =
                                     {sweep_base,
-                                     (early != sweep_up) ? sweep_fine : (sweep_up ? 4'd9 : 4'd0),
+                                     (early != sweep_up) ? sweep_fine : (sweep_up ? 4'd9 : 4'd1),
                                      sweep_base + 5'd1};
                             end
                         end
@@ -597,8 +648,11 @@ module deskew_sequencer (
             base            <= 5'd0;
             previous_class1 <= 1'b0;
             first_sample    <= 1'b0;
+            second_sample   <= 1'b0;
             history         <= '0;
             upper_early     <= 1'b0;
+            invert          <= 1'b0;
+            retry_up        <= 1'b0;
             plan            <= PLAN_PROBE;
             sweep_base      <= 5'd0;
             sweep_up        <= 1'b0;
@@ -620,8 +674,11 @@ module deskew_sequencer (
             base            <= base_next;
             previous_class1 <= previous_class1_next;
             first_sample    <= first_sample_next;
+            second_sample   <= second_sample_next;
             history         <= {history[PATTERN_LENGTH - 3:0], early};
             upper_early     <= upper_early_next;
+            invert          <= invert_next;
+            retry_up        <= retry_up_next;
             plan            <= plan_next;
             sweep_base      <= sweep_base_next;
             sweep_up        <= sweep_up_next;

@@ -31,7 +31,7 @@ module deskew_track (
     localparam logic [4:0] LAST_TAP      = 5'd29;
     localparam logic [8:0] TOP_CODE      = {LAST_TAP, 4'd0};
     localparam logic [2:0] OUTWARD_LIMIT = 3'd7;
-    localparam logic [4:0] LOST_RUN      = 5'd16;
+    localparam logic [4:0] LOST_RUN      = 5'd20;
     localparam logic [4:0] HEALTH_WINDOW = 5'd31;  // decisions 0 to 31
     localparam logic [4:0] HEALTH_LIMIT  = 5'd7;   // outward decisions at each code
 
@@ -126,7 +126,9 @@ module deskew_track (
     // of the pair. A working detector puts them on one code at most; a dead
     // one on both.
     assign health_end   = decide && lock && health_count == HEALTH_WINDOW;
-    assign health_fault = health_end &&
+    // Single-sample votes (a test setting) read each sample as a decision,
+    // and the count is not armed for them.
+    assign health_fault = health_end && samples != 3'd1 &&
                           (low_outward + {4'd0, outward && code == pair_low}) >= HEALTH_LIMIT &&
                           (high_outward + {4'd0, outward && code == pair_high}) >= HEALTH_LIMIT;
 
@@ -179,7 +181,7 @@ module deskew_track (
     always_comb begin
         if (!move)
             run_next = run;
-        else if (!last_valid || vote_up != last_up)
+        else if (!last_valid || vote_up != last_up || leave)
             run_next = 5'd1;
         else
             run_next = (run == LOST_RUN) ? run : run + 5'd1;

@@ -118,6 +118,9 @@ module tb_logic;
     int     same_way = 0;
     bit     last_up = 1'b0;
     int     same_way_at_lost = -1;
+    bit     roaming_before = 1'b0;
+    int     exit_moves = 0;
+    int     exit_moves_at_lost = -1;
 
     function automatic int code();
         return int'(coarse) * 10 + int'(fine);
@@ -153,12 +156,20 @@ module tb_logic;
     always @(negedge lclk) begin
         cycle++;
         if (lock) lock_seen = 1'b1;
+        // moves from the one that leaves the pair, the last of which may
+        // clear roaming with lost
+        if (dut.tracker.roaming && !roaming_before) exit_moves = 0;
+        if (code() != code_before && (roaming_before || dut.tracker.roaming)) exit_moves++;
+        roaming_before = dut.tracker.roaming;
         if (code() != code_before) begin
             same_way    = (same_way > 0 && (code() > code_before) == last_up) ? same_way + 1 : 1;
             last_up     = code() > code_before;
             code_before = code();
         end
-        if (lost && !lost_seen) same_way_at_lost = same_way;
+        if (lost && !lost_seen) begin
+            same_way_at_lost   = same_way;
+            exit_moves_at_lost = exit_moves;
+        end
         if (lost) lost_seen = 1'b1;
         if (reg_address == STATUS && status_state() == STATE_SCAN) scan_seen = 1'b1;
         if (int'(dut.state) == STATE_TRACK) track_seen = 1'b1;
@@ -641,7 +652,8 @@ module tb_logic;
         figure("retried_seeds", retried);
     endtask
 
-    // lost after sixteen moves, cleared through STATUS and by a restart
+    // lost after twenty moves from leaving the pair, cleared through STATUS
+    // and by a restart
     task automatic case_lost();
         logic [15:0] status;
         int          count;
@@ -659,8 +671,10 @@ module tb_logic;
             count++;
         end
         lock_at_lost = lock;
-        figure("moves_to_lost", same_way_at_lost);
-        check(lost && same_way_at_lost == 16, $sformatf("lost after %0d moves in a row, not 16", same_way_at_lost));
+        figure("moves_to_lost", exit_moves_at_lost);
+        figure("moves_in_a_row_at_lost", same_way_at_lost);
+        check(lost && exit_moves_at_lost == 20,
+              $sformatf("lost after %0d moves from leaving the pair, not 20", exit_moves_at_lost));
         check(!lock_at_lost, "lock not cleared with lost");
 
         wait_lock_or_fail(400);
@@ -1081,6 +1095,112 @@ module tb_logic;
         set_latency(3);
     endtask
 
+    // With detector noise the pair may sit a code either side of a crossing,
+    // and a crossing within noise of tap 2 may be met from either side.
+    function automatic bit near_crossing(input int low);
+        for (int point = low - 1; point <= low + 1; point++)
+            if (point >= 0 && point < 290 && early_at(point) && !early_at(point + 1)) return 1'b1;
+        return 1'b0;
+    endfunction
+
+    // U2 and the review of the latency pattern: the crossing placed every
+    // half code from tap 2 to tap 29, at 0.8 to 1.6 GHz in steps of 0.1 GHz.
+    // Every placement must lock on its pair; at L = 3 within 1,024 input
+    // cycles, at other L a placement over 1,024 is a listed miss.
+    task automatic case_placements();
+        int     value;
+        int     expected;
+        int     runs;
+        int     failed;
+        int     over;
+        int     wrong;
+        int     deeper;
+        real    noise;
+        longint worst;
+        real    worst_point;
+        real    worst_frequency;
+        real    frequency;
+        if (!$value$plusargs("latency=%d", value)) value = 3;
+        if (!$value$plusargs("noise_ps=%f", noise)) noise = 0.0;
+        set_latency(value);
+        runs   = 0;
+        failed = 0;
+        over   = 0;
+        wrong  = 0;
+        deeper = 0;
+        worst  = 0;
+        worst_point     = -1.0;
+        worst_frequency = -1.0;
+        for (int tenth = 8; tenth <= 16; tenth++) begin
+            frequency = real'(tenth) * 1.0e8;
+            set_period(1.0e12 / frequency);
+            for (real point = 20.25; point < 289.0; point += 0.5) begin
+                model.set_detector("normal");
+                place_crossing(point);
+                expected = expected_low();
+                if (noise > 0.0) begin
+                    model.set_detector("noise", noise);
+                    model.set_seed(32'(runs) * 32'd2654435761 + 32'd11);
+                end
+                reset_logic();
+                wait_lock_or_fail(300);
+                runs++;
+                if (!lock) begin
+                    failed++;
+                    if (failed <= 10)
+                        $display("check failed: %s: %0.1f GHz, crossing %0.2f: no lock, cal_fail %0b",
+                                 label, frequency / 1.0e9, point, cal_fail);
+                    continue;
+                end
+                if (lock_input > 1024) over++;
+                if (lock_input > worst) begin
+                    worst           = lock_input;
+                    worst_point     = point;
+                    worst_frequency = frequency;
+                end
+                run(4);
+                clear_range();
+                run(60);
+                // At L = 2 the scan reads tap 5 only beside tap 2, and with
+                // tap 8 past T/2 it passes a crossing between taps 2 and 5
+                // and locks one period deeper, which is a crossing too.
+                if (value == 2 && low_code > expected && early_at(low_code) && !early_at(low_code + 1))
+                    deeper++;
+                else if (noise > 0.0 ? !(near_crossing(low_code) && high_code - low_code <= 2 && lock_drops == 0)
+                                     : !(low_code == expected && high_code == expected + 1 && lock_drops == 0)) begin
+                    wrong++;
+                    if (wrong <= 10 && noise > 0.0)
+                        $display("listed miss: %s: %0.1f GHz, crossing %0.2f: codes %0d to %0d, expected %0d",
+                                 label, frequency / 1.0e9, point, low_code, high_code, expected);
+                    else if (wrong <= 10)
+                        $display("check failed: %s: %0.1f GHz, crossing %0.2f: codes %0d to %0d, expected %0d",
+                                 label, frequency / 1.0e9, point, low_code, high_code, expected);
+                end
+            end
+        end
+        figure("latency", value);
+        figure("noise_ps", noise);
+        figure("runs", runs);
+        figure("no_lock", failed);
+        figure("wrong_pair", wrong);
+        figure("deeper_pair", deeper);
+        figure("over_limit", over);
+        figure("lock_cycles_worst", real'(worst));
+        figure("worst_crossing", worst_point);
+        figure("worst_ghz", worst_frequency / 1.0e9);
+        failures += failed + ((noise > 0.0) ? 0 : wrong);
+        if (noise > 0.0)
+            miss(wrong == 0, $sformatf("%0d placements off a crossing or over three codes after lock, %0.1f ps rms",
+                                      wrong, noise));
+        model.set_detector("normal");
+        if (value == 3 && noise == 0.0)
+            check(over == 0, $sformatf("%0d placements lock after 1,024 input cycles", over));
+        else
+            miss(over == 0, $sformatf("%0d placements lock after 1,024 input cycles at L = %0d, %0.1f ps rms",
+                                      over, value, noise));
+        set_latency(3);
+    endtask
+
     // T12: a fair-coin early from reset over many seeds. The counts that
     // reach tracking and lock are printed; a seed that locks stays in them.
     task automatic case_coin_many();
@@ -1169,9 +1289,9 @@ module tb_logic;
     endtask
 
     // T11: the detector dies in lock, stuck at 1 and at 0. Eight held votes
-    // and sixteen moves are 24 decisions of L + 2 edges, 120 lclk cycles and
+    // and twenty moves are 28 decisions of L + 2 edges, 140 lclk cycles and
     // a carry or two, so lost must come within DEAD_LIMIT.
-    localparam int DEAD_LIMIT = 130;
+    localparam int DEAD_LIMIT = 150;
 
     task automatic case_dead();
         string modes [2] = '{"stuck_high", "stuck_low"};
@@ -1295,6 +1415,7 @@ module tb_logic;
         else if (case_name == "force")        case_force();
         else if (case_name == "latency")      case_latency();
         else if (case_name == "worst")        case_worst();
+        else if (case_name == "placements")   case_placements();
         else if (case_name == "coin_many")    case_coin_many();
         else if (case_name == "noise_tap")    case_noise_tap();
         else if (case_name == "noise_lock")   case_noise_lock();
