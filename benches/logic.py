@@ -57,6 +57,8 @@ CASES = [
     ("u2_placements_l4",   "placements", "fast", ["+latency=4"]),
     ("u2_placements_l2",   "placements", "fast", ["+latency=2"]),
     ("u2_placements_noise", "placements", "fast", ["+latency=3", "+noise_ps=2.0"]),
+    ("p2_steps_fast",   "step_placements", "fast", []),
+    ("p2_steps_slow",   "step_placements", "slow", []),
 ]
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9][0-9.e+-]*|-?inf|nan)$")

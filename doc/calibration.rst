@@ -72,37 +72,51 @@ lclk edge after the reset synchroniser releases (step 1).
      - 2j + 4
    * - Latency pattern
      - The crossing lies above base = p_x - 3 (25 at most), within three
-       stages. The weight alternates between the toggle taps base - 1 (early)
-       and base + 4 (late), one on each mux and a stage outside the bracket,
-       one code an edge for fourteen edges: lo lo hi hi lo hi lo lo hi hi hi
-       lo lo lo. The eight changes are four upward and four downward. The
+       stages. The weight alternates between two toggle taps, one on each
+       mux and outside the bracket, one code an edge for fourteen edges, the
+       first tap for 2, 1, 2 and 3 edges and the second for 2, 1 and 3 in
+       turn. The six changes are three upward and three downward. The
        fourteen samples that end at edge 14 + L' are compared with the
        pattern for L' = 1 to 5, and the first match gives L.
      - 14 + L
    * - Stage probes
      - Before L is known, the inner taps base + 2 and base + 1 get the whole
        weight in turn (steps 15 and 17), and the stage between them is swept
-       upward from step 18, one fine code an edge. Each read is taken at its
-       step + L once L is known.
+       upward from step 18 through codes 2, 4, 6 and 8, one an edge. Each
+       read is taken at its step + L once L is known.
      - 17 + L
    * - Fine sweep
      - A probe read that puts the crossing in the stage above (base + 2 read
        early) or below (base + 1 read late) moves the weight there in two
-       edges and sweeps that stage, upward or downward. The first read on the
-       far side ends the sweep, and tracking starts from that code.
-     - 27 + 2L at most
+       edges and sweeps that stage through the same four codes, upward or
+       downward. The first read on the far side leaves the crossing within
+       two codes, and tracking starts on the odd code between them, whose
+       first two decisions find the pair.
+     - 22 + 2L at most
    * - Tracking
      - Decisions on the majority of samples at L, L + 1 and L + 2 after each
        shift. Lock is asserted on a reversal of two majority decisions, so
        the code has visited two adjacent codes.
      - two decisions, 2L + 4
 
-The pattern at L = 2 works on the bracket one position above the one it
-toggled around. When its upper toggle tap read late, the crossing lies in the
-stage just above p_x and that stage is swept. When the upper tap read early
-in every one of its samples, the pattern is run once more on the taps one
-scan position higher (p_x - 1 and p_x + 4) for eight edges, and only L = 2 is
-accepted there.
+Up to tap 20 the toggle taps are base - 1 (early, first) and base + 4 (late).
+Above it the stages hold two and three cells, and when T is only as long as
+the scan the tap base + 4 can lie past T/2 of a crossing just above base. For
+p_x of 23 and 26 the late tap is therefore p_x itself, which goes first, and
+the early one p_x - 5. A crossing within noise of p_x then makes the pattern
+fail, and it is run once more on base - 1 and base + 4, which lie within T/2
+of a crossing that high.
+
+At L = 2 each scan read belongs to the next position, so the pattern works on
+the bracket one position above the one it toggled around. When its upper
+toggle tap read late, the crossing lies in the stage just above p_x, or below
+tap 5 when tap 5 read late at step 4, and that stage or bracket is searched.
+When the upper tap read early in every one of its samples, or the lower tap
+read early in every one of its samples, the pattern is run once more on the
+taps one scan position higher (p_x - 1 and p_x + 4) for eight edges, and only
+L = 2 is accepted there. Tap 2 counts as early when either of its reads at
+steps 3 and 4 is early, so that at L = 2 the scan still sees a crossing
+between taps 2 and 5.
 
 4. Lock time
 ------------
@@ -121,39 +135,82 @@ the release of rst_n, at the natural crossing of each corner's parameters.
      - fast
      - Run
    * - 1.6 GHz, L = 3
-     - 727
-     - 758
-     - 854
+     - 711
+     - 694
+     - 806
      - ``t14_latency_*``
    * - 0.8 GHz, L = 3
-     - 727
-     - 759
-     - 855
+     - 711
+     - 695
+     - 807
      - ``t14_latency_*``
    * - 1.6 GHz, L = 2
-     - 871
-     - 902
-     - 998
+     - 855
+     - 838
+     - 950
      - ``t14_latency_*``
    * - 1.6 GHz, L = 4
-     - 775
-     - 806
-     - 902
+     - 759
+     - 742
+     - 854
      - ``t14_latency_*``
    * - 2 ps rms of detector noise, worst of 24 seeds, L = 3
-     - 823
-     - 758
-     - 950
+     - 807
+     - 694
+     - 902
      - ``t13_noise_*``
 
-At typical the sweep from 0.8 to 1.6 GHz in steps of 0.1 GHz locks within 935
-input cycles (1.5 GHz, ``sweep``). The worst crossing that the scan can meet
-is the one just under d(tap 2) + T, with the crossing below it just under tap
-2. At the fast corner and 0.8 GHz it lies at code 258 and locks in 1,111, 999
-and 1,063 input cycles at L = 2, 3 and 4 (``u2_worst``). The runs at L = 2
-and 4 miss 1,024 and stand as listed misses in ``signoff/pending``. Each
-sample of the latency pattern costs one lclk cycle of lock time, and the
-pattern's length is set by the random-early rate of section 6
+The natural crossing is the one that the corner's F gives. F moves with
+temperature and supply, so the bench also places the crossing every half code
+from tap 2 to tap 29 at 0.8 to 1.6 GHz in steps of 0.1 GHz, 4,842 placements
+a run, each locking from reset (``u2_placements_*``). The table below gives
+the worst lock time of those runs and the count over 1,024.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Run
+     - Worst
+     - Over 1,024
+     - Placements off their pair
+   * - tt, L = 3
+     - 951
+     - 0
+     - 0
+   * - slow, L = 3
+     - 920
+     - 0
+     - 0
+   * - fast, L = 3
+     - 951
+     - 0
+     - 0
+   * - fast, L = 4
+     - 1,015
+     - 0
+     - 0
+   * - fast, L = 2
+     - 1,079
+     - 59
+     - 0
+   * - fast, L = 3, 2 ps rms
+     - 1,255
+     - 10
+     - 8
+
+The case ``u2_worst`` puts the crossing just under d(tap 2) + T at the fast
+corner and 0.8 GHz (code 258), the deepest that the scan can meet, and locks
+in 1,031, 919 and 983 input cycles at L = 2, 3 and 4.
+
+The worst placements are those just above the bottom of a bracket at 0.8 GHz,
+whose crossing is met by the last position of the scan and needs a stage
+search and a sweep below. The runs at L = 2 and with noise that pass 1,024,
+and the eight noisy placements whose codes spread over four codes in the 60
+cycles after lock (a majority reversal one code off, which the dead band then
+moves), stand as listed misses in ``signoff/pending``. Each sample of the
+latency pattern costs one lclk cycle of lock time, and the pattern's length
+is set by the random-early rate of section 6
 (``doc/notes/latency_pattern_length.rst``).
 
 5. Tracking, lock and loss of lock
@@ -169,9 +226,10 @@ stays asserted, so a slow drift of temperature or supply moves the pair one
 code at a time under lock (case ``drift``, 0.04 ps an lclk cycle for 500
 cycles, five codes, no drop of lock).
 
-lost is set when sixteen moves in a row go the same way. Votes held by the
-dead band are not moves, so a period step of 50 / N ps (eight held votes and
-nine to fourteen moves) never sets it. lost clears lock, stays set until it
+lost is set when twenty moves in a row go the same way, counted from the move
+that leaves the pair. Votes held by the dead band are not moves, so a period
+step of 50 / N ps (eight held votes and nine to sixteen moves) never sets it
+(``doc/notes/lost_count.rst``). lost clears lock, stays set until it
 is cleared through STATUS or calibration restarts, and tracking goes on.
 
 Lock also checks the detector. Over each window of 32 decisions in lock the
@@ -211,11 +269,12 @@ samples wrong with probability q.
 
 A limit of 6 would trip the smallest fast step's window in 0.8% of windows,
 about one in 800 decisions, so 7 is used. In the logic bench a coin flip in
-lock loses lock within 1,000 lclk cycles in 190 of 200 seeds, and a centred
+lock loses lock within 1,000 lclk cycles in 193 and 195 of 200 seeds, and a centred
 detector with 2 ps rms of noise keeps it for 2,000 lclk cycles in 24 of 24
 seeds, at the tt and fast parameters (``t11_health_*``). A detector stuck at
-1 or at 0 in lock sets lost after 96 and 103 lclk cycles (``t11_dead``): eight
-held votes and sixteen moves.
+1 or at 0 in lock sets lost after 126 and 123 lclk cycles (``t11_dead``): eight
+held votes and twenty moves. With single-sample votes, a test setting of
+CONTROL, each sample is a decision and the count is not armed.
 
 When a tracking move would leave the line (below code 0 or above tap 29),
 the logic clears lock, counts a wrap and restarts the scan through the reset
@@ -229,12 +288,14 @@ With early stuck at 0 or 1 the scan finds no crossing and ends in cal_fail.
 A detector that turns from 1 to 0 during the scan shows a crossing, which the
 latency pattern then rejects (``r4_stuck``). With early a fair coin, each of
 the three accepted hypotheses matches the fourteen samples with probability
-2^-14, and the retry is only taken when all six upper-tap samples read early
-(2^-6) and then matches eight samples at L = 2 only, so about 3 x 2^-14 =
-1.8e-4 of resets reach tracking, and most of those lock within two decisions.
-In the logic bench 0 of 2,000 seeds reached tracking (``t12_coin``), and a
-development run of the same case over 20,000 seeds had 6 reach tracking and
-lock (3.0e-4). A coin that locks is then caught by the window count of
+2^-14, and the L = 2 retry is only taken when all six upper-tap or all eight
+lower-tap samples read early (2^-6 or 2^-8) and then matches eight samples at
+L = 2 only, so about 3 x 2^-14 = 1.8e-4 of resets reach tracking, and most of
+those lock within two decisions. The retry on the wide taps above tap 20 gives
+a coin a second 14-sample chance, but a coin's scan seldom gets that far.
+In the logic bench 1 of 2,000 seeds reached tracking and locked
+(``t12_coin``), and a development run of the same case over 20,000 seeds had
+5 reach tracking and lock (2.5e-4). A coin that locks is then caught by the window count of
 section 5.
 
 A healthy detector with 2 ps rms of noise and its crossing 1 ps above a tap

@@ -714,8 +714,8 @@ with its fix and cover. A cover marked *pending* stands in
      - In lock, outward decisions are counted at each code of the pair
        over 32 decisions, and lost is set when both reach 7
        (``doc/calibration.rst``, section 5).
-     - Logic bench ``t11_dead`` (stuck at 1 and 0, lost within 130 lclk
-       cycles, measured 96 and 103) and ``t11_health_*`` (coin in lock, 200
+     - Logic bench ``t11_dead`` (stuck at 1 and 0, lost within 150 lclk
+       cycles, measured 126 and 123) and ``t11_health_*`` (coin in lock, 200
        seeds, count printed). Existing.
    * - T12
      - A random early passed calibration in about 1 of 700 resets and
@@ -724,14 +724,14 @@ with its fix and cover. A cover marked *pending* stands in
      - A latency pattern of fourteen samples with eight changes, and a
        retry only for L = 2 (``doc/notes/latency_pattern_length.rst``).
      - Logic bench ``t12_coin``, 2,000 seeds, counts printed with no bar
-       (0 reach tracking), and ``r6_coin``. Existing.
+       (1 reaches tracking and locks), and ``r6_coin``. Existing.
    * - T13
      - With 2 ps rms of detector noise 5 of 20 seeds locked after 1,024
        cycles, because lock needed a reversal of unanimous decisions.
      - medium
      - Lock on a reversal of majority decisions.
      - Logic bench ``t13_noise_*``, 24 seeds at each corner's parameters,
-       judged against 1,024 (worst 950 at fast). Existing.
+       judged against 1,024 (worst 902 at fast). Existing.
    * - T14
      - The latency count never set the wait, and a loop one cycle slower
        ended in cal_fail.
@@ -771,8 +771,9 @@ with its fix and cover. A cover marked *pending* stands in
      - The scan is paced and read for L of 3 and 4, L = 2 is corrected by
        the pattern, and every later read is pipelined on the measured L.
      - Logic bench ``u2_worst`` at the fast corner and 0.8 GHz, printed at
-       each L: 999 input cycles at L = 3, and 1,111 and 1,063 at L = 2 and
-       4, listed misses (``worst_crossing_lock``).
+       each L (919 and 983 input cycles at L = 3 and 4, 1,031 at L = 2, a
+       listed miss, ``worst_crossing_lock``), and the placement sweeps of
+       section 8, W1. Existing.
    * - U3
      - The CI budget divided quiet CPU time by eight.
      - medium
@@ -788,6 +789,94 @@ with its fix and cover. A cover marked *pending* stands in
      - A latency test at taps k and k + 1 fails a healthy noisy detector
        whose crossing sits 1 ps above tap k.
      - medium
-     - The toggle taps lie a stage outside the three-stage bracket.
+     - The toggle taps lie a stage outside the three-stage bracket (above
+       tap 20, p_x and p_x - 5, section 8, W2).
      - Logic bench ``u5_noise_tap``, 2 ps rms, crossing 1 ps above taps
        11, 12 and 13, 20 seeds each, cal_fail counted (0 of 60). Existing.
+
+8. Review of the latency pattern
+--------------------------------
+
+The calibration above (latency pattern, speculative probes, L = 2 retry,
+majority lock, net dead band and health count) replaced the plan's latency
+count, so it was read by one fresh reviewer with only the specification, the
+plan's sections on logic and model, ``doc/calibration.rst`` and the RTL. The
+reviewer ran the Verilator logic bench in its own copy, with its own cases
+that placed the crossing every 0.1 code at 0.8 to 1.6 GHz at the three
+corners' parameters, at L = 2 to 4, with and without 2 ps rms of detector
+noise, stepped the period from lock, and synthesised the logic with both
+Yosys front ends. Its findings W1 to W7 are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - W1
+     - A crossing just above the bottom of the bracket locks in 1,031 input
+       cycles at L = 3 and 1,095 at L = 4 (fast, 0.8 GHz, code 230.5), with
+       2 ps rms of noise up to 1,126 at 1.6 GHz.
+     - high
+     - Sweeps of two codes an edge, tracking from the odd code between
+       (``doc/notes/bracket_sweep.rst``).
+     - Logic bench ``u2_placements_*``: worst 951 at L = 3 and 1,015 at
+       L = 4 over 4,842 placements a corner. With 2 ps rms at fast, 10
+       placements pass 1,024 (worst 1,255), a listed miss
+       (``noise_placement_lock``).
+   * - W2
+     - The upper toggle tap lies past T/2 of a crossing just above tap 20,
+       and calibration fails for good (fast 1.35 to 1.44 GHz, typical 1.10
+       to 1.16 GHz, slow 0.90 to 0.92 GHz).
+     - high
+     - Above tap 20 the late toggle tap is p_x, with a retry on the wide
+       taps when p_x lies within noise of the crossing
+       (``doc/notes/toggle_half_period.rst``).
+     - Logic bench ``u2_placements_*``: no placement fails to lock at L = 3
+       or 4 at any corner's parameters. Existing.
+   * - W3
+     - A 50 ps step of the lock point sets lost at fast in 15 to 27 of 500
+       placements, because sixteen fine steps there cover 55.3 ps and the
+       move inside the pair counted.
+     - medium
+     - lost on twenty moves counted from the move that leaves the pair,
+       and the health window restarted on a new pair
+       (``doc/notes/lost_count.rst``).
+     - Logic bench ``p2_steps_*`` (1,566 steps at fast and at slow, none sets
+       lost) and ``lost`` (twenty moves). Existing.
+   * - W4
+     - At L = 2, 2 ps rms of noise near the upper toggle tap fails
+       calibration in 19 of 20 seeds (tt, 1.6 GHz, code 120.2).
+     - medium
+     - The L = 2 retry is also taken when every lower-tap sample read
+       early, at a coin chance of 2^-8 for the retry.
+     - The reviewer's case was not added to the bench. L = 2 needs a loop
+       faster than the two synchroniser flops and the code register allow,
+       and stands as a bench case only (``t14_latency_*``,
+       ``u2_placements_l2``).
+   * - W5
+     - At L = 2 the scan passes a crossing between taps 2 and 5 and locks one
+       period deeper (slow, 1.6 GHz, code 75.5).
+     - medium
+     - Tap 2 counts as early on either of its reads at steps 3 and 4, and
+       tap 5's read at step 4 sets the bracket at L = 2. With tap 8 past T/2
+       the deeper crossing is still taken.
+     - Logic bench ``u2_placements_l2``: no placement off a crossing at the
+       fast parameters; at slow 37 of 4,842 placements lock one period
+       deeper (development run, not in the bench).
+   * - W6
+     - With single-sample votes (a CONTROL setting) a healthy 2 ps rms
+       detector trips the health count in 12 of 3,253 windows at fast.
+     - low
+     - The count is not armed for single-sample votes.
+     - None in the bench; read in the RTL.
+   * - W7
+     - The stock flow's default front end (read_verilog -sv) rejects
+       ``return`` in the sequencer's functions.
+     - low
+     - None in the RTL: the flow will use the slang front end, which reads
+       the logic with no error.
+     - Pending with the flow (``deskew:spec:flow_*``).

@@ -240,8 +240,10 @@ module deskew_track (
             else if (decide && !band_hold && outward_count != 3'd0)
                 outward_count <= outward_count - 3'd1;
 
-            // health window, from the edge that asserts lock
-            if (!lock || health_end) begin
+            // Health window, from the edge that asserts lock or makes a new
+            // pair, so that a step's outward votes fall on one code of one
+            // pair.
+            if (!lock || health_end || (reversal && (vote_up ? code : code_below) != pair_low)) begin
                 health_count <= 5'd0;
                 low_outward  <= 5'd0;
                 high_outward <= 5'd0;

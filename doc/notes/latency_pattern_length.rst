@@ -46,9 +46,9 @@ crossing (worst corner, L = 3), at L = 2 at typical, and at the worst crossing
      - 1,063
      - 6 of 20,000
 
-Fourteen samples were kept, with a retry that runs only when every upper-tap
-sample read early and that accepts only L = 2. Every natural crossing then
-locks within 1,024 input cycles at L = 2, 3 and 4 with at least 2.5% to
-spare, and the worst crossing misses at L = 2 and 4 by 87 and 39 input
-cycles, which stand as listed misses in ``signoff/pending``. A shorter
+Fourteen samples were kept, with a retry that accepts only L = 2. A shorter
 pattern buys back 16 input cycles a sample, at twice the coin rate a sample.
+The sweeps after the pattern later went to two codes an edge
+(``doc/notes/bracket_sweep.rst``), which brought the worst crossing to 1,031,
+919 and 983 input cycles at L = 2, 3 and 4; the miss at L = 2 stands as a
+listed miss in ``signoff/pending``.

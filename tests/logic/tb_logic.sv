@@ -1201,6 +1201,57 @@ module tb_logic;
         set_latency(3);
     endtask
 
+    // P2 and the review of the latency pattern: from lock at a crossing
+    // placed every code from tap 2 to tap 28, a step of the period by 50 / N
+    // ps either way at 0.8, 1.2 and 1.6 GHz, 1,500 lclk cycles; lost must stay
+    // clear and lock held
+    task automatic case_step_placements();
+        int  expected;
+        int  order;
+        int  runs;
+        int  lost_runs;
+        int  unlocked;
+        real period;
+        real step;
+        real frequencies [3] = '{0.8e9, 1.2e9, 1.6e9};
+        runs      = 0;
+        lost_runs = 0;
+        unlocked  = 0;
+        for (int i = 0; i < 3; i++) begin
+            for (int sign = -1; sign <= 1; sign += 2) begin
+                for (real point = 20.5; point < 281.0; point += 1.0) begin
+                    period = 1.0e12 / frequencies[i];
+                    set_period(period);
+                    place_crossing(point);
+                    expected = expected_low();
+                    reset_logic();
+                    wait_lock_or_fail(300);
+                    check(lock, $sformatf("%0.1f GHz, crossing %0.1f: no lock before the step",
+                                          frequencies[i] / 1.0e9, point));
+                    run(100);
+                    order = int'($floor((loop_delay(real'(expected) + 0.5) + model.added_delay_ps) / period + 0.5));
+                    step  = real'(sign) * 50.0 / real'(order);
+                    model.set_period(period + step);
+                    tick();
+                    lost_seen = 1'b0;
+                    run(1500);
+                    runs++;
+                    if (lost_seen) begin
+                        lost_runs++;
+                        if (lost_runs <= 10)
+                            $display("check failed: %s: %0.1f GHz, crossing %0.1f, step %0.1f ps: lost set",
+                                     label, frequencies[i] / 1.0e9, point, step);
+                    end
+                    if (!lock) unlocked++;
+                end
+            end
+        end
+        figure("runs", runs);
+        figure("lost_runs", lost_runs);
+        figure("unlocked_runs", unlocked);
+        failures += lost_runs + unlocked;
+    endtask
+
     // T12: a fair-coin early from reset over many seeds. The counts that
     // reach tracking and lock are printed; a seed that locks stays in them.
     task automatic case_coin_many();
@@ -1416,6 +1467,7 @@ module tb_logic;
         else if (case_name == "latency")      case_latency();
         else if (case_name == "worst")        case_worst();
         else if (case_name == "placements")   case_placements();
+        else if (case_name == "step_placements") case_step_placements();
         else if (case_name == "coin_many")    case_coin_many();
         else if (case_name == "noise_tap")    case_noise_tap();
         else if (case_name == "noise_lock")   case_noise_lock();
