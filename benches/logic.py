@@ -15,7 +15,7 @@ import reset  # noqa: E402
 
 BINARY = Path("build/logic/bench/Vtb_logic")
 PARAMS = "model/params_{corner}.txt"
-LCLK_LIMIT = 2000000
+LCLK_LIMIT = 8000000
 
 # label, case, parameter corner, extra plusargs
 CASES = [

@@ -755,7 +755,9 @@ with its fix and cover. A cover marked *pending* stands in
      - medium
      - The locked limits list the closed-loop rows first, and the project
        copy equals them.
-     - The launch order in the CI log. Pending (``review_T16``).
+     - The launch order of a clean-clone CI run: the loop bench's three
+       corners started first, then supply, line, model, logic and c2c.
+       Existing.
    * - U1
      - A health count of all outward decisions trips on a genuine step and
        on a healthy crossing that sits on one code.

@@ -70,9 +70,10 @@ module deskew_sequencer (
     localparam logic [5:0] SCAN_END     = 6'd22;   // read of the last position, tap 29
 
     // Latency pattern on the toggle taps, one code an edge from step 1, 1 for
-    // the lower tap (early) and 0 for the upper one, with three changes each
-    // way. A healthy detector returns it, oldest sample first, L edges later.
-    // The retry, which only confirms L = 2, runs its first eight steps.
+    // the first tap and 0 for the second, with three changes each way. A
+    // healthy detector returns it, oldest sample first, L edges later, or its
+    // complement when the late tap goes first. The retry on the taps one scan
+    // position higher, which only confirms L = 2, runs its first eight steps.
     localparam int          PATTERN_LENGTH = 14;
     localparam logic [13:0] PATTERN        = 14'b11_0010_1100_0111;
     localparam int          RETRY_LENGTH   = 8;

@@ -54,8 +54,11 @@ the delays (`doc/design_review.rst`, section 5). The line has one tail switch
 pair a stage (`doc/notes/static_mos.rst`).
 
 The logic calibrates itself from reset (`doc/calibration.rst`): it scans the
-line, checks the loop latency on two known code changes, finds the stage and
-the fine code, and then tracks. The loop bench (`benches/loop.py`) first
+line, measures the loop latency L from 2 to 4 with a fixed pattern of code
+changes on two taps outside the crossing, finds the stage and the fine code
+on that L, and then tracks with L edges before each vote. In lock it checks
+its own detector and sets lost when both codes of the pair draw outward
+decisions. The loop bench (`benches/loop.py`) first
 benches the loop path and the detector at its corner, computes the lock code
 from their delays, and then makes three runs side by side. The settling run
 keeps line, mux, interpolator and dividers behavioural, fitted to those
