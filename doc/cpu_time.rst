@@ -85,6 +85,13 @@ nothing, because it moves 1.2 to 1.7 times with the machine's load (review
 T7), so the goals that earlier landings set on the loop bench's runs were
 removed.
 
+The clean-clone CI run of the measured-latency logic (35 minutes of wall
+time on eight cores) gave these CPU-minutes for the loop bench at tt, slow
+and fast: block benches 2.5, 2.4 and 2.9, settling 19.1, 16.2 and 25.2,
+correction 10.8, 10.5 and 12.7, lock window 16.7, 16.0 and 17.8. The supply
+bench took 2.7, 3.4 and 3.2 and the logic bench 2.0 with its placement
+and step sweeps. These runs shared the machine with each other only.
+
 A ``signoff sim`` of the loop bench at typical with the preset port, on an
 otherwise quiet machine, gave the CPU-minutes below.
 

@@ -68,25 +68,26 @@ code with every block as transistors. The lock-window run starts at the lock
 code with every block as transistors and ends three lclk cycles after lock.
 Each run takes its start code through the logic's preset port (section 3).
 The table gives the loop bench in a `signoff run` of a clean clone of the
-re-sized tree (`bash .ci/run`, SIGNOFF OPEN), at 5 ps steps for the settling
-and correction runs and 3.1 ps for the lock window. At fast the crossing
-sits on code 185 within the detector's resolution, so the lock-window run
-visits 184, 185 and 186 before it locks in 185/186. The bench judges such a
-decision as unresolved (`doc/notes/fast_window_pair.rst`).
+tree with the measured-latency logic (`bash .ci/run`, SIGNOFF OPEN), at 5 ps
+steps for the settling and correction runs and 3.1 ps for the lock window.
+At fast the crossing sits on code 185 within the detector's resolution, and
+the bench judges a decision there as unresolved
+(`doc/notes/fast_window_pair.rst`); with lock on majority reversals the
+lock-window run at fast now locks in its pair with no such decision.
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
 | Locked (every run does what its row says) | 1 | 1 | 1 | 1 | all three runs |
-| Static phase error at the detector pins (ps) | 0.83 | 7.81 | 4.33 | 18 | lock window |
-| Deterministic jitter, ckin to ckout (ps pp) | 5.3 | 4.9 | 4.6 | 12 | lock window |
+| Static phase error at the detector pins (ps) | 0.83 | 7.81 | 0.82 | 18 | lock window |
+| Deterministic jitter, ckin to ckout (ps pp) | 5.3 | 4.9 | 3.7 | 12 | lock window |
 | Code spread in the window (steps) | 1 | 1 | 1 | 1 | lock window |
-| Decisions within the detector's resolution | 0 | 0 | 1 | | lock window |
+| Decisions within the detector's resolution | 0 | 0 | 0 | | lock window |
 | Power, both rails (mW) | 46.6 | 35.2 | 62.0 | 60 at tt, goal 50 | lock window |
-| ckin to the end of the host-path model (ps) | 7.7 | -1.8 | 13.5 | goal within 18 | lock window |
+| ckin to the end of the host-path model (ps) | 7.7 | -1.8 | 9.9 | goal within 18 | lock window |
 | Lock code at 1.6 GHz, N | 122, 2 | 69, 2 | 185, 2 | | block benches |
-| Settling time after the period step (ns) | 718 | 563 | 625 | | settling |
+| Settling time after the period step (ns) | 718 | 563 | 593 | | settling |
 | Settling time in the model on the same step (ns) | 780 | 624 | 676 | | model, same parameters |
-| Settling, model against transistors (%) | 8.6 | 10.9 | 8.2 | 20 | settling and model |
+| Settling, model against transistors (%) | 8.6 | 10.9 | 14.0 | 20 | settling and model |
 
 At fast the lock now falls at N = 2 near tap 18, because F grew by about
 50 ps with the re-sized interpolator and replica and T - F lies below tap 2.
@@ -94,9 +95,12 @@ The static error at slow follows the detector's aperture offset of +8.6 ps
 there, which is listed in `signoff/pending` (`doc/notes/pd_aperture_resize.rst`).
 `doc/loop_lock.png` and `doc/loop_correction.png` show the code and the
 error at the detector pins in the lock-window and correction runs at
-typical, and `doc/loop_lock_fast.png` the lock-window run at fast, from
-development runs of the bench on the re-sized cells that repeated the
-clean-clone figures (schematic, `doc/notes/fast_window_pair.rst`).
+typical, from `make loop` on the measured-latency logic, which redrew them
+unchanged; `doc/loop_lock_fast.png` shows the lock-window run at fast, from
+one development rerun of the bench on the measured-latency logic
+(`python3 benches/loop.py --corner fast --plot-lock doc/loop_lock_fast.png`,
+schematic) that repeated the clean-clone figures (static 0.82 ps, 3.7 ps pp,
+locked 1) and locks in the pair 184/185 with no unresolved decision.
 
 Power in lock at typical by block, from the blocks' own operating points
 (development runs, schematic), is given below. The lock-window run measures
@@ -119,18 +123,29 @@ bench (`benches/model.py`) benches the blocks at its corner at 1.6 GHz and
 then runs the model from reset at its input frequency
 (`doc/notes/model_char_frequency.rst`). The block benches of a corner run
 once for the loop bench and both model-bench points, for whichever asks
-first (`doc/notes/ci_time.rst`). The table gives runs of that bench in the
-same clean-clone run.
+first (`doc/notes/ci_time.rst`). The bench fails on any failed check of its
+runs (a lock in the wrong pair, an assertion, a model error) or a run with no
+lock. The table gives runs of that bench in the same clean-clone run.
 
 | Input cycles from reset to lock (model) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| 1.6 GHz | 695 | 678 | 790 | 1024 |
-| 0.8 GHz | 695 | 679 | 791 | 1024 |
+| 1.6 GHz | 711 | 694 | 806 | 1024 |
+| 0.8 GHz | 711 | 695 | 807 | 1024 |
 
 The logic bench (`benches/logic.py`, Verilator, around the model with the
-committed parameter sets) runs 20 cases with no failure once the
-period-step case follows the crossing that the loop holds, and the Icarus
-reset test finds no unknown output.
+committed parameter sets) runs 40 cases with no failure in the same run, and
+the Icarus reset test finds no unknown output. Its cases and figures are
+described in `doc/calibration.rst`: lock from reset at L = 2, 3 and 4 at
+every corner's parameters, the crossing placed every half code at 0.8 to 1.6
+GHz (worst 951 input cycles at L = 3 and 1,015 at L = 4), 2 ps rms of
+detector noise, a coin-flip detector from reset (1 of 2,000 seeds locks) and
+in lock (193 of 200 seeds lose lock within 1,000 lclk cycles), a dead
+detector in lock, period steps from 1,566 locks at each of the fast and slow
+parameters, and the dead band. Four of its cases are listed misses (lock
+time at L = 2 and with noise at some placements), which stand in
+`signoff/pending`. The planted fault
+`tests/faults/tracker_waits_short.patch` (a tracker that waits L - 1) turns
+the bench to failing.
 
 The block benches below come from the same clean-clone run, except the
 steps bench, which runs outside CI (`make steps`). Its figures come from
