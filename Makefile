@@ -71,16 +71,15 @@ $(LOGIC_BUILD)/tb_reset.vvp: $(LOGIC_RTL) tests/logic/tb_reset.sv
 	iverilog -g2012 -s tb_reset -o $@ $^
 
 # -----------------------------------------------------------------------------
-# Main job: closed loop at typical, with its lock plots
+# Main job: closed loop at typical, with its lock plot
 # -----------------------------------------------------------------------------
 
-# The loop bench's block benches, settling, correction and lock-window runs at
-# typical, with the lock plots, then lock from reset in the model on the
-# parameters that those block benches measured.
+# The loop bench's block benches, then its settling run beside the hold and the
+# lock-window run at typical, with the lock plot, then the model bench, which
+# runs its own block benches and lock from reset.
 loop: all
-	python3 benches/loop.py --corner tt --plot-lock doc/loop_lock.png \
-	    --plot-correction doc/loop_correction.png
-	python3 benches/model.py --corner tt --params $(BUILD)/loop/tt/params.txt
+	python3 benches/loop.py --corner tt --plot-lock doc/loop_lock.png
+	python3 benches/model.py --corner tt
 
 # -----------------------------------------------------------------------------
 # Real-number model and its benches, under Icarus and Verilator
@@ -126,13 +125,13 @@ params: netlist
 	python3 benches/characterise.py --corner fast --out model/params_fast.txt --by "make params"
 
 # -----------------------------------------------------------------------------
-# Steps bench at every corner, outside CI
+# Steps bench at every corner without mismatch, outside signoff
 # -----------------------------------------------------------------------------
 
 .PHONY: steps
 
-# Fifteen mismatch runs of this bench do not fit CI beside the loop bench, so
-# the corners run here without mismatch, one after another.
+# signoff runs the bench with mismatch. These runs keep the delay of every code
+# in delays.txt, one corner after another.
 steps: netlist
 	@set -o pipefail; for corner in tt slow fast; do \
 	    mkdir -p $(BUILD)/steps/$$corner; \

@@ -5,11 +5,8 @@
 
 import argparse
 import concurrent.futures
-import fcntl
-import hashlib
 import math
 import os
-import pickle
 import re
 import shutil
 import subprocess
@@ -78,10 +75,11 @@ RANGES = {
     "f_ps":                (100, 2000),
     "interp_intrinsic_ps": (10, 400),
     "interp_edge_ps":      (10, 300),
+    "pin_delay_ps":        (10, 1000),
     "pd_offset_ps":        (-SKEW_FAR * 1e12 + 1, SKEW_FAR * 1e12 - 1),
     "divider_latency_ps":  (50, 3000),
-    "pin_delay_ps":        (10, 1000),
 }
+DETECTOR_FIGURES = ("pd_offset_ps", "pd_hysteresis_ps", "pd_polarity", "divider_latency_ps")
 REGION_OFFSET_MAX = 150
 
 
@@ -594,13 +592,15 @@ def loop_figures(waves, settings, period, bias_nodes):
 def detector_figures(waves, sweeps, period):
     time = charmeas.vector(waves, "time")
     level = charmeas.LogicLevel(time, charmeas.vector(waves, "v(dvdd)"))
-    up, down = charmeas.detector_flips(time, charmeas.differential(waves, "ckpd"),
-                                       charmeas.differential(waves, "fb"),
-                                       charmeas.vector(waves, "v(early)"), level, period, sweeps)
+    (up, down), polarity = charmeas.detector_flips(
+        time, charmeas.differential(waves, "ckpd"), charmeas.differential(waves, "fb"),
+        charmeas.vector(waves, "v(early)"), level, period, sweeps)
 
-    # early = 1 when t_fb - t_ref + pd_offset_ps < 0, and it flips at t_fb - t_ref = flip
+    # early = 1 when t_fb - t_ref + pd_offset_ps < 0, and it flips at t_fb - t_ref = flip;
+    # an inverted detector reads the opposite, which the model takes as it is
     return {"pd_offset_ps": -0.5 * (up + down) * 1e12,
-            "pd_hysteresis_ps": (up - down) * 1e12}
+            "pd_hysteresis_ps": (up - down) * 1e12,
+            "pd_polarity": polarity}
 
 
 def divider_figures(waves, window, period):
@@ -622,8 +622,10 @@ def divider_figures(waves, window, period):
     return {"divider_latency_ps": charmeas.divider_latency(chain, window) * 1e12}
 
 
-def check_ranges(params):
+def check_ranges(params, detector=True):
     for name, (low, high) in RANGES.items():
+        if name in DETECTOR_FIGURES and not detector:
+            continue
         value = params[name]
         if not (np.isfinite(value) and low <= value <= high):
             raise CharacteriseError(f"{name} = {value:.4g} lies outside {low} to {high}")
@@ -644,14 +646,17 @@ def progress(text):
     print(text, file=sys.stderr)
 
 
-def characterise(corner=None, fin=FIN, steps=STEPS, folder=None, log=progress, header=None):
-    """Run both benches at the corner and return the parameters and the CPU minutes."""
+def characterise(corner=None, fin=FIN, steps=STEPS, folder=None, log=progress, header=None,
+                 detector=True):
+    """Run the block benches at the corner and return the parameters and the CPU
+    minutes. Without the detector only the loop-path bench runs."""
     started = time.process_time()
     folder, corner, environment, source = corner_setup(corner, fin, folder, header)
     period = 1 / fin
     bias_nodes = charmeas.internal_nodes((folder / "cells.spice").read_text(), "bias")
+    names = ("loop", "pd") if detector else ("loop",)
     benches = {}
-    for name in ("loop", "pd"):
+    for name in names:
         benches[name] = folder / name
         benches[name].mkdir(exist_ok=True)
         for part in ("header.spice", "cells.spice"):
@@ -669,12 +674,13 @@ def characterise(corner=None, fin=FIN, steps=STEPS, folder=None, log=progress, h
             run_bench, benches["loop"], "char_loop.sp",
             lambda **how: write_loop_setup(benches["loop"], fin, bias_nodes, **how),
             environment, False, steps, log, bias, False)
-        pd_run = pool.submit(
-            run_bench, benches["pd"], "char_pd.sp",
-            lambda **how: write_pd_setup(benches["pd"], fin, **how),
-            environment, True, steps, log)
+        if detector:
+            pd_run = pool.submit(
+                run_bench, benches["pd"], "char_pd.sp",
+                lambda **how: write_pd_setup(benches["pd"], fin, **how),
+                environment, True, steps, log)
         loop_seconds, loop_steps = loop_run.result()
-        pd_seconds, pd_steps = pd_run.result()
+        pd_seconds, pd_steps = pd_run.result() if detector else (0.0, None)
 
     # loop path
     log(f"char_loop.sp: {loop_seconds / 60:.2f} CPU-minutes at {loop_steps} steps a cycle")
@@ -684,86 +690,20 @@ def characterise(corner=None, fin=FIN, steps=STEPS, folder=None, log=progress, h
     params["steps"] = {"loop": loop_steps, "pd": pd_steps}
 
     # detector and divider
-    log(f"char_pd.sp: {pd_seconds / 60:.2f} CPU-minutes at {pd_steps} steps a cycle")
-    sweeps = pd_schedule(period)[1]
-    waves = charmeas.read_raw(benches["pd"] / "waves.raw")
-    params.update(detector_figures(waves, sweeps, period))
-    params.update(divider_figures(waves, (sweeps[0][0], waves["time"][-1]), period))
+    if detector:
+        log(f"char_pd.sp: {pd_seconds / 60:.2f} CPU-minutes at {pd_steps} steps a cycle")
+        sweeps = pd_schedule(period)[1]
+        waves = charmeas.read_raw(benches["pd"] / "waves.raw")
+        params.update(detector_figures(waves, sweeps, period))
+        params.update(divider_figures(waves, (sweeps[0][0], waves["time"][-1]), period))
 
     params["fin_hz"] = fin
     params["corner"] = corner
     params["source"] = source
-    check_ranges(params)
-    # both ngspice runs, and this process's own time in setting up and measuring
+    check_ranges(params, detector)
+    # every ngspice run, and this process's own time in setting up and measuring
     cpu = bias_seconds + loop_seconds + pd_seconds + time.process_time() - started
     return params, cpu / 60
-
-
-# =============================================================================
-# One run of the block benches for every bench of a corner
-# =============================================================================
-
-# The loop bench and both model-bench points of a corner ask for the same block
-# benches at FIN. The first to ask runs them here, and the others wait for it
-# and read its result, so that CI runs them once a corner instead of three times.
-SHARED = ROOT / "build" / "block_benches"
-
-# lines of the header that do not bear on these benches: comments, and the fin
-# that signoff sets for the row, which no deck of these benches reads (they run
-# at the fin given to characterise)
-IGNORED = re.compile(r"^\s*(\*.*|\.param\s+fin\s*=\s*\S+\s*)$")
-
-
-def input_key(folder, fin, steps, environment):
-    """Digest of all that decides the benches' result: the corner's header and cells as
-    the run folder holds them, the levels and kit cells that the setup includes, the
-    decks, this script and its measurements, the frequency, the step and the
-    environment. The simulator and the kit's model files are taken as fixed."""
-    digest = hashlib.sha256()
-    for name in ("header.spice", "cells.spice"):
-        text = (Path(folder) / name).read_text()
-        kept = [line for line in text.splitlines() if not IGNORED.match(line)]
-        digest.update(name.encode() + b"\0" + "\n".join(kept).encode() + b"\0")
-    sources = [ROOT / "spice" / f"{level}.spice" for level in LEVELS]
-    sources += [Path(os.environ["PDK_ROOT"]) / STDCELLS]
-    sources += [ROOT / "benches" / deck for deck in ("char_bias.sp", "char_loop.sp",
-                                                     "char_pd.sp")]
-    sources += [Path(__file__).resolve(), ROOT / "scripts" / "charmeas.py"]
-    for path in sources:
-        digest.update(str(path.name).encode() + b"\0" + path.read_bytes() + b"\0")
-    settings = {"fin": f"{fin:.9g}", "steps": str(steps), **environment}
-    for name in sorted(settings):
-        digest.update(f"{name}={settings[name]}\0".encode())
-    return digest.hexdigest()
-
-
-def shared_characterise(corner=None, fin=FIN, steps=STEPS, folder=None, log=progress,
-                        shared=None):
-    """characterise() once for every bench that asks with the same inputs.
-
-    The first caller holds a lock on the shared folder while it runs the benches
-    there; a later caller waits on the lock and reads the parameters and the CPU
-    minutes that the run left. A run that fails leaves nothing, so the next caller
-    runs the benches itself. Returns the parameters, the CPU minutes of the run
-    that made them, and whether they were read from an earlier run."""
-    folder, corner, environment, _ = corner_setup(corner, fin, folder)
-    key = input_key(folder, fin, steps, environment)
-    home = Path(shared or SHARED) / f"{corner}_{key[:16]}"
-    home.mkdir(parents=True, exist_ok=True)
-    with open(home / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        result = home / "result.pickle"
-        if result.is_file():
-            params, cpu_minutes = pickle.loads(result.read_bytes())
-            log(f"block benches: read from the run in {home / 'run'}, which took "
-                f"{cpu_minutes:.2f} CPU-minutes")
-            (Path(folder) / "shared_run.txt").write_text(f"{home / 'run'}\n")
-            return params, cpu_minutes, True
-        run = home / "run"
-        params, cpu_minutes = characterise(corner, fin, steps, run, log)
-        result.write_bytes(pickle.dumps((params, cpu_minutes)))
-        (Path(folder) / "shared_run.txt").write_text(f"{run}\n")
-        return params, cpu_minutes, False
 
 
 # =============================================================================
@@ -771,7 +711,7 @@ def shared_characterise(corner=None, fin=FIN, steps=STEPS, folder=None, log=prog
 # =============================================================================
 
 SCALARS = ("fin_hz", "f_ps", "interp_intrinsic_ps", "interp_edge_ps", "rx_line_ps",
-           "pd_offset_ps", "divider_latency_ps", "pin_delay_ps")
+           "pd_offset_ps", "pd_polarity", "divider_latency_ps", "pin_delay_ps")
 
 
 def write_params(params, path, command):
@@ -784,6 +724,7 @@ def write_params(params, path, command):
              "# region_offset_ps r: interpolator delay of region r less region 0's, one tap\n",
              "# f_ps: every loop delay but d(k, f), at region 0\n",
              "# pd_offset_ps: early = 1 when t_fb - t_ref + pd_offset_ps < 0\n",
+             "# pd_polarity: 1 as above, -1 where early reads the opposite\n",
              "# interp_edge_ps: interpolator output, 20 to 80 % of its swing, at region 0\n",
              "# pin_delay_ps: logic edge at the kit buffer to the segment current's crossover\n",
              f"fin_hz               {params['fin_hz']:.6g}\n"]
@@ -900,6 +841,7 @@ def printed(params, cpu_minutes, code, cycles):
         figures.append((f"interp_end_ratio_{region}", params["end_ratio"][region]))
     figures += [("pd_offset_ps",        params["pd_offset_ps"]),
                 ("pd_hysteresis_ps",    params["pd_hysteresis_ps"]),
+                ("pd_polarity",         int(params["pd_polarity"])),
                 ("divider_latency_ps",  params["divider_latency_ps"]),
                 ("pin_delay_ps",        params["pin_delay_ps"]),
                 ("vbt_v",               params["bias_node"]["vbt"]),
@@ -916,6 +858,7 @@ def main(argv=None):
     parser.add_argument("--fin", type=float, default=FIN, help="input frequency in Hz")
     parser.add_argument("--steps", type=int, default=STEPS,
                         help="time steps a 1.6 GHz cycle")
+    parser.add_argument("--folder", help="run folder outside signoff")
     parser.add_argument("--out", help="parameter file to write")
     parser.add_argument("--by", help="what ran this command, for the file's first line")
     arguments = parser.parse_args(argv)
@@ -923,8 +866,8 @@ def main(argv=None):
         parser.error("--fin must lie within 0.5 to 2 GHz")
 
     try:
-        params, cpu_minutes, _ = shared_characterise(arguments.corner, arguments.fin,
-                                                     arguments.steps)
+        params, cpu_minutes = characterise(arguments.corner, arguments.fin, arguments.steps,
+                                           arguments.folder)
         code, cycles = lock_code(params, arguments.fin)
     except (CharacteriseError, charmeas.MeasurementError) as error:
         print(f"characterise.py: {error}", file=sys.stderr)

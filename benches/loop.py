@@ -4,6 +4,7 @@
 # =============================================================================
 
 import argparse
+import math
 import os
 import re
 import shutil
@@ -34,34 +35,44 @@ PERIOD       = 1 / FIN
 LCLK         = 16 * PERIOD
 SWING        = 0.30            # single-ended, each side
 EDGE         = 40e-12 / 0.6    # 0-100 % ramp for 40 ps 20-80 %
-RAMP         = 20e-9
+
+# Input edges while the bias cell starts (vbt near 0.1 V) stop the npn13G2 in
+# the bias cell with a time step too small, so the input clock is held until
+# the rails are up and vbt is at half its value. lclk then starts just after
+# the reset release.
+SUPPLY_RAMP  = 10e-9
+CLOCK_START  = 20e-9
 RESET_END    = 30e-9
 LATENCY      = 3
+RAMP         = 20e-9           # make loop-long's ramp, its clock running from the first cycle
 
-# Logic timing in lclk edges. lclk starts once the bias has settled, after
-# reset is released. Two synchroniser edges release the logic, the preset
-# port puts the forced code in place on the third, and each decision takes
-# samples at L, L + 1 and L + 2 edges after a move.
+# Logic timing in lclk edges, the first after the reset release being edge 1.
+# Two synchroniser edges release the logic, the preset port puts the code in
+# place on the third, and each decision takes samples at L, L + 1 and L + 2
+# edges after a move. A decision that keeps its code is followed by the next
+# one three edges later.
 LOAD_EDGE     = 3
 DECISION      = LATENCY + 2
+HELD_DECISION = 3
 SAMPLE_EDGES  = (4, 3, 2)      # raw early samples of a decision, edges before its move
-FIRST_LCLK    = 50e-9          # latest first lclk edge after power-up, 47 ns at slow
+FIRST_LCLK    = 50e-9          # bound on the first lclk edge after power-up
 
 # -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
 
-TIME_STEP      = 3.1e-12       # 200 steps a cycle, for jitter
-CORRECTION_STEP = 5e-12        # 125 steps a cycle; 6.2 ps stops in the npn13G2
-START_OFFSET   = -3            # correction run start, codes from the computed lock code
-CORRECTIONS    = 2
-WINDOW_HALF    = 2 * LCLK      # lock window either side of the lock edge
-HELD_EDGES     = 3             # lclk edges with lock held that end the window run
-SPARE_DECISIONS = 2            # decisions the window run allows past lock from the pair
+TIME_STEP       = 3.1e-12      # 200 steps a cycle, for jitter
+CORRECTION_STEP = 5e-12        # make loop-long's step; 6.2 ps stops in the npn13G2
+HOLD_SETTLE     = LCLK / 2     # preset code through to the pins before the hold reads
+HOLD_EDGES      = 4            # least fb edges of the hold's reading
+AFTER_LOCK      = 2            # decisions after lock that end the window run
+SPARE_DECISIONS = 2            # decisions the window run allows before lock past the third
+CODE_READ       = LCLK / 2     # code read after each lclk edge
+END_DELAY       = 0.4 * LCLK   # done past the last decision's bridged edge, for its code
 
-# The lock-window run is the longest, so the other two runs yield the cores
+# The window run is the longest chain, so the settling run yields the cores
 # to it when CI runs every corner at once.
-NICENESS       = {"settling": 5, "correction": 5, "window": 0}
+NICENESS = {"settling": 5, "hold": 0, "window": 0}
 
 # -----------------------------------------------------------------------------
 # d_cosim wrapper ports, msb first, in the order of its port vectors
@@ -93,7 +104,8 @@ def corner_setup(arguments):
         return folder, os.environ["SIGNOFF_CORNER"], {}
 
     corner = arguments.corner
-    folder = ROOT / "build" / "loop" / corner
+    folder = Path(arguments.folder).resolve() if arguments.folder else \
+        ROOT / "build" / "loop" / corner
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(ROOT / "dev" / f"corner_{corner}.spice", folder / "header.spice")
     try:
@@ -109,36 +121,38 @@ def corner_setup(arguments):
 
 @dataclass
 class Run:
-    name:       str
-    code:       int                 # forced code 10k + f
-    tmax:       float               # largest time step
-    stop:       float               # last simulated instant, if done never rises
-    held_edges: int = 0             # done rises after lock holds this many lclk edges; 0: never
+    name:   str
+    code:   int                 # preset code 10k + f
+    stop:   float               # last simulated instant, if done never rises
+    ending: str                 # cards of node done
+    tmax:   float = TIME_STEP   # largest time step
 
 
-def done_cards(held_edges):
-    """Node done, which ends the run once lock has held for held_edges lclk edges."""
-    if held_edges == 0:
-        return "Vdone done 0 0\n"
+def end_cards(flag, edges, delay):
+    """Node done, which rises delay after flag has been read high on edges lclk
+    edges in a row."""
     lines = []
-    for index in range(1, held_edges + 1):
+    for index in range(1, edges + 1):
         lines.append(f"Ahold{index} d_held{index - 1} d_lclk d_zero d_zero d_count{index} "
                      f"d_count{index}_n end_flop\n")
-        lines.append(f"Aheld{index} [d_count{index} d_lock] d_held{index} end_and\n")
-    lines[0] = lines[0].replace("d_held0", "d_lock")
-    lines += [f"Adone [d_held{held_edges}] [done] to_done\n",
+        lines.append(f"Aheld{index} [d_count{index} {flag}] d_held{index} end_and\n")
+    lines[0] = lines[0].replace("d_held0", flag)
+    lines += [f"Aend d_held{edges} d_end end_delay\n",
+              "Adone [d_end] [done] to_done\n",
               "Azero d_zero logic_zero\n",
               ".model to_done dac_bridge(out_low=0 out_high=1 t_rise=10p t_fall=10p)\n",
               ".model end_and  d_and(rise_delay=1e-11 fall_delay=1e-11)\n",
+              f".model end_delay d_buffer(rise_delay={delay:.4e} fall_delay=1e-11)\n",
               ".model end_flop d_dff(clk_delay=1e-11 set_delay=1e-11 reset_delay=1e-11)\n"]
     return "".join(lines)
 
 
-def clock_pwl(common, stop):
-    """Trapezoid differential clock, starting low."""
+def clock_pwl(common, stop, start=0.0):
+    """Trapezoid differential clock, low until its first rising edge at (n + 1/4) T
+    from start on."""
     high, low = common + SWING / 2, common - SWING / 2
     positive, negative = [(0.0, low)], [(0.0, high)]
-    edge = PERIOD / 4
+    edge = PERIOD / 4 + max(0, math.ceil((start - PERIOD / 4) / PERIOD)) * PERIOD
     rising = True
     while edge < stop:
         before, after = (low, high) if rising else (high, low)
@@ -195,18 +209,18 @@ def write_setup(folder, run):
     lines = [f'.include "{ROOT / "spice" / level}.spice"\n' for level in LEVELS]
     lines.append(f'.include "{Path(os.environ["PDK_ROOT"]) / STDCELLS}"\n')
 
-    lines.append(f".param ramp={RAMP:.4e}\n")
+    lines.append(f".param ramp={SUPPLY_RAMP:.4e}\n")
 
     # input clock, levels against vcc
-    positive, negative = clock_pwl(-0.3, run.stop)
+    positive, negative = clock_pwl(-0.3, run.stop, CLOCK_START)
     lines += [pwl_card("ckin_p", "ckin_sp", "vcc", positive),
               pwl_card("ckin_n", "ckin_sn", "vcc", negative)]
 
-    # reset, forced code and logic
+    # reset, preset code and logic
     lines.append(f"Vrst rst_n 0 pwl(0 0 {RESET_END:.4e} 0 {RESET_END + 100e-12:.4e} {{vddl}})\n")
     lines += cosim_cards(run.code)
 
-    lines.append(done_cards(run.held_edges))
+    lines.append(run.ending)
     lines.append(f".tran 1p {run.stop:.4e} 0 {run.tmax:.4e} uic\n")
     (folder / "setup.spice").write_text("".join(lines))
 
@@ -277,42 +291,51 @@ def lclk_edge_time(count):
     return FIRST_LCLK + (count - 1) * LCLK
 
 
-def correction_run(code):
-    """Forced code outside the pair, until just after its second correction."""
-    # At 6.2 ps this run stops at 110 ns with a time step too small in the
-    # CML divider's level shifter, so it takes 5 ps.
-    stop = lclk_edge_time(LOAD_EDGE + CORRECTIONS * DECISION) + 0.8 * LCLK
-    return Run("correction", code + START_OFFSET, CORRECTION_STEP, stop)
+def hold_run(code):
+    """Preset code held until one edge after it loads, before the first decision."""
+    stop = lclk_edge_time(LOAD_EDGE + 1) + LCLK
+    return Run("hold", code, stop, end_cards("d_rst_n", LOAD_EDGE + 1, 1e-11))
 
 
 def window_run(code):
-    """Forced code in the pair, until half a window after lock."""
-    # Lock comes on the second decision from a code in the pair, and one
-    # decision later from a neighbour of the pair. The run ends by itself once
-    # lock has held for HELD_EDGES edges; the stop bounds a run that never locks.
-    stop = lclk_edge_time(LOAD_EDGE + (2 + SPARE_DECISIONS) * DECISION) + WINDOW_HALF \
-        + 0.5 * LCLK
-    return Run("window", code, TIME_STEP, stop, HELD_EDGES)
+    """Preset code outside the pair, until the second decision after lock."""
+    # From one code outside the pair, lock comes on the third decision. The
+    # run ends by itself once lock has held through the decisions after it;
+    # the stop bounds a run that never locks.
+    decisions = 3 + SPARE_DECISIONS + AFTER_LOCK
+    stop = lclk_edge_time(LOAD_EDGE + decisions * DECISION) + END_DELAY + LCLK / 2
+    return Run("window", code, stop, end_cards("d_lock", AFTER_LOCK * DECISION, END_DELAY))
 
 
-def start_run(folder, run, environment, results):
-    """Thread body: simulate one run and keep its CPU time or its failure."""
+def simulate_run(folder, run, environment):
+    """The run in its own folder under folder; its CPU minutes."""
     run_folder = folder / run.name
     run_folder.mkdir(exist_ok=True)
     for stale in ("waves.txt", "loop.log"):
         (run_folder / stale).unlink(missing_ok=True)
+    write_setup(run_folder, run)
+    return simulate(run_folder, environment, run.stop, NICENESS[run.name])
+
+
+def window_chain(folder, code, offset, delay, environment, results):
+    """Thread body: the hold at the computed code, then the lock-window run from
+    outside the pair that the hold names."""
+    # A SystemExit inside a thread would end it silently, so every exception
+    # is kept as the failure of the run it stopped.
+    stage = "hold"
     try:
-        write_setup(run_folder, run)
-        results[run.name] = {"cpu_minutes": simulate(run_folder, environment, run.stop,
-                                                      NICENESS[run.name])}
-    except (RunFailed, SystemExit) as error:
-        results[run.name] = {"error": str(error)}
+        results["hold"] = {"cpu_minutes": simulate_run(folder, hold_run(code), environment)}
+        results["hold"]["figures"], start = hold_figures(folder / "hold", code, offset, delay)
+        stage = "window"
+        results["window"] = {"code": start}
+        results["window"]["cpu_minutes"] = simulate_run(folder, window_run(start), environment)
+    except BaseException as error:
+        results.setdefault(stage, {})["error"] = \
+            f"{stage} run: {type(error).__name__}: {error}"
 
 
 def settling_run(folder, parameter_file, corner, code, cycles, results):
     """Thread body: the settling run of benches/settle.py."""
-    # A SystemExit inside a thread would end it silently, so every exception
-    # is kept as the run's failure.
     try:
         results["settling"] = dict(settle.run(corner, parameter_file, code, cycles,
                                               folder / "settling",
@@ -322,17 +345,15 @@ def settling_run(folder, parameter_file, corner, code, cycles, results):
 
 
 def block_benches(folder, corner, environment):
-    """benches/characterise.py at the corner; the parameter file and CPU minutes.
-
-    The CPU minutes are those that characterise.py prints for the run that made the
-    parameters, which may be a model-bench point's run at the same corner and
-    inputs (characterise.shared_characterise)."""
+    """benches/characterise.py at the corner, in this run's folder; the parameter
+    file and the CPU minutes that it prints."""
     script = ROOT / "benches" / "characterise.py"
     parameter_file = folder / "params.txt"
     log_file = folder / "characterise.log"
     with open(log_file, "w") as log:
         process = subprocess.Popen([sys.executable, str(script), "--corner", corner,
-                                    "--fin", f"{FIN:.6g}", "--out", str(parameter_file)],
+                                    "--fin", f"{FIN:.6g}", "--folder", str(folder / "characterise"),
+                                    "--out", str(parameter_file)],
                                    cwd=ROOT,
                                    stdout=log, stderr=subprocess.STDOUT,
                                    env=os.environ | environment)
@@ -357,14 +378,21 @@ def char_cpu_minutes(text, name):
 
 
 def lock_presets(parameter_file):
-    """Lock code 10k + f, its N and the detector offset from the corner's parameter file."""
+    """Lock code 10k + f, its N, the detector offset and the line's delay at each
+    code, from the corner's parameter file."""
     import characterise
     try:
         params = characterise.read_params(parameter_file)
         code, cycles = characterise.lock_code(params, FIN)
     except characterise.CharacteriseError as error:
         raise SystemExit(f"loop.py: {error}")
-    return int(code), int(cycles), params["pd_offset_ps"] * 1e-12
+
+    def delay(code):
+        if code < 0:
+            raise ValueError(f"code {code} lies below tap 0")
+        return characterise.code_delay(params, code) * 1e-12
+
+    return int(code), int(cycles), params["pd_offset_ps"] * 1e-12, delay
 
 
 def model_settling(parameter_file):
@@ -400,14 +428,15 @@ def edges(waves):
     return rise
 
 
-def logic_moves(waves, rise, forced):
-    """Moves of the logic after the forced code has loaded, with their codes."""
-    codes = loopmeas.codes_per_cycle(waves["time"], waves["code"], rise["lclk"], LCLK / 2)
-    loaded = np.nonzero(codes == forced)[0]
+def logic_moves(waves, rise, preset):
+    """Code after each lclk edge, the moves after the preset code loaded, and the
+    index of the edge that loaded it."""
+    codes = loopmeas.codes_per_cycle(waves["time"], waves["code"], rise["lclk"], CODE_READ)
+    loaded = np.nonzero(codes == preset)[0]
     if loaded.size == 0:
-        raise loopmeas.MeasurementError(f"the forced code {forced} never loaded")
+        raise loopmeas.MeasurementError(f"the preset code {preset} never loaded")
     moves = [move for move in loopmeas.code_moves(codes) if move[0] > loaded[0]]
-    return codes[loaded[0]:], moves, rise["lclk"][loaded[0]]
+    return codes, moves, int(loaded[0])
 
 
 def detector_resolution():
@@ -416,90 +445,153 @@ def detector_resolution():
     return characterise.SKEW_STEP / 2
 
 
-def judged_moves(waves, rise, moves, offset, start):
-    """Each move with the error at the pins over its samples, from the load edge on,
-    and its verdict against the detector's sign."""
-    fb_times, errors = loopmeas.pin_errors(rise["ckpd"], rise["fb"], PERIOD,
-                                           start, waves["time"][-1])
+def hold_figures(folder, code, offset, delay):
+    """Error at the pins held at the computed code, the pair it names and the
+    window run's start code."""
+    waves = waveforms(folder)
+    time = waves["time"]
+    rise = edges(waves)
+    _, moves, load = logic_moves(waves, rise, code)
+    read_from = rise["lclk"][load] + HOLD_SETTLE
+    held = np.rint(waves["code"][time >= read_from])
+    if moves or held.size == 0 or np.any(held != code):
+        raise loopmeas.MeasurementError(f"the code left {code} during the hold")
+
+    error = loopmeas.hold_error(rise["ckpd"], rise["fb"], PERIOD, read_from, time[-1],
+                                HOLD_EDGES)
+    low, high, start = loopmeas.lock_span(code, error, offset, detector_resolution(), delay)
+    if not 0 <= start <= 290:
+        raise loopmeas.MeasurementError(f"start code {start} lies outside the line")
+    found = {
+        "hold_error_ps":      error * 1e12,
+        "hold_load_ns":       rise["lclk"][load] * 1e9,
+        "hold_end_ns":        time[-1] * 1e9,
+        "hold_pair_low":      low,
+        "hold_pair_high":     high,
+        "window_start_code":  start,
+    }
+    return found, start
+
+
+def judged_decisions(rise, decisions, offset, start, end, pair=None):
+    """Each decision with the error at the pins over its samples and its verdict.
+
+    decisions holds moves, or (edge, code, code) for a decision that kept its
+    code in the pair."""
+    fb_times, errors = loopmeas.pin_errors(rise["ckpd"], rise["fb"], PERIOD, start, end)
     resolution = detector_resolution()
     judged = []
-    for move in moves:
-        error = loopmeas.decision_error(move, rise["lclk"], fb_times, errors, SAMPLE_EDGES,
-                                        4 * PERIOD)
-        judged.append((move, error, loopmeas.move_verdict(move, error, offset, resolution)))
+    for decision in decisions:
+        error = loopmeas.decision_error(decision, rise["lclk"], fb_times, errors,
+                                        SAMPLE_EDGES, 4 * PERIOD)
+        if decision[1] == decision[2]:
+            verdict = loopmeas.held_verdict(decision[1], pair, error, offset, resolution)
+        else:
+            verdict = loopmeas.move_verdict(decision, error, offset, resolution)
+        judged.append((decision, error, verdict))
     return judged
 
 
-def correction_figures(folder, forced, offset):
-    waves = waveforms(folder)
-    rise = edges(waves)
-    counts = loopmeas.lclk_counts(rise["ckin"], rise["lclk"])
-    codes, moves, loaded = logic_moves(waves, rise, forced)
-    judged = judged_moves(waves, rise, moves[:CORRECTIONS], offset, loaded)
-    found = {
-        "correction_start_code":     forced,
-        "correction_lclk_cycles_min": int(counts.min()),
-        "correction_lclk_cycles_max": int(counts.max()),
-        "correction_moves":          len(moves),
-        "correction_follow":         int(all(verdict == "follows" for _, _, verdict in judged)),
-    }
-    for index, (move, error, _) in enumerate(judged, 1):
-        found[f"correction_move{index}_steps"] = move[2] - move[1]
-        found[f"correction_move{index}_error_ps"] = error * 1e12
-    passed = (counts.min() == counts.max() == loopmeas.LCLK_DIVIDE
-              and len(judged) == CORRECTIONS and found["correction_follow"] == 1)
-    return found, passed, (waves, rise, judged, loaded)
-
-
-def window_figures(folder, forced, offset, lock_code):
+def window_figures(folder, preset, offset, lock_code):
+    """Figures of the lock-window run, and the conditions it fails, each with its reason."""
     waves = waveforms(folder)
     time = waves["time"]
     end = time[-1]
     rise = edges(waves)
-    threshold = 0.5 * waves["vdd_v"]
-    lock_at, held = loopmeas.held_from_rise(time, waves["lock"], threshold, end)
-    if lock_at is None:
-        raise loopmeas.MeasurementError("lock is never asserted")
-    start, stop = lock_at - WINDOW_HALF, min(lock_at + WINDOW_HALF, end)
-    if stop - lock_at < 0.9 * WINDOW_HALF:
-        raise loopmeas.MeasurementError("the run ends before the lock window does")
-    codes, moves, loaded = logic_moves(waves, rise, forced)
-    judged = judged_moves(waves, rise, moves, offset, loaded)
-    window_codes = loopmeas.code_samples(time, waves["code"],
-                                         rise["lclk"][(rise["lclk"] > start) &
-                                                      (rise["lclk"] < stop)])
-    if window_codes.size < 2:
-        raise loopmeas.MeasurementError("fewer than two lclk edges in the lock window")
-    supply = waves["ivcc"] * waves["vcc_v"] + waves["ivdd"] * waves["vdd_v"]
+    lclk = rise["lclk"]
+    reasons = []
+
+    # start, lclk and every move
+    codes, moves, load = logic_moves(waves, rise, preset)
+    counts = loopmeas.lclk_counts(rise["ckin"], lclk[load:])
+    judged = judged_decisions(rise, moves, offset, lclk[load], end)
     found = {
-        "static_error_ps":   abs(loopmeas.static_error(rise["ckpd"], rise["fb"], PERIOD,
-                                                       start, stop, end)) * 1e12,
-        "dj_pp_ps":          loopmeas.jitter_pp(rise["ckin"], rise["ckout"], PERIOD,
-                                                start, stop, end) * 1e12,
-        "code_spread_steps": int(window_codes.max() - window_codes.min()),
-        "power_mw":          loopmeas.mean_power(time, supply, start, stop) * 1e3,
-        "ckin_to_host_ps":   loopmeas.input_to_host(rise["ckin"], rise["host"], PERIOD,
-                                                    start, stop, end) * 1e12,
-        "preset_offset_codes": float(window_codes.mean() - lock_code),
-        "window_lock_ns":    lock_at * 1e9,
-        "window_lock_held":  int(held),
-        "window_moves":      len(moves),
-        "window_follow":     int(all(verdict != "against" for _, _, verdict in judged)),
-        "window_unresolved": sum(verdict == "unresolved" for _, _, verdict in judged),
-        "window_codes_spread": int(codes.max() - codes.min()),
+        "window_load_ns":         lclk[load] * 1e9,
+        "window_lclk_cycles_min": int(counts.min()),
+        "window_lclk_cycles_max": int(counts.max()),
+        "window_moves":           len(moves),
+        "window_follow":          int(all(verdict != "against" for _, _, verdict in judged)),
+        "window_unresolved":      sum(verdict == "unresolved" for _, _, verdict in judged),
     }
+    if counts.min() != loopmeas.LCLK_DIVIDE or counts.max() != loopmeas.LCLK_DIVIDE:
+        reasons.append(f"lclk counts {counts.min()} to {counts.max()} input cycles, "
+                       f"not {loopmeas.LCLK_DIVIDE}")
+    for move, error, verdict in judged:
+        if verdict == "against":
+            reasons.append(f"the move from {move[1]} to {move[2]} at "
+                           f"{lclk[move[0]] * 1e9:.1f} ns goes against the detector "
+                           f"({error * 1e12:+.2f} ps at the pins)")
+    if moves:
+        found["window_first_move_ns"] = lclk[moves[0][0]] * 1e9
+        found["window_first_move_steps"] = moves[0][2] - moves[0][1]
+
+    # lock, its pair and the decisions after it
+    lock_at, held = loopmeas.held_from_rise(time, waves["lock"], 0.5 * waves["vdd_v"], end)
+    if lock_at is None:
+        reasons.append("lock is never asserted")
+        return found, reasons, None
+    found["window_lock_ns"] = lock_at * 1e9
+    found["window_lock_held"] = int(held)
+    if not held:
+        reasons.append("lock falls after it is asserted")
+    lock_edge = int(np.searchsorted(lclk, lock_at)) - 1
+    after = loopmeas.decisions_after(moves, lock_edge, AFTER_LOCK, codes.size - 1,
+                                     DECISION, HELD_DECISION)
+    lock_move = next(move for move in moves if loopmeas.decision_edge(move) == lock_edge)
+    pair = (min(lock_move[1:]), max(lock_move[1:]))
+    found["window_pair_low"], found["window_pair_high"] = pair
+
+    # approach to the pair the run ends in
+    found["window_start_outside_codes"] = loopmeas.outside_codes(preset, pair)
+    found["window_first_move_toward"] = int(loopmeas.toward_pair(moves[0], pair))
+    if found["window_start_outside_codes"] == 0:
+        reasons.append(f"the run starts at {preset}, inside its end pair {pair[0]}/{pair[1]}")
+    elif not found["window_first_move_toward"]:
+        reasons.append(f"the first move, {moves[0][1]} to {moves[0][2]}, leaves the end pair "
+                       f"{pair[0]}/{pair[1]}")
+
+    decisions = [move if move else (edge, int(codes[edge]), int(codes[edge]))
+                 for edge, move in after]
+    after_judged = judged_decisions(rise, decisions, offset, lclk[load], end, pair)
+    for index, (decision, error, verdict) in enumerate(after_judged, 1):
+        found[f"window_decision{index}_steps"] = decision[2] - decision[1]
+        found[f"window_decision{index}_error_ps"] = error * 1e12
+        if verdict == "against":
+            action = "keeps" if decision[1] == decision[2] else "moves"
+            reasons.append(f"decision {index} after lock {action} code {decision[1]} against "
+                           f"the detector ({error * 1e12:+.2f} ps at the pins)")
+    found["window_after_lock_follow"] = int(all(v != "against" for _, _, v in after_judged))
+    found["window_after_lock_unresolved"] = sum(v == "unresolved" for _, _, v in after_judged)
+    kept = [judged for judged in after_judged if judged[0][1] == judged[0][2]]
+    found["window_unresolved"] += sum(verdict == "unresolved" for _, _, verdict in kept)
+
+    # window after lock
+    start, stop = lock_at, lclk[after[-1][0]]
+    window_codes = loopmeas.code_samples(time, waves["code"],
+                                         lclk[(lclk > start) & (lclk < stop)])
+    if window_codes.size < 2:
+        raise loopmeas.MeasurementError("fewer than two lclk edges in the window after lock")
+    if not np.all(np.isin(window_codes, pair)):
+        reasons.append(f"the window after lock holds codes {window_codes.min()} to "
+                       f"{window_codes.max()}, outside the pair {pair[0]}/{pair[1]}")
+    supply = waves["ivcc"] * waves["vcc_v"] + waves["ivdd"] * waves["vdd_v"]
+    found.update({
+        "static_error_ps":     abs(loopmeas.static_error(rise["ckpd"], rise["fb"], PERIOD,
+                                                         start, stop, end)) * 1e12,
+        "dj_pp_ps":            loopmeas.jitter_pp(rise["ckin"], rise["ckout"], PERIOD,
+                                                  start, stop, end) * 1e12,
+        "code_spread_steps":   int(window_codes.max() - window_codes.min()),
+        "power_mw":            loopmeas.mean_power(time, supply, start, stop) * 1e3,
+        "ckin_to_host_ps":     loopmeas.input_to_host(rise["ckin"], rise["host"], PERIOD,
+                                                      start, stop, end) * 1e12,
+        "preset_offset_codes": float(window_codes.mean() - lock_code),
+        "window_last_decision_ns": stop * 1e9,
+        "window_end_ns":       end * 1e9,
+    })
     if found["power_mw"] < 0:
         raise loopmeas.MeasurementError("mean power is negative, so a supply current "
                                         "has the wrong sign")
-
-    # The pair is the one the window holds. Before lock the code may also sit
-    # beside a code where the detector could not resolve its decision.
-    pair = (int(window_codes.min()), int(window_codes.max()))
-    two = np.unique(window_codes).size == 2 and pair[1] - pair[0] == 1
-    unresolved = {move[1] for move, _, verdict in judged if verdict == "unresolved"}
-    found["window_holds_pair"] = int(two and loopmeas.holds_pair(codes, pair, unresolved))
-    passed = held and found["window_follow"] == 1 and found["window_holds_pair"] == 1
-    return found, passed, (waves, rise, judged, loaded, (start, stop), pair)
+    return found, reasons, (waves, rise, judged + kept, lclk[load], (start, stop))
 
 
 # =============================================================================
@@ -515,10 +607,11 @@ def plot_code(path, waves, rise, judged, loaded, title, window=None):
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.6), dpi=100,
                                           gridspec_kw={"height_ratios": [3, 2]})
 
-    # code, moves and lock
+    # code, decisions and lock
     upper.plot(time, waves["code"], linewidth=1.0, label="code 10k + f")
-    labels = {"follows": "move as the detector asks", "against": "move against the detector",
-              "unresolved": "move within the detector's resolution"}
+    labels = {"follows": "decision as the detector asks",
+              "against": "decision against the detector",
+              "unresolved": "decision within the detector's resolution"}
     markers = {"follows": ("o", "tab:green"), "against": ("x", "tab:red"),
                "unresolved": ("s", "tab:grey")}
     for (edge, _, after), _, verdict in judged:
@@ -548,8 +641,8 @@ def plot_code(path, waves, rise, judged, loaded, title, window=None):
         axis.grid(alpha=0.3)
         if window:
             axis.axvspan(window[0] * 1e9, window[1] * 1e9, color="grey", alpha=0.15,
-                         label="lock window" if axis is upper else None)
-    upper.legend(loc="lower left", fontsize=8)
+                         label="window after lock" if axis is upper else None)
+    upper.legend(loc="best", fontsize=8)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -572,19 +665,21 @@ def settling_figures(result):
 
 def print_figures(figures):
     for name, value in figures.items():
-        text = str(value) if isinstance(value, int) else f"{value:.4g}"
+        text = str(value) if isinstance(value, (int, np.integer)) else f"{value:.4g}"
         print(f"{name} = {text}")
 
 
 def main():
     parser = argparse.ArgumentParser(prog="loop.py")
     parser.add_argument("--corner", default="tt", choices=("tt", "slow", "fast"))
+    parser.add_argument("--folder", metavar="DIR",
+                        help="run folder outside signoff, build/loop/CORNER by default")
     parser.add_argument("--params", metavar="FILE",
                         help="development: take this parameter file, no block benches")
-    parser.add_argument("--runs", nargs="+", choices=("settling", "correction", "window"),
-                        default=["settling", "correction", "window"])
+    parser.add_argument("--runs", nargs="+", choices=("settling", "window"),
+                        default=["settling", "window"],
+                        help="window stands for the hold and the lock-window run after it")
     parser.add_argument("--plot-lock", metavar="PNG")
-    parser.add_argument("--plot-correction", metavar="PNG")
     arguments = parser.parse_args()
 
     folder, corner, environment = corner_setup(arguments)
@@ -596,63 +691,64 @@ def main():
     else:
         parameter_file, figures["cpu_minutes_block_benches"] = block_benches(
             folder, corner, environment)
-    code, cycles, offset = lock_presets(parameter_file)
+    code, cycles, offset, delay = lock_presets(parameter_file)
     figures["lock_code"] = code
     figures["lock_n"] = cycles
 
-    # three runs side by side, one ngspice thread each
-    runs = {"correction": correction_run(code), "window": window_run(code)}
+    # settling run beside the hold and window runs, one ngspice thread each
     results, threads = {}, []
-    for name in arguments.runs:
-        if name == "settling":
-            body = (settling_run, (folder, parameter_file, corner, code, cycles, results))
-        else:
-            body = (start_run, (folder, runs[name], environment, results))
-        threads.append(threading.Thread(target=body[0], args=body[1]))
+    if "settling" in arguments.runs:
+        threads.append(threading.Thread(target=settling_run, args=(
+            folder, parameter_file, corner, code, cycles, results)))
+    if "window" in arguments.runs:
+        threads.append(threading.Thread(target=window_chain, args=(
+            folder, code, offset, delay, environment, results)))
     for thread in threads:
         thread.start()
     for thread in threads:
         thread.join()
 
-    # figures of each run
+    # hold and lock-window runs
     failures, passed = [], {}
-    for name in arguments.runs:
-        result = results.get(name, {"error": f"{name} run: ended with no result"})
-        if "error" in result:
-            failures.append(result["error"])
-            continue
-        figures[f"cpu_minutes_{name}"] = result["cpu_minutes"]
-        try:
-            if name == "correction":
-                found, passed[name], detail = correction_figures(
-                    folder / name, runs[name].code, offset)
-                if arguments.plot_correction:
-                    plot_code(arguments.plot_correction, *detail,
-                              f"Correction run, {corner}, 1.6 GHz (schematic)")
-            elif name == "window":
-                found, passed[name], detail = window_figures(
-                    folder / name, runs[name].code, offset, code)
-                window_detail = detail
-                if arguments.plot_lock:
+    if "window" in arguments.runs:
+        hold = results.get("hold", {"error": "hold run: ended with no result"})
+        window = results.get("window", {"error": "window run: ended with no result"})
+        for name, result in (("hold", hold), ("window", window)):
+            if "cpu_minutes" in result:
+                figures[f"cpu_minutes_{name}"] = result["cpu_minutes"]
+        figures.update(hold.get("figures", {}))
+        error = hold.get("error") or window.get("error")
+        if error:
+            failures.append(error)
+            passed["window"] = False
+        else:
+            try:
+                found, reasons, detail = window_figures(folder / "window", window["code"],
+                                                        offset, code)
+                figures.update(found)
+                passed["window"] = not reasons
+                for reason in reasons:
+                    print(f"loop.py: lock-window run: {reason}", file=sys.stderr)
+                if arguments.plot_lock and detail:
                     plot_code(arguments.plot_lock, *detail[:4],
                               f"Lock-window run, {corner}, 1.6 GHz (schematic)", detail[4])
-            else:
-                found = settling_figures(result)
-                passed[name] = result.get("settled") == 1
-                if not passed[name]:
-                    print(f"loop.py: settling run: {result.get('reason')}", file=sys.stderr)
-        except loopmeas.MeasurementError as error:
-            failures.append(f"{name} run: {error}")
-            continue
-        figures.update(found)
+            except loopmeas.MeasurementError as error:
+                failures.append(f"window run: {error}")
+                passed["window"] = False
 
-    # correction start against the pair the window run held
-    if "correction" in passed and "window" in passed:
-        low, high = window_detail[5]
-        start = runs["correction"].code
-        outside = low - start if start < low else start - high if start > high else 0
-        figures["correction_start_outside_codes"] = outside
-        passed["correction"] = passed["correction"] and outside >= 2
+    # settling run
+    if "settling" in arguments.runs:
+        result = results.get("settling", {"error": "settling run: ended with no result"})
+        if "cpu_minutes" in result:
+            figures["cpu_minutes_settling"] = result["cpu_minutes"]
+        if "error" in result:
+            failures.append(result["error"])
+            passed["settling"] = False
+        else:
+            figures.update(settling_figures(result))
+            passed["settling"] = result.get("settled") == 1
+            if not passed["settling"]:
+                print(f"loop.py: settling run: {result.get('reason')}", file=sys.stderr)
 
     # model against transistors
     if "settling" in passed and np.isfinite(figures.get("settle_ns", np.nan)):
@@ -665,7 +761,7 @@ def main():
 
     for name, ok in passed.items():
         figures[f"{name}_ok"] = int(ok)
-    if set(arguments.runs) == {"settling", "correction", "window"}:
+    if set(arguments.runs) == {"settling", "window"}:
         figures["locked"] = int(not failures and all(passed.values()))
     print_figures(figures)
     for failure in failures:

@@ -5,8 +5,8 @@ tubule-deskew closed loop on transistors at 1.6 GHz
 
 * header.spice and cells.spice hold the corner's models and the leaf cells.
 * setup.spice is written by loop.py for each run: the SPICE levels, supply
-* ramp, input clock, reset, the forced code, the logic's d_cosim instance and
-* the transient.
+* ramp, input clock, reset, the preset code, the logic's d_cosim instance, the
+* node done that ends the run, and the transient.
 .include header.spice
 .include cells.spice
 .include setup.spice
@@ -17,11 +17,12 @@ tubule-deskew closed loop on transistors at 1.6 GHz
 * Supplies
 * -----------------------------------------------------------------------------
 
-* The run starts from power-up, because ngspice finds no operating point for
-* the whole loop (gmin, source stepping and transient op all fail) and a
-* start from preset bias voltages fails at its first time points. The 1.2 V
-* rail is dvdd: a node named vdd inside a subcircuit is replaced by the corner
-* parameter vdd, which is the 2.5 V supply.
+* The run starts from power-up, both rails ramped over ramp, because ngspice
+* finds no operating point for the whole loop, even with the input clock held
+* (gmin, source stepping and transient op all fail), and a start from preset
+* bias voltages fails at its first time points. The 1.2 V rail is dvdd: a node
+* named vdd inside a subcircuit is replaced by the corner parameter vdd, which
+* is the 2.5 V supply.
 Vcc      vcc      0    pwl(0 0 {ramp} {vdd})
 Vdvdd    dvdd     0    pwl(0 0 {ramp} {vddl})
 Vhost    vcc_host 0    pwl(0 0 {ramp} {vdd})

@@ -21,6 +21,9 @@ FIN        = 1.6e9
 CHAR_FIN   = 1.6e9             # block benches at the loop's frequency, for every fin
 MORE_FINS  = (1.2e9, 1.45e9)
 LCLK_LIMIT = 20000
+ROW_LIMIT  = 1024              # input cycles, lock_time
+OUTCOME    = ("expected", "locked", "held", "low_code", "high_code", "lock_cycles",
+              "input_cycles_run")
 
 
 class ModelBenchError(Exception):
@@ -38,9 +41,15 @@ def frequency_name(fin):
 
 
 def lock_from_reset(params_path, fin, label):
-    """Input cycles from reset release to lock in the model around the real logic."""
-    command = [str(ROOT / logic.BINARY), "+case=lock", f"+label={label}", f"+fin_hz={fin:.6g}",
-               f"+params={params_path}", f"+lclk_limit={LCLK_LIMIT}"]
+    """Input cycles from reset release to lock in the model around the real logic.
+
+    A run that locks where the block benches put the crossing, and holds that
+    pair, gives its lock cycles. One that locks in another pair, drops lock or
+    never locks gives the input cycles that it ran, which are more than the
+    row allows, with a comment that says which; only the logic's own failed
+    checks count as failures of the bench."""
+    command = [str(ROOT / logic.BINARY), "+case=lock", "+outcome", f"+label={label}",
+               f"+fin_hz={fin:.6g}", f"+params={params_path}", f"+lclk_limit={LCLK_LIMIT}"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         sys.stdout.write(result.stdout[-4000:])
@@ -49,12 +58,29 @@ def lock_from_reset(params_path, fin, label):
         figures, failures, notes = logic.parse_case(result.stdout + result.stderr, label)
     except logic.BenchError as error:
         raise ModelBenchError(str(error))
-    cycles = figures.get(f"{label}_lock_cycles")
-    if cycles is None:
-        raise ModelBenchError(f"{label}: no lock_cycles figure")
-    # A run that never locks keeps -1, which fails a maximum-only row.
-    if cycles < 0:
-        notes.append(f"{label}: no lock within {LCLK_LIMIT} lclk cycles")
+    missing = [name for name in OUTCOME if f"{label}_{name}" not in figures]
+    if missing:
+        raise ModelBenchError(f"{label}: no {', '.join(missing)} figure")
+    outcome = {name: int(figures[f"{label}_{name}"]) for name in OUTCOME}
+
+    expected = outcome["expected"]
+    in_pair = (outcome["locked"] == 1 and outcome["held"] == 1 and outcome["lock_cycles"] >= 0
+               and (outcome["low_code"], outcome["high_code"]) == (expected, expected + 1))
+    if in_pair:
+        return outcome["lock_cycles"], failures, notes
+
+    cycles = outcome["input_cycles_run"]
+    if cycles <= ROW_LIMIT:
+        raise ModelBenchError(f"{label}: no lock in its pair within {cycles} input cycles, "
+                              f"too few to fail the row")
+    if not outcome["locked"]:
+        what = "no lock"
+    else:
+        what = (f"lock after {outcome['lock_cycles']} input cycles in codes "
+                f"{outcome['low_code']} to {outcome['high_code']}"
+                + ("" if outcome["held"] else ", not held"))
+    notes.append(f"# {label}: {what}, against {expected} and {expected + 1} from the block "
+                 f"benches, so the figure is the {cycles} input cycles run")
     return cycles, failures, notes
 
 
@@ -89,9 +115,7 @@ def main(argv=None):
             params_path = Path(arguments.params).resolve()
             params, char_minutes = characterise.read_params(params_path), 0.0
         else:
-            # The loop bench and the other point of the corner ask for the same
-            # runs, and only the first to ask simulates them.
-            params, char_minutes, _ = characterise.shared_characterise(
+            params, char_minutes = characterise.characterise(
                 arguments.corner, CHAR_FIN, folder=folder / "characterise")
             params_path = folder / f"params_{frequency_name(CHAR_FIN)}.txt"
             characterise.write_params(params, params_path, "benches/model.py")
@@ -103,10 +127,8 @@ def main(argv=None):
         print(f"model.py: {error}", file=sys.stderr)
         return 1
 
-    # The block benches above run at the loop bench's priority, since it may be
-    # waiting for them. The loop bench's lock-window runs are the longest of
-    # CI, so from here this bench yields the cores to them as their settling
-    # and correction runs do.
+    # The loop bench's lock-window runs are the longest of CI, so from here this
+    # bench yields the cores to them as their settling runs do.
     os.nice(5)
 
     # model from reset
@@ -129,20 +151,18 @@ def main(argv=None):
     for name, value in printed:
         print(f"{name} = {value if isinstance(value, int) else f'{value:.4g}'}")
     failures = 0
-    unlocked = 0
     for name, (lock_cycles, case_failures, notes) in runs.items():
         for note in notes:
             print(note)
         failures += case_failures
-        unlocked += lock_cycles < 0
         print(f"{name} = {lock_cycles:g}")
     print(f"model_check_failures = {failures}")
     print(f"cpu_minutes = {(children_cpu() - start) / 60:.2f}")
 
-    # A lock in the wrong pair, an assertion or a model error fails the bench,
+    # An assertion, a model error or any other failed check fails the bench,
     # whatever its lock time.
-    if failures or unlocked:
-        print(f"model.py: {failures} failed model checks, {unlocked} runs without lock", file=sys.stderr)
+    if failures:
+        print(f"model.py: {failures} failed model checks", file=sys.stderr)
         return 1
     return 0
 

@@ -33,11 +33,14 @@ FIN           = 1.6e9
 PERIOD        = 1 / FIN
 EDGE          = 40e-12 / 0.6      # full ramp of the source, 40 ps from 20 to 80 %
 PIN_EDGE      = 50e-12
-RAMP          = 20e-9
-BIAS_READY    = 60e-9             # from the start of the ramp, 48 ns taken at slow
+RAMP          = 10e-9
+BIAS_READY    = 50e-9             # from the start of the ramp, 48 ns after a 20 ns one at slow
 BIAS_LIMIT    = 2e-3
-SETTLE        = 25e-9             # from the bias settling to the first read
+BIAS_FLOOR    = 0.6               # an operating point with vbt under this has a dead bias
+SETTLE        = 25e-9             # from the bias settling to the first read, after a ramp
+SETTLE_OP     = 5e-9              # the same from an operating point
 STEPS         = 100
+NICENESS      = 10
 TAPS          = 30
 SEGMENTS      = 10
 LAST_TAP      = TAPS - 1
@@ -46,12 +49,14 @@ REVISITS      = [(1, 5), (5, 5), (12, 5)]
 REVISIT_HOLD  = 6
 PROBE_FIRST   = 6
 PROBE_HOLD    = 5
-PIN_PHASES    = 6
-PIN_HOLD      = 3
+PIN_PHASES    = 9                 # odd, so rising and falling edges sample apart
+PIN_HOLD      = 5                 # a nine-segment change kicks vbt for two cycles at slow
 PIN_WEIGHT    = 9
 PIN_TOLERANCE = 0.1
 PIN_GUARD     = 10e-12
 EARLY         = 5e-12             # a code may read this much under a cycle after the last
+CARRY_HOLD    = 2                 # cycles of a carry and of the code after it
+MAX_HOLD      = 3                 # cycles a code may be held to settle before it fails
 
 # Region pins as the RTL decodes them from the coarse tap: region1 at the
 # second threshold, region0 at the first.
@@ -60,6 +65,10 @@ REGION_NAMES  = {0: "r00", 1: "r01", 3: "r11"}
 
 
 class BenchError(Exception):
+    pass
+
+
+class SimulationError(BenchError):
     pass
 
 
@@ -111,13 +120,15 @@ class State:
     code: tuple          # (k, f) read in this state, or None
     kind: str            # settle, code, carry or revisit
     hold: int = 1
+    extra: int = 0       # cycles added to the hold to settle
     predicted: float = 0.0
     rise: float = 0.0    # expected output edge of the first cycle
     switch: float = 0.0  # pin change
     delay: float = 0.0
     skew: float = 0.0    # rise less fall
     swing: float = 0.0   # smaller summing-node side
-    settling: float = 0.0  # time to the first read edge less the settled pin delay
+    bus_swing: float = 0.0  # smallest side of the two mux buses
+    settling: float = 0.0  # time to the read edge less the settled pin delay
 
     @property
     def region(self):
@@ -128,13 +139,21 @@ class State:
         return self.rise + (self.hold - 1) * PERIOD
 
 
-def sequence(limit=None):
-    """States from power-up: (0, 0) through the settling time, every code up to
-    (28, 10) with each carry in two cycles, then the codes visited twice.
+def settle_cycles(operating_point):
+    """Cycles of (0, 0) before its read, from the operating point or from the
+    start of the supply ramp."""
+    wait = SETTLE_OP if operating_point else BIAS_READY + SETTLE
+    return math.ceil(wait / PERIOD) + 1
+
+
+def sequence(limit=None, settle=None):
+    """States from the start: (0, 0) for settle cycles, every code up to (28, 10)
+    with each carry in two states, then the codes visited twice.
 
     A carry up first moves the whole weight to the next tap with the idle mux
-    left on the old one, and points the idle mux above it a cycle later."""
-    settle = math.ceil((BIAS_READY + SETTLE) / PERIOD) + 1
+    left on the old one, and points the idle mux above it in the next state.
+    Both states are held CARRY_HOLD cycles and read in the last."""
+    settle = settle_cycles(False) if settle is None else settle
     states = [State(0, 0, 1, (0, 0), "settle", settle)]
     coarse, fine, other = 0, 0, 1
     while (coarse, fine) != (LAST_TAP, 0):
@@ -146,9 +165,9 @@ def sequence(limit=None):
         if coarse == LAST_TAP:
             states.append(State(coarse, 0, other, (LAST_TAP - 1, 10), "code"))
             break
-        states.append(State(coarse, 0, other, None, "carry"))
+        states.append(State(coarse, 0, other, None, "carry", CARRY_HOLD))
         other = coarse + 1
-        states.append(State(coarse, 0, other, (coarse, 0), "code"))
+        states.append(State(coarse, 0, other, (coarse, 0), "code", CARRY_HOLD))
     if limit is not None:
         states = states[:limit]
     for k, f in REVISITS:
@@ -185,8 +204,12 @@ def predict(state, taps, intrinsic):
 
 def schedule(states, taps, intrinsic, pin):
     """Pin changes that reach the output just after the previous state's last
-    read edge, so each state's two read edges see settled tails and summing
-    node. pin holds each region's quiet and settled pin-to-output delays."""
+    read edge. pin holds each region's quiet pin-to-output delay and the delay
+    after which a read pair has settled, and each state's settling margin is
+    its read less that settled delay after its own pin change.
+
+    A state whose read would come before that is held a cycle longer, up to
+    MAX_HOLD cycles, and its margin is then counted from the later read."""
     previous = None
     for state in states:
         state.predicted = predict(state, taps, intrinsic)
@@ -200,9 +223,25 @@ def schedule(states, taps, intrinsic, pin):
         quiet = min(pin[region][0] for region in regions)
         settled = max(pin[region][1] for region in regions)
         state.switch = previous.read + PERIOD / 2 - quiet + PIN_GUARD
-        state.settling = state.rise - state.switch - settled
+        state.settling = state.read - state.switch - settled
+        while state.settling < 0 and state.hold < MAX_HOLD:
+            state.hold += 1
+            state.extra += 1
+            state.settling += PERIOD
         previous = state
     return previous.read + PERIOD
+
+
+def settle_margin(states):
+    """Smallest settling margin of the states after the first, with its state."""
+    worst = min(states[1:], key=lambda state: state.settling)
+    return worst.settling, worst
+
+
+def swing_windows(states, stop):
+    """The last input cycle before each state's successor changes the pins."""
+    ends = [state.switch for state in states[1:]] + [stop]
+    return [(end - PERIOD, end) for end in ends]
 
 
 # =============================================================================
@@ -230,7 +269,7 @@ def pin_cards(states, all_tails=False, ramp=None):
 
 
 def saves(with_taps):
-    nodes = ["ckin", "out", "xinterp.sum"]
+    nodes = ["ckin", "out", "xinterp.sum", "xinterp.even", "xinterp.odd"]
     if with_taps:
         nodes += [f"tap{tap}" for tap in range(TAPS)]
     return ".save v(vbt) " + " ".join(f"v({node}_{side})" for node in nodes for side in "pn") + "\n"
@@ -243,14 +282,16 @@ def supplies(ramp):
             f"Vdvdd dvdd 0 pwl(0 0 {ramp:.6e} {{vddl}})\n"]
 
 
-def write_setup(folder, levels, states, stop, steps, with_taps, all_tails, ramp=None):
-    """A run from the operating point, or from a supply ramp with uic."""
+def write_setup(folder, levels, states, stop, steps, with_taps, all_tails, ramp=None,
+                bias_only=False):
+    """A run from the operating point, or from a supply ramp with uic. A bias
+    run saves vbt alone."""
     step = PERIOD / steps
     lines = [f'.include "{levels / "line.spice"}"\n', f'.include "{levels / "interp.spice"}"\n',
              f".param period={PERIOD:.6e} edge={EDGE:.6e}\n"]
     lines += supplies(ramp)
     lines += pin_cards(states, all_tails, ramp)
-    lines.append(saves(with_taps))
+    lines.append(".save v(vbt)\n" if bias_only else saves(with_taps))
     start = "uic" if ramp is not None else ""
     lines.append(f".tran {step:.4e} {stop:.6e} 0 {step:.4e} {start}\n")
     (folder / "setup.spice").write_text("".join(lines))
@@ -278,7 +319,7 @@ def simulate(folder, environment):
     code = os.waitstatus_to_exitcode(status)
     if code != 0 or fatal or not (folder / "waves.raw").is_file():
         reason = fatal[0] if fatal else f"exit code {code}"
-        raise BenchError(f"ngspice failed in {folder}: {reason}")
+        raise SimulationError(f"ngspice failed in {folder}: {reason}")
     return seconds
 
 
@@ -294,6 +335,13 @@ def waves(folder):
         except KeyError:
             raise BenchError(f"waves.raw holds no {node}_p and {node}_n")
     return vectors, differential
+
+
+def node(vectors, name):
+    try:
+        return vectors[f"v({name})"]
+    except KeyError:
+        raise BenchError(f"waves.raw holds no {name}")
 
 
 # =============================================================================
@@ -327,61 +375,114 @@ def probe(folder, levels, environment, steps):
             raise BenchError("the output's polarity differs between regions in the probe run")
         polarity = polarities[-1]
 
-    # pin-to-output delays from the weight changes
+    # pin-to-output delays from the weight changes. A read averages a rising and
+    # a falling edge, whose ringing after a change has opposite signs, so it
+    # settles on the pairs while the first move is taken from single edges.
     whole = stepsmeas.without_runts(time_axis, differential("out"), output_edges)
-    points = {}
+    points, pairs = {}, {}
     ends = [state.switch for state in states[1:]] + [stop]
     for before, state, end in zip(states, states[1:], ends[1:]):
         if state.kind == "pin":
             delays = (predict(before, taps, intrinsic), predict(state, taps, intrinsic))
             points.setdefault(state.region, []).extend(stepsmeas.pin_response(
                 input_edges, whole, state.switch, end, delays, polarity, PERIOD))
-    pin = {region: stepsmeas.pin_delays(found, PIN_TOLERANCE) for region, found in points.items()}
+            pairs.setdefault(state.region, []).extend(stepsmeas.pair_response(
+                input_edges, whole, state.switch, end, delays, polarity, PERIOD))
+    pin = {region: (stepsmeas.pin_delays(found, PIN_TOLERANCE)[0],
+                    stepsmeas.settled_offset(pairs[region], PIN_TOLERANCE))
+           for region, found in points.items()}
     return taps, intrinsic, pin, polarity, seconds
 
 
+def operating_point(folder, levels, environment, steps, first):
+    """Whether the sweep deck has an operating point with the pins of its first
+    state, and where one is found, the time at which its bias settles before
+    the first read.
+
+    The run is the sweep's own start from its operating point up to the first
+    read, so the bias is judged before the sweep. A run that ngspice ends
+    before its first time step, or whose bias sits under BIAS_FLOOR, counts
+    as no operating point, and the sweep then starts from the supply ramp. A
+    transient that fails after its operating point, or a raw file that can't
+    be read, fails the bench."""
+    write_setup(folder, levels, [first], first.read, steps, False, False, bias_only=True)
+    try:
+        simulate(folder, environment)
+    except SimulationError as error:
+        log = folder / "steps.log"
+        if log.is_file() and "Initial Transient Solution" in log.read_text(errors="replace"):
+            raise BenchError(f"the start from the operating point failed: {error}")
+        return False, None
+    vectors, _ = waves(folder)
+    try:
+        bias = np.asarray(vectors["v(vbt)"], dtype=float)
+        time_axis = np.asarray(vectors["time"], dtype=float)
+    except KeyError:
+        raise BenchError("the start run holds no vbt or no time")
+    if bias.size == 0 or not np.isfinite(bias[0]):
+        raise BenchError("the operating point's vbt is not a number")
+    if bias[0] < BIAS_FLOOR:
+        return False, None
+    return True, bias_settling(time_axis, bias, first.read)
+
+
 def bias_settling(time_axis, bias, read):
-    """Last time before read at which the bias is off its value of the cycle
-    before read by more than BIAS_LIMIT."""
-    window = (time_axis >= read - PERIOD) & (time_axis <= read)
-    if np.count_nonzero(window) < 3:
-        raise BenchError("the bias has too few points before the first read")
-    final = float(np.mean(bias[window]))
-    off = np.nonzero((np.abs(bias - final) > BIAS_LIMIT) & (time_axis <= read))[0]
-    return float(time_axis[off[-1]]) if off.size else 0.0
+    """End of the last input cycle before read whose mean bias is off that of
+    the cycle before read by more than BIAS_LIMIT."""
+    try:
+        return max(0.0, stepsmeas.settling_time(time_axis, bias, read, PERIOD, BIAS_LIMIT))
+    except stepsmeas.MeasurementError as error:
+        raise BenchError(f"the bias before the first read: {error}")
 
 
-def sweep(folder, levels, environment, steps, taps, intrinsic, pin, polarity, limit):
-    states = sequence(limit)
-    stop = schedule(states, taps, intrinsic, pin)
-    write_setup(folder, levels, states, stop, steps, False, False, RAMP)
+def label(state):
+    return f"code {state.code or (state.coarse, state.fine)} ({state.kind})"
+
+
+def check_margin(states):
+    """Smallest settling margin, or an error when a read comes before its
+    output settles."""
+    margin, worst = settle_margin(states)
+    if margin < 0:
+        after = worst.read - worst.switch
+        raise BenchError(f"{label(worst)} is read {after * 1e12:.1f} ps after its pin change, "
+                         f"{-margin * 1e12:.1f} ps before its output settles "
+                         f"({(after - margin) * 1e12:.1f} ps)")
+    return margin
+
+
+def check_bias(settled, read, from_operating_point):
+    wait = SETTLE_OP if from_operating_point else SETTLE
+    if settled + wait > read:
+        raise BenchError(f"the bias settles at {settled * 1e9:.1f} ns, less than "
+                         f"{wait * 1e9:.0f} ns before the first read")
+
+
+def sweep(folder, levels, environment, steps, states, stop, polarity, from_operating_point):
+    ramp = None if from_operating_point else RAMP
+    write_setup(folder, levels, states, stop, steps, False, False, ramp)
     seconds = simulate(folder, environment)
 
     vectors, differential = waves(folder)
     time_axis = vectors["time"]
     input_edges = stepsmeas.crossings(time_axis, differential("ckin"))
     output_edges = stepsmeas.crossings(time_axis, differential("out"))
-    try:
-        bias = vectors["v(vbt)"]
-    except KeyError:
-        raise BenchError("waves.raw holds no vbt")
-    settled = bias_settling(time_axis, bias, states[0].read)
-    if settled + SETTLE > states[0].read:
-        raise BenchError(f"the bias settles at {settled * 1e9:.1f} ns, less than "
-                         f"{SETTLE * 1e9:.0f} ns before the first read")
-    for state in states:
+    settled = bias_settling(time_axis, node(vectors, "vbt"), states[0].read)
+    check_bias(settled, states[0].read, from_operating_point)
+
+    summing = [node(vectors, f"xinterp.sum_{side}") for side in "pn"]
+    buses = [node(vectors, f"xinterp.{bus}_{side}") for bus in ("even", "odd") for side in "pn"]
+    for state, (begin, end) in zip(states, swing_windows(states, stop)):
         try:
             reading = stepsmeas.state_reading(input_edges, output_edges, state.read,
                                               state.predicted, polarity, PERIOD)
         except stepsmeas.MeasurementError as error:
-            raise BenchError(f"code {state.code or (state.coarse, state.fine)} "
-                             f"({state.kind}): {error}")
+            raise BenchError(f"{label(state)}: {error}")
         state.delay = reading.delay
         state.skew = reading.rise - reading.fall
-        begin = state.read - PERIOD / 4
-        state.swing = min(stepsmeas.swing(time_axis, vectors[f"v(xinterp.sum_{side})"],
-                                          begin, begin + PERIOD) for side in "pn")
-    return states, seconds, stop, settled
+        state.swing = min(stepsmeas.swing(time_axis, side, begin, end) for side in summing)
+        state.bus_swing = min(stepsmeas.swing(time_axis, side, begin, end) for side in buses)
+    return seconds, settled
 
 
 def figures(states, partial=False):
@@ -399,10 +500,11 @@ def figures(states, partial=False):
     names = REGION_NAMES
     if partial:
         names = {key: name for key, name in names.items() if any(state.region == key for state in read)}
-    swings = stepsmeas.region_minimum([state.region for state in read],
-                                      [state.swing for state in read], names)
-    for name in names.values():
-        result[f"sum_swing_min_{name}_mv"] = swings[name] * 1e3
+    for figure, attribute in (("sum", "swing"), ("mux", "bus_swing")):
+        swings = stepsmeas.region_minimum([state.region for state in read],
+                                          [getattr(state, attribute) for state in read], names)
+        for name in names.values():
+            result[f"{figure}_swing_min_{name}_mv"] = swings[name] * 1e3
 
     again = [state for state in states if state.kind == "revisit"]
     first = [next(state for state in visited if state.code == repeat.code) for repeat in again]
@@ -414,7 +516,6 @@ def figures(states, partial=False):
     if moves:
         result["carry_select_shift_max_ps"] = max(
             (after.delay - carry.delay for carry, after in moves), key=abs) * 1e12
-    result["settle_margin_min_ps"] = min(state.settling for state in states[1:]) * 1e12
     result["delay_first_ps"] = visited[0].delay * 1e12
     result["delay_last_ps"] = visited[-1].delay * 1e12
     return result, where, list(zip(codes, [state.delay for state in visited]))
@@ -459,6 +560,12 @@ def setup(arguments):
     return folder, levels.resolve(), environment
 
 
+def cpu_seconds(started):
+    """This process since started, and every ngspice run it has waited for."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return children.ru_utime + children.ru_stime + time.process_time() - started
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="fine steps over every code")
     parser.add_argument("--corner", default="tt", choices=["tt", "slow", "fast"])
@@ -472,28 +579,53 @@ def main(argv=None):
     parser.add_argument("--table", help="file for the delay of every code")
     arguments = parser.parse_args(argv)
 
+    # The loop bench's lock-window runs are the longest chain of CI, so the
+    # steps runs beside them yield the cores.
+    os.nice(NICENESS)
+
     started = time.process_time()
+    result = {}
     try:
         folder, levels, environment = setup(arguments)
-        probe_folder = folder / "probe"
-        probe_folder.mkdir(exist_ok=True)
-        for name in ("header.spice", "cells.spice"):
-            shutil.copy(folder / name, probe_folder / name)
-        taps, intrinsic, pin, polarity, probe_seconds = probe(probe_folder, levels, environment,
-                                                              arguments.steps)
-        states, sweep_seconds, stop, settled = sweep(folder, levels, environment, arguments.steps,
-                                                     taps, intrinsic, pin, polarity, arguments.codes)
-        result, where, table = figures(states, arguments.codes is not None)
+        runs = {}
+        for name in ("probe", "start"):
+            runs[name] = folder / name
+            runs[name].mkdir(exist_ok=True)
+            for part in ("header.spice", "cells.spice"):
+                shutil.copy(folder / part, runs[name] / part)
+        taps, intrinsic, pin, polarity, _ = probe(runs["probe"], levels, environment,
+                                                  arguments.steps)
+
+        # the sweep starts from its operating point, or from a ramp where there is none
+        states = sequence(arguments.codes, settle_cycles(True))
+        stop = schedule(states, taps, intrinsic, pin)
+        found, settled = operating_point(runs["start"], levels, environment, arguments.steps,
+                                         states[0])
+        result["operating_point"] = float(found)
+        if found:
+            result["bias_settled_ns"] = settled * 1e9
+            check_bias(settled, states[0].read, True)
+        else:
+            states = sequence(arguments.codes, settle_cycles(False))
+            stop = schedule(states, taps, intrinsic, pin)
+        result["settle_margin_min_ps"] = settle_margin(states)[0] * 1e12
+        result["codes_held_longer"] = float(sum(state.extra > 0 for state in states))
+        check_margin(states)
+
+        sweep_seconds, settled = sweep(folder, levels, environment, arguments.steps, states, stop,
+                                       polarity, found)
+        measured, where, table = figures(states, arguments.codes is not None)
+        result.update(measured)
         result["bias_settled_ns"] = settled * 1e9
     except (BenchError, stepsmeas.MeasurementError) as error:
-        children = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = children.ru_utime + children.ru_stime + time.process_time() - started
+        for name, value in result.items():
+            print(f"{name} = {value:.4f}")
         print(f"steps.py: {error}", file=sys.stderr)
-        print(f"steps.py: stopped after {cpu / 60:.2f} CPU minutes", file=sys.stderr)
+        print(f"steps.py: stopped after {cpu_seconds(started) / 60:.2f} CPU minutes",
+              file=sys.stderr)
         return 1
 
-    cpu = probe_seconds + sweep_seconds + time.process_time() - started
-    result["cpu_minutes"] = cpu / 60
+    result["cpu_minutes"] = cpu_seconds(started) / 60
     result["cpu_seconds_per_ns"] = sweep_seconds / (stop * 1e9)
     for name, value in result.items():
         print(f"{name} = {value:.4f}")
@@ -503,7 +635,7 @@ def main(argv=None):
           + ", ".join(f"intrinsic {REGION_NAMES[region]} {value * 1e12:.1f} ps"
                       for region, value in sorted(intrinsic.items())))
     print("# probe: pin to output, " + ", ".join(
-        f"{REGION_NAMES[region]} quiet {quiet * 1e12:.0f} ps settled {full * 1e12:.0f} ps"
+        f"{REGION_NAMES[region]} quiet {quiet * 1e12:.0f} ps read settled {full * 1e12:.0f} ps"
         for region, (quiet, full) in sorted(pin.items())))
     if arguments.table:
         with open(arguments.table, "w") as handle:

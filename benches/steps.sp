@@ -16,8 +16,8 @@ tubule-deskew fine steps of line, tap mux and interpolator over every code
 * bias
 * -----------------------------------------------------------------------------
 
-* The sweep starts from a supply ramp with uic, because with a mismatch sample
-* ngspice finds no operating point for it. The probe keeps the operating point.
+* The sweep starts from its operating point with the clock held, and from a
+* 10 ns supply ramp with uic only where ngspice finds none.
 Xbias       vbt       vcc       0         bias
 
 * -----------------------------------------------------------------------------

@@ -186,24 +186,104 @@ def pin_response(input_edges, output_edges, switch, end, delays, polarity, perio
     return points
 
 
-def pin_delays(points, tolerance):
-    """Longest offset up to which no output edge has moved, and shortest offset
-    from which every edge has settled, from (offset, part) pairs."""
-    ordered = sorted(points)
-    quiet = None
-    for offset, part in ordered:
-        if abs(part) > tolerance:
-            break
-        quiet = offset
+def pair_response(input_edges, output_edges, switch, end, delays, polarity, period):
+    """Offset of each read pair from a pin change, and the part of the delay
+    change that the pair's mean shows (0 before, 1 settled).
+
+    A read pair is the output edge of a rising input edge and the next output
+    edge of a falling one, as a code is read, and its offset is that of its
+    first edge. The old mean is that of the last pair out before the change,
+    the new one that of the last pair out before end."""
+    rising = launched(input_edges, output_edges, +1, switch - 2 * period, end, delays, polarity,
+                      period)
+    falling = launched(input_edges, output_edges, -1, switch - 2 * period, end, delays, polarity,
+                       period)
+    fall_times = np.array([out for out, _ in falling])
+    pairs = []
+    for out, delay in rising:
+        index = int(np.searchsorted(fall_times, out, side="right"))
+        if index < fall_times.size and fall_times[index] - out < period:
+            pairs.append((out, fall_times[index], (delay + falling[index][1]) / 2))
+    earlier = [mean for _, last, mean in pairs if last < switch]
+    if not earlier:
+        raise MeasurementError(f"no read pair before the pin change at {switch * 1e9:.4f} ns")
+    old, new = earlier[-1], pairs[-1][2]
+    if abs(new - old) < 1e-12:
+        raise MeasurementError(f"the pin change at {switch * 1e9:.4f} ns moves the read "
+                               f"by {(new - old) * 1e12:.2f} ps only")
+    return [(first - switch, (mean - old) / (new - old)) for first, _, mean in pairs]
+
+
+def settled_offset(points, tolerance):
+    """Shortest offset from which every (offset, part) point lies within
+    tolerance of the whole change."""
     settled = None
-    for offset, part in reversed(ordered):
+    for offset, part in sorted(points, reverse=True):
         if abs(part - 1) > tolerance:
             break
         settled = offset
-    if quiet is None or settled is None or quiet >= settled:
+    if settled is None:
+        raise MeasurementError("the pin response has no point after the change settles")
+    return settled
+
+
+def pin_delays(points, tolerance):
+    """Longest offset up to which no output edge has moved, and shortest offset
+    from which every edge has settled, from (offset, part) pairs."""
+    quiet = None
+    for offset, part in sorted(points):
+        if abs(part) > tolerance:
+            break
+        quiet = offset
+    if quiet is None:
+        raise MeasurementError("the pin response has no edge before the change arrives")
+    settled = settled_offset(points, tolerance)
+    if quiet >= settled:
         raise MeasurementError("the pin response has no edge before the change arrives "
                                "or none after it settles")
     return quiet, settled
+
+
+def window_mean(time, values, start, stop):
+    """Time-weighted mean of a waveform between two times."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    # bounds that miss the first or last sample by rounding only
+    if time.size and 0 < time[0] - start < 1e-15:
+        start = float(time[0])
+    if time.size and 0 < stop - time[-1] < 1e-15:
+        stop = float(time[-1])
+    inside = (time > start) & (time < stop)
+    if stop <= start or time.size < 2 or start < time[0] or stop > time[-1] \
+            or np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"fewer than three points between {start * 1e9:.4f} and "
+                               f"{stop * 1e9:.4f} ns")
+    points = np.concatenate(([start], time[inside], [stop]))
+    level = np.interp(points, time, values)
+    return float(np.sum((level[1:] + level[:-1]) / 2 * np.diff(points)) / (stop - start))
+
+
+def settling_time(time, values, stop, period, limit):
+    """End of the last whole cycle before stop whose mean lies off the mean of
+    the cycle ending at stop by more than limit, or the start of the earliest
+    whole cycle when none does.
+
+    Cycle means are compared rather than samples, because the bias carries a
+    ripple at the clock frequency that a sample-by-sample check reads as
+    unsettled at the fast corner."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.size < 3 or not np.all(np.isfinite(values)):
+        raise MeasurementError("the bias waveform is missing or holds a value that is not a number")
+    if not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
+        raise MeasurementError("the time vector of the bias does not increase")
+    final = window_mean(time, values, stop - period, stop)
+    end = stop - period
+    while end - period >= time[0] - 1e-15:
+        if abs(window_mean(time, values, end - period, end) - final) > limit:
+            return end
+        end -= period
+    return end
 
 
 def swing(time, values, start, stop):

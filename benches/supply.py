@@ -83,20 +83,19 @@ def corner_setup(corner, ripple, folder=None):
 # =============================================================================
 
 def lock_point(folder, corner):
-    """Lock code, N, expected delay (s) and the block benches' CPU minutes and reuse."""
+    """Lock code, N, expected delay (s), bias voltages and the block bench's CPU
+    minutes, from the loop-path bench alone: no detector deck runs here."""
     try:
-        params, minutes, shared = characterise.shared_characterise(
-            corner, FIN, folder=folder / "characterise")
+        params, minutes = characterise.characterise(corner, FIN, folder=folder / "characterise",
+                                                    detector=False)
+        code, cycles = characterise.lock_code(params, FIN)
     except (characterise.CharacteriseError, charmeas.MeasurementError) as error:
         raise SupplyError(f"block benches: {error}")
-    parameter_file = folder / "params.txt"
-    characterise.write_params(params, parameter_file, "benches/supply.py")
-    code, cycles, _ = loop.lock_presets(parameter_file)
 
     # Edges are paired near the delay that the block benches give from ck_line
     # to the interpolator output, which the pins here stand in for.
     expected = characterise.code_delay(params, code) + params["interp_intrinsic_ps"]
-    return code, cycles, expected * 1e-12, minutes, shared
+    return code, cycles, expected * 1e-12, params["bias_node"], minutes
 
 
 # =============================================================================
@@ -119,7 +118,7 @@ def pin_levels(code):
     return levels
 
 
-def write_setup(folder, code, steps, ripple):
+def write_setup(folder, code, steps, ripple, bias):
     lines = [f'.include "{ROOT / "spice" / level}.spice"\n' for level in LEVELS]
     lines.append(f".param period={PERIOD:.6e} edge={EDGE:.4e}\n")
     lines.append(f".param ripple={ripple:.4e} ripple_hz={RIPPLE_HZ:.4e}\n")
@@ -130,8 +129,7 @@ def write_setup(folder, code, steps, ripple):
 
     # Without a start for the bias the operating point fails at typical, and
     # shunts in its place fail it at slow (doc/notes/line_operating_point.rst).
-    # The block benches of the corner give the bias voltages.
-    bias = characterise.read_params(folder / "params.txt")["bias_node"]
+    # The block bench of the corner gives the bias voltages.
     lines += characterise.nodeset_lines(bias)
 
     step = PERIOD / steps
@@ -173,11 +171,11 @@ def simulate(folder, environment):
     return minutes
 
 
-def run_bench(folder, environment, code, ripple, steps=STEPS):
+def run_bench(folder, environment, code, ripple, bias, steps=STEPS):
     """The ripple run, retried once at more steps; CPU minutes and steps taken."""
     spent = 0.0
     for attempt in (steps, RETRY_STEPS) if steps < RETRY_STEPS else (steps,):
-        write_setup(folder, code, attempt, ripple)
+        write_setup(folder, code, attempt, ripple, bias)
         try:
             return spent + simulate(folder, environment), attempt
         except TimeStepError as error:
@@ -315,8 +313,8 @@ def main(argv=None):
 
     try:
         folder, corner, environment = corner_setup(arguments.corner, ripple, arguments.folder)
-        code, cycles, expected, block_minutes, shared = lock_point(folder, corner)
-        minutes, steps = run_bench(folder, environment, code, ripple)
+        code, cycles, expected, bias, block_minutes = lock_point(folder, corner)
+        minutes, steps = run_bench(folder, environment, code, ripple, bias)
         figures = measure(folder / "waves.txt", expected, ripple, STOP)
     except SupplyError as error:
         print(f"supply.py: {error}", file=sys.stderr)
@@ -330,7 +328,6 @@ def main(argv=None):
         "steps_per_cycle":           steps,
         "cpu_minutes":               minutes + own,
         "cpu_minutes_block_benches": block_minutes,
-        "block_benches_shared":      int(shared),
     })
     return 0
 

@@ -47,6 +47,7 @@ module deskew_model (
     bit    region_known     [0:REGIONS - 1];
     real   f_ps;
     real   pd_offset_ps;
+    real   pd_polarity;
     real   divider_latency_ps;
     real   pin_delay_ps;
     bit    loaded = 1'b0;
@@ -215,6 +216,7 @@ module deskew_model (
         bit  fin_given;
         bit  f_given;
         bit  pd_given;
+        bit  polarity_given;
         bit  divider_given;
         bit  pin_given;
 
@@ -222,6 +224,7 @@ module deskew_model (
         fin_given = 1'b0;
         f_given = 1'b0;
         pd_given = 1'b0;
+        polarity_given = 1'b0;
         divider_given = 1'b0;
         pin_given = 1'b0;
         for (int k = 0; k < TAPS; k++) tap_given[k] = 1'b0;
@@ -250,6 +253,8 @@ module deskew_model (
                 read_scalar(line_number, f_given, f_ps);
             else if (name == "pd_offset_ps")
                 read_scalar(line_number, pd_given, pd_offset_ps);
+            else if (name == "pd_polarity")
+                read_scalar(line_number, polarity_given, pd_polarity);
             else if (name == "divider_latency_ps")
                 read_scalar(line_number, divider_given, divider_latency_ps);
             else if (name == "pin_delay_ps")
@@ -284,6 +289,8 @@ module deskew_model (
         if (!fin_given)     params_fail(0, "fin_hz missing");
         if (!f_given)       params_fail(0, "f_ps missing");
         if (!pd_given)      params_fail(0, "pd_offset_ps missing");
+        if (!polarity_given) params_fail(0, "pd_polarity missing");
+        if (pd_polarity != 1.0 && pd_polarity != -1.0) params_fail(0, "pd_polarity is not 1 or -1");
         if (!divider_given) params_fail(0, "divider_latency_ps missing");
         if (!pin_given)     params_fail(0, "pin_delay_ps missing");
         if (fin_hz < 1.0e8 || fin_hz > 1.0e10) params_fail(0, "fin_hz outside 0.1 to 10 GHz");
@@ -571,8 +578,8 @@ module deskew_model (
             DETECT_STUCK_LOW:  return 1'b0;
             DETECT_STUCK_HIGH: return 1'b1;
             DETECT_COIN:       return uniform() < 0.5;
-            DETECT_NOISE:      return (t_fb - t_ref + pd_offset_ps + noise_rms_ps * gaussian()) < 0.0;
-            default:           return (t_fb - t_ref + pd_offset_ps) < 0.0;
+            DETECT_NOISE:      return ((t_fb - t_ref + pd_offset_ps + noise_rms_ps * gaussian()) < 0.0) ^ (pd_polarity < 0.0);
+            default:           return ((t_fb - t_ref + pd_offset_ps) < 0.0) ^ (pd_polarity < 0.0);
         endcase
     endfunction
 

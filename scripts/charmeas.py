@@ -12,6 +12,7 @@ CELL_DELAY_MIN = 10e-12
 CELL_DELAY_MAX = 100e-12
 WEIGHT_SLACK   = 0.03
 END_RATIO      = (0.7, 1.3)
+DETECTOR_CHANGES_MAX = 3       # of early across one skew sweep
 
 # Lines of an ngspice log that end a block bench
 NGSPICE_FATAL  = re.compile(r"(?m)^(Error|ERROR|Fatal).*|simulation\(s\) aborted"
@@ -275,7 +276,9 @@ def transition_time(time, signal, window, period, low=0.2, high=0.8):
 # =============================================================================
 
 def detector_flips(time, ckpd, fb, early, level, period, sweeps):
-    """Skew t_fb - t_ckpd at which early changes, in each sweep (start, stop, direction)."""
+    """Skew t_fb - t_ckpd at which early changes, in each sweep (start, stop, direction),
+    and the detector's polarity: +1 where early falls as the skew rises, -1 where it
+    rises. Every sweep must show the same polarity."""
     reference = crossings(time, ckpd)
     samples = crossings(time, fb)
     if reference.size < 2 or samples.size < 2:
@@ -289,7 +292,7 @@ def detector_flips(time, ckpd, fb, early, level, period, sweeps):
     if np.any(np.abs(skew) > period / 4):
         raise MeasurementError("detector: fb lies more than a quarter period from ck_pd")
 
-    flips = []
+    flips, polarities = [], []
     for start, stop, direction in sweeps:
         inside = in_window(samples, start, stop)
         if np.count_nonzero(inside) < 4:
@@ -299,16 +302,25 @@ def detector_flips(time, ckpd, fb, early, level, period, sweeps):
         if direction * trend.sum() <= 0:
             raise MeasurementError("detector: the skew does not move the way the sweep runs")
 
-        # early runs from 1 to 0 as the skew rises, and back as it falls
+        # early runs from 1 to 0 as the skew rises, and back as it falls, or the
+        # other way round on an inverted detector
         before = level(early, samples[inside][0])
         after = level(early, samples[inside][-1])
-        wanted = (1, 0) if direction > 0 else (0, 1)
-        if (before, after) == wanted[::-1]:
-            raise MeasurementError("detector: early has the wrong sign")
-        if (before, after) != wanted:
+        if before == after:
             raise MeasurementError(f"detector: early reads {before} then {after} across "
                                    f"the sweep from {start * 1e9:.3f} ns, so it never flips")
-        edge = "fall" if direction > 0 else "rise"
+        # a detector that reads the skew changes once in a sweep, or chatters
+        # at its flip point, while a coin flip changes at every few samples
+        window = (samples[inside][0], samples[inside][-1] + period)
+        count = sum(np.count_nonzero(in_window(crossings(time, early, level.threshold, edge),
+                                               *window))
+                    for edge in ("rise", "fall"))
+        if count > DETECTOR_CHANGES_MAX:
+            raise MeasurementError(f"detector: early changes {count} times across the sweep "
+                                   f"from {start * 1e9:.3f} ns, so it does not follow the skew")
+        polarity = 1 if (before == 1) == (direction > 0) else -1
+        polarities.append(polarity)
+        edge = "fall" if (direction > 0) == (polarity > 0) else "rise"
         changes = crossings(time, early, level.threshold, edge)
         changes = changes[in_window(changes, samples[inside][0], samples[inside][-1] + period)]
         if changes.size == 0:
@@ -316,7 +328,9 @@ def detector_flips(time, ckpd, fb, early, level, period, sweeps):
         cause = np.searchsorted(samples, changes, side="left") - 1
         flip = 0.5 * (skew[cause] + skew[cause - 1])
         flips.append(float(np.mean(flip)))
-    return flips
+    if len(set(polarities)) != 1:
+        raise MeasurementError("detector: the sweeps disagree on the polarity of early")
+    return flips, polarities[0]
 
 
 class LogicLevel:

@@ -290,15 +290,21 @@ def pin_errors(ckpd_rise, fb_rise, period, start, end):
     return reference + delays, fold(delays, period)
 
 
-def decision_error(move, lclk_rise, fb_times, errors, sample_edges, reach):
-    """Mean detector-pin error over the samples that made a move.
+def decision_edge(move):
+    """lclk edge of the decision that made a move.
 
-    A carry down changes the code one edge after its decision, so its
-    samples lie one edge earlier.
+    A carry down changes the code one edge after its decision.
     """
     edge, before, after = move
     if after == before - 1 and before % 10 == 0:
-        edge -= 1
+        return edge - 1
+    return edge
+
+
+def decision_error(move, lclk_rise, fb_times, errors, sample_edges, reach):
+    """Mean detector-pin error over the samples that made a move, or over those
+    of a decision that held its code, given as a move to the same code."""
+    edge = decision_edge(move)
     means = []
     for back in sample_edges:
         sample = edge - back
@@ -340,20 +346,22 @@ def move_verdict(move, error, offset, resolution):
     return "follows" if follows else "against"
 
 
-def holds_pair(codes, pair, unresolved_codes):
-    """True when every code lies in the pair or next to a code where the detector
-    took a decision that it could not resolve.
+def held_verdict(code, pair, error, offset, resolution):
+    """'follows', 'against' or 'unresolved' for a decision in lock that kept its code.
 
-    A crossing on a code within the detector's resolution has a lock pair on
-    either side of it, so the loop may visit both before it locks.
+    The dead band holds a vote that points out of the pair, so a held code
+    follows the detector only when its sign points outward.
     """
     low, high = pair
-    if high - low != 1:
-        raise MeasurementError(f"{low} and {high} are not a pair of adjacent codes")
-    allowed = {low, high}
-    for code in unresolved_codes:
-        allowed |= {code - 1, code, code + 1}
-    return bool(np.all(np.isin(np.asarray(codes), sorted(allowed))))
+    if code not in (low, high):
+        raise MeasurementError(f"code {code} lies outside the pair {low}/{high}")
+    if not resolution >= 0:
+        raise MeasurementError("the detector's resolution must be zero or more")
+    flip = error + offset
+    if abs(flip) <= resolution:
+        return "unresolved"
+    outward = code == high if flip < 0 else code == low
+    return "follows" if outward else "against"
 
 
 def held_from_rise(time, signal, threshold, stop):
@@ -365,6 +373,95 @@ def held_from_rise(time, signal, threshold, stop):
     rise = time[up[0]]
     inside = (time >= rise) & (time <= stop)
     return float(rise), bool(np.all(margin[inside] > 0))
+
+
+# =============================================================================
+# Hold at the computed code and the run from outside its pair
+# =============================================================================
+
+def hold_error(ckpd_rise, fb_rise, period, start, end, least):
+    """Mean of fb less ck_pd at the pins over the fb edges from start to end."""
+    fb_times, errors = pin_errors(ckpd_rise, fb_rise, period, start, end)
+    inside = fb_times <= end
+    if np.count_nonzero(inside) < least:
+        raise MeasurementError(f"fb: {np.count_nonzero(inside)} edges in the hold, "
+                               f"at least {least} needed")
+    return float(errors[inside].mean())
+
+
+def lock_span(code, error, offset, resolution, delay, reach=10):
+    """Lowest and highest code of the pair that the error held at code names, and
+    the start one code outside them on the side of code.
+
+    delay(c) is the line's delay at code c, in the unit of the error. An error
+    within the detector's resolution puts the crossing on code itself, so both
+    pairs around it count.
+    """
+    flip = error + offset
+    if not np.isfinite(flip):
+        raise MeasurementError("the error held at the computed code is not a number")
+    if not resolution >= 0:
+        raise MeasurementError("the detector's resolution must be zero or more")
+    try:
+        if abs(flip) <= resolution:
+            low, high = code - 1, code + 1
+        else:
+            step = 1 if flip < 0 else -1
+            near = code
+            for _ in range(reach):
+                ahead = near + step
+                predicted = flip + delay(ahead) - delay(code)
+                if (predicted < 0) != (flip < 0):
+                    break
+                near = ahead
+            else:
+                raise MeasurementError(f"no crossing within {reach} codes of {code}")
+            low, high = sorted((near, near + step))
+    except ValueError as error:
+        raise MeasurementError(f"the pair named by the hold at {code}: {error}")
+    return low, high, (low - 1 if flip < 0 else high + 1)
+
+
+def outside_codes(code, pair):
+    """Codes from code to the nearer code of the pair, 0 inside it."""
+    low, high = pair
+    return max(low - code, code - high, 0)
+
+
+def toward_pair(move, pair):
+    """True when a move brings the code closer to the pair."""
+    _, before, after = move
+    return outside_codes(after, pair) < outside_codes(before, pair)
+
+
+def decisions_after(moves, lock_edge, count, last_edge, decision, held):
+    """The first count decisions after the one that asserted lock.
+
+    Each is (edge, move), with move None for a decision that kept its code. A
+    decision comes decision lclk edges after the last move, or held edges after
+    a decision that kept the code.
+    """
+    by_edge = {decision_edge(move): move for move in moves}
+    if lock_edge not in by_edge:
+        raise MeasurementError(f"no move on lclk edge {lock_edge}, which asserted lock")
+    found = []
+    expected = by_edge[lock_edge][0] + decision
+    while len(found) < count:
+        if expected > last_edge:
+            raise MeasurementError(f"the run ends before decision {len(found) + 1} "
+                                   f"after lock")
+        move = by_edge.get(expected)
+        found.append((expected, move))
+        expected = move[0] + decision if move else expected + held
+
+    # A move between the decisions is not the tracker's.
+    scheduled = {edge for edge, _ in found} | {lock_edge}
+    stray = [edge for edge in by_edge if lock_edge < edge <= found[-1][0]
+             and edge not in scheduled]
+    if stray:
+        raise MeasurementError(f"the move at lclk edge {stray[0]} falls between the "
+                               f"decisions after lock")
+    return found
 
 
 # =============================================================================

@@ -268,8 +268,9 @@ def test_weights_fail_when_reversed_or_short():
 # Detector
 # =============================================================================
 
-def detector_waves(flip_up, flip_down, sign=1, latency=300 * PS):
-    """ck_pd and fb with a skew sweep up then down, and early from a threshold rule."""
+def detector_waves(flip_up, flip_down, sign=1, latency=300 * PS, seed=None):
+    """ck_pd and fb with a skew sweep up then down, and early from a threshold rule,
+    or a coin flip at each fb edge where a seed is given."""
     sweep = characterise.skew_sweep()
     skews = np.concatenate((np.full(8, sweep[0]), sweep, np.full(2, sweep[-1]), sweep[::-1],
                             np.full(2, sweep[0])))
@@ -284,6 +285,8 @@ def detector_waves(flip_up, flip_down, sign=1, latency=300 * PS):
     up_end = 8 + sweep.size
     threshold = np.where(cycles < up_end, flip_up, flip_down)
     decision = (sign * (skews - threshold) < 0).astype(float)
+    if seed is not None:
+        decision = np.random.default_rng(seed).integers(0, 2, skews.size).astype(float)
     last = np.searchsorted(samples + latency, time, side="right") - 1
     early = 1.2 * decision[np.maximum(last, 0)]
     sweeps = [(8 * PERIOD, up_end * PERIOD, 1),
@@ -296,9 +299,10 @@ def detector_waves(flip_up, flip_down, sign=1, latency=300 * PS):
 def test_detector_flip_points(flip_up, flip_down):
     time, ckpd, fb, early, sweeps = detector_waves(flip_up, flip_down)
     level = charmeas.LogicLevel(time, np.full(time.size, 1.2))
-    up, down = charmeas.detector_flips(time, ckpd, fb, early, level, PERIOD, sweeps)
+    (up, down), polarity = charmeas.detector_flips(time, ckpd, fb, early, level, PERIOD, sweeps)
     assert up == pytest.approx(flip_up, abs=0.01 * PS)
     assert down == pytest.approx(flip_down, abs=0.01 * PS)
+    assert polarity == 1
 
 
 def test_detector_offset_sign():
@@ -313,11 +317,55 @@ def test_detector_offset_sign():
     assert figures["pd_hysteresis_ps"] == pytest.approx(0.0, abs=0.01)
 
 
-def test_detector_wrong_sign_fails():
-    time, ckpd, fb, early, sweeps = detector_waves(0.25 * PS, 0.25 * PS, sign=-1)
+@pytest.mark.parametrize("flip_up, flip_down", [(0.25 * PS, 0.25 * PS),
+                                                (1.25 * PS, -0.75 * PS)])
+def test_inverted_detector_reads_its_flips_and_polarity(flip_up, flip_down):
+    time, ckpd, fb, early, sweeps = detector_waves(flip_up, flip_down, sign=-1)
     level = charmeas.LogicLevel(time, np.full(time.size, 1.2))
-    with pytest.raises(charmeas.MeasurementError, match="wrong sign"):
+    (up, down), polarity = charmeas.detector_flips(time, ckpd, fb, early, level, PERIOD, sweeps)
+    assert polarity == -1
+    assert up == pytest.approx(flip_up, abs=0.01 * PS)
+    assert down == pytest.approx(flip_down, abs=0.01 * PS)
+
+
+def test_detector_polarity_reaches_the_figures():
+    time, ckpd, fb, early, sweeps = detector_waves(0.75 * PS, 0.75 * PS, sign=-1)
+    waves = {"time": time, "v(dvdd)": np.full(time.size, 1.2), "v(early)": early}
+    waves.update(pair("ckpd", ckpd))
+    waves.update(pair("fb", fb))
+    figures = characterise.detector_figures(waves, sweeps, PERIOD)
+    assert figures["pd_polarity"] == -1
+    assert figures["pd_offset_ps"] == pytest.approx(-0.75, abs=0.01)
+
+
+def test_sweeps_of_opposite_polarity_fail():
+    time, ckpd, fb, early, sweeps = detector_waves(0.25 * PS, 0.25 * PS)
+    inverted = detector_waves(0.25 * PS, 0.25 * PS, sign=-1)[3]
+    early = np.where(time >= sweeps[1][0] - PERIOD, inverted, early)
+    level = charmeas.LogicLevel(time, np.full(time.size, 1.2))
+    with pytest.raises(charmeas.MeasurementError, match="disagree"):
         charmeas.detector_flips(time, ckpd, fb, early, level, PERIOD, sweeps)
+
+
+@pytest.mark.parametrize("seed", range(40))
+def test_a_coin_flip_detector_fails(seed):
+    time, ckpd, fb, early, sweeps = detector_waves(0.0, 0.0, seed=seed)
+    level = charmeas.LogicLevel(time, np.full(time.size, 1.2))
+    with pytest.raises(charmeas.MeasurementError):
+        charmeas.detector_flips(time, ckpd, fb, early, level, PERIOD, sweeps)
+
+
+def test_a_detector_with_a_little_chatter_still_reads():
+    time, ckpd, fb, early, sweeps = detector_waves(0.75 * PS, 0.75 * PS)
+    # one extra return to the old level for a cycle just after the flip
+    start, stop, _ = sweeps[0]
+    flip = charmeas.crossings(time, early, 0.6, "fall")
+    flip = flip[(flip > start) & (flip < stop)][0]
+    chatter = (time > flip + PERIOD) & (time < flip + 2 * PERIOD)
+    early = np.where(chatter, 1.2, early)
+    level = charmeas.LogicLevel(time, np.full(time.size, 1.2))
+    (up, down), polarity = charmeas.detector_flips(time, ckpd, fb, early, level, PERIOD, sweeps)
+    assert polarity == 1 and down == pytest.approx(0.75 * PS, abs=0.01 * PS)
 
 
 def test_detector_that_never_flips_fails():
@@ -643,7 +691,8 @@ def full_params():
     params = made_up_params(580.0)
     params.update({"fin_hz": 1.6e9, "interp_intrinsic_ps": 95.0, "interp_edge_ps": 60.0,
                    "rx_line_ps": 52.0,
-                   "pd_offset_ps": -0.8, "divider_latency_ps": 835.0, "pin_delay_ps": 210.0,
+                   "pd_offset_ps": -0.8, "pd_polarity": -1, "divider_latency_ps": 835.0,
+                   "pin_delay_ps": 210.0,
                    "bias_node": {"vbt": 1.0371, "xbias.control": 1.851},
                    "corner": "tt", "source": "schematic netlists"})
     return params
@@ -659,6 +708,7 @@ def test_parameter_file_round_trip(tmp_path):
     assert back["weight"][3] == pytest.approx(np.linspace(0, 1, 11), abs=1e-5)
     assert back["f_ps"] == pytest.approx(580.0)
     assert back["pd_offset_ps"] == pytest.approx(-0.8)
+    assert back["pd_polarity"] == -1
     assert back["bias_node"]["xbias.control"] == pytest.approx(1.851)
     assert characterise.lock_code(back, 1.6e9) == characterise.lock_code(full_params(), 1.6e9)
 
@@ -691,118 +741,59 @@ def test_bad_parameter_file_fails(tmp_path, damage):
 
 
 # =============================================================================
-# One run of the block benches for every bench of a corner
+# Loop path alone
 # =============================================================================
 
-def run_folder(tmp_path, name, header_extra="", cells_extra=""):
-    folder = tmp_path / name
-    folder.mkdir()
-    (folder / "header.spice").write_text(f"* tt{header_extra}\n.temp 27\n.param vdd=2.5\n")
-    (folder / "cells.spice").write_text(f"* The cells of bench {name}\n"
-                                        f".subckt a x y\nR1 x y 1k\n.ends\n{cells_extra}")
-    return folder
+def ranged_params(**changes):
+    """Figures of every range at its middle, the detector's included."""
+    params = {name: (low + high) / 2 for name, (low, high) in characterise.RANGES.items()}
+    params["region_offset_ps"] = {0: 0.0, 1: 10.0, 3: 20.0}
+    params["tap_ps"] = 50.0 + 50.0 * np.arange(30)
+    params.update(changes)
+    return params
 
 
-def test_input_key_ignores_comments_and_the_rows_fin(tmp_path):
-    loop = run_folder(tmp_path, "loop")
-    model = run_folder(tmp_path, "model", header_extra=" fin=800000000.0")
-    (model / "header.spice").write_text((model / "header.spice").read_text()
-                                        + ".param fin=800000000.0\n")
-    assert characterise.input_key(loop, 1.6e9, 125, {}) == \
-        characterise.input_key(model, 1.6e9, 125, {})
+def test_ranges_without_the_detector_skip_only_its_figures():
+    params = ranged_params()
+    for name in characterise.DETECTOR_FIGURES:
+        params.pop(name, None)
+    characterise.check_ranges(params, detector=False)
+    with pytest.raises(KeyError):
+        characterise.check_ranges(params)
+    with pytest.raises(characterise.CharacteriseError, match="rx_line_ps"):
+        characterise.check_ranges({**params, "rx_line_ps": 500.0}, detector=False)
 
 
-@pytest.mark.parametrize("change", ["cells", "header", "fin", "steps", "environment"])
-def test_input_key_follows_what_bears_on_the_runs(tmp_path, change):
-    base = run_folder(tmp_path, "base")
-    other = run_folder(tmp_path, "other",
-                       cells_extra="R2 x y 2k\n" if change == "cells" else "")
-    if change == "header":
-        (other / "header.spice").write_text((other / "header.spice").read_text()
-                                            .replace(".temp 27", ".temp 0"))
-    fin = 0.8e9 if change == "fin" else 1.6e9
-    steps = 200 if change == "steps" else 125
-    environment = {"SPICE_USERINIT_DIR": "/x"} if change == "environment" else {}
-    assert characterise.input_key(base, 1.6e9, 125, {}) != \
-        characterise.input_key(other, fin, steps, environment)
+def test_ranges_with_the_detector_judge_its_offset():
+    with pytest.raises(characterise.CharacteriseError, match="pd_offset_ps"):
+        characterise.check_ranges(ranged_params(pd_offset_ps=characterise.SKEW_FAR * 1e12))
 
 
-class CountedRuns:
-    """Stand-in for characterise(): counts its calls and may fail on the first."""
-
-    def __init__(self, fail_first=False):
-        self.calls = 0
-        self.fail_first = fail_first
-
-    def __call__(self, corner, fin, steps, folder, log):
-        self.calls += 1
-        if self.fail_first and self.calls == 1:
-            raise characterise.CharacteriseError("simulated failure")
-        return {"corner": corner, "call": self.calls}, 9.5 + self.calls
-
-
-def shared_setup(tmp_path, monkeypatch, runs):
-    monkeypatch.setattr(characterise, "characterise", runs)
+@pytest.mark.parametrize("detector", [True, False])
+def test_loop_path_alone_runs_no_detector_deck(tmp_path, monkeypatch, detector):
+    decks = []
     monkeypatch.setattr(characterise, "corner_setup",
-                        lambda corner, fin, folder: (Path(folder), corner, {}, "test"))
-    return [run_folder(tmp_path, name) for name in ("loop", "model_a", "model_b")]
-
-
-def test_shared_run_simulates_once_and_passes_its_cpu_on(tmp_path, monkeypatch):
-    runs = CountedRuns()
-    folders = shared_setup(tmp_path, monkeypatch, runs)
-    results = [characterise.shared_characterise("tt", 1.6e9, 125, folder, lambda text: None,
-                                                shared=tmp_path / "shared")
-               for folder in folders]
-    assert runs.calls == 1
-    assert [reused for _, _, reused in results] == [False, True, True]
-    assert all(params == {"corner": "tt", "call": 1} and minutes == pytest.approx(10.5)
-               for params, minutes, _ in results)
-    assert all((folder / "shared_run.txt").is_file() for folder in folders)
-
-
-def test_shared_run_keeps_corners_apart(tmp_path, monkeypatch):
-    runs = CountedRuns()
-    folders = shared_setup(tmp_path, monkeypatch, runs)
-    first = characterise.shared_characterise("tt", 1.6e9, 125, folders[0], lambda text: None,
-                                             shared=tmp_path / "shared")
-    second = characterise.shared_characterise("fast", 1.6e9, 125, folders[1],
-                                              lambda text: None, shared=tmp_path / "shared")
-    assert runs.calls == 2 and first[0]["corner"] == "tt" and second[0]["corner"] == "fast"
-
-
-def test_failed_shared_run_leaves_nothing_to_read(tmp_path, monkeypatch):
-    runs = CountedRuns(fail_first=True)
-    folders = shared_setup(tmp_path, monkeypatch, runs)
-    with pytest.raises(characterise.CharacteriseError):
-        characterise.shared_characterise("tt", 1.6e9, 125, folders[0], lambda text: None,
-                                         shared=tmp_path / "shared")
-    params, minutes, reused = characterise.shared_characterise(
-        "tt", 1.6e9, 125, folders[1], lambda text: None, shared=tmp_path / "shared")
-    assert runs.calls == 2 and not reused and params["call"] == 2
-
-
-def test_shared_run_waits_for_the_holder(tmp_path, monkeypatch):
-    import fcntl
-    import threading
-    runs = CountedRuns()
-    folders = shared_setup(tmp_path, monkeypatch, runs)
-    key = characterise.input_key(folders[0], 1.6e9, 125, {})
-    home = tmp_path / "shared" / f"tt_{key[:16]}"
-    home.mkdir(parents=True)
-    holder = open(home / "lock", "w")
-    fcntl.flock(holder, fcntl.LOCK_EX)
-    done = []
-    waiter = threading.Thread(target=lambda: done.append(characterise.shared_characterise(
-        "tt", 1.6e9, 125, folders[1], lambda text: None, shared=tmp_path / "shared")))
-    waiter.start()
-    waiter.join(0.5)
-    assert not done and runs.calls == 0
-    import pickle
-    (home / "result.pickle").write_bytes(pickle.dumps(({"corner": "tt", "call": 0}, 7.25)))
-    holder.close()
-    waiter.join(10)
-    assert done and done[0] == ({"corner": "tt", "call": 0}, 7.25, True) and runs.calls == 0
+                        lambda corner, fin, folder, header: (tmp_path, corner, {}, "test"))
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* test\n")
+    monkeypatch.setattr(characterise.charmeas, "internal_nodes", lambda text, cell: ["vbt"])
+    monkeypatch.setattr(characterise, "bias_start", lambda *arguments: ({}, 1.0))
+    monkeypatch.setattr(characterise, "run_bench",
+                        lambda folder, deck, *rest: decks.append(deck) or (60.0, 125))
+    monkeypatch.setattr(characterise.charmeas, "read_raw", lambda path: {"time": np.array([0.0, 1.0])})
+    monkeypatch.setattr(characterise, "loop_figures",
+                        lambda *arguments: {name: value for name, value in ranged_params().items()
+                                            if name not in characterise.DETECTOR_FIGURES})
+    monkeypatch.setattr(characterise, "detector_figures",
+                        lambda *arguments: {"pd_offset_ps": 1.0, "pd_hysteresis_ps": 0.5,
+                                            "pd_polarity": 1})
+    monkeypatch.setattr(characterise, "divider_figures",
+                        lambda *arguments: {"divider_latency_ps": 500.0})
+    params, minutes = characterise.characterise("tt", folder=tmp_path, detector=detector)
+    assert sorted(decks) == (["char_loop.sp", "char_pd.sp"] if detector else ["char_loop.sp"])
+    assert ("pd_offset_ps" in params) == detector
+    # bias 1 s, loop 60 s and the detector's 60 s when it runs
+    assert minutes == pytest.approx((121.0 if detector else 61.0) / 60, abs=0.01)
 
 
 # =============================================================================

@@ -648,25 +648,6 @@ def test_move_verdict_needs_a_move_and_a_band():
         loopmeas.move_verdict((8, 185, 186), 0.0, 0.0, float("nan"))
 
 
-@pytest.mark.parametrize("codes, pair, unresolved, expected", [
-    ([185, 186, 185, 186], (185, 186), set(), True),
-    ([185, 184, 185, 186, 185, 186], (185, 186), set(), False),
-    ([185, 184, 185, 186, 185, 186], (185, 186), {185}, True),      # fast window run
-    ([185, 184, 185, 186, 185, 186], (185, 186), {186}, False),     # band on the far code
-    ([186, 185, 184, 185, 184], (184, 185), {185}, True),
-    ([183, 184, 185, 184, 185], (184, 185), {185}, False),          # two codes out
-    ([183, 184, 185, 184, 185], (184, 185), {184}, True)])
-def test_holds_pair(codes, pair, unresolved, expected):
-    assert loopmeas.holds_pair(codes, pair, unresolved) is expected
-
-
-def test_holds_pair_needs_adjacent_codes():
-    with pytest.raises(loopmeas.MeasurementError):
-        loopmeas.holds_pair([185, 187], (185, 187), set())
-    with pytest.raises(loopmeas.MeasurementError):
-        loopmeas.holds_pair([185], (185, 185), set())
-
-
 @pytest.mark.parametrize("drop, expected", [(None, (12, True)), (19.5, (12, False))])
 def test_held_from_rise(drop, expected):
     time = uneven_grid(30 * NS, 50 * PS)
@@ -680,3 +661,161 @@ def test_held_from_rise(drop, expected):
 def test_held_from_rise_never_high():
     time = uneven_grid(30 * NS, 50 * PS)
     assert loopmeas.held_from_rise(time, np.zeros(time.size), 0.6, 25 * NS) == (None, False)
+
+
+# =============================================================================
+# Decisions in lock
+# =============================================================================
+
+@pytest.mark.parametrize("move, edge", [((9, 130, 129), 8),     # carry down
+                                        ((9, 131, 130), 9),
+                                        ((9, 129, 130), 9),     # carry up
+                                        ((9, 131, 131), 9)])    # kept code
+def test_decision_edge(move, edge):
+    assert loopmeas.decision_edge(move) == edge
+
+
+def test_decision_error_of_a_kept_code():
+    lclk_edges, fb_times, errors = stepped_errors([0, 0, 0, -9, -3, -6, -20, -20, 5, 5])
+    error = loopmeas.decision_error((8, 131, 131), lclk_edges, fb_times, errors,
+                                    (4, 3, 2), 2 * PERIOD)
+    assert error / PS == pytest.approx((-9 - 3 - 6) / 3)
+
+
+@pytest.mark.parametrize("code, error, offset, expected", [
+    (122, -3 * PS, 0.0, "follows"),        # fb early at the top code: outward, held
+    (121, 3 * PS, 0.0, "follows"),         # fb late at the bottom code: outward, held
+    (122, 3 * PS, 0.0, "against"),         # the vote points in, so the code should move
+    (121, -3 * PS, 0.0, "against"),
+    (122, 1 * PS, -2 * PS, "follows"),     # the offset turns the sign
+    (122, 0.1 * PS, 0.0, "unresolved")])
+def test_held_verdict(code, error, offset, expected):
+    assert loopmeas.held_verdict(code, (121, 122), error, offset, 0.25 * PS) == expected
+
+
+def test_held_verdict_needs_a_code_of_the_pair_and_a_band():
+    with pytest.raises(loopmeas.MeasurementError):
+        loopmeas.held_verdict(123, (121, 122), 3 * PS, 0.0, 0.25 * PS)
+    with pytest.raises(loopmeas.MeasurementError):
+        loopmeas.held_verdict(122, (121, 122), 3 * PS, 0.0, float("nan"))
+
+
+def schedule_moves(plan):
+    """Moves of a code that changes to plan[edge] at each listed edge."""
+    moves, code = [], None
+    for edge in sorted(plan):
+        if code is not None:
+            moves.append((edge, code, plan[edge]))
+        code = plan[edge]
+    return moves
+
+
+def test_decisions_after_lock_on_schedule():
+    moves = schedule_moves({2: 123, 7: 122, 12: 121, 17: 122, 22: 121, 27: 122})
+    found = loopmeas.decisions_after(moves, 17, 2, 30, 5, 3)
+    assert found == [(22, (22, 122, 121)), (27, (27, 121, 122))]
+
+
+def test_decisions_after_a_carry_down_lock():
+    # The reversal decided at edge 16 points the idle mux first, so 120 to 119
+    # shows at 17, and so does the carry down decided at 27.
+    moves = [(7, 118, 119), (12, 119, 120), (17, 120, 119), (22, 119, 120), (28, 120, 119)]
+    found = loopmeas.decisions_after(moves, 16, 2, 30, 5, 3)
+    assert found == [(22, (22, 119, 120)), (27, (28, 120, 119))]
+
+
+def test_decisions_after_lock_with_a_kept_code():
+    moves = schedule_moves({2: 123, 7: 122, 12: 121, 17: 122, 25: 121})
+    found = loopmeas.decisions_after(moves, 17, 2, 30, 5, 3)
+    assert found == [(22, None), (25, (25, 122, 121))]
+
+
+@pytest.mark.parametrize("moves, lock_edge, last_edge", [
+    ([(7, 122, 121), (12, 121, 122), (19, 122, 121), (24, 121, 122)], 12, 30),  # stray
+    ([(7, 122, 121), (12, 121, 122), (17, 122, 121)], 12, 20),                  # run too short
+    ([(7, 122, 121), (12, 121, 122)], 10, 30)])                                 # no lock move
+def test_decisions_after_lock_off_schedule_fail(moves, lock_edge, last_edge):
+    with pytest.raises(loopmeas.MeasurementError):
+        loopmeas.decisions_after(moves, lock_edge, 2, last_edge, 5, 3)
+
+
+# =============================================================================
+# Hold at the computed code and the start outside its pair
+# =============================================================================
+
+@pytest.mark.parametrize("lag", [-12, 7])
+def test_hold_error_sign_and_size(lag):
+    time, ckpd, fb, _ = pd_pins(lag * PS)
+    error = loopmeas.hold_error(ckpd, fb, PERIOD, 10 * NS, 16 * NS, 4)
+    assert error / PS == pytest.approx(lag, abs=0.05)
+
+
+def test_hold_error_swapped_pins():
+    time, ckpd, fb, _ = pd_pins(7 * PS)
+    assert loopmeas.hold_error(fb, ckpd, PERIOD, 10 * NS, 16 * NS, 4) / PS == \
+        pytest.approx(-7, abs=0.05)
+
+
+def test_hold_error_reads_only_its_span():
+    # 10 ps late before 12 ns, 2 ps early from then on
+    ckpd = 50 * PS + PERIOD * np.arange(40)
+    fb = ckpd + np.where(ckpd < 12 * NS, 10 * PS, -2 * PS)
+    error = loopmeas.hold_error(ckpd, fb, PERIOD, 12 * NS, 20 * NS, 4)
+    assert error / PS == pytest.approx(-2)
+
+
+def test_hold_error_with_too_few_edges_fails():
+    time, ckpd, fb, _ = pd_pins(7 * PS)
+    with pytest.raises(loopmeas.MeasurementError):
+        loopmeas.hold_error(ckpd, fb, PERIOD, 10 * NS, 11.5 * NS, 4)
+
+
+def linear_delay(code):
+    if not 0 <= code <= 290:
+        raise ValueError(f"code {code} lies outside the line")
+    return code * 5 * PS
+
+
+@pytest.mark.parametrize("error, offset, expected", [
+    (-3, 0.0, (122, 123, 121)),       # fb early: pair above, start below it
+    (2, 0.0, (121, 122, 123)),        # fb late: pair below, start above it
+    (-12, 0.0, (124, 125, 123)),      # two codes off
+    (12, 0.0, (119, 120, 121)),
+    (1, -3, (122, 123, 121)),         # the offset turns the sign
+    (0.2, 0.0, (121, 123, 124)),      # on the code: both pairs, start outside both
+    (-0.2, 0.0, (121, 123, 120))])
+def test_lock_span(error, offset, expected):
+    found = loopmeas.lock_span(122, error * PS, offset * PS, 0.25 * PS, linear_delay)
+    assert found == expected
+
+
+def test_lock_span_on_uneven_steps():
+    # a 1 ps step above code 122 and 8 ps after it
+    steps = {120: 0.0, 121: 3.0, 122: 9.0, 123: 10.0, 124: 18.0}
+
+    def delay(code):
+        return steps[code] * PS
+
+    assert loopmeas.lock_span(122, -0.5 * PS, 0.0, 0.25 * PS, delay) == (122, 123, 121)
+    assert loopmeas.lock_span(122, -2 * PS, 0.0, 0.25 * PS, delay) == (123, 124, 122)
+    assert loopmeas.lock_span(122, 5 * PS, 0.0, 0.25 * PS, delay) == (121, 122, 123)
+    assert loopmeas.lock_span(122, 7 * PS, 0.0, 0.25 * PS, delay) == (120, 121, 122)
+
+
+@pytest.mark.parametrize("code, error", [(288, -40), (2, 40), (122, -200), (122, float("nan"))])
+def test_lock_span_off_the_line_or_garbled_fails(code, error):
+    with pytest.raises(loopmeas.MeasurementError):
+        loopmeas.lock_span(code, error * PS, 0.0, 0.25 * PS, linear_delay)
+
+
+@pytest.mark.parametrize("code, expected", [(120, 1), (119, 2), (121, 0), (122, 0), (123, 1),
+                                            (125, 3)])
+def test_outside_codes(code, expected):
+    assert loopmeas.outside_codes(code, (121, 122)) == expected
+
+
+@pytest.mark.parametrize("move, expected", [((8, 120, 121), True), ((8, 123, 122), True),
+                                            ((8, 120, 119), False), ((8, 123, 124), False),
+                                            ((8, 121, 122), False), ((8, 122, 123), False)])
+def test_toward_pair(move, expected):
+    assert loopmeas.toward_pair(move, (121, 122)) is expected

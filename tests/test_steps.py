@@ -206,6 +206,59 @@ def test_pin_response_fails_without_change_or_launching_edge():
                                (300 * PS, 300 * PS + PERIOD), +1, PERIOD)
 
 
+def ringing_case(change, onset):
+    """Edges whose delay steps by change at onset (offset of the unshifted
+    edge from a pin change at 10 ns), with a ringing of 0.4 of the change that
+    rising-input edges add and falling-input edges take off."""
+    launches = np.arange(40) * PERIOD / 2 + 10 * PS
+    directions = np.where(np.arange(40) % 2 == 0, 1, -1)
+    offsets = launches + 300 * PS - 10e-9
+    step = (offsets >= onset).astype(float)
+    ring = np.where((offsets >= onset) & (offsets < onset + 2 * PERIOD), 0.4, 0.0)
+    out = launches + 300 * PS + change * (step + directions * ring)
+    return (launches, directions), (out, directions.copy())
+
+
+@pytest.mark.parametrize("change", [30 * PS, -30 * PS])
+def test_read_pairs_settle_before_single_edges(change):
+    inputs, outputs = ringing_case(change, 100 * PS)
+    delays = (300 * PS, 300 * PS + change)
+    pairs = stepsmeas.pair_response(inputs, outputs, 10e-9, 13e-9, delays, +1, PERIOD)
+    edges = stepsmeas.pin_response(inputs, outputs, 10e-9, 13e-9, delays, +1, PERIOD)
+
+    # a pair is a rising-input edge and the falling-input edge after it
+    rising = outputs[0][(outputs[1] > 0) & (outputs[0] > 10e-9 - 2 * PERIOD)
+                        & (outputs[0] < 13e-9 - PERIOD / 2)]
+    assert [offset for offset, _ in pairs] == pytest.approx(rising - 10e-9, abs=0.01 * PS)
+    for offset, part in pairs:
+        assert part == pytest.approx(0.0 if offset < 100 * PS + min(change, 0) else 1.0, abs=1e-6)
+
+    first = min(offset for offset, part in pairs if offset > 100 * PS + min(change, 0))
+    assert stepsmeas.settled_offset(pairs, 0.1) == pytest.approx(first, abs=0.01 * PS)
+    assert stepsmeas.settled_offset(edges, 0.1) > first + PERIOD
+
+
+def test_read_pairs_fail_without_a_change_or_an_earlier_pair():
+    inputs, outputs = ringing_case(0.0, 100 * PS)
+    with pytest.raises(stepsmeas.MeasurementError):
+        stepsmeas.pair_response(inputs, outputs, 10e-9, 13e-9, (300 * PS, 300 * PS), +1, PERIOD)
+    inputs, outputs = ringing_case(30 * PS, 100 * PS)
+    late = outputs[0] > 10e-9 - 0.2 * PERIOD
+    with pytest.raises(stepsmeas.MeasurementError):
+        stepsmeas.pair_response(inputs, (outputs[0][late], outputs[1][late]), 10e-9, 13e-9,
+                                (300 * PS, 330 * PS), +1, PERIOD)
+
+
+def test_settled_offset_in_either_order():
+    points = [(-50 * PS, 0.0), (100 * PS, 0.5), (200 * PS, 1.2), (300 * PS, 0.95), (400 * PS, 1.0)]
+    for order in (points, points[::-1]):
+        assert stepsmeas.settled_offset(order, 0.1) == pytest.approx(300 * PS)
+    with pytest.raises(stepsmeas.MeasurementError):
+        stepsmeas.settled_offset([(0.0, 0.2), (PS, 0.5)], 0.1)
+    with pytest.raises(stepsmeas.MeasurementError):
+        stepsmeas.settled_offset([], 0.1)
+
+
 def test_swing_of_known_signal():
     time, source, _ = columns("steps_edges.txt")
     assert stepsmeas.swing(time, source / 2, 0, PERIOD) == pytest.approx(0.3, abs=1e-6)
@@ -310,8 +363,24 @@ def test_carry_moves_the_weight_before_the_idle_mux():
     carry, after = states[index + 1], states[index + 2]
     assert (carry.kind, carry.coarse, carry.fine, carry.other) == ("carry", 5, 0, 4)
     assert (after.code, after.other) == ((5, 0), 6)
+    assert [state.hold for state in states[index:index + 4]] == [1, 2, 2, 1]
+    holds = [state.hold for state in states if state.kind in ("code", "carry")]
+    assert holds.count(2) == 2 * 28 and holds.count(1) == 290 - 28
     last = next(state for state in states if state.code == (28, 10))
     assert (last.coarse, last.other) == (29, 28)
+
+
+def test_first_read_after_the_start():
+    from_ramp = steps.sequence(2, steps.settle_cycles(False))[0]
+    from_point = steps.sequence(2, steps.settle_cycles(True))[0]
+    assert from_ramp.hold == 121 and from_point.hold == 9
+    steps.schedule([from_point], [46 * PS] * 30, {0: 160 * PS}, {})
+    assert from_point.read >= steps.SETTLE_OP
+    steps.check_bias(0.3e-9, from_point.read, True)
+    with pytest.raises(steps.BenchError):
+        steps.check_bias(0.3e-9, from_point.read, False)
+    with pytest.raises(steps.BenchError):
+        steps.check_bias(from_point.read - 4e-9, from_point.read, True)
 
 
 def test_pins_change_just_after_the_last_read_edge():
@@ -328,27 +397,220 @@ def test_pins_change_just_after_the_last_read_edge():
         assert after.rise < after.read + 0.01 * PS and after.hold * PERIOD > after.read - after.rise
     assert states[1].settling == pytest.approx(states[1].rise - states[1].switch - 300 * PS)
 
+    # a carry and the code after it read a cycle later than the codes around them
+    index = next(i for i, state in enumerate(states) if state.kind == "carry")
+    before, carry, after, next_code = states[index - 1:index + 3]
+    assert carry.read - carry.rise == pytest.approx(PERIOD)
+    for state in (carry, after):
+        assert state.settling - before.settling == pytest.approx(PERIOD, abs=5 * PS)
+    assert next_code.settling - before.settling == pytest.approx(0, abs=5 * PS)
 
-def test_sweep_deck_starts_from_a_ramp(tmp_path):
+
+def test_code_is_held_longer_until_it_settles():
+    taps = [46 * PS * tap for tap in range(30)]
+    runs = {}
+    for extra in (0, 1, 3):
+        states = steps.sequence(6, 9)
+        steps.schedule(states, taps, {0: 160 * PS}, {0: (70 * PS, 300 * PS + extra * PERIOD)})
+        runs[extra] = states
+    base = [state.settling for state in runs[0][1:]]
+    assert all(margin > 0 for margin in base)
+    assert all(state.hold == 1 and state.extra == 0 for state in runs[0][1:])
+    for state, margin in zip(runs[1][1:], base):
+        assert (state.hold, state.extra) == (2, 1)
+        assert state.settling == pytest.approx(margin)
+    for state, margin in zip(runs[3][1:], base):
+        assert state.hold == steps.MAX_HOLD
+        assert state.settling == pytest.approx(margin - (4 - steps.MAX_HOLD) * PERIOD)
+    with pytest.raises(steps.BenchError):
+        steps.check_margin(runs[3])
+
+
+def margin_states(margins):
+    states = [steps.State(0, f, 1, (0, f), "code") for f in range(len(margins) + 1)]
+    for state, margin in zip(states[1:], margins):
+        state.settling = margin
+    return states
+
+
+def test_settling_margin_picks_the_worst_in_either_order():
+    for margins in ([40 * PS, 12 * PS, 30 * PS], [30 * PS, 12 * PS, 40 * PS]):
+        states = margin_states(margins)
+        assert steps.check_margin(states) == pytest.approx(12 * PS)
+        assert steps.settle_margin(states)[1] is states[2]
+
+
+def test_negative_settling_margin_fails_and_names_its_code():
+    states = margin_states([40 * PS, -7 * PS, 30 * PS])
+    states[2].rise = states[2].switch + 300 * PS
+    with pytest.raises(steps.BenchError, match=r"code \(0, 2\) \(code\) is read 300.0 ps after its "
+                                               r"pin change, 7.0 ps before its output settles"):
+        steps.check_margin(states)
+
+
+def test_swing_windows_end_at_the_next_pin_change():
+    states = steps.sequence(4)
+    stop = steps.schedule(states, [46 * PS * tap for tap in range(30)], {0: 160 * PS},
+                          {0: (70 * PS, 300 * PS)})
+    windows = steps.swing_windows(states, stop)
+    for (begin, end), after in zip(windows, states[1:]):
+        assert (begin, end) == pytest.approx((after.switch - PERIOD, after.switch))
+    assert windows[-1] == pytest.approx((stop - PERIOD, stop))
+    for (begin, end), state in zip(windows[1:], states[1:]):
+        assert begin <= state.read <= end
+
+
+def test_mux_and_summing_swings_keep_apart():
+    states = steps.sequence(24, 9)
+    delay = 0.0
+    for state in states:
+        delay = delay if state.kind == "carry" else delay + 4 * PS
+        state.delay = delay
+        state.swing, state.bus_swing = 0.3, 0.2
+    for order in (1, -1):
+        regular = [state for state in states if state.kind != "revisit"][::order]
+        regular[3].swing, regular[5].swing = 0.25, 0.26
+        regular[5].bus_swing, regular[7].bus_swing = 0.15, 0.17
+        result, _, _ = steps.figures(states, partial=True)
+        assert result["sum_swing_min_r00_mv"] == pytest.approx(250)
+        assert result["mux_swing_min_r00_mv"] == pytest.approx(150)
+        for state in states:
+            state.swing, state.bus_swing = 0.3, 0.2
+    assert "mux_swing_min_r11_mv" not in result
+    states[-1].kind = "code"
+    with pytest.raises(stepsmeas.MeasurementError):
+        steps.figures(states, partial=True)
+
+
+def test_sweep_deck_starts_from_its_operating_point_or_a_ramp(tmp_path):
     states = steps.sequence(3)
     steps.schedule(states, [46 * PS * tap for tap in range(30)], {0: 160 * PS}, {0: (70 * PS, 300 * PS)})
     steps.write_setup(tmp_path, tmp_path, states, 80e-9, 100, False, False, steps.RAMP)
     text = (tmp_path / "setup.spice").read_text()
-    assert "Vcc vcc 0 pwl(0 0 2.000000e-08 {vdd})" in text
+    assert "Vcc vcc 0 pwl(0 0 1.000000e-08 {vdd})" in text
     assert text.rstrip().endswith("uic")
-    assert "Ven_n29 en_n29 0 pwl(0.000000e+00 {0} 2.000000e-08 {vddl})" in text
+    assert "Ven_n29 en_n29 0 pwl(0.000000e+00 {0} 1.000000e-08 {vddl})" in text
+    assert "v(xinterp.even_p) v(xinterp.even_n) v(xinterp.odd_p) v(xinterp.odd_n)" in text
     steps.write_setup(tmp_path, tmp_path, states, 80e-9, 100, False, False)
     text = (tmp_path / "setup.spice").read_text()
+    assert "Vcc vcc 0 {vdd}" in text and "uic" not in text and ".tran" in text
+    steps.write_setup(tmp_path, tmp_path, states[:1], states[0].read, 100, False, False,
+                      bias_only=True)
+    text = (tmp_path / "setup.spice").read_text()
     assert "Vcc vcc 0 {vdd}" in text and "uic" not in text
+    assert text.endswith(f".save v(vbt)\n.tran 6.2500e-12 {states[0].read:.6e} 0 6.2500e-12 \n")
+    assert "Ven_n4 en_n4 0 pwl(0.000000e+00 {vddl})" in text
+
+
+def first_state():
+    first = steps.State(0, 0, 1, (0, 0), "settle", 9)
+    first.rise = 0.8e-9
+    return first
+
+
+START_TIME = np.linspace(0, 6e-9, 961)
+
+
+@pytest.mark.parametrize("outcome, found", [
+    ({"time": START_TIME, "v(vbt)": np.full(961, 1.013)}, True),
+    ({"time": START_TIME, "v(vbt)": np.full(961, 0.002)}, False),
+    (steps.SimulationError("no operating point"), False),
+])
+def test_operating_point_or_ramp(tmp_path, monkeypatch, outcome, found):
+    def simulate(folder, environment):
+        if isinstance(outcome, Exception):
+            raise outcome
+        return 4.0
+    monkeypatch.setattr(steps, "simulate", simulate)
+    monkeypatch.setattr(steps, "waves", lambda folder: (outcome, None))
+    result, settled = steps.operating_point(tmp_path, tmp_path, {}, 100, first_state())
+    assert result is found
+    assert (settled is None) is not found
+    if found:
+        assert settled < PERIOD
+    assert ".tran 6.2500e-12 5.800000e-09 " in (tmp_path / "setup.spice").read_text()
+
+
+def test_bias_of_the_start_run_is_read_to_the_first_read(tmp_path, monkeypatch):
+    bias = 1.013 - 0.02 * (START_TIME < 3e-9)
+    monkeypatch.setattr(steps, "simulate", lambda folder, environment: 4.0)
+    monkeypatch.setattr(steps, "waves", lambda folder: ({"time": START_TIME, "v(vbt)": bias}, None))
+    found, settled = steps.operating_point(tmp_path, tmp_path, {}, 100, first_state())
+    assert found and settled == pytest.approx(5.8e-9 - 4 * PERIOD)
+    with pytest.raises(steps.BenchError):
+        steps.check_bias(settled, 5.8e-9, True)
+
+
+def test_failed_transient_after_the_operating_point_fails(tmp_path, monkeypatch):
+    def simulate(folder, environment):
+        (folder / "steps.log").write_text("Initial Transient Solution\n\ntimestep too small\n")
+        raise steps.SimulationError("ngspice failed: timestep too small")
+    monkeypatch.setattr(steps, "simulate", simulate)
+    with pytest.raises(steps.BenchError, match="start from the operating point failed"):
+        steps.operating_point(tmp_path, tmp_path, {}, 100, first_state())
+
+
+@pytest.mark.parametrize("vectors", [
+    {}, {"v(vbt)": np.full(961, 1.0)},
+    {"time": START_TIME, "v(vbt)": np.concatenate(([np.nan], np.full(960, 1.0)))},
+    {"time": START_TIME, "v(vbt)": np.array([])},
+    {"time": START_TIME, "v(vbt)": np.where(START_TIME > 4e-9, np.nan, 1.0)},
+])
+def test_unreadable_operating_point_fails(tmp_path, monkeypatch, vectors):
+    monkeypatch.setattr(steps, "simulate", lambda folder, environment: 4.0)
+    monkeypatch.setattr(steps, "waves", lambda folder: (vectors, None))
+    with pytest.raises(steps.BenchError):
+        steps.operating_point(tmp_path, tmp_path, {}, 100, first_state())
+
+
+def test_missing_simulator_is_no_ramp_start(tmp_path, monkeypatch):
+    def simulate(folder, environment):
+        raise steps.BenchError("ngspice is not on the path")
+    monkeypatch.setattr(steps, "simulate", simulate)
+    with pytest.raises(steps.BenchError):
+        steps.operating_point(tmp_path, tmp_path, {}, 100, first_state())
 
 
 def test_bias_settling_of_known_waveform():
-    time = np.linspace(0, 80e-9, 8001)
+    time = np.linspace(0, 80e-9, 12801)
     bias = 1.02 - 0.5 * np.exp(-time / 4e-9)
     settled = steps.bias_settling(time, bias, 70e-9)
-    assert settled == pytest.approx(4e-9 * np.log(0.5 / steps.BIAS_LIMIT), abs=0.02e-9)
+    # the first cycle whose mean lies within the limit ends half a cycle after
+    # the waveform itself crosses it
+    crossing = 4e-9 * np.log(0.5 / steps.BIAS_LIMIT) + PERIOD / 2
+    assert crossing - PERIOD < settled <= crossing + 0.01 * PS
     with pytest.raises(steps.BenchError):
         steps.bias_settling(time, bias, -1e-9)
+    with pytest.raises(steps.BenchError):
+        steps.bias_settling(time, np.where(time > 40e-9, np.nan, bias), 70e-9)
+    with pytest.raises(steps.BenchError):
+        steps.bias_settling(time[::-1], bias, 70e-9)
+
+
+def test_clock_ripple_is_no_settling():
+    time = np.linspace(0, 20e-9, 6401)
+    ripple = 1.053 + 2.7e-3 * np.sin(2 * np.pi * time / PERIOD + 0.4)
+    assert steps.bias_settling(time, ripple, 5.8e-9) < PERIOD
+    step = ripple + 3e-3 * (time < 2.5e-9)
+    settled = steps.bias_settling(time, step, 5.8e-9)
+    assert 2.5e-9 <= settled < 2.5e-9 + PERIOD
+
+
+def test_bias_settling_keeps_the_later_disturbance_in_either_order():
+    time = np.linspace(0, 20e-9, 6401)
+    early = (time > 1.25e-9) & (time < 1.875e-9)
+    late = (time > 3.125e-9) & (time < 3.75e-9)
+    for early_size, late_size in ((8e-3, 3e-3), (3e-3, 8e-3)):
+        bias = 1.0 + early_size * early + late_size * late
+        assert steps.bias_settling(time, bias, 10e-9) == pytest.approx(3.75e-9)
+
+
+def test_window_mean_of_known_signal():
+    time = np.array([0.0, 1.0, 3.0, 4.0]) * 1e-9
+    values = np.array([0.0, 1.0, 1.0, 0.0])
+    assert stepsmeas.window_mean(time, values, 0.5e-9, 3.5e-9) == pytest.approx(2.75 / 3)
+    with pytest.raises(stepsmeas.MeasurementError):
+        stepsmeas.window_mean(time, values, -1e-9, 3e-9)
 
 
 def test_decode_matches_the_logic(tmp_path):

@@ -469,12 +469,40 @@ module tb_logic;
         check_pair(expected, 100, $sformatf("%0.2f GHz", frequency_hz / 1.0e9));
     endtask
 
+    // Lock from reset for the model bench, which judges the outcome: it goes
+    // out as figures, and only the logic's own checks fail the case.
+    task automatic lock_outcome(input real frequency_hz);
+        int expected;
+        bit locked;
+        set_period(1.0e12 / frequency_hz);
+        model.added_delay_ps = 0.0;
+        expected = expected_low();
+        reset_logic();
+        wait_lock_or_fail(200);
+        locked = lock;
+        run(4);
+        clear_range();
+        run(100);
+        figure("fin_ghz", frequency_hz / 1.0e9);
+        figure("expected", expected);
+        figure("locked", locked);
+        figure("held", locked && lock && lock_drops == 0);
+        figure("low_code", low_code);
+        figure("high_code", high_code);
+        figure("lock_cycles", real'(lock_input));
+        figure("input_cycles_run", real'(model.input_cycles - release_input));
+    endtask
+
     task automatic case_lock();
         real    frequency;
         string  place;
         longint cycles;
         int     expected;
         if (!$value$plusargs("fin_hz=%f", frequency)) frequency = 1.6e9;
+        if ($test$plusargs("outcome")) begin
+            lock_outcome(frequency);
+            return;
+        end
         if (!$value$plusargs("place=%s", place)) place = "natural";
         lock_at(frequency, place, 1024, cycles, expected);
         figure("fin_ghz", frequency / 1.0e9);
