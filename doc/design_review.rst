@@ -37,15 +37,17 @@ stands in ``signoff/pending``. Sections 2 to 7 hold the later reviews.
        1.6 GHz lock can sit in a graduated stage with 14 ps steps.
      - high
      - Stages 0 to 19 are single cells; budgets use the largest step there.
-     - Steps bench over stages 0 to 19 at every corner (pending); loop bench
-       with the lock on the largest step of its stage (pending).
+     - Steps bench over every code at every corner with mismatch in CI.
+       Existing. A loop run with its lock on the largest step of its stage
+       is pending (``review_R2``).
    * - R3
      - A limiting mux regenerates tap edges, so interpolation of long stages
        is far from linear.
      - high
      - Degenerated mux and interpolator pairs, slow interpolator inputs, and
        a summing-node load that follows the region.
-     - Steps bench over every code at every corner. Pending.
+     - Steps bench over every code at every corner with mismatch in CI.
+       Existing.
    * - R4
      - Stale early samples after the stopped feedback fake a crossing at
        start-up.
@@ -188,11 +190,11 @@ gives each finding with its fix and cover, in the same form as section 1.
        held lock in 163 of 200 runs of the same schedule.
      - high
      - The logic calibrates itself from reset (``doc/calibration.rst``), and
-       the loop bench's correction run starts at least two codes outside its
-       pair, computed from the block runs of the same corner.
-     - Correction run of the loop bench (first moves follow the detector's
-       sign) and the logic bench's random-early case over twenty seeds.
-       Existing.
+       the loop bench's lock-window run starts one code outside the pair that
+       a short hold on transistors measures.
+     - Lock-window run of the loop bench (its first move toward the pair it
+       ends in, every move and both decisions after lock following the
+       detector's sign) and the logic bench's coin-flip cases. Existing.
    * - L3
      - Power is 82 mW against 60 mW, with the monitor still to come.
      - high
@@ -205,8 +207,8 @@ gives each finding with its fix and cover, in the same form as section 1.
      - Block runs read at least 25 ns after power-up and average rising and
        falling edges.
      - The characterisation of the model and loop benches does so, and so
-       do the supply and steps benches. The steps bench prints its drift but
-       runs outside CI (``review_L4``).
+       do the supply and steps benches. The steps bench prints its drift in
+       CI, but no goal bounds it (``review_L4``).
    * - L5
      - The loop run cost 60 to 72 CPU-minutes a corner.
      - medium
@@ -227,7 +229,7 @@ gives each finding with its fix and cover, in the same form as section 1.
      - medium
      - A floor on the interpolator's output swing in every region.
      - Steps bench figure under a goal. The floor is met in development
-       runs at every corner; the steps bench runs outside CI, so no goal
+       runs at every corner, and the steps bench prints it in CI; no goal
        bounds it yet (``review_L7``).
    * - L8
      - Cell swing, host-path residual, preset offset and CPU time were
@@ -663,7 +665,9 @@ with its fix and cover. A cover marked *pending* stands in
        at slow and flat wire loads.
      - medium
      - 15% margin and floorplan wire loads before the first shape.
-     - Pending (``review_L7``).
+     - The steps bench prints the smallest summing-node and mux-bus swings
+       of each region at every corner with mismatch in CI; their goals come
+       with the margin repair. Pending (``review_L7``, ``review_T5``).
    * - T4
      - Base-collector junctions forward by up to 0.59 V by construction.
      - medium
@@ -677,8 +681,11 @@ with its fix and cover. A cover marked *pending* stands in
    * - T6
      - Block-bench results are cached and shared between benches.
      - high
-     - No cache, each bench runs its own block benches.
-     - Pending (``review_T6``).
+     - No cache, each bench runs its own block benches in its own run
+       folder and prints their CPU time; the supply bench runs the
+       loop-path deck alone (``doc/notes/shared_block_benches.rst``).
+     - ``tests/test_characterise.py`` (the loop path alone runs no detector
+       deck) and the benches' own logs. Existing.
    * - T7
      - Four goals gate CI on the CPU time of the loop bench's runs, which
        moves 1.2 to 1.7 times with the machine's load, and a met goal left
@@ -691,23 +698,35 @@ with its fix and cover. A cover marked *pending* stands in
      - The model bench printed its failed checks and exited 0, so a lock in
        a wrong pair within 1,024 cycles passed lock_time.
      - medium
-     - The bench exits 1 on any failed check or run without lock.
-     - ``tests/test_model_bench.py`` (a wrong pair at one frequency, a run
-       without lock). Existing.
+     - A lock in another pair, a lock that is not held and a run without
+       lock give the input cycles that the run went through (at least
+       1,664), which fails the row or the goal at 1.2 and 1.45 GHz. Any
+       other failed check, an assertion or a model error exits 1
+       (``doc/notes/model_unlocked_figure.rst``, section 9).
+     - ``tests/test_model_bench.py`` and the planted fault
+       ``pd_outputs_crossed`` on lock_time. Existing.
    * - T9
      - The lock-window run ends three edges after lock, so "holds lock"
        cannot fail.
      - high
-     - The run goes on for two decisions after lock, each checked against
-       the detector's sign.
-     - Pending (``review_T9``).
+     - The run starts one code outside the pair that a short hold measures,
+       goes on for two decisions after lock, each checked against the
+       detector's sign, and measures its figures after lock
+       (``doc/notes/loop_window_after_lock.rst``).
+     - ``loop.locked`` at every corner in CI (lock-window run), and
+       ``tests/test_loop_bench.py``. Existing.
    * - T10
      - The steps bench reads codes before they settle and exits 0 on a
        negative settling margin.
      - high
-     - Two cycles at a carry and the code after it, failure on a negative
-       margin.
-     - Pending (``review_T10``).
+     - Two cycles at a carry and the code after it, a code held one more
+       cycle where its read would come before its settled delay (up to three),
+       failure on a negative margin before the sweep
+       (``doc/notes/steps_two_cycle_carries.rst``,
+       ``doc/notes/steps_slow_probe_settling.rst``).
+     - fine_monotonic and fine_uniform at every corner with five mismatch
+       samples in CI, and ``tests/test_steps.py``. Existing; fine_uniform
+       is still missed at fast (``deskew:spec:fine_uniform``, T1).
    * - T11
      - A detector that dies in lock is never reported.
      - high
@@ -785,8 +804,9 @@ with its fix and cover. A cover marked *pending* stands in
      - A lock-window run can start inside its own pair when the preset is
        two codes off.
      - medium
-     - A short hold at the computed code measures the pair first.
-     - Pending (``review_T9``).
+     - A short hold at the computed code measures the pair first, and the
+       approach is judged against the pair the run ends in.
+     - Lock-window run of the loop bench at every corner in CI. Existing.
    * - U5
      - A latency test at taps k and k + 1 fails a healthy noisy detector
        whose crossing sits 1 ps above tap k.
@@ -882,3 +902,72 @@ Yosys front ends. Its findings W1 to W7 are below.
      - None in the RTL: the flow will use the slang front end, which reads
        the logic with no error.
      - Pending with the flow (``deskew:spec:flow_*``).
+
+9. Review of the model bench's verdict on a lock elsewhere
+----------------------------------------------------------
+
+The model bench reports a lock in another pair as a figure, and the detector
+bench measures the polarity of early, so that a circuit slip can fail
+lock_time as a row (``doc/notes/model_unlocked_figure.rst``). The first form
+of that change was read by one fresh reviewer with only the specification,
+the plan, the review findings and the change. The reviewer ran the Verilator
+model on edited parameter files and the measurement on 400 synthetic coin-flip
+sweeps. Its findings V1 to V6 are below, with the covers of the form that
+stands now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - V1
+     - A lock in a wrong pair at 1.2 GHz became a comment, the bench exited
+       0, and no row read that figure, so T8's case passed again.
+     - high
+     - The runs at 1.2 and 1.45 GHz stand under project rows with goals of
+       1,024 input cycles.
+     - ``signoff/deskew.toml`` goals ``spec.lock_time_1p2ghz`` and
+       ``spec.lock_time_1p45ghz``. Existing.
+   * - V2
+     - A run that never locks or drops lock still exited 1, because the
+       text pattern could not match the testbench's messages, so a fault of
+       that kind would count as a crash.
+     - medium
+     - The testbench prints the outcome (locked, held, pair, input cycles
+       run) as figures for the model bench, and no text is matched.
+     - ``tests/test_model_bench.py`` (another pair, a pair one code off, a
+       spread pair, lock not held, no lock, a missing figure). Existing.
+   * - V3
+     - The figure 320,000 was printed as the cycles simulated, while the run
+       lasted about 2,400.
+     - medium
+     - The figure is the input cycles that the run went through.
+     - ``tests/test_model_bench.py``, and a run too short to fail the row
+       fails the bench. Existing.
+   * - V4
+     - A spread pair in the right place was renamed a lock elsewhere.
+     - low
+     - None: a spread pair has not locked in its pair, and the comment now
+       names the codes that it held.
+     - ``tests/test_model_bench.py`` (codes 121 to 123). Existing.
+   * - V5
+     - With the polarity read, a coin-flip early passed the detector bench
+       in 63 of 400 sweeps against 29 before.
+     - low
+     - early may change at most three times across a sweep.
+     - ``tests/test_characterise.py`` (40 coin-flip seeds fail, one chatter
+       passes). Existing.
+   * - V6
+     - No test drove the lock-elsewhere paths with the binary's real output,
+       and the plan still says the bench fails on any failed model check.
+     - medium
+     - Tests feed the outcome figures that the testbench prints. The plan's
+       words stand, because every failed check of the logic, an assertion
+       or a model error still fails the bench, and a lock elsewhere now fails
+       the row.
+     - ``tests/test_model_bench.py``; the planted fault
+       ``pd_outputs_crossed`` on lock_time in CI. Existing.

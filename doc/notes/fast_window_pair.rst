@@ -72,3 +72,13 @@ shows its code and the error at the detector pins. The correction and
 lock-window runs at typical, made again the same way, gave the clean-clone
 figures unchanged (static error 0.83 ps, jitter 5.26 ps pp, 46.55 mW) with
 no unresolved move.
+
+Later form
+----------
+
+The lock-window run now starts one code outside the pair that a short hold
+at the computed code measures, and ends at the second decision after lock
+(``doc/notes/loop_window_after_lock.rst``). The pair test above
+(``loopmeas.holds_pair``, ``window_holds_pair``) and the correction run have
+gone with that change. The three verdicts of a move stay, and a decision
+within the detector's resolution is still printed as unresolved.

@@ -26,3 +26,8 @@ bases sat at 2.2 V while vcc was still at 0.4 V and every input junction was
 forward biased. The clock sources are now referred to vcc, as the input
 common mode is in the application. A 5 ns ramp then failed at 4.8 ns while
 the bias loop was still starting, and a 20 ns ramp passes.
+
+The lock-window deck of the present blocks, with the input clock held and the
+bias cell's nodes as a nodeset, has no operating point either, and the bench
+now starts from a 10 ns ramp with the clock held to 20 ns (note "Loop start
+on a 10 ns supply ramp").

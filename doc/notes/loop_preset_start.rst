@@ -45,4 +45,7 @@ The runs therefore ramp both rails over 20 ns, as the loop bench did
 before. vbt reaches 1.01 V at 40 ns and settles at 45 ns, and lclk starts at
 about 38 ns. A 10 ns ramp also ran at typical, with vbt settled at 35 ns
 and lclk starting at 31 ns, but it has not been run at the other corners,
-so the bench keeps 20 ns.
+so the bench kept 20 ns. On the re-sized blocks a 10 ns ramp stops in the
+bias cell unless the input clock is held while the bias starts, and the bench
+now ramps over 10 ns with the clock held to 20 ns (note "Loop start on a
+10 ns supply ramp").

@@ -45,3 +45,7 @@ The run went through from the ramp to its end. step_ratio_max fails the
 specification's limit of 2.0 at the carry into region 11, from the region
 decode one tap late (note "Carry steps where the region changes"). The
 other four samples and the slow and fast corners have not been run.
+
+With the present cells ngspice finds the operating point of the same
+sample, and the sweep now starts from it (note "Steps sweep from its
+operating point").

@@ -38,3 +38,6 @@ Holding each code for two cycles therefore removes most of the error, at
 about twice the sweep's 23.6 CPU-minutes. The bench still holds one cycle a
 code, so its step figures carry this error until the hold is changed and
 the whole sweep is run again.
+
+Each carry and the code after it are now held two cycles, and the settling
+margin is judged on read pairs (note "Steps bench with two-cycle carries").
