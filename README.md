@@ -59,21 +59,21 @@ changes on two taps outside the crossing, finds the stage and the fine code
 on that L, and then tracks with L edges before each vote. In lock it checks
 its own detector and sets lost when both codes of the pair draw outward
 decisions. The loop bench (`benches/loop.py`) first
-benches the loop path and the detector at its corner, computes the lock code
-from their delays, and then makes three runs side by side. The settling run
-keeps line, mux, interpolator and dividers behavioural, fitted to those
-block benches, starts in its lock pair and takes a step of the input period
-of 50 / N ps. The correction run starts three codes below the computed lock
-code with every block as transistors. The lock-window run starts at the lock
-code with every block as transistors and ends three lclk cycles after lock.
-Each run takes its start code through the logic's preset port (section 3).
-The table gives the loop bench in a `signoff run` of a clean clone of the
-tree with the measured-latency logic (`bash .ci/run`, SIGNOFF OPEN), at 5 ps
-steps for the settling and correction runs and 3.1 ps for the lock window.
-At fast the crossing sits on code 185 within the detector's resolution, and
-the bench judges a decision there as unresolved
-(`doc/notes/fast_window_pair.rst`); with lock on majority reversals the
-lock-window run at fast now locks in its pair with no such decision.
+benches the loop path and the detector at its corner in its own run folder,
+computes the lock code from their delays, and then runs the settling run
+beside a chain of two transistor runs. The settling run keeps line, mux,
+interpolator and dividers behavioural, fitted to those block benches,
+starts in its lock pair and takes a step of the input period of 50 / N ps.
+The hold, every block as transistors, holds the computed code for a few lclk
+cycles and reads the error at the detector pins, which names the pair. The
+lock-window run, every block as transistors at 3.1 ps steps, starts one code
+outside that pair, moves toward it, asserts lock and ends at the second
+decision after lock; every move and both decisions after lock must follow
+the detector's sign, and its figures are measured after lock
+(`doc/notes/loop_window_after_lock.rst`). Each run takes its start code
+through the logic's preset port (section 3), after a 10 ns supply ramp with
+the input clock held until 20 ns (`doc/notes/loop_start_ramp.rst`).
+CLEAN_CLONE_SENTENCE
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
@@ -93,14 +93,12 @@ At fast the lock now falls at N = 2 near tap 18, because F grew by about
 50 ps with the re-sized interpolator and replica and T - F lies below tap 2.
 The static error at slow follows the detector's aperture offset of +8.6 ps
 there, which is listed in `signoff/pending` (`doc/notes/pd_aperture_resize.rst`).
-`doc/loop_lock.png` and `doc/loop_correction.png` show the code and the
-error at the detector pins in the lock-window and correction runs at
-typical, from `make loop` on the measured-latency logic, which redrew them
-unchanged; `doc/loop_lock_fast.png` shows the lock-window run at fast, from
-one development rerun of the bench on the measured-latency logic
-(`python3 benches/loop.py --corner fast --plot-lock doc/loop_lock_fast.png`,
-schematic) that repeated the clean-clone figures (static 0.82 ps, 3.7 ps pp,
-locked 1) and locks in the pair 184/185 with no unresolved decision.
+`doc/loop_lock.png` shows the code and the error at the detector pins in
+the hold and the lock-window run at typical, from one development run of the
+bench (`python3 benches/loop.py --corner tt --plot-lock doc/loop_lock.png`,
+schematic): the hold at code 122 read +0.39 ps with the detector's offset,
+the run started at 123, moved to 122 at 101.6 ns, asserted lock at 203.7 ns
+and ended after its second decision in lock at 307.7 ns.
 
 Power in lock at typical by block, from the blocks' own operating points
 (development runs, schematic), is given below. The lock-window run measures
@@ -121,11 +119,15 @@ Power in lock at typical by block, from the blocks' own operating points
 Lock from reset is judged in the model around the real logic. The model
 bench (`benches/model.py`) benches the blocks at its corner at 1.6 GHz and
 then runs the model from reset at its input frequency
-(`doc/notes/model_char_frequency.rst`). The block benches of a corner run
-once for the loop bench and both model-bench points, for whichever asks
-first (`doc/notes/ci_time.rst`). The bench fails on any failed check of its
-runs (a lock in the wrong pair, an assertion, a model error) or a run with no
-lock. The table gives runs of that bench in the same clean-clone run.
+(`doc/notes/model_char_frequency.rst`). Every bench runs its own block
+benches in its own run folder, and no bench reads another's results
+(`doc/notes/shared_block_benches.rst`). A run that locks in its pair gives
+its lock cycles; one that locks in another pair, drops lock or never locks
+gives the input cycles that it ran, which fails the row, and any failed check
+of the logic, an assertion or a model error fails the bench
+(`doc/notes/model_unlocked_figure.rst`). The same runs lock at 1.2 and
+1.45 GHz under project goals of 1,024 input cycles. The table gives runs of
+that bench in the same clean-clone run.
 
 | Input cycles from reset to lock (model) | tt | slow | fast | Limit |
 |---|---|---|---|---|
@@ -176,15 +178,15 @@ the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`):
 
 | Command | What it does |
 |---|---|
-| `make loop` | Netlists every cell, builds the logic and the model, runs the loop bench at the typical corner (block benches, then the settling, correction and lock-window runs side by side) and then lock from reset in the model on the same block benches' parameters. It prints their figures and draws `doc/loop_lock.png` and `doc/loop_correction.png`. It takes about 45 minutes on a machine with three free cores, most of it in the lock-window run. |
+| `make loop` | Netlists every cell, builds the logic and the model, runs the loop bench at the typical corner (block benches, then the settling run beside the hold and the lock-window run) and then the model bench, which runs its own block benches and lock from reset. It prints their figures and draws `doc/loop_lock.png`. It takes about an hour on a machine with three free cores, most of it in the lock-window run. |
 | `bash .ci/run` | Installs what the tests use (apt and pip packages), then runs `make check`: the project's own tests, then `signoff run` on each configuration in `signoff/`. |
 
-Three longer runs are make targets outside CI, and their results are recorded
+Three longer runs are make targets, and their results are recorded
 in `doc/`.
 
 | Command | What it does |
 |---|---|
-| `make steps` | The steps bench (line, mux and interpolator over every code) at tt, slow and fast without mismatch, 15 to 20 CPU-minutes a corner. |
+| `make steps` | The steps bench (line, mux and interpolator over every code) at tt, slow and fast without mismatch, with the delay of every code in a table, 14 to 16 CPU-minutes a corner. CI runs it with five mismatch samples a corner. |
 | `make crossings` | Line, block and c2c benches at the four crossings (`doc/crossings.rst`), about 70 CPU-minutes on four cores. |
 | `make loop-long` | The whole transistor loop at tt (`CORNERS` sets others) from its lock pair through the 50 / N ps period step until it holds its new pair, with the model's settling time on the same parameters. It takes hours a corner on one ngspice thread. |
 
