@@ -391,11 +391,14 @@ def hold_error(ckpd_rise, fb_rise, period, start, end, least):
 
 def lock_span(code, error, offset, resolution, delay, reach=10):
     """Lowest and highest code of the pair that the error held at code names, and
-    the start one code outside them on the side of code.
+    the start on the side of code.
 
     delay(c) is the line's delay at code c, in the unit of the error. An error
     within the detector's resolution puts the crossing on code itself, so both
-    pairs around it count.
+    pairs around it count, and the start lies one code outside them. Otherwise
+    the start lies two codes outside the named pair, outside the next pair as
+    well, because the running loop's decisions at the code next to the
+    crossing can go either way by more than the detector's static resolution.
     """
     flip = error + offset
     if not np.isfinite(flip):
@@ -405,7 +408,9 @@ def lock_span(code, error, offset, resolution, delay, reach=10):
     try:
         if abs(flip) <= resolution:
             low, high = code - 1, code + 1
+            beyond = 1
         else:
+            beyond = 2
             step = 1 if flip < 0 else -1
             near = code
             for _ in range(reach):
@@ -419,7 +424,7 @@ def lock_span(code, error, offset, resolution, delay, reach=10):
             low, high = sorted((near, near + step))
     except ValueError as error:
         raise MeasurementError(f"the pair named by the hold at {code}: {error}")
-    return low, high, (low - 1 if flip < 0 else high + 1)
+    return low, high, (low - beyond if flip < 0 else high + beyond)
 
 
 def outside_codes(code, pair):

@@ -204,8 +204,8 @@ def test_window_run_with_a_missing_vector_fails(tmp_path):
         loop.window_figures(tmp_path, 123, 0.0, 122)
 
 
-@pytest.mark.parametrize("code, expected", [(122, (121, 122, 123, 2.0)),
-                                            (121, (121, 122, 120, -3.0))])
+@pytest.mark.parametrize("code, expected", [(122, (121, 122, 124, 2.0)),
+                                            (121, (121, 122, 119, -3.0))])
 def test_hold_names_the_pair_from_its_error(tmp_path, code, expected):
     drawn_run(tmp_path, {2: code}, 3, end_delay=10 * PS)
     found, start = loop.hold_figures(tmp_path, code, 0.0, linear_delay)
@@ -218,7 +218,7 @@ def test_hold_with_the_offset_of_the_detector(tmp_path):
     # +2 ps at the pins less 3 ps of offset reads early, so the pair lies above
     drawn_run(tmp_path, {2: 122}, 3, end_delay=10 * PS)
     found, start = loop.hold_figures(tmp_path, 122, -3 * PS, linear_delay)
-    assert (found["hold_pair_low"], found["hold_pair_high"], start) == (122, 123, 121)
+    assert (found["hold_pair_low"], found["hold_pair_high"], start) == (122, 123, 120)
 
 
 def test_hold_whose_code_moves_fails(tmp_path):

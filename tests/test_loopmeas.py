@@ -777,11 +777,11 @@ def linear_delay(code):
 
 
 @pytest.mark.parametrize("error, offset, expected", [
-    (-3, 0.0, (122, 123, 121)),       # fb early: pair above, start below it
-    (2, 0.0, (121, 122, 123)),        # fb late: pair below, start above it
-    (-12, 0.0, (124, 125, 123)),      # two codes off
-    (12, 0.0, (119, 120, 121)),
-    (1, -3, (122, 123, 121)),         # the offset turns the sign
+    (-3, 0.0, (122, 123, 120)),       # fb early: pair above, start two below it
+    (2, 0.0, (121, 122, 124)),        # fb late: pair below, start two above it
+    (-12, 0.0, (124, 125, 122)),      # two codes off
+    (12, 0.0, (119, 120, 122)),
+    (1, -3, (122, 123, 120)),         # the offset turns the sign
     (0.2, 0.0, (121, 123, 124)),      # on the code: both pairs, start outside both
     (-0.2, 0.0, (121, 123, 120))])
 def test_lock_span(error, offset, expected):
@@ -796,10 +796,10 @@ def test_lock_span_on_uneven_steps():
     def delay(code):
         return steps[code] * PS
 
-    assert loopmeas.lock_span(122, -0.5 * PS, 0.0, 0.25 * PS, delay) == (122, 123, 121)
-    assert loopmeas.lock_span(122, -2 * PS, 0.0, 0.25 * PS, delay) == (123, 124, 122)
-    assert loopmeas.lock_span(122, 5 * PS, 0.0, 0.25 * PS, delay) == (121, 122, 123)
-    assert loopmeas.lock_span(122, 7 * PS, 0.0, 0.25 * PS, delay) == (120, 121, 122)
+    assert loopmeas.lock_span(122, -0.5 * PS, 0.0, 0.25 * PS, delay) == (122, 123, 120)
+    assert loopmeas.lock_span(122, -2 * PS, 0.0, 0.25 * PS, delay) == (123, 124, 121)
+    assert loopmeas.lock_span(122, 5 * PS, 0.0, 0.25 * PS, delay) == (121, 122, 124)
+    assert loopmeas.lock_span(122, 7 * PS, 0.0, 0.25 * PS, delay) == (120, 121, 123)
 
 
 @pytest.mark.parametrize("code, error", [(288, -40), (2, 40), (122, -200), (122, float("nan"))])
