@@ -572,3 +572,36 @@ Option 6 saved 5% at slow, against the 20% that section 3.3 estimates, and
 its figures moved by at most 0.01 ps and 0.01. The fast pair differs also
 by the 15 ns longer bias start of the present bench, so its 7% is not the
 option's alone.
+
+4. Clean-clone CI with the steps bench and the faults
+-----------------------------------------------------
+
+The clean-clone CI of the tree with the steps bench, the two circuit faults,
+benches that share nothing and the lock-window run after lock took 3,907 s
+(65 minutes) on eight cores, of which the spec check took 3,403 s and the
+three faults 433 s. It ended SIGNOFF FAIL on lock_corners at fast (note
+"Lock-window start inside its end pair at fast"), which was mended before
+the next run. The table below gives each run's CPU minutes as the benches
+printed them, against its line in the architecture's budget (section 7).
+
+=============================  ===========  ===========  ===========  ========
+Run                            tt           slow         fast         Budget
+=============================  ===========  ===========  ===========  ========
+Loop, block benches            3.2          3.2          3.6          4
+Loop, hold                     5.9          5.9          6.8          in 45 to
+                                                                      55
+Loop, lock window              35.2         33.4         33.3
+Loop, settling                 21.2         17.5         28.4         28
+Steps, each sample             11.2 to      16.2 to      12.6 to      12
+                               11.5         17.4 (2 of   17.5
+                                            5 ran)
+Model, each point              2.9 to 3.0   3.0 to 3.1   3.5 to 3.6   4.5
+Supply, block bench and run    5.3          6.2          6.1          7
+Logic bench                    2.1                                    10 with
+                                                                      build
+=============================  ===========  ===========  ===========  ========
+
+The steps runs at slow and fast hold codes a second cycle where the probe
+finds their read before their settled delay (64 to 276 codes), and so cost
+up to 17.5 CPU-minutes against the plan's 12. The lock-window chains fit
+their line. The line and c2c decks print no CPU time (``line_cpu``).

@@ -725,8 +725,11 @@ with its fix and cover. A cover marked *pending* stands in
        (``doc/notes/steps_two_cycle_carries.rst``,
        ``doc/notes/steps_slow_probe_settling.rst``).
      - fine_monotonic and fine_uniform at every corner with five mismatch
-       samples in CI, and ``tests/test_steps.py``. Existing; fine_uniform
-       is still missed at fast (``deskew:spec:fine_uniform``, T1).
+       samples in CI, and ``tests/test_steps.py``. The bench fails its
+       margin at slow with mismatch at the carry into (22, 0), where T1 lumps
+       the region load, so both rows are pending
+       (``deskew:spec:fine_monotonic``, ``deskew:spec:fine_uniform``,
+       ``doc/notes/steps_slow_mismatch.rst``).
    * - T11
      - A detector that dies in lock is never reported.
      - high
@@ -774,9 +777,9 @@ with its fix and cover. A cover marked *pending* stands in
      - medium
      - The locked limits list the closed-loop rows first, and the project
        copy equals them.
-     - The launch order of a clean-clone CI run: the loop bench's three
-       corners started first, then supply, line, model, logic and c2c.
-       Existing.
+     - The launch order of the clean-clone CI runs: the loop bench's three
+       corners started first, with the steps samples filling the other
+       slots, then supply, line, model, logic and c2c. Existing.
    * - U1
      - A health count of all outward decisions trips on a genuine step and
        on a healthy crossing that sits on one code.
@@ -799,7 +802,9 @@ with its fix and cover. A cover marked *pending* stands in
      - The CI budget divided quiet CPU time by eight.
      - medium
      - Budget at the measured load factor of 1.14 to 1.22.
-     - Pending (``ci_budget``).
+     - Clean-clone CI of every bench and fault in 65 minutes
+       (``doc/cpu_time.rst``, section 4); the steps runs over their line are
+       pending (``ci_budget``).
    * - U4
      - A lock-window run can start inside its own pair when the preset is
        two codes off.

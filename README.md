@@ -149,10 +149,13 @@ time at L = 2 and with noise at some placements), which stand in
 `tests/faults/tracker_waits_short.patch` (a tracker that waits L - 1) turns
 the bench to failing.
 
-The block benches below come from the same clean-clone run, except the
-steps bench, which runs outside CI (`make steps`). Its figures come from
-development runs of the bench without mismatch (`doc/cpu_time.rst`, section
-3.6). One mismatch sample at typical gave 2.40 ps and 2.07.
+The block benches below come from the same clean-clone run. The steps bench
+runs five mismatch samples a corner; the table gives the worst of each
+corner's samples that ran to the end. At slow three of the five samples
+stopped: two on a settling margin at the carry into (22, 0), where the whole
+region load arrives at once, and one on a probe deck with no operating point
+(`doc/notes/steps_slow_mismatch.rst`), so both fine-step rows stand in
+`signoff/pending`.
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
@@ -162,8 +165,10 @@ development runs of the bench without mismatch (`doc/cpu_time.rst`, section
 | c2c common modes of 0.50 to 0.95 V that fail | 1 | 0 | 2 | goal 0 | `benches/c2c.sp` |
 | c2c largest duty error (%) | 7.5 | 9.7 | 7.6 | goal 10 | `benches/c2c.sp` |
 | c2c largest delay (ps) | 281 | 356 | 205 | goal 400 | `benches/c2c.sp` |
-| Smallest fine step (ps) | 2.46 | 2.68 | 2.23 | at least 0.1, with mismatch | `benches/steps.py` without mismatch, outside CI |
-| Largest fine step over its stage mean | 2.003 | 1.98 | 2.18 | 2.0, with mismatch | same runs |
+| Smallest fine step, five samples (ps) | 1.29 | 3.94 (2 of 5) | 2.13 | at least 0.1 | `benches/steps.py` |
+| Largest fine step over its stage mean, five samples | 1.84 | 1.72 (2 of 5) | 2.25 | at most 2.0 | `benches/steps.py` |
+| Smallest summing-node swing, region 11 (mV) | 237 | 150.0 (2 of 5) | 343 | floor 150 | `benches/steps.py` |
+| Smallest mux-bus swing, region 01 (mV) | 188 | 139 (2 of 5) | 223 | floor 130 | `benches/steps.py` |
 | Unit-cell delay with its tap load (ps) | 45.9 | 58.0 | 36.9 | | block benches |
 | F, fixed delay of the loop (ps) | 650 | 794 | 530 | | block benches |
 
