@@ -73,29 +73,31 @@ the detector's sign, and its figures are measured after lock
 (`doc/notes/loop_window_after_lock.rst`). Each run takes its start code
 through the logic's preset port (section 3), after a 10 ns supply ramp with
 the input clock held until 20 ns (`doc/notes/loop_start_ramp.rst`).
-CLEAN_CLONE_SENTENCE
+The table gives the loop bench in a `signoff run` of a clean clone of the
+tree (`bash .ci/run`), at 5 ps steps for the settling run and 3.1 ps for the
+hold and the lock window (schematic).
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
-| Locked (every run does what its row says) | 1 | 1 | 1 | 1 | all three runs |
-| Static phase error at the detector pins (ps) | 0.83 | 7.81 | 0.82 | 18 | lock window |
-| Deterministic jitter, ckin to ckout (ps pp) | 5.3 | 4.9 | 3.7 | 12 | lock window |
-| Code spread in the window (steps) | 1 | 1 | 1 | 1 | lock window |
-| Decisions within the detector's resolution | 0 | 0 | 0 | | lock window |
+| Locked (every run does what its row says) | 1 | 1 | 1 | 1 | all runs |
+| Pair named by the hold, start code | 121/122, 124 | 68/69, 71 | 184/185, 187 | | hold |
+| Static phase error at the detector pins (ps) | 1.67 | 7.78 | 4.32 | 18 | lock window, after lock |
+| Deterministic jitter, ckin to ckout (ps pp) | 0.91 | 5.29 | 4.62 | 12 | lock window, after lock |
+| Code spread after lock (steps) | 0 | 1 | 1 | 1 | lock window, after lock |
 | Power, both rails (mW) | 46.6 | 35.2 | 62.0 | 60 at tt, goal 50 | lock window |
-| ckin to the end of the host-path model (ps) | 7.7 | -1.8 | 9.9 | goal within 18 | lock window |
+| ckin to the end of the host-path model (ps) | 10.3 | -1.8 | 13.5 | goal within 18 | lock window |
 | Lock code at 1.6 GHz, N | 122, 2 | 69, 2 | 185, 2 | | block benches |
 | Settling time after the period step (ns) | 718 | 563 | 593 | | settling |
 | Settling time in the model on the same step (ns) | 780 | 624 | 676 | | model, same parameters |
 | Settling, model against transistors (%) | 8.6 | 10.9 | 14.0 | 20 | settling and model |
 
-At fast the lock now falls at N = 2 near tap 18, because F grew by about
-50 ps with the re-sized interpolator and replica and T - F lies below tap 2.
-The static error at slow follows the detector's aperture offset of +8.6 ps
-there, which is listed in `signoff/pending` (`doc/notes/pd_aperture_resize.rst`).
+At tt the window after lock held one code for both decisions, so its spread
+is 0 and its jitter 0.91 ps. The static error at slow follows the detector's
+aperture offset of +8.6 ps there, which is listed in `signoff/pending`
+(`doc/notes/pd_aperture_resize.rst`).
 `doc/loop_lock.png` shows the code and the error at the detector pins in
 the hold and the lock-window run at typical, from one development run of the
-bench (`python3 benches/loop.py --corner tt --plot-lock doc/loop_lock.png`,
+bench made before the start moved to two codes outside the named pair (`python3 benches/loop.py --corner tt --plot-lock doc/loop_lock.png`,
 schematic): the hold at code 122 read +0.39 ps with the detector's offset,
 the run started at 123, moved to 122 at 101.6 ns, asserted lock at 203.7 ns
 and ended after its second decision in lock at 307.7 ns.
