@@ -156,6 +156,28 @@ steps-time-step: netlist
 	wait $$fine && exit $$status
 
 # -----------------------------------------------------------------------------
+# Duty error along the line, outside CI
+# -----------------------------------------------------------------------------
+
+.PHONY: line-duty
+
+# At each corner, one run with a square source and one whose source is high
+# 20 ps longer than low, side by side; figures go to
+# build/line_duty/<corner>_<error>/figures.txt.
+line-duty: netlist
+	@for corner in tt slow fast; do \
+	    pids=""; \
+	    for error in 0 20; do \
+	        mkdir -p $(BUILD)/line_duty/$${corner}_$$error; \
+	        python3 benches/line_duty.py --corner $$corner --duty-error $$error \
+	            --folder $(BUILD)/line_duty/$${corner}_$$error \
+	            > $(BUILD)/line_duty/$${corner}_$$error/figures.txt & pids="$$pids $$!"; \
+	    done; \
+	    for pid in $$pids; do wait $$pid || exit 1; done; \
+	    cat $(BUILD)/line_duty/$${corner}_*/figures.txt; \
+	done
+
+# -----------------------------------------------------------------------------
 # Shortest block benches at the crossings, outside CI
 # -----------------------------------------------------------------------------
 

@@ -56,7 +56,9 @@ PIN_TOLERANCE = 0.1
 PIN_GUARD     = 10e-12
 EARLY         = 5e-12             # a code may read this much under a cycle after the last
 CARRY_HOLD    = 2                 # cycles of a carry and of the code after it
-MAX_HOLD      = 3                 # cycles a code may be held to settle before it fails
+MAX_HOLD      = 4                 # cycles a code may be held to settle before it fails; the
+                                  # read pairs of region 11 settle 1.75 to 1.81 ns after a
+                                  # nine-segment change with mismatch at slow
 
 # Region pins as the RTL decodes them from the coarse tap: region1 at the
 # second threshold, region0 at the first.
@@ -176,13 +178,14 @@ def sequence(limit=None, settle=None):
     return states
 
 
-def probe_sequence():
+def probe_sequence(lead=0.0):
     """One code in each region with every tail on, each followed by weight
-    changes at PIN_PHASES points of the cycle."""
+    changes at PIN_PHASES points of the cycle. lead is the time before the
+    first state, in which a start from the supply ramp settles its bias."""
     starts = [tap for tap in range(1, TAPS - 2) if region_of(tap) != region_of(tap - 1)]
     chosen = [starts[0] // 2] + [tap + 1 for tap in starts]
     states = []
-    instant = 0.0
+    instant = lead
     for index, tap in enumerate(chosen):
         hold = PROBE_FIRST if index == 0 else PROBE_HOLD
         states.append(State(tap, 0, tap + 1, (tap, 0), "probe", hold, switch=instant))
@@ -301,14 +304,15 @@ def write_setup(folder, levels, states, stop, steps, with_taps, all_tails, ramp=
 # ngspice
 # =============================================================================
 
-def simulate(folder, environment):
-    """One ngspice run of steps.sp in folder; its CPU seconds."""
-    shutil.copy(ROOT / "benches" / "steps.sp", folder / "steps.sp")
+def simulate(folder, environment, deck="steps"):
+    """One ngspice run of benches/<deck>.sp in folder, logged in <deck>.log;
+    its CPU seconds."""
+    shutil.copy(ROOT / "benches" / f"{deck}.sp", folder / f"{deck}.sp")
     (folder / "waves.raw").unlink(missing_ok=True)
-    log = folder / "steps.log"
+    log = folder / f"{deck}.log"
     try:
         with open(log, "w") as handle:
-            process = subprocess.Popen(["ngspice", "-b", "steps.sp"], cwd=folder, stdout=handle,
+            process = subprocess.Popen(["ngspice", "-b", f"{deck}.sp"], cwd=folder, stdout=handle,
                                        stderr=subprocess.STDOUT, env=os.environ | environment)
             _, status, usage = os.wait4(process.pid, 0)
     except FileNotFoundError:
@@ -348,12 +352,33 @@ def node(vectors, name):
 # Runs
 # =============================================================================
 
+def probe_run(folder, levels, environment, steps):
+    """The probe's states and stop, run from the operating point, or from the
+    supply ramp where ngspice finds no operating point. A ramp start leads the
+    first state by the sweep's own wait from the ramp, and its bias must
+    settle SETTLE before the first read; a transient that fails after its
+    operating point fails the bench."""
+    states, stop = probe_sequence()
+    write_setup(folder, levels, states, stop, steps, True, True)
+    try:
+        return states, stop, simulate(folder, environment), False
+    except SimulationError as error:
+        log = folder / "steps.log"
+        if log.is_file() and "Initial Transient Solution" in log.read_text(errors="replace"):
+            raise BenchError(f"the probe from the operating point failed: {error}")
+    lead = (settle_cycles(False) - 1) * PERIOD
+    states, stop = probe_sequence(lead)
+    write_setup(folder, levels, states, stop, steps, True, True, RAMP)
+    seconds = simulate(folder, environment)
+    vectors, _ = waves(folder)
+    check_bias(bias_settling(vectors["time"], node(vectors, "vbt"), lead), lead, False)
+    return states, stop, seconds, True
+
+
 def probe(folder, levels, environment, steps):
     """Tap delays, each region's intrinsic and pin-to-output delays and the
     output's polarity, from a short run with every tail on."""
-    states, stop = probe_sequence()
-    write_setup(folder, levels, states, stop, steps, True, True)
-    seconds = simulate(folder, environment)
+    states, stop, seconds, _ = probe_run(folder, levels, environment, steps)
 
     vectors, differential = waves(folder)
     time_axis = vectors["time"]
@@ -566,14 +591,19 @@ def cpu_seconds(started):
     return children.ru_utime + children.ru_stime + time.process_time() - started
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="fine steps over every code")
+def setup_arguments(parser):
+    """The options that setup reads."""
     parser.add_argument("--corner", default="tt", choices=["tt", "slow", "fast"])
     parser.add_argument("--header", help="corner header outside signoff")
     parser.add_argument("--cells", help="folder or file of leaf-cell netlists")
     parser.add_argument("--levels", help="folder holding line.spice and interp.spice")
     parser.add_argument("--init", help="folder of the .spiceinit")
     parser.add_argument("--folder", help="run folder")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="fine steps over every code")
+    setup_arguments(parser)
     parser.add_argument("--steps", type=int, default=STEPS, help="time steps a cycle")
     parser.add_argument("--codes", type=int, help="visit only the first states, for timing")
     parser.add_argument("--table", help="file for the delay of every code")

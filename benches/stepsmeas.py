@@ -62,22 +62,37 @@ def following(instants, directions, after):
 
 def chain_delays(input_edges, node_edges, start):
     """Delay of every node of a chain from the first input rising edge after
-    start, each node's edge being the first one after the node before it.
+    start, with each node's polarity against the input.
 
-    The rising and falling results are averaged, and each node's polarity
-    against the input is returned beside its delay."""
+    A node's two edges are those of opposite directions after the rising and
+    the falling edge of the node before it, taken for either polarity; the
+    pair whose later edge comes first is the one launched. Taking the first
+    edge after each would pair a rising edge with the falling edge of the
+    half cycle before wherever a node's falling delay exceeds the low time of
+    the node before it, as a skew of 90 ps between rising and falling edges
+    does in region 11 at the slow corner with mismatch. The rising and
+    falling delays are averaged."""
     inputs, input_directions = input_edges
     rising, _ = following(*_only(inputs, input_directions, +1), start)
     falling, _ = following(*_only(inputs, input_directions, -1), rising)
     delays, polarities = [], []
     previous_rise, previous_fall = rising, falling
     for instants, directions in node_edges:
-        rise_edge, rise_direction = following(instants, directions, previous_rise)
-        fall_edge, fall_direction = following(instants, directions, previous_fall)
-        if rise_direction == fall_direction:
-            raise MeasurementError("a node of the chain gives the same edge for both input edges")
+        pairs = []
+        for polarity in (+1, -1):
+            try:
+                rise_edge, _ = following(*_only(instants, directions, polarity), previous_rise)
+                fall_edge, _ = following(*_only(instants, directions, -polarity), previous_fall)
+            except MeasurementError:
+                continue
+            later = max(rise_edge - previous_rise, fall_edge - previous_fall)
+            pairs.append((later, polarity, rise_edge, fall_edge))
+        if not pairs:
+            raise MeasurementError(f"a node of the chain has no edge of either direction after "
+                                   f"{previous_rise * 1e9:.4f} ns")
+        _, polarity, rise_edge, fall_edge = min(pairs)
         delays.append(((rise_edge - rising) + (fall_edge - falling)) / 2)
-        polarities.append(rise_direction)
+        polarities.append(polarity)
         previous_rise, previous_fall = rise_edge, fall_edge
     return delays, polarities
 

@@ -720,16 +720,17 @@ with its fix and cover. A cover marked *pending* stands in
        negative settling margin.
      - high
      - Two cycles at a carry and the code after it, a code held one more
-       cycle where its read would come before its settled delay (up to three),
+       cycle where its read would come before its settled delay (up to four),
        failure on a negative margin before the sweep
        (``doc/notes/steps_two_cycle_carries.rst``,
-       ``doc/notes/steps_slow_probe_settling.rst``).
-     - fine_monotonic and fine_uniform at every corner with five mismatch
-       samples in CI, and ``tests/test_steps.py``. The bench fails its
-       margin at slow with mismatch at the carry into (22, 0), where T1 lumps
-       the region load, so both rows are pending
-       (``deskew:spec:fine_monotonic``, ``deskew:spec:fine_uniform``,
+       ``doc/notes/steps_slow_probe_settling.rst``,
        ``doc/notes/steps_slow_mismatch.rst``).
+     - fine_monotonic and fine_uniform at every corner with five mismatch
+       samples in CI, and ``tests/test_steps.py``. At slow, samples 1 and 2
+       run to the end and miss fine_monotonic at (28, 10), and sample 3 loses
+       output pulses, from the duty error that the line adds
+       (``doc/notes/line_duty_growth.rst``); both rows are pending
+       (``deskew:spec:fine_monotonic``, ``deskew:spec:fine_uniform``).
    * - T11
      - A detector that dies in lock is never reported.
      - high

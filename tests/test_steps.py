@@ -71,6 +71,37 @@ def test_chain_delays_follow_the_nodes_in_order():
     assert polarities == [1, 1]
 
 
+def square_edges(first, period, count, high):
+    """Edges of a square wave rising at first, high for high of each period."""
+    rising = first + period * np.arange(count)
+    instants = np.sort(np.concatenate((rising, rising + high)))
+    directions = np.where(np.isin(instants, rising), 1, -1)
+    return instants, directions
+
+
+@pytest.mark.parametrize("rise, fall", [(100 * PS, 350 * PS), (350 * PS, 100 * PS)])
+def test_chain_pairs_the_launched_edges_of_a_skewed_node(rise, fall):
+    # a node whose falling (or rising) delay exceeds the other level's time
+    # of the node before it, so the first edge after that node's edge is the
+    # one of the half cycle before
+    inputs = square_edges(0.0, PERIOD, 12, PERIOD / 2)
+    middle = square_edges(100 * PS, PERIOD, 12, PERIOD / 2)
+    output = square_edges(100 * PS + rise, PERIOD, 12, PERIOD / 2 + fall - rise)
+    delays, polarities = stepsmeas.chain_delays(inputs, [middle, output], 1e-9)
+    assert delays == pytest.approx([100 * PS, 100 * PS + (rise + fall) / 2], abs=0.01 * PS)
+    assert polarities == [1, 1]
+    inverted = (output[0], -output[1])
+    delays, polarities = stepsmeas.chain_delays(inputs, [middle, inverted], 1e-9)
+    assert delays == pytest.approx([100 * PS, 100 * PS + (rise + fall) / 2], abs=0.01 * PS)
+    assert polarities == [1, -1]
+
+
+def test_chain_without_edges_after_its_start_fails():
+    inputs = square_edges(0.0, PERIOD, 12, PERIOD / 2)
+    with pytest.raises(stepsmeas.MeasurementError):
+        stepsmeas.chain_delays(inputs, [square_edges(100 * PS, PERIOD, 2, PERIOD / 2)], 3e-9)
+
+
 def test_missing_output_edge_fails():
     inputs, outputs = case_edges()
     with pytest.raises(stepsmeas.MeasurementError):
@@ -409,7 +440,7 @@ def test_pins_change_just_after_the_last_read_edge():
 def test_code_is_held_longer_until_it_settles():
     taps = [46 * PS * tap for tap in range(30)]
     runs = {}
-    for extra in (0, 1, 3):
+    for extra in (0, 1, steps.MAX_HOLD):
         states = steps.sequence(6, 9)
         steps.schedule(states, taps, {0: 160 * PS}, {0: (70 * PS, 300 * PS + extra * PERIOD)})
         runs[extra] = states
@@ -419,11 +450,11 @@ def test_code_is_held_longer_until_it_settles():
     for state, margin in zip(runs[1][1:], base):
         assert (state.hold, state.extra) == (2, 1)
         assert state.settling == pytest.approx(margin)
-    for state, margin in zip(runs[3][1:], base):
+    for state, margin in zip(runs[steps.MAX_HOLD][1:], base):
         assert state.hold == steps.MAX_HOLD
-        assert state.settling == pytest.approx(margin - (4 - steps.MAX_HOLD) * PERIOD)
+        assert state.settling == pytest.approx(margin - PERIOD)
     with pytest.raises(steps.BenchError):
-        steps.check_margin(runs[3])
+        steps.check_margin(runs[steps.MAX_HOLD])
 
 
 def margin_states(margins):
@@ -541,13 +572,19 @@ def test_bias_of_the_start_run_is_read_to_the_first_read(tmp_path, monkeypatch):
         steps.check_bias(settled, 5.8e-9, True)
 
 
-def test_failed_transient_after_the_operating_point_fails(tmp_path, monkeypatch):
+@pytest.mark.parametrize("run, message", [
+    (lambda folder: steps.operating_point(folder, folder, {}, 100, first_state()),
+     "start from the operating point failed"),
+    (lambda folder: steps.probe_run(folder, folder, {}, 100),
+     "probe from the operating point failed"),
+])
+def test_failed_transient_after_the_operating_point_fails(tmp_path, monkeypatch, run, message):
     def simulate(folder, environment):
         (folder / "steps.log").write_text("Initial Transient Solution\n\ntimestep too small\n")
         raise steps.SimulationError("ngspice failed: timestep too small")
     monkeypatch.setattr(steps, "simulate", simulate)
-    with pytest.raises(steps.BenchError, match="start from the operating point failed"):
-        steps.operating_point(tmp_path, tmp_path, {}, 100, first_state())
+    with pytest.raises(steps.BenchError, match=message):
+        run(tmp_path)
 
 
 @pytest.mark.parametrize("vectors", [
@@ -569,6 +606,45 @@ def test_missing_simulator_is_no_ramp_start(tmp_path, monkeypatch):
     monkeypatch.setattr(steps, "simulate", simulate)
     with pytest.raises(steps.BenchError):
         steps.operating_point(tmp_path, tmp_path, {}, 100, first_state())
+
+
+def test_probe_falls_back_to_a_ramp_without_an_operating_point(tmp_path, monkeypatch):
+    runs = []
+    lead = (steps.settle_cycles(False) - 1) * PERIOD
+    time = np.linspace(0, lead + 1e-9, 20001)
+    bias = 1.02 - 0.5 * np.exp(-time / 4e-9)
+
+    def simulate(folder, environment):
+        runs.append((folder / "setup.spice").read_text())
+        if len(runs) == 1:
+            (folder / "steps.log").write_text("Error: The operating point could not be simulated\n")
+            raise steps.SimulationError("no operating point")
+        return 30.0
+    monkeypatch.setattr(steps, "simulate", simulate)
+    monkeypatch.setattr(steps, "waves", lambda folder: ({"time": time, "v(vbt)": bias}, None))
+    states, stop, seconds, ramp = steps.probe_run(tmp_path, tmp_path, {}, 100)
+    assert ramp and seconds == 30.0 and len(runs) == 2
+    assert "uic" not in runs[0] and runs[1].rstrip().endswith("uic")
+    assert "Vcc vcc 0 pwl(0 0 1.000000e-08 {vdd})" in runs[1]
+    assert states[0].switch == pytest.approx(lead) and lead >= steps.BIAS_READY + steps.SETTLE
+    first, first_stop = steps.probe_sequence()
+    assert stop == pytest.approx(first_stop + lead)
+    assert states[1].switch == pytest.approx(first[1].switch + lead)
+
+
+def test_probe_from_a_ramp_fails_on_a_late_bias(tmp_path, monkeypatch):
+    lead = (steps.settle_cycles(False) - 1) * PERIOD
+    time = np.linspace(0, lead, 20001)
+    late = 1.02 - 0.1 * (time < lead - 10e-9)
+
+    def simulate(folder, environment):
+        if "uic" not in (folder / "setup.spice").read_text():
+            raise steps.SimulationError("no operating point")
+        return 30.0
+    monkeypatch.setattr(steps, "simulate", simulate)
+    monkeypatch.setattr(steps, "waves", lambda folder: ({"time": time, "v(vbt)": late}, None))
+    with pytest.raises(steps.BenchError, match="bias settles"):
+        steps.probe_run(tmp_path, tmp_path, {}, 100)
 
 
 def test_bias_settling_of_known_waveform():

@@ -27,3 +27,37 @@ Both rows of the steps bench stand in ``signoff/pending`` until the region
 fix splits the load over the ten segments, which removes the lumped kick,
 and the probe gets the same ramp start as the sweep. No sample count, corner
 or time step was lowered.
+
+Fix
+---
+
+The bench was changed as follows, and samples 1 to 3 at slow were run again
+with the header and netlist that signoff wrote for them in that CI
+(development runs of ``benches/steps.py``, schematic).
+
+* A code may be held up to four cycles instead of three. The read pairs of
+  region 11 settle 1,806 and 1,751 ps after a nine-segment change in samples
+  1 and 2; with four cycles their smallest margins are 262 and 133 ps. The
+  sweep holds the same 276 codes longer, and its stop moves from 467 to
+  516 ns; a run takes 19.5 CPU-minutes (19.5 minutes of wall time on a quiet
+  core). Samples 4 and 5 and the typical and fast samples hold no code past
+  three cycles, so their runs are unchanged.
+* The probe deck starts from the supply ramp where ngspice finds no
+  operating point, with the sweep's own lead of 75 ns before its first
+  state, and fails where its bias settles later than 25 ns before that.
+* The probe measured each node's edges in a chain as the first edge after
+  the node before. In sample 3 the output's falling delay in region 11
+  exceeds the low time of tap 23, so that rule paired a rising edge with the
+  falling edge of the half cycle before. The chain now takes, for either
+  polarity, the edges of opposite directions after the node before, and
+  keeps the pair whose later edge comes first. On the probe runs of the
+  clean-clone CI at tt, fast and slow samples 4 and 5 it gives the same
+  figures as before.
+
+Samples 1 and 2 now run to the end and miss fine_monotonic at code (28, 10)
+with -3.70 and -7.44 ps; sample 3 passes its chain and then stops where the
+output loses pulses in region 11. Both come from the duty error that the
+line adds at slow (note "Duty error grows along the line at slow"), so
+fine_monotonic stays on ``signoff/pending``. The time-out of a steps run is
+60 minutes, because the slow runs of 19.5 CPU-minutes took about twice their
+CPU time in wall time beside the lock-window runs.

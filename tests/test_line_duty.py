@@ -1,0 +1,79 @@
+# =============================================================================
+# test_line_duty.py            duty error and edge time of known waveforms
+# =============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import dutymeas     # noqa: E402
+import line_duty    # noqa: E402
+import stepsmeas    # noqa: E402
+
+PS     = 1e-12
+PERIOD = 625 * PS
+
+
+def square(high, count=12, first=100 * PS, ramp=60 * PS):
+    """A ±0.3 V square wave of PERIOD, high for high, with linear edges."""
+    knots = [(0.0, -0.3)]
+    for cycle in range(count):
+        rise = first + cycle * PERIOD
+        for instant, level in ((rise, 0.3), (rise + high, -0.3)):
+            knots += [(instant - ramp / 2, -level), (instant + ramp / 2, level)]
+    time = np.arange(0.0, first + count * PERIOD, 1 * PS)
+    return time, np.interp(time, *zip(*knots))
+
+
+@pytest.mark.parametrize("high, error", [(400 * PS, 175 * PS), (225 * PS, -175 * PS)])
+def test_duty_error_of_known_square_waves(high, error):
+    time, values = square(high)
+    edges = stepsmeas.crossings(time, values)
+    assert dutymeas.duty_error(*edges, 1e-9, 7e-9) == pytest.approx(error, abs=0.05 * PS)
+
+
+def test_square_wave_has_no_duty_error():
+    time, values = square(PERIOD / 2)
+    edges = stepsmeas.crossings(time, values)
+    assert abs(dutymeas.duty_error(*edges, 1e-9, 7e-9)) < 0.05 * PS
+
+
+def test_duty_error_needs_two_pulses_of_each_level():
+    time, values = square(400 * PS)
+    edges = stepsmeas.crossings(time, values)
+    with pytest.raises(dutymeas.MeasurementError):
+        dutymeas.duty_error(*edges, 1e-9, 1.9e-9)
+
+
+def test_duty_error_fails_on_crossings_out_of_order():
+    instants = np.array([1, 2, 3, 4, 5, 6]) * 1e-10
+    with pytest.raises(dutymeas.MeasurementError):
+        dutymeas.duty_error(instants, np.array([1, -1, -1, 1, -1, 1]), 0.0, 1e-9)
+
+
+def test_edge_time_of_known_ramp():
+    # a full-swing ramp of 60 ps takes 36 ps from 20 to 80%
+    time, values = square(PERIOD / 2, ramp=60 * PS)
+    assert dutymeas.edge_time(time, values, 1e-9, 7e-9) == pytest.approx(36 * PS, abs=1 * PS)
+    time, values = square(PERIOD / 2, ramp=120 * PS)
+    assert dutymeas.edge_time(time, values, 1e-9, 7e-9) == pytest.approx(72 * PS, abs=1 * PS)
+
+
+def test_edge_time_fails_on_a_garbled_or_flat_waveform():
+    time, values = square(PERIOD / 2)
+    values[3000] = np.nan
+    with pytest.raises(dutymeas.MeasurementError):
+        dutymeas.edge_time(time, values, 1e-9, 7e-9)
+    with pytest.raises(dutymeas.MeasurementError):
+        dutymeas.edge_time(time, np.zeros_like(time), 1e-9, 7e-9)
+
+
+def test_failed_run_prints_its_cpu_time(tmp_path, capsys):
+    assert line_duty.main(["--header", str(tmp_path / "none.spice"),
+                           "--folder", str(tmp_path)]) == 1
+    lines = capsys.readouterr().err.splitlines()
+    assert lines[0].startswith("line_duty.py: no corner header")
+    assert lines[1].startswith("line_duty.py: stopped after ") and lines[1].endswith(" CPU minutes")

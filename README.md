@@ -188,12 +188,13 @@ the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`):
 | `make loop` | Netlists every cell, builds the logic and the model, runs the loop bench at the typical corner (block benches, then the settling run beside the hold and the lock-window run) and then the model bench, which runs its own block benches and lock from reset. It prints their figures and draws `doc/loop_lock.png`. It takes about an hour on a machine with three free cores, most of it in the lock-window run. |
 | `bash .ci/run` | Installs what the tests use (apt and pip packages), then runs `make check`: the project's own tests, then `signoff run` on each configuration in `signoff/`. |
 
-Three longer runs are make targets, and their results are recorded
+Four longer runs are make targets, and their results are recorded
 in `doc/`.
 
 | Command | What it does |
 |---|---|
 | `make steps` | The steps bench (line, mux and interpolator over every code) at tt, slow and fast without mismatch, with the delay of every code in a table, 14 to 16 CPU-minutes a corner. CI runs it with five mismatch samples a corner. |
+| `make line-duty` | The duty error of every tap of the line, with every tail on, at tt, slow and fast, from a square source and from one high 20 ps longer than low, with the cells' 20 to 80% edge over their delay (`doc/notes/line_duty_growth.rst`), about 2 to 3 CPU-minutes a run. |
 | `make crossings` | Line, block and c2c benches at the four crossings (`doc/crossings.rst`), about 70 CPU-minutes on four cores. |
 | `make loop-long` | The whole transistor loop at tt (`CORNERS` sets others) from its lock pair through the 50 / N ps period step until it holds its new pair, with the model's settling time on the same parameters. It takes hours a corner on one ngspice thread. |
 
