@@ -605,3 +605,41 @@ The steps runs at slow and fast hold codes a second cycle where the probe
 finds their read before their settled delay (64 to 276 codes), and so cost
 up to 17.5 CPU-minutes against the plan's 12. The lock-window chains fit
 their line. The line and c2c decks print no CPU time (``line_cpu``).
+
+5. Clean-clone CI with the steps bench run to the end at slow
+-------------------------------------------------------------
+
+The clean-clone CI of the tree in which a code may be held four cycles and
+the probe starts from a ramp where it finds no operating point took 4,537 s
+(75.6 minutes) on eight cores: 3,923 s for the spec check and 536 s for the
+three faults. It ended SIGNOFF OPEN. Each run's CPU minutes as the benches
+printed them, against its line in the architecture's budget (section 7):
+
+=============================  ===========  ===========  ===========  ========
+Run                            tt           slow         fast         Budget
+=============================  ===========  ===========  ===========  ========
+Loop, block benches            3.4          3.1          4.0          4
+Loop, hold                     6.9          6.8          8.0          in 45 to
+                                                                      55
+Loop, lock window              42.6         40.3         41.7
+Loop, settling                 22.5         19.1         30.0         28
+Steps, each sample             12.2 to      15.8 to      15.0 to      12
+                               12.6         20.8, and    19.6
+                                            5.3 where
+                                            sample 3
+                                            stopped
+Model, each point              4.4 to 4.5   3.6 to 4.0   4.1 to 4.2   4.5
+Supply, block bench and run    3.9          5.0          4.9          7
+Logic bench                    2.4                                    10 with
+                                                                      build
+=============================  ===========  ===========  ===========  ========
+
+Slow samples 1 and 2 hold 276 codes a second to fourth cycle and take 20.4
+and 20.8 CPU-minutes (25 minutes of wall time each); the fast samples hold
+64 codes a second or third cycle. The steps runs at slow and fast and the
+settling run at fast are over their lines (``ci_budget``). The hold and the
+lock window together take 47 to 50 CPU-minutes, within their line. The
+model points and the steps runs took more CPU time than in the run of
+section 4 on the same work at tt (12.2 to 12.6 against 11.2 to 11.5), which
+is the load of the machine. The line and c2c decks print no CPU time
+(``line_cpu``).

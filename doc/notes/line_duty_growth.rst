@@ -15,7 +15,8 @@ and -7.44 at code (28, 10), the last code of the line, against the 0.1 ps
 of fine_monotonic. Sample 3 stopped in its probe: in region 11 the output
 lost pulses after weight changes. These are development runs of
 ``benches/steps.py`` with the header and netlist that signoff wrote for those
-samples in the last clean-clone CI (schematic).
+samples in the clean-clone CI before this change (schematic); the clean-clone
+CI of this change gave the same figures and the same stop.
 
 In both samples the read pairs near the end of the line carry a rise-fall
 skew of 80 to 150 ps (the rising-input delay less the falling-input delay

@@ -58,6 +58,8 @@ Samples 1 and 2 now run to the end and miss fine_monotonic at code (28, 10)
 with -3.70 and -7.44 ps; sample 3 passes its chain and then stops where the
 output loses pulses in region 11. Both come from the duty error that the
 line adds at slow (note "Duty error grows along the line at slow"), so
-fine_monotonic stays on ``signoff/pending``. The time-out of a steps run is
+fine_monotonic stays on ``signoff/pending``. The clean-clone CI of this
+change gave the same figures and the same stop (``doc/cpu_time.rst``,
+section 5). The time-out of a steps run is
 60 minutes, because the slow runs of 19.5 CPU-minutes took about twice their
 CPU time in wall time beside the lock-window runs.

@@ -153,11 +153,15 @@ the bench to failing.
 
 The block benches below come from the same clean-clone run. The steps bench
 runs five mismatch samples a corner; the table gives the worst of each
-corner's samples that ran to the end. At slow three of the five samples
-stopped: two on a settling margin at the carry into (22, 0), where the whole
-region load arrives at once, and one on a probe deck with no operating point
-(`doc/notes/steps_slow_mismatch.rst`), so both fine-step rows stand in
-`signoff/pending`.
+corner's samples that ran to the end. At slow four of the five ran to the
+end, and samples 1 and 2 miss fine_monotonic at the last code, (28, 10),
+with -3.70 and -7.44 ps; sample 3 stops in its probe, where the output loses
+pulses in region 11. Both come from the duty error that the line's cells add
+at slow, which grows 5.2 times along the line (`make line-duty`,
+`doc/notes/line_duty_growth.rst`); no fix is built, and fine_monotonic stands
+in `signoff/pending` after three recorded attempts. fine_uniform misses at
+fast, where the region decode still adds the whole region load at the carry
+into (22, 0) (T1), and stands there too.
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
@@ -167,10 +171,10 @@ region load arrives at once, and one on a probe deck with no operating point
 | c2c common modes of 0.50 to 0.95 V that fail | 1 | 0 | 2 | goal 0 | `benches/c2c.sp` |
 | c2c largest duty error (%) | 7.5 | 9.7 | 7.6 | goal 10 | `benches/c2c.sp` |
 | c2c largest delay (ps) | 281 | 356 | 205 | goal 400 | `benches/c2c.sp` |
-| Smallest fine step, five samples (ps) | 1.29 | 3.94 (2 of 5) | 2.13 | at least 0.1 | `benches/steps.py` |
-| Largest fine step over its stage mean, five samples | 1.84 | 1.72 (2 of 5) | 2.25 | at most 2.0 | `benches/steps.py` |
-| Smallest summing-node swing, region 11 (mV) | 237 | 150.0 (2 of 5) | 343 | floor 150 | `benches/steps.py` |
-| Smallest mux-bus swing, region 01 (mV) | 188 | 139 (2 of 5) | 223 | floor 130 | `benches/steps.py` |
+| Smallest fine step, five samples (ps) | 1.29 | -7.44 (4 of 5) | 2.13 | at least 0.1 | `benches/steps.py` |
+| Largest fine step over its stage mean, five samples | 1.84 | 1.72 (4 of 5) | 2.25 | at most 2.0 | `benches/steps.py` |
+| Smallest summing-node swing, region 11 (mV) | 237 | 150.0 (4 of 5) | 343 | floor 150 | `benches/steps.py` |
+| Smallest mux-bus swing, region 01 (mV) | 188 | 139 (4 of 5) | 223 | floor 130 | `benches/steps.py` |
 | Unit-cell delay with its tap load (ps) | 45.9 | 58.0 | 36.9 | | block benches |
 | F, fixed delay of the loop (ps) | 650 | 794 | 530 | | block benches |
 
