@@ -26,18 +26,21 @@ def run(folder, levels, environment, duty_error):
     """The run from the operating point, or from the supply ramp where ngspice
     finds none; its stop and CPU seconds."""
     first = steps.probe_sequence()[0][:1]
-    for ramp, stop in ((None, STOP), (steps.RAMP, STOP + steps.BIAS_READY + steps.SETTLE)):
+
+    def write(stop, ramp=None):
         steps.write_setup(folder, levels, first, stop, steps.STEPS, True, True, ramp)
         with open(folder / "setup.spice", "a") as handle:
             handle.write(f".param duty_error={duty_error:.4e}\n")
-        try:
-            return stop, steps.simulate(folder, environment, "line_duty")
-        except steps.SimulationError as error:
-            log = folder / "line_duty.log"
-            started = log.is_file() and "Initial Transient Solution" in log.read_text(errors="replace")
-            if ramp is not None or started:
-                raise
-    raise steps.BenchError("no run")
+
+    write(STOP)
+    try:
+        return STOP, steps.simulate(folder, environment, "line_duty")
+    except steps.SimulationError:
+        if steps.transient_started(folder, "line_duty"):
+            raise
+    stop = STOP + steps.BIAS_READY + steps.SETTLE
+    write(stop, steps.RAMP)
+    return stop, steps.simulate(folder, environment, "line_duty")
 
 
 def measure(folder, stop):

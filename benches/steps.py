@@ -327,6 +327,13 @@ def simulate(folder, environment, deck="steps"):
     return seconds
 
 
+def transient_started(folder, deck="steps"):
+    """Whether the failed run logged in folder found its operating point and
+    began its transient."""
+    log = folder / f"{deck}.log"
+    return log.is_file() and "Initial Transient Solution" in log.read_text(errors="replace")
+
+
 def waves(folder):
     try:
         vectors = read_raw(folder / "waves.raw")
@@ -363,8 +370,7 @@ def probe_run(folder, levels, environment, steps):
     try:
         return states, stop, simulate(folder, environment), False
     except SimulationError as error:
-        log = folder / "steps.log"
-        if log.is_file() and "Initial Transient Solution" in log.read_text(errors="replace"):
+        if transient_started(folder):
             raise BenchError(f"the probe from the operating point failed: {error}")
     lead = (settle_cycles(False) - 1) * PERIOD
     states, stop = probe_sequence(lead)
@@ -434,8 +440,7 @@ def operating_point(folder, levels, environment, steps, first):
     try:
         simulate(folder, environment)
     except SimulationError as error:
-        log = folder / "steps.log"
-        if log.is_file() and "Initial Transient Solution" in log.read_text(errors="replace"):
+        if transient_started(folder):
             raise BenchError(f"the start from the operating point failed: {error}")
         return False, None
     vectors, _ = waves(folder)

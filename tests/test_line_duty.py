@@ -77,3 +77,29 @@ def test_failed_run_prints_its_cpu_time(tmp_path, capsys):
     lines = capsys.readouterr().err.splitlines()
     assert lines[0].startswith("line_duty.py: no corner header")
     assert lines[1].startswith("line_duty.py: stopped after ") and lines[1].endswith(" CPU minutes")
+
+
+def test_run_falls_back_to_a_ramp_without_an_operating_point(tmp_path, monkeypatch):
+    decks = []
+
+    def simulate(folder, environment, deck):
+        decks.append((folder / "setup.spice").read_text())
+        if len(decks) == 1:
+            (folder / f"{deck}.log").write_text("Error: no operating point\n")
+            raise line_duty.steps.SimulationError("no operating point")
+        return 60.0
+    monkeypatch.setattr(line_duty.steps, "simulate", simulate)
+    stop, seconds = line_duty.run(tmp_path, tmp_path, {}, 20 * PS)
+    assert seconds == 60.0 and len(decks) == 2
+    assert stop == pytest.approx(line_duty.STOP + 75e-9)
+    assert "uic" not in decks[0] and ".param duty_error=2.0000e-11" in decks[0]
+    assert "uic" in decks[1] and decks[1].endswith(".param duty_error=2.0000e-11\n")
+
+
+def test_run_failing_after_its_operating_point_fails(tmp_path, monkeypatch):
+    def simulate(folder, environment, deck):
+        (folder / f"{deck}.log").write_text("Initial Transient Solution\n\ntimestep too small\n")
+        raise line_duty.steps.SimulationError("timestep too small")
+    monkeypatch.setattr(line_duty.steps, "simulate", simulate)
+    with pytest.raises(line_duty.steps.SimulationError):
+        line_duty.run(tmp_path, tmp_path, {}, 0.0)
