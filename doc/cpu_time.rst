@@ -643,3 +643,12 @@ model points and the steps runs took more CPU time than in the run of
 section 4 on the same work at tt (12.2 to 12.6 against 11.2 to 11.5), which
 is the load of the machine. The line and c2c decks print no CPU time
 (``line_cpu``).
+
+The same tree with one helper for a run that failed after its operating point
+(no change of what any bench does) ran again on a clean clone in 4,526 s
+(75.4 minutes): 3,950 s for the spec check and 491 s for the faults, SIGNOFF
+OPEN, every figure the same. Its runs took 11.6 to 12.1 CPU-minutes for the
+steps samples at tt, 16.7 to 21.7 at slow (5.7 where sample 3 stopped) and
+16.4 to 20.1 at fast, 41.3 to 42.9 for the lock windows, 6.5 to 7.5 for the
+holds, 18.7 to 30.0 for the settling runs, 3.1 to 4.1 for the model points,
+3.7 to 4.2 for the supply runs and 2.7 for the logic bench.
