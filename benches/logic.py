@@ -47,9 +47,18 @@ CASES = [
     ("t13_noise_tt",    "noise_lock",  "tt",   []),
     ("t13_noise_slow",  "noise_lock",  "slow", []),
     ("t13_noise_fast",  "noise_lock",  "fast", []),
-    ("t11_dead",        "dead",        "tt",   []),
+    ("t11_dead_tt",     "dead",        "tt",   []),
+    ("t11_dead_slow",   "dead",        "slow", []),
+    ("t11_dead_fast",   "dead",        "fast", []),
     ("t11_health_tt",   "health",      "tt",   []),
+    ("t11_health_slow", "health",      "slow", []),
     ("t11_health_fast", "health",      "fast", []),
+    ("x9_step_tt",      "step_lock",   "tt",   []),
+    ("x9_step_slow",    "step_lock",   "slow", []),
+    ("x9_step_fast",    "step_lock",   "fast", []),
+    ("x18_noise_tt",    "noise_hold",  "tt",   []),
+    ("x18_noise_slow",  "noise_hold",  "slow", []),
+    ("x18_noise_fast",  "noise_hold",  "fast", []),
     ("drift",           "drift",       "tt",   []),
     ("u2_placements_tt",   "placements", "tt",   ["+latency=3"]),
     ("u2_placements_slow", "placements", "slow", ["+latency=3"]),
@@ -139,6 +148,8 @@ def main():
     total = 0
     missed = 0
     lock_cycles = {}
+    noise_hold = {"lock_drops": 0, "lost": 0}
+    noise_cases = 0
     try:
         for label, case, corner, extra in CASES:
             figures, failures, notes = run_case(label, case, corner, extra)
@@ -148,6 +159,10 @@ def main():
                 print(f"{name} = {value:g}")
                 if "lock_cycles" in name and name.startswith(("s1_", "p4_", "sweep_lock_cycles_")):
                     lock_cycles[name] = value
+            if case == "noise_hold":
+                noise_cases += 1
+                for name in noise_hold:
+                    noise_hold[name] += int(figures[f"{label}_{name}"])
             print(f"{label}_failures = {failures}")
             total += failures
             # a listed miss stands in signoff/pending and is not a failure
@@ -172,6 +187,11 @@ def main():
     if lock_cycles:
         worst = max(lock_cycles, key=lock_cycles.get)
         print(f"lock_cycles_worst = {lock_cycles[worst]:g}")
+    if noise_cases == 0:
+        print("logic.py: no noise_hold case ran", file=sys.stderr)
+        return 1
+    for name, value in noise_hold.items():
+        print(f"noise_{name} = {value}")
     print(f"cases = {len(CASES)}")
     print(f"build_cpu_s = {built - start + reset_build:.1f}")
     print(f"run_cpu_s = {finished - built + reset_run:.1f}")

@@ -48,6 +48,8 @@ module deskew_logic (
     logic [3:0]  track_fine;
     logic [4:0]  track_other;
     logic        track_wrap;
+    logic        track_recalibrate;
+    logic        unhealthy;
     logic [3:0]  state;
     logic        tracking;
     logic [2:0]  latency;
@@ -101,6 +103,7 @@ module deskew_logic (
         .reg_read_data  (reg_read_data),
         .lock           (lock),
         .lost           (lost),
+        .unhealthy      (unhealthy),
         .cal_fail       (cal_fail),
         .wrap_count     (wrap_count),
         .state          (state),
@@ -138,6 +141,7 @@ module deskew_logic (
         .track_fine     (track_fine),
         .track_other    (track_other),
         .track_wrap     (track_wrap),
+        .track_recalibrate (track_recalibrate),
         .coarse         (coarse),
         .fine           (fine),
         .other          (other),
@@ -170,8 +174,10 @@ module deskew_logic (
         .fine_next   (track_fine),
         .other_next  (track_other),
         .wrap        (track_wrap),
+        .recalibrate (track_recalibrate),
         .lock        (lock),
         .lost        (lost),
+        .unhealthy   (unhealthy),
         .roaming     (roaming),
         .vote_start  (vote_start),
         .pair_low    (pair_low),

@@ -15,6 +15,7 @@ module deskew_registers (
     output logic [15:0] reg_read_data,
     input  logic        lock,
     input  logic        lost,
+    input  logic        unhealthy,
     input  logic        cal_fail,
     input  logic [3:0]  wrap_count,
     input  logic [3:0]  state,
@@ -72,7 +73,7 @@ module deskew_registers (
         case (reg_address)
             CONTROL: reg_read_data = {12'd0, vote_length, force_code, enable};
             FORCE:   reg_read_data = {4'd0, force_latency, force_fine, force_coarse};
-            STATUS:  reg_read_data = {1'b0, preset_start, fail_reason, retried, state,
+            STATUS:  reg_read_data = {unhealthy, preset_start, fail_reason, retried, state,
                                       wrap_count, cal_fail, lost, lock};
             CODE:    reg_read_data = {4'd0, latency, fine, coarse};
             default: reg_read_data = 16'd0;

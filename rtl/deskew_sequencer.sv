@@ -22,6 +22,7 @@ module deskew_sequencer (
     input  logic [3:0] track_fine,
     input  logic [4:0] track_other,
     input  logic       track_wrap,
+    input  logic       track_recalibrate,
     output logic [4:0] coarse,
     output logic [3:0] fine,
     output logic [4:0] other,
@@ -569,11 +570,12 @@ module deskew_sequencer (
             TRACK: begin
                 step_next = 6'd0;
                 {coarse_next, fine_next, other_next} = {track_coarse, track_fine, track_other};
-                if (track_wrap) begin
-                    state_next      = HOME;
-                    retried_next    = 1'b0;
-                    wrap_count_next = (wrap_count == 4'hf) ? wrap_count : wrap_count + 4'd1;
+                if (track_wrap || track_recalibrate) begin
+                    state_next   = HOME;
+                    retried_next = 1'b0;
                 end
+                if (track_wrap)
+                    wrap_count_next = (wrap_count == 4'hf) ? wrap_count : wrap_count + 4'd1;
             end
 
             // tracking starts on the edge that completes the forced code

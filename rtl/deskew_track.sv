@@ -20,8 +20,10 @@ module deskew_track (
     output logic [3:0] fine_next,
     output logic [4:0] other_next,
     output logic       wrap,
+    output logic       recalibrate,
     output logic       lock,
     output logic       lost,
+    output logic       unhealthy,
     output logic       roaming,
     output logic       vote_start,
     output logic [8:0] pair_low,
@@ -31,9 +33,10 @@ module deskew_track (
     localparam logic [4:0] LAST_TAP      = 5'd29;
     localparam logic [8:0] TOP_CODE      = {LAST_TAP, 4'd0};
     localparam logic [2:0] OUTWARD_LIMIT = 3'd7;
-    localparam logic [4:0] LOST_RUN      = 5'd20;
-    localparam logic [4:0] HEALTH_WINDOW = 5'd31;  // decisions 0 to 31
-    localparam logic [4:0] HEALTH_LIMIT  = 5'd7;   // outward decisions at each code
+    localparam logic [5:0] UNLOCK_RUN    = 6'd3;    // moves in a row that clear lock
+    localparam logic [5:0] LOST_RUN      = 6'd40;
+    localparam logic [6:0] HEALTH_WINDOW = 7'd127;  // decisions 0 to 127
+    localparam logic [6:0] HEALTH_LIMIT  = 7'd26;   // outward decisions at each code
 
     typedef enum logic [1:0] {
         CARRY_NONE,
@@ -54,11 +57,11 @@ module deskew_track (
     logic       last_up;
     logic       last_valid;
     logic [2:0] outward_count;
-    logic [4:0] run;
-    logic [4:0] run_next;
-    logic [4:0] health_count;
-    logic [4:0] low_outward;
-    logic [4:0] high_outward;
+    logic [5:0] run;
+    logic [5:0] run_next;
+    logic [6:0] health_count;
+    logic [6:0] low_outward;
+    logic [6:0] high_outward;
 
     // -------------------------------------------------------------------------
     // Decision
@@ -82,6 +85,7 @@ module deskew_track (
     logic       move;
     logic       reversal;
     logic       lost_set;
+    logic       unlock;
     logic       health_end;
     logic       health_fault;
 
@@ -111,26 +115,29 @@ module deskew_track (
     // is held and leaves the count as it is, because a code on the threshold
     // splits its samples and would otherwise leave once in 256 visits. Once
     // out, the code moves on every decision until the next reversal makes a
-    // new pair, and lock stays asserted.
+    // new pair. Lock holds for a move or two, as a slow drift makes them, and
+    // clears on the third move in a row, counted from the one that leaves.
     assign in_pair   = lock && !roaming;
     assign outward   = in_pair && (vote_up ? code == pair_high : code == pair_low);
     assign leave     = outward && unanimous && outward_count == OUTWARD_LIMIT;
     assign band_hold = decide && outward && !leave;
     assign counted   = decide && !band_hold;
     assign wrap      = counted && (vote_up ? code == TOP_CODE : code == 9'd0);
-    assign move      = counted && !wrap;
+    assign move      = counted && !wrap && !health_fault;
     assign reversal  = move && last_valid && vote_up != last_up;
     assign lost_set  = move && run_next == LOST_RUN;
+    assign unlock    = move && run_next == UNLOCK_RUN;
 
-    // Health: over 32 decisions in lock, the outward decisions at each code
+    // Health: over 128 decisions in lock, the outward decisions at each code
     // of the pair. A working detector puts them on one code at most; a dead
-    // one on both.
+    // one on both, and the loop then calibrates again.
     assign health_end   = decide && lock && health_count == HEALTH_WINDOW;
     // Single-sample votes (a test setting) read each sample as a decision,
     // and the count is not armed for them.
     assign health_fault = health_end && samples != 3'd1 &&
-                          (low_outward + {4'd0, outward && code == pair_low}) >= HEALTH_LIMIT &&
-                          (high_outward + {4'd0, outward && code == pair_high}) >= HEALTH_LIMIT;
+                          (low_outward + {6'd0, outward && code == pair_low}) >= HEALTH_LIMIT &&
+                          (high_outward + {6'd0, outward && code == pair_high}) >= HEALTH_LIMIT;
+    assign recalibrate  = health_fault;
 
     // -------------------------------------------------------------------------
     // Next code and carry sequence
@@ -182,9 +189,9 @@ module deskew_track (
         if (!move)
             run_next = run;
         else if (!last_valid || vote_up != last_up || leave)
-            run_next = 5'd1;
+            run_next = 6'd1;
         else
-            run_next = (run == LOST_RUN) ? run : run + 5'd1;
+            run_next = (run == LOST_RUN) ? run : run + 6'd1;
     end
 
     // -------------------------------------------------------------------------
@@ -200,12 +207,13 @@ module deskew_track (
             last_up        <= 1'b0;
             last_valid     <= 1'b0;
             outward_count  <= 3'd0;
-            run            <= 5'd0;
-            health_count   <= 5'd0;
-            low_outward    <= 5'd0;
-            high_outward   <= 5'd0;
+            run            <= 6'd0;
+            health_count   <= 7'd0;
+            low_outward    <= 7'd0;
+            high_outward   <= 7'd0;
             lock           <= 1'b0;
             lost           <= 1'b0;
+            unhealthy      <= 1'b0;
             roaming        <= 1'b0;
             pair_low       <= 9'd0;
             pair_high      <= 9'd0;
@@ -225,7 +233,7 @@ module deskew_track (
             // direction history
             if (!active) begin
                 last_valid <= 1'b0;
-                run        <= 5'd0;
+                run        <= 6'd0;
             end else if (move) begin
                 last_up        <= vote_up;
                 last_valid     <= 1'b1;
@@ -244,13 +252,13 @@ module deskew_track (
             // pair, so that a step's outward votes fall on one code of one
             // pair.
             if (!lock || health_end || (reversal && (vote_up ? code : code_below) != pair_low)) begin
-                health_count <= 5'd0;
-                low_outward  <= 5'd0;
-                high_outward <= 5'd0;
+                health_count <= 7'd0;
+                low_outward  <= 7'd0;
+                high_outward <= 7'd0;
             end else if (decide) begin
-                health_count <= health_count + 5'd1;
-                if (outward && code == pair_low)  low_outward  <= low_outward + 5'd1;
-                if (outward && code == pair_high) high_outward <= high_outward + 5'd1;
+                health_count <= health_count + 7'd1;
+                if (outward && code == pair_low)  low_outward  <= low_outward + 7'd1;
+                if (outward && code == pair_high) high_outward <= high_outward + 7'd1;
             end
 
             // loss of lock, sticky; a new loss wins over a clear on one edge
@@ -261,10 +269,19 @@ module deskew_track (
             else if (lost_clear)
                 lost <= 1'b0;
 
+            // cause of the loss, with lost
+            if (restart)
+                unhealthy <= 1'b0;
+            else if (active && health_fault)
+                unhealthy <= 1'b1;
+            else if (lost_clear)
+                unhealthy <= 1'b0;
+
             // Lock on a reversal of two majority decisions, with its two
-            // codes as the pair; in lock a reversal after leaving the pair
-            // makes the new one.
-            if (!active || wrap || lost_set || health_fault) begin
+            // codes as the pair; a reversal after leaving the pair makes the
+            // new one. A failed health count leaves tracking, so lock comes
+            // back only after a new calibration.
+            if (!active || wrap || unlock || lost_set || health_fault) begin
                 lock    <= 1'b0;
                 roaming <= 1'b0;
             end else if (reversal) begin

@@ -106,6 +106,7 @@ module tb_logic;
     int     cycle = 0;
     longint release_input = 0;
     longint lock_input = -1;
+    int     lock_cycle = -1;
     bit     lock_seen = 1'b0;
     bit     lost_seen = 1'b0;
     bit     scan_seen = 1'b0;
@@ -119,6 +120,7 @@ module tb_logic;
     bit     last_up = 1'b0;
     int     same_way_at_lost = -1;
     bit     roaming_before = 1'b0;
+    bit     exiting = 1'b0;
     int     exit_moves = 0;
     int     exit_moves_at_lost = -1;
 
@@ -155,11 +157,16 @@ module tb_logic;
     // status, lock and code range, read half a cycle after each edge
     always @(negedge lclk) begin
         cycle++;
+        if (lock && !lock_seen) lock_cycle = cycle;
         if (lock) lock_seen = 1'b1;
-        // moves from the one that leaves the pair, the last of which may
-        // clear roaming with lost
-        if (dut.tracker.roaming && !roaming_before) exit_moves = 0;
-        if (code() != code_before && (roaming_before || dut.tracker.roaming)) exit_moves++;
+        // moves from the one that leaves the pair until a new pair, through
+        // the drop of lock on the third
+        if (dut.tracker.roaming && !roaming_before) begin
+            exit_moves = 0;
+            exiting    = 1'b1;
+        end
+        if (code() != code_before && exiting) exit_moves++;
+        if (lock && !dut.tracker.roaming) exiting = 1'b0;
         roaming_before = dut.tracker.roaming;
         if (code() != code_before) begin
             same_way    = (same_way > 0 && (code() > code_before) == last_up) ? same_way + 1 : 1;
@@ -272,6 +279,7 @@ module tb_logic;
         release_input = model.input_cycles;
         cycle         = 0;
         lock_input    = -1;
+        lock_cycle    = -1;
         lock_seen     = 1'b0;
         lost_seen     = 1'b0;
         scan_seen     = 1'b0;
@@ -680,8 +688,10 @@ module tb_logic;
         figure("retried_seeds", retried);
     endtask
 
-    // lost after twenty moves from leaving the pair, cleared through STATUS
-    // and by a restart
+    // Lost after forty moves from leaving the pair, cleared through STATUS
+    // and by a restart. A 250 ps step is about 54 codes of 4.6 ps at typical.
+    localparam real LOST_STEP_PS = 250.0;
+
     task automatic case_lost();
         logic [15:0] status;
         int          count;
@@ -692,21 +702,26 @@ module tb_logic;
         wait_lock_or_fail(200);
         check(lock && !lost, "no lock before the delay step");
 
-        model.added_delay_ps = 150.0;
+        model.added_delay_ps = LOST_STEP_PS;
         count = 0;
-        while (!lost && count < 400) begin
+        while (!lost && count < 800) begin
             tick();
             count++;
         end
         lock_at_lost = lock;
         figure("moves_to_lost", exit_moves_at_lost);
         figure("moves_in_a_row_at_lost", same_way_at_lost);
-        check(lost && exit_moves_at_lost == 20,
-              $sformatf("lost after %0d moves from leaving the pair, not 20", exit_moves_at_lost));
-        check(!lock_at_lost, "lock not cleared with lost");
+        check(lost && exit_moves_at_lost == 40,
+              $sformatf("lost after %0d moves from leaving the pair, not 40", exit_moves_at_lost));
+        check(!lock_at_lost, "lock not cleared before lost");
+        read_register(STATUS, status);
+        check(!status[15], "lost after forty moves read as a failed health count");
 
-        wait_lock_or_fail(400);
-        check(lock && lost, "no relock with lost held");
+        // a run of moves is not a detector fault, so tracking relocks without
+        // a calibration
+        scan_seen = 1'b0;
+        wait_lock_or_fail(800);
+        check(lock && lost && !scan_seen, "no relock in tracking with lost held");
         write_register(STATUS, 16'h0005);
         run(2);
         check(lost, "lost cleared by a write of 0 to its bit");
@@ -717,7 +732,7 @@ module tb_logic;
         // a restart clears it too
         model.added_delay_ps = 0.0;
         count = 0;
-        while (!lost && count < 400) begin tick(); count++; end
+        while (!lost && count < 800) begin tick(); count++; end
         check(lost, "lost not set by the step back");
         write_register(CONTROL, 16'h0001);
         run(1);
@@ -1116,8 +1131,13 @@ module tb_logic;
             wait_lock_or_fail(200);
             $display("%s_l%0d_lock_cycles = %0d", label, value, lock_input);
             check(lock, $sformatf("L = %0d: no lock", value));
-            miss(lock_input >= 0 && lock_input <= 1024,
-                 $sformatf("L = %0d: lock after %0d input cycles", value, lock_input));
+            // L = 2 stands open; the loop's own latency is 3, and 4 is accepted
+            if (value == 2)
+                miss(lock_input >= 0 && lock_input <= 1024,
+                     $sformatf("L = %0d: lock after %0d input cycles", value, lock_input));
+            else
+                check(lock_input >= 0 && lock_input <= 1024,
+                      $sformatf("L = %0d: lock after %0d input cycles", value, lock_input));
             check_pair(expected, 100, $sformatf("L = %0d", value));
         end
         set_latency(3);
@@ -1133,8 +1153,9 @@ module tb_logic;
 
     // U2 and the review of the latency pattern: the crossing placed every
     // half code from tap 2 to tap 29, at 0.8 to 1.6 GHz in steps of 0.1 GHz.
-    // Every placement must lock on its pair; at L = 3 within 1,024 input
-    // cycles, at other L a placement over 1,024 is a listed miss.
+    // Every placement must lock on its pair; at L = 3 and 4 within 1,024
+    // input cycles. At L = 2, and with detector noise, a placement over
+    // 1,024 is a listed miss.
     task automatic case_placements();
         int     value;
         int     expected;
@@ -1221,8 +1242,8 @@ module tb_logic;
             miss(wrong == 0, $sformatf("%0d placements off a crossing or over three codes after lock, %0.1f ps rms",
                                       wrong, noise));
         model.set_detector("normal");
-        if (value == 3 && noise == 0.0)
-            check(over == 0, $sformatf("%0d placements lock after 1,024 input cycles", over));
+        if (value != 2 && noise == 0.0)
+            check(over == 0, $sformatf("%0d placements lock after 1,024 input cycles at L = %0d", over, value));
         else
             miss(over == 0, $sformatf("%0d placements lock after 1,024 input cycles at L = %0d, %0.1f ps rms",
                                       over, value, noise));
@@ -1280,28 +1301,37 @@ module tb_logic;
         failures += lost_runs + unlocked;
     endtask
 
-    // T12: a fair-coin early from reset over many seeds. The counts that
-    // reach tracking and lock are printed; a seed that locks stays in them.
+    // T12, X10: a fair-coin early from reset over many seeds. The counts that
+    // reach tracking, lock, and still hold lock 1,000 lclk cycles after it
+    // are printed; a seed that locks stays in them.
     task automatic case_coin_many();
         int seeds;
         int tracked;
         int locked;
+        int kept;
         int count;
         if (!$value$plusargs("seeds=%d", seeds)) seeds = 2000;
         tracked = 0;
         locked  = 0;
+        kept    = 0;
         model.set_detector("coin");
         for (int seed = 1; seed <= seeds; seed++) begin
             model.set_seed(32'(seed) * 32'd747796405 + 32'd2891336453);
             reset_logic();
             count = 0;
-            while (!cal_fail && count < 400) begin tick(); count++; end
+            while (!cal_fail && !lock_seen && count < 400) begin tick(); count++; end
+            if (lock_seen) begin
+                while (cycle < lock_cycle + 1000) tick();
+                if (lock) kept++;
+            end
             if (track_seen) tracked++;
             if (lock_seen)  locked++;
         end
         figure("seeds", seeds);
         figure("tracking_seeds", tracked);
         figure("lock_seeds", locked);
+        figure("kept_lock_seeds", kept);
+        check(kept <= locked && locked <= tracked, "counts out of order");
     endtask
 
     // U5: a healthy detector with 2 ps rms of noise and the crossing 1 ps
@@ -1367,14 +1397,17 @@ module tb_logic;
         model.set_detector("normal");
     endtask
 
-    // T11: the detector dies in lock, stuck at 1 and at 0. Eight held votes
-    // and twenty moves are 28 decisions of L + 2 edges, 140 lclk cycles and
-    // a carry or two, so lost must come within DEAD_LIMIT.
-    localparam int DEAD_LIMIT = 150;
+    // T11, X9: the detector dies in lock, stuck at 1 and at 0. Eight held
+    // votes, the move that leaves and two more are eleven decisions of L + 2
+    // edges before lock drops; forty moves from the one that leaves set lost.
+    // Carries add an edge or two each.
+    localparam int DROP_LIMIT = 70;
+    localparam int DEAD_LIMIT = 270;
 
     task automatic case_dead();
         string modes [2] = '{"stuck_high", "stuck_low"};
         int    count;
+        int    dropped;
         set_period(625.0);
         model.added_delay_ps = 0.0;
         for (int i = 0; i < 2; i++) begin
@@ -1384,60 +1417,223 @@ module tb_logic;
             check(lock, "no lock before the detector dies");
             run(20);
             model.set_detector(modes[i]);
-            count = 0;
-            while (!lost && count < 1000) begin tick(); count++; end
+            count   = 0;
+            dropped = -1;
+            while (!lost && count < 1000) begin
+                tick();
+                count++;
+                if (!lock && dropped < 0) dropped = count;
+            end
+            $display("%s_%s_unlock_cycles = %0d", label, modes[i], dropped);
             $display("%s_%s_lost_cycles = %0d", label, modes[i], count);
+            check(dropped > 0 && dropped <= DROP_LIMIT,
+                  $sformatf("%s: lock dropped after %0d lclk cycles", modes[i], dropped));
             check(lost && !lock && count <= DEAD_LIMIT,
                   $sformatf("%s: lost %0b, lock %0b after %0d lclk cycles", modes[i], lost, lock, count));
         end
         model.set_detector("normal");
     endtask
 
-    // T11, U1: a coin flip in lock over many seeds, and a centred detector
-    // with 2 ps rms of noise; the seeds that lose lock are counted
+    // T11, U1, X8, X17: a coin flip in lock over many seeds. The health count
+    // trips, sets lost and calibrates again, and lock may come back only
+    // through that calibration, which a coin nearly always fails.
     task automatic case_health();
-        int  seeds;
-        int  lost_seeds;
+        logic [15:0] status;
+        int     seeds;
+        int     cycles;
+        int     tripped;
+        int     failed;
+        int     trip_cycle;
+        int     after;
+        int     lock_after;
+        bit     calibrated;
+        int     status_checked;
+        seeds          = 200;
+        cycles         = 2000;
+        tripped        = 0;
+        failed         = 0;
+        after          = 0;
+        lock_after     = 0;
+        status_checked = 0;
+        set_period(625.0);
+        model.added_delay_ps = 0.0;
+        for (int seed = 1; seed <= seeds; seed++) begin
+            model.set_detector("normal");
+            reset_logic();
+            wait_lock_or_fail(200);
+            check(lock, $sformatf("seed %0d: no lock before the coin", seed));
+            model.set_detector("coin");
+            model.set_seed(32'(seed) * 32'd22695477 + 32'd1);
+            trip_cycle = -1;
+            calibrated = 1'b0;
+            for (int i = 0; i < cycles; i++) begin
+                tick();
+                if (trip_cycle < 0 && dut.unhealthy) begin
+                    trip_cycle = i;
+                    check(!lock, $sformatf("seed %0d: lock held through the trip", seed));
+                    if (status_checked == 0) begin
+                        read_register(STATUS, status);
+                        check(status[1] && status[15], $sformatf("seed %0d: STATUS %h after the trip", seed,
+                                                                 status));
+                        status_checked++;
+                    end
+                end
+                if (trip_cycle >= 0) begin
+                    if (int'(dut.state) == STATE_SCAN) calibrated = 1'b1;
+                    after++;
+                    if (lock) begin
+                        lock_after++;
+                        check(calibrated, $sformatf("seed %0d: lock after the trip with no calibration", seed));
+                    end
+                end
+            end
+            if (trip_cycle >= 0) tripped++;
+            if (cal_fail) failed++;
+        end
+        figure("coin_seeds", seeds);
+        figure("coin_lclk_cycles", cycles);
+        figure("coin_tripped_seeds", tripped);
+        figure("coin_cal_fail_seeds", failed);
+        figure("coin_cycles_after_trip", after);
+        figure("coin_lock_cycles_after_trip", lock_after);
+        figure("coin_lock_share_after_trip", (after > 0) ? real'(lock_after) / real'(after) : 0.0);
+        // a coin trips about 0.7 of the windows of 128 decisions, and 2,000
+        // cycles hold about three
+        check(tripped >= seeds * 9 / 10, $sformatf("%0d of %0d coin seeds trip the health count", tripped,
+                                                   seeds));
+        model.set_detector("normal");
+    endtask
+
+    // X9: steps of the crossing in lock. The largest error at the pins while
+    // lock is high, and the cycles until lock drops and comes back, go out as
+    // figures; lock must drop and return, and lost must stay clear.
+    task automatic step_run(input real step_ps, input string name);
         int  expected;
+        int  after;
+        int  count;
+        int  dropped;
+        int  returned;
+        int  false_lock;
+        real worst;
+        real worst_after;
+        real error;
         set_period(625.0);
         model.added_delay_ps = 0.0;
         expected = expected_low();
-
-        seeds      = 200;
-        lost_seeds = 0;
-        for (int seed = 1; seed <= seeds; seed++) begin
-            model.set_detector("normal");
-            reset_logic();
-            wait_lock_or_fail(200);
-            check(lock, $sformatf("coin seed %0d: no lock before the coin", seed));
-            model.set_detector("coin");
-            model.set_seed(32'(seed) * 32'd22695477 + 32'd1);
-            lost_seen = 1'b0;
-            run(1000);
-            if (lost_seen) lost_seeds++;
+        reset_logic();
+        wait_lock_or_fail(200);
+        check(lock, {name, ": no lock before the step"});
+        run(100);
+        model.added_delay_ps = step_ps;
+        after     = pair_from(expected - 30);
+        lost_seen = 1'b0;
+        dropped   = -1;
+        returned  = -1;
+        worst     = 0.0;
+        false_lock = 0;
+        count     = 0;
+        while (returned < 0 && count < 1000) begin
+            tick();
+            count++;
+            error = (model.phase_error_ps < 0.0) ? -model.phase_error_ps : model.phase_error_ps;
+            if (lock && error > worst) worst = error;
+            if (lock && error > 18.0) false_lock++;
+            if (!lock && dropped < 0) dropped = count;
+            if (lock && dropped > 0) returned = count;
         end
-        figure("coin_seeds", seeds);
-        figure("coin_lost_seeds", lost_seeds);
-        check(lost_seeds > 0, "no coin seed loses lock");
 
-        // crossing midway between the pair's codes
-        place_crossing(real'(expected) + 0.5);
-        seeds      = 24;
-        lost_seeds = 0;
+        // after the return, over 200 cycles
+        worst_after = 0.0;
+        clear_range();
+        repeat (200) begin
+            tick();
+            error = (model.phase_error_ps < 0.0) ? -model.phase_error_ps : model.phase_error_ps;
+            if (lock && error > worst_after) worst_after = error;
+        end
+        $display("%s_%s_step_ps = %0g", label, name, step_ps);
+        $display("%s_%s_error_in_lock_ps = %0g", label, name, worst);
+        $display("%s_%s_lock_cycles_over_18ps = %0d", label, name, false_lock);
+        $display("%s_%s_unlock_cycles = %0d", label, name, dropped);
+        $display("%s_%s_relock_cycles = %0d", label, name, returned);
+        $display("%s_%s_error_after_relock_ps = %0g", label, name, worst_after);
+        check(dropped > 0, {name, ": lock held through the step"});
+        check(returned > 0, {name, ": lock did not return"});
+        check(!lost_seen, {name, ": lost set by the step"});
+        check(lock && lock_drops == 0 && high_code - low_code <= 1,
+              $sformatf("%s: codes %0d to %0d after the return, %0d drops", name, low_code, high_code, lock_drops));
+    endtask
+
+    task automatic case_step_lock();
+        step_run(25.0, "up25");
+        step_run(-25.0, "down25");
+        step_run(60.0, "up60");
+        step_run(-60.0, "down60");
+    endtask
+
+    // X17, X18: 2 ps rms of detector noise with the crossing midway across the
+    // corner's smallest fine step, 20,000 lclk cycles after lock a seed. The
+    // lock drops, lost events and health trips are counted.
+    task automatic case_noise_hold();
+        int  seeds;
+        int  cycles;
+        int  smallest;
+        int  drops;
+        int  losts;
+        int  trips;
+        int  unlocked;
+        bit  lost_before;
+        bit  unhealthy_before;
+        real step;
+        real least;
+        seeds  = 10;
+        cycles = 20000;
+        least  = 1.0e9;
+        smallest = -1;
+        for (int point = 20; point < 289; point++) begin
+            step = line_delay(point + 1) - line_delay(point);
+            if (step < least) begin
+                least    = step;
+                smallest = point;
+            end
+        end
+        set_period(625.0);
+        place_crossing(real'(smallest) + 0.5);
+        drops    = 0;
+        losts    = 0;
+        trips    = 0;
+        unlocked = 0;
         for (int seed = 1; seed <= seeds; seed++) begin
-            model.set_detector("normal");
-            reset_logic();
-            wait_lock_or_fail(200);
-            check(lock, $sformatf("noise seed %0d: no lock before the noise", seed));
             model.set_detector("noise", 2.0);
-            model.set_seed(32'(seed) * 32'd134775813 + 32'd1);
-            lost_seen = 1'b0;
+            model.set_seed(32'(seed) * 32'd1664525 + 32'd1013904223);
+            reset_logic();
+            wait_lock_or_fail(300);
+            if (!lock) begin
+                unlocked++;
+                continue;
+            end
+            run(20);
             clear_range();
-            run(2000);
-            if (lost_seen) lost_seeds++;
+            lost_before      = lost;
+            unhealthy_before = dut.unhealthy;
+            repeat (cycles) begin
+                tick();
+                if (lost && !lost_before) losts++;
+                if (dut.unhealthy && !unhealthy_before) trips++;
+                lost_before      = lost;
+                unhealthy_before = dut.unhealthy;
+            end
+            drops += lock_drops;
+            $display("%s_seed%0d_codes = %0d", label, seed, high_code - low_code + 1);
         end
-        figure("noise_seeds", seeds);
-        figure("noise_lost_seeds", lost_seeds);
+        figure("smallest_step_code", smallest);
+        figure("smallest_step_ps", least);
+        figure("seeds", seeds);
+        figure("lclk_cycles", cycles);
+        figure("unlocked_seeds", unlocked);
+        figure("lock_drops", drops);
+        figure("lost", losts);
+        figure("health_trips", trips);
+        check(unlocked == 0, $sformatf("%0d seeds did not lock", unlocked));
         model.set_detector("normal");
     endtask
 
@@ -1501,6 +1697,8 @@ module tb_logic;
         else if (case_name == "noise_lock")   case_noise_lock();
         else if (case_name == "dead")         case_dead();
         else if (case_name == "health")       case_health();
+        else if (case_name == "step_lock")    case_step_lock();
+        else if (case_name == "noise_hold")   case_noise_hold();
         else if (case_name == "drift")        case_drift();
         else if (case_name == "preset")       case_preset();
         else                                  check(1'b0, {"unknown case ", case_name});
