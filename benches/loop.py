@@ -247,23 +247,30 @@ def cpu_minutes(usage):
 
 
 def simulate(folder, environment, stop, niceness=0):
-    """One ngspice process in its own folder; returns its CPU minutes."""
+    """One ngspice process in its own folder; its CPU minutes and the lines that
+    the logic's checks printed."""
     with open(folder / "loop.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "loop.sp"], cwd=folder, stdout=log,
                                    stderr=subprocess.STDOUT, env=os.environ | environment,
                                    preexec_fn=lambda: os.nice(niceness))
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
-    text = (folder / "loop.log").read_text(errors="replace")
+    try:
+        text = loopmeas.read_log(folder / "loop.log")
+    except loopmeas.MeasurementError as error:
+        raise RunFailed(f"ngspice run in {folder}: {error}")
+    checks = loopmeas.check_errors(text)
+    noted = f"; {loopmeas.checks_reason(checks)}" if checks else ""
+
     fatal = FATAL.search(text)
     if process.returncode != 0 or fatal or not (folder / "waves.txt").is_file():
         reason = fatal[0] if fatal else f"exit code {process.returncode}"
-        raise RunFailed(f"ngspice failed in {folder}: {reason}")
+        raise RunFailed(f"ngspice failed in {folder}: {reason}{noted}")
     try:
         settle.check_end(text, loopmeas.read_waveforms(folder / "waves.txt"), stop)
     except loopmeas.MeasurementError as error:
-        raise RunFailed(f"ngspice run in {folder}: {error}")
-    return cpu_minutes(usage)
+        raise RunFailed(f"ngspice run in {folder}: {error}{noted}")
+    return cpu_minutes(usage), checks
 
 
 def rename_vectors(path):
@@ -308,7 +315,7 @@ def window_run(code):
 
 
 def simulate_run(folder, run, environment):
-    """The run in its own folder under folder; its CPU minutes."""
+    """The run in its own folder under folder; its CPU minutes and check lines."""
     run_folder = folder / run.name
     run_folder.mkdir(exist_ok=True)
     for stale in ("waves.txt", "loop.log"):
@@ -321,14 +328,18 @@ def window_chain(folder, code, offset, delay, environment, results):
     """Thread body: the hold at the computed code, then the lock-window run from
     outside the pair that the hold names."""
     # A SystemExit inside a thread would end it silently, so every exception
-    # is kept as the failure of the run it stopped.
+    # is kept as the failure of the run it stopped. Check lines of the hold
+    # fail it later, but the window run still goes ahead, so that its own
+    # checks are read as well.
     stage = "hold"
     try:
-        results["hold"] = {"cpu_minutes": simulate_run(folder, hold_run(code), environment)}
-        results["hold"]["figures"], start = hold_figures(folder / "hold", code, offset, delay)
+        hold = results["hold"] = {}
+        hold["cpu_minutes"], hold["checks"] = simulate_run(folder, hold_run(code), environment)
+        hold["figures"], start = hold_figures(folder / "hold", code, offset, delay)
         stage = "window"
-        results["window"] = {"code": start}
-        results["window"]["cpu_minutes"] = simulate_run(folder, window_run(start), environment)
+        window = results["window"] = {"code": start}
+        window["cpu_minutes"], window["checks"] = simulate_run(folder, window_run(start),
+                                                               environment)
     except BaseException as error:
         results.setdefault(stage, {})["error"] = \
             f"{stage} run: {type(error).__name__}: {error}"
@@ -492,8 +503,10 @@ def judged_decisions(rise, decisions, offset, start, end, pair=None):
     return judged
 
 
-def window_figures(folder, preset, offset, lock_code):
-    """Figures of the lock-window run, and the conditions it fails, each with its reason."""
+def window_figures(folder, preset, offset, lock_code, delay):
+    """Figures of the lock-window run, and the conditions it fails, each with its reason.
+
+    delay(c) is the line's delay at code c in seconds, from the block benches."""
     waves = waveforms(folder)
     time = waves["time"]
     end = time[-1]
@@ -571,15 +584,26 @@ def window_figures(folder, preset, offset, lock_code):
                                          lclk[(lclk > start) & (lclk < stop)])
     if window_codes.size < 2:
         raise loopmeas.MeasurementError("fewer than two lclk edges in the window after lock")
-    if not np.all(np.isin(window_codes, pair)):
+    in_pair = bool(np.all(np.isin(window_codes, pair)))
+    if not in_pair:
         reasons.append(f"the window after lock holds codes {window_codes.min()} to "
                        f"{window_codes.max()}, outside the pair {pair[0]}/{pair[1]}")
+
+    # jitter, with the pair's dither where the window kept one code
+    window_pp = loopmeas.jitter_pp(rise["ckin"], rise["ckout"], PERIOD, start, stop, end)
+    step = loopmeas.pair_step(pair, delay)
+    jitter, added = window_pp, False
+    if in_pair:
+        jitter, added = loopmeas.dithered_jitter(window_pp, window_codes, pair, step)
+
     supply = waves["ivcc"] * waves["vcc_v"] + waves["ivdd"] * waves["vdd_v"]
     found.update({
         "static_error_ps":     abs(loopmeas.static_error(rise["ckpd"], rise["fb"], PERIOD,
                                                          start, stop, end)) * 1e12,
-        "dj_pp_ps":            loopmeas.jitter_pp(rise["ckin"], rise["ckout"], PERIOD,
-                                                  start, stop, end) * 1e12,
+        "dj_pp_ps":            jitter * 1e12,
+        "dj_window_pp_ps":     window_pp * 1e12,
+        "dj_dither_step_ps":   step * 1e12,
+        "dj_dither_added":     int(added),
         "code_spread_steps":   int(window_codes.max() - window_codes.min()),
         "power_mw":            loopmeas.mean_power(time, supply, start, stop) * 1e3,
         "ckin_to_host_ps":     loopmeas.input_to_host(rise["ckin"], rise["host"], PERIOD,
@@ -653,14 +677,38 @@ def plot_code(path, waves, rise, judged, loaded, title, window=None):
 # =============================================================================
 
 def settling_figures(result):
-    """The settling run's numeric figures, each under a name of that run."""
+    """The settling run's numeric figures, each under a name of that run; its
+    check count goes with those of the other runs."""
     found = {}
     for name, value in result.items():
-        if name == "cpu_minutes" or isinstance(value, bool) or \
+        if name in ("cpu_minutes", "check_errors") or isinstance(value, bool) or \
                 not isinstance(value, (int, float)):
             continue
         found[name if name.startswith("settl") else f"settling_{name}"] = value
     return found
+
+
+def logic_checks(results):
+    """Check lines of each run that was started, their total, and the reason of
+    each hold or window run that printed any.
+
+    The settling run judges its own lines. A run that failed before its log
+    was read has no count, and then there is no total either.
+    """
+    found, reasons = {}, {}
+    started = [name for name in ("hold", "window", "settling") if name in results]
+    for name in started:
+        result = results[name]
+        lines = result.get("checks")
+        count = len(lines) if lines is not None else result.get("check_errors")
+        if count is None:
+            continue
+        found[f"{name}_check_errors"] = count
+        if lines:
+            reasons[name] = loopmeas.checks_reason(lines)
+    if len(found) == len(started):
+        found["check_errors"] = sum(found.values())
+    return found, reasons
 
 
 def print_figures(figures):
@@ -717,6 +765,7 @@ def main():
             if "cpu_minutes" in result:
                 figures[f"cpu_minutes_{name}"] = result["cpu_minutes"]
         figures.update(hold.get("figures", {}))
+        passed["hold"] = "error" not in hold
         error = hold.get("error") or window.get("error")
         if error:
             failures.append(error)
@@ -724,7 +773,7 @@ def main():
         else:
             try:
                 found, reasons, detail = window_figures(folder / "window", window["code"],
-                                                        offset, code)
+                                                        offset, code, delay)
                 figures.update(found)
                 passed["window"] = not reasons
                 for reason in reasons:
@@ -758,6 +807,13 @@ def main():
             figures["settle_error_pct"] = abs(model / figures["settle_ns"] - 1) * 100
         except RunFailed as error:
             failures.append(f"model: {error}")
+
+    # the logic's own checks
+    found, reasons = logic_checks(results)
+    figures.update(found)
+    for name, reason in reasons.items():
+        passed[name] = False
+        print(f"loop.py: {name} run: {reason}", file=sys.stderr)
 
     for name, ok in passed.items():
         figures[f"{name}_ok"] = int(ok)

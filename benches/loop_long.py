@@ -108,8 +108,8 @@ def difference_pct(model_ns, transistor_ns):
     return abs(model_ns / transistor_ns - 1) * 100
 
 
-def figures(waves, schedule, model_ns):
-    found = settle.figures(waves, schedule, loop.RESET_END)
+def figures(waves, schedule, model_ns, checks):
+    found = settle.figures(waves, schedule, loop.RESET_END, checks)
     if found["end_pair"] is None:
         raise MeasurementError(f"no pair is kept to the end of the run: {found['reason']}")
     return {
@@ -122,6 +122,7 @@ def figures(waves, schedule, model_ns):
         "settle_error_pct": difference_pct(model_ns, found["settle_ns"]),
         "error_before_ps":  found["error_before_ps"],
         "error_after_ps":   found["error_after_ps"],
+        "check_errors":     found["check_errors"],
         "settled":          found["settled"],
         "reason":           found["reason"],
     }
@@ -154,7 +155,7 @@ def main(argv=None):
 
     try:
         # presets and the model's step
-        code, cycles, _ = loop.lock_presets(parameter_file)
+        code, cycles, _, _ = loop.lock_presets(parameter_file)
         model_ns = loop.model_settling(parameter_file)
         schedule = Schedule(cycles, model_ns)
         if arguments.stop is not None:
@@ -165,17 +166,20 @@ def main(argv=None):
         for stale in ("waves.txt", "loop.log"):
             (folder / stale).unlink(missing_ok=True)
         write_deck(folder, code, schedule, arguments.time_step * 1e-12)
-        loop.simulate(folder, environment, schedule.stop)
+        _, checks = loop.simulate(folder, environment, schedule.stop)
         waves = loopmeas.read_waveforms(folder / "waves.txt")
 
         if arguments.stop is not None:
+            if checks:
+                raise MeasurementError(loopmeas.checks_reason(checks))
             found = {"preset_code": code,
                      "code_at_stop": int(np.rint(waves["code_v"][-1])),
+                     "check_errors": 0,
                      "simulated_ns": waves["time"][-1] * 1e9}
         else:
             found = {"lock_code": code, "lock_n": cycles,
                      "step_ns": schedule.step_at * 1e9, "stop_ns": schedule.stop * 1e9,
-                     **figures(waves, schedule, model_ns),
+                     **figures(waves, schedule, model_ns, checks),
                      "simulated_ns": waves["time"][-1] * 1e9}
     except (settle.SettleError, loop.RunFailed, MeasurementError) as error:
         print(f"loop_long.py: {error}", file=sys.stderr)

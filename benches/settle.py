@@ -469,7 +469,8 @@ def check_end(log, waves, stop):
 
 
 def simulate(folder, environment, stop, niceness=0):
-    """CPU minutes of one ngspice run, which must end at its stop or at done."""
+    """CPU minutes of one ngspice run, which must end at its stop or at done, and
+    the lines that the logic's checks printed."""
     shutil.copy(ROOT / "benches" / "settle.sp", folder / "settle.sp")
     waves = folder / "waves.txt"
     if waves.exists():
@@ -484,13 +485,16 @@ def simulate(folder, environment, stop, niceness=0):
         _, status, usage = os.wait4(process.pid, 0)
     cpu_minutes = (usage.ru_utime + usage.ru_stime) / 60
 
+    checks = []
     try:
-        text = (folder / "settle.log").read_text(errors="replace")
+        text = loopmeas.read_log(folder / "settle.log")
+        checks = loopmeas.check_errors(text)
         check_log(text, os.waitstatus_to_exitcode(status))
         check_end(text, loopmeas.read_waveforms(waves), stop)
     except MeasurementError as error:
-        raise SettleError(f"ngspice failed at {folder}: {error}")
-    return cpu_minutes
+        noted = f"; {loopmeas.checks_reason(checks)}" if checks else ""
+        raise SettleError(f"ngspice failed at {folder}: {error}{noted}")
+    return cpu_minutes, checks
 
 
 # =============================================================================
@@ -542,8 +546,8 @@ def check_period(ckin_rise, period, start, stop, name):
                                f"not the {period * 1e12:.3f} ps set")
 
 
-def figures(waves, schedule, release):
-    """Settling figures from the run's waveforms."""
+def figures(waves, schedule, release, checks):
+    """Settling figures from the run's waveforms and the logic's check lines."""
     loopmeas.require(waves, ("time",) + VECTORS)
     time = waves["time"]
     end = time[-1]
@@ -591,6 +595,7 @@ def figures(waves, schedule, release):
         "end_pair":        None,
         "error_before_ps": phase_error(rise, schedule.period, hold_start, step_at, end) * 1e12,
         "error_after_ps":  phase_error(rise, schedule.step_period, end_start, edges[-1], end) * 1e12,
+        "check_errors":    len(checks),
     }
     if pair is not None:
         low, entry = pair
@@ -612,6 +617,8 @@ def figures(waves, schedule, release):
         reasons.append("lock not held through the last two decisions")
     if lost_seen:
         reasons.append("lost was set")
+    if checks:
+        reasons.append(loopmeas.checks_reason(checks))
     found["settled"] = int(not reasons)
     found["reason"] = "; ".join(reasons)
     return found
@@ -635,11 +642,13 @@ def run(corner, parameters_path, code, n, folder=None, stop=None, niceness=0):
     if stop is not None:
         schedule.stop = stop
     write_setup(folder, parameters, code, schedule)
-    cpu_minutes = simulate(folder, environment, schedule.stop, niceness)
+    cpu_minutes, checks = simulate(folder, environment, schedule.stop, niceness)
     if stop is not None:
-        return {"cpu_minutes": cpu_minutes}
+        if checks:
+            raise SettleError(loopmeas.checks_reason(checks))
+        return {"cpu_minutes": cpu_minutes, "check_errors": 0}
     waves = load_waves(folder / "waves.txt")
-    found = figures(waves, schedule, schedule.release)
+    found = figures(waves, schedule, schedule.release, checks)
     found["simulated_ns"] = waves["time"][-1] * 1e9
     found["cpu_minutes"] = cpu_minutes
     return found

@@ -6,6 +6,7 @@
 import argparse
 import sys
 import warnings
+from pathlib import Path
 
 import numpy as np
 
@@ -16,6 +17,8 @@ MIN_CROSSINGS    = 8
 PERIOD_TOLERANCE = 0.02
 EDGE_REACH       = 1.25
 LCLK_DIVIDE      = 16
+CHECK_ERROR      = "check error:"
+SHOWN_CHECKS     = 2
 
 
 class MeasurementError(Exception):
@@ -165,6 +168,39 @@ def input_to_host(ckin_rise, host_rise, period, start, stop, end):
     if delays.size == 0:
         raise MeasurementError("host: no complete ckin-to-host pair in the window")
     return float(np.mean(fold(delays, period)))
+
+
+def pair_step(pair, delay):
+    """Delay from the lower code of a pair to the higher, in the unit of delay."""
+    low, high = pair
+    try:
+        step = float(delay(high) - delay(low))
+    except (ValueError, KeyError, IndexError, TypeError) as error:
+        raise MeasurementError(f"the delay step of the pair {low}/{high}: {error}")
+    if not np.isfinite(step) or step <= 0:
+        raise MeasurementError(f"the delay step from {low} to {high} is {step:.6g}, "
+                               f"not positive")
+    return step
+
+
+def dithered_jitter(window_pp, window_codes, pair, step):
+    """Peak-to-peak delay with the dither of the pair, and whether the step was added.
+
+    A noiseless run can keep one code of its pair through the whole window,
+    where noise moves the code between the two in silicon. The window then
+    gets the delay step to the other code on top of its own peak-to-peak.
+    """
+    held = np.unique(window_codes)
+    if held.size == 0:
+        raise MeasurementError("no code in the window")
+    if not np.all(np.isin(held, pair)):
+        raise MeasurementError(f"the window holds codes {held.min()} to {held.max()}, "
+                               f"outside the pair {pair[0]}/{pair[1]}")
+    if not step > 0:
+        raise MeasurementError("the delay step of the pair must be positive")
+    if held.size == 1:
+        return window_pp + step, True
+    return window_pp, False
 
 
 def code_samples(time, code, lclk_rise):
@@ -467,6 +503,39 @@ def decisions_after(moves, lock_edge, count, last_edge, decision, held):
         raise MeasurementError(f"the move at lclk edge {stray[0]} falls between the "
                                f"decisions after lock")
     return found
+
+
+# =============================================================================
+# The logic's own checks
+# =============================================================================
+
+def read_log(path):
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror}")
+    if not text.strip():
+        raise MeasurementError(f"{path} is empty")
+    return text
+
+
+def check_errors(text):
+    """Lines that the logic's checks printed, each from its marker on.
+
+    Icarus under d_cosim prints on ngspice's own standard output, so the lines
+    reach the run's log among ngspice's, and the marker is sought anywhere in
+    a line in case the two streams meet on one.
+    """
+    return [line[line.index(CHECK_ERROR):].rstrip() for line in text.splitlines()
+            if CHECK_ERROR in line]
+
+
+def checks_reason(lines):
+    if not lines:
+        raise ValueError("no check lines to report")
+    shown = " | ".join(lines[:SHOWN_CHECKS])
+    count = f"{len(lines)} check error line" + ("s" if len(lines) > 1 else "")
+    return f"the logic printed {count}, first: {shown}"
 
 
 # =============================================================================

@@ -182,7 +182,7 @@ def test_figures_of_an_upward_step():
     schedule = loop_long.Schedule(2, 780.0)
     codes, lock = stepped_run(schedule)
     waves, edges = run_waves(schedule, codes, lock)
-    found = loop_long.figures(waves, schedule, 780.0)
+    found = loop_long.figures(waves, schedule, 780.0, [])
     entry = edges[codes.index(133)] - schedule.step_at
     assert found["settled"] == 1, found["reason"]
     assert found["pair_before"] == (122, 123)
@@ -199,4 +199,17 @@ def test_figures_of_a_run_that_never_settles_fail():
     codes = codes[:-50] + [134, 136] * 25
     waves, _ = run_waves(schedule, codes, lock)
     with pytest.raises(MeasurementError, match="no pair is kept"):
-        loop_long.figures(waves, schedule, 780.0)
+        loop_long.figures(waves, schedule, 780.0, [])
+
+
+def test_figures_of_a_run_whose_logic_printed_a_check_line():
+    schedule = loop_long.Schedule(2, 780.0)
+    codes, lock = stepped_run(schedule)
+    waves, _ = run_waves(schedule, codes, lock)
+    line = "check error: 812000: code left the locked pair (code 13.3, other 14)"
+    found = loop_long.figures(waves, schedule, 780.0, [line])
+    assert found["settled"] == 0 and found["check_errors"] == 1
+    assert found["reason"].endswith(line)
+    assert found["pair_after"] == (133, 134)
+    clean = loop_long.figures(waves, schedule, 780.0, [])
+    assert clean["settled"] == 1 and clean["check_errors"] == 0

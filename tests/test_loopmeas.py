@@ -11,6 +11,7 @@ import numpy as np
 import pytest
 
 SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "loopmeas.py"
+CASES  = Path(__file__).resolve().parent / "cases"
 spec = importlib.util.spec_from_file_location("loopmeas", SCRIPT)
 loopmeas = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(loopmeas)
@@ -172,6 +173,57 @@ def test_ckin_to_host(lag, expected):
     host = loopmeas.crossings(time, clock(time, ckin_edges + lag * PS))
     delay = loopmeas.input_to_host(ckin, host, PERIOD, 5 * NS, 25 * NS, time[-1])
     assert delay / PS == pytest.approx(expected, abs=0.05)
+
+
+# =============================================================================
+# Jitter with the dither of the pair
+# =============================================================================
+
+def uneven_delay(code):
+    """5 ps a code, but 7 ps from 121 to 122."""
+    if not 0 <= code <= 290:
+        raise ValueError(f"code {code} lies outside the line")
+    return (code * 5 + (2 if code >= 122 else 0)) * PS
+
+
+def test_pair_step_is_the_delay_from_low_to_high():
+    assert loopmeas.pair_step((121, 122), uneven_delay) / PS == pytest.approx(7)
+    assert loopmeas.pair_step((122, 123), uneven_delay) / PS == pytest.approx(5)
+
+
+@pytest.mark.parametrize("held", [121, 122])
+def test_one_held_code_adds_the_step_either_side(held):
+    step = loopmeas.pair_step((121, 122), uneven_delay)
+    jitter, added = loopmeas.dithered_jitter(0.91 * PS, [held] * 9, (121, 122), step)
+    assert added is True
+    assert jitter / PS == pytest.approx(7.91)
+
+
+@pytest.mark.parametrize("codes", [[121, 122, 122, 121], [122, 121, 121, 121]])
+def test_both_codes_add_nothing(codes):
+    jitter, added = loopmeas.dithered_jitter(6.33 * PS, codes, (121, 122), 7 * PS)
+    assert added is False
+    assert jitter / PS == pytest.approx(6.33)
+
+
+@pytest.mark.parametrize("codes, step", [([123] * 4, 7 * PS), ([121, 123], 7 * PS), ([], 7 * PS),
+                                         ([122] * 4, 0.0), ([122] * 4, float("nan"))])
+def test_dither_off_the_pair_or_without_a_step_fails(codes, step):
+    with pytest.raises(loopmeas.MeasurementError):
+        loopmeas.dithered_jitter(1 * PS, codes, (121, 122), step)
+
+
+@pytest.mark.parametrize("pair", [(290, 291), (-1, 0)])
+def test_pair_step_off_the_line_fails(pair):
+    with pytest.raises(loopmeas.MeasurementError, match="delay step"):
+        loopmeas.pair_step(pair, uneven_delay)
+
+
+@pytest.mark.parametrize("delay", [lambda code: -code * 5 * PS, lambda code: 600 * PS,
+                                   lambda code: float("nan")])
+def test_pair_step_that_does_not_rise_fails(delay):
+    with pytest.raises(loopmeas.MeasurementError, match="not positive"):
+        loopmeas.pair_step((121, 122), delay)
 
 
 # =============================================================================
@@ -819,3 +871,45 @@ def test_outside_codes(code, expected):
                                             ((8, 121, 122), False), ((8, 122, 123), False)])
 def test_toward_pair(move, expected):
     assert loopmeas.toward_pair(move, (121, 122)) is expected
+
+
+# =============================================================================
+# The logic's own checks
+# =============================================================================
+
+def test_check_line_of_a_drawn_log_fails():
+    lines = loopmeas.check_errors(loopmeas.read_log(CASES / "loop_checks.log"))
+    assert lines == ["check error: 41250000: tracking shift of more than one step "
+                     "(code 12.3, other 13)"]
+    assert loopmeas.checks_reason(lines).endswith(lines[0])
+
+
+def test_clean_log_has_no_check_lines():
+    assert loopmeas.check_errors(loopmeas.read_log(CASES / "loop_clean.log")) == []
+
+
+def test_check_lines_are_found_after_other_output_on_their_line():
+    text = (" Reference value :  3.20000e-08check error: 32000: code out of range "
+            "(code 29.9, other 30)\n"
+            "No. of Data Rows : 1\ncheck error: 52000: idle tap out of place\n"
+            "check warning: not counted\n")
+    assert loopmeas.check_errors(text) == [
+        "check error: 32000: code out of range (code 29.9, other 30)",
+        "check error: 52000: idle tap out of place"]
+
+
+def test_check_reason_shows_the_first_two_lines():
+    lines = [f"check error: {t}: code out of range" for t in (10, 20, 30)]
+    reason = loopmeas.checks_reason(lines)
+    assert reason.startswith("the logic printed 3 check error lines, first: ")
+    assert lines[0] in reason and lines[1] in reason and lines[2] not in reason
+    with pytest.raises(ValueError):
+        loopmeas.checks_reason([])
+
+
+def test_missing_or_empty_log_fails(tmp_path):
+    with pytest.raises(loopmeas.MeasurementError, match="cannot read"):
+        loopmeas.read_log(tmp_path / "loop.log")
+    (tmp_path / "loop.log").write_text("\n  \n")
+    with pytest.raises(loopmeas.MeasurementError, match="empty"):
+        loopmeas.read_log(tmp_path / "loop.log")

@@ -111,7 +111,7 @@ def entry_edge(codes, edges, pair):
 def test_upward_step_settles_into_new_pair():
     codes, lock = upward_run()
     waves, edges = synthetic_waves(codes, lock)
-    found = settle.figures(waves, schedule(), RELEASE)
+    found = settle.figures(waves, schedule(), RELEASE, [])
     expected = entry_edge(np.array(codes), edges, [145, 146]) - STEP_AT
     assert found["settled"] == 1, found["reason"]
     assert found["start_pair"] == (135, 136)
@@ -123,7 +123,7 @@ def test_upward_step_settles_into_new_pair():
 def test_code_that_leaves_its_pair_is_timed_from_its_last_entry():
     codes, lock = upward_run(overshoot=True)
     waves, edges = synthetic_waves(codes, lock)
-    found = settle.figures(waves, schedule(), RELEASE)
+    found = settle.figures(waves, schedule(), RELEASE, [])
     first_entry = edges[codes.index(146)] - STEP_AT
     expected = entry_edge(np.array(codes), edges, [146, 147]) - STEP_AT
     assert found["end_pair"] == (146, 147)
@@ -160,7 +160,7 @@ def test_downward_move_is_not_settled():
     before = edges_before_step()
     codes = codes[:before] + [270 - code for code in codes[before:]]
     waves, _ = synthetic_waves(codes, lock)
-    found = settle.figures(waves, schedule(), RELEASE)
+    found = settle.figures(waves, schedule(), RELEASE, [])
     assert found["settled"] == 0
     assert found["end_pair"] == (124, 125)
     assert "not above" in found["reason"]
@@ -171,7 +171,7 @@ def test_lost_fails_the_run():
     lost = [0] * len(codes)
     lost[edges_before_step() + 40] = 1
     waves, _ = synthetic_waves(codes, lock, lost)
-    found = settle.figures(waves, schedule(), RELEASE)
+    found = settle.figures(waves, schedule(), RELEASE, [])
     assert found["lost_seen"] == 1
     assert found["settled"] == 0
     assert "lost" in found["reason"]
@@ -181,7 +181,7 @@ def test_lock_dropped_at_the_end_fails_the_run():
     codes, lock = upward_run()
     lock[-3] = 0
     waves, _ = synthetic_waves(codes, lock)
-    found = settle.figures(waves, schedule(), RELEASE)
+    found = settle.figures(waves, schedule(), RELEASE, [])
     assert found["settled"] == 0
     assert "last two decisions" in found["reason"]
 
@@ -191,9 +191,45 @@ def test_unlocked_before_the_step_fails_the_run():
     before = edges_before_step()
     lock[before - 3] = 0
     waves, _ = synthetic_waves(codes, lock)
-    found = settle.figures(waves, schedule(), RELEASE)
+    found = settle.figures(waves, schedule(), RELEASE, [])
     assert found["settled"] == 0
     assert "before the step" in found["reason"]
+
+
+def test_check_lines_of_the_logic_fail_the_run():
+    codes, lock = upward_run()
+    waves, _ = synthetic_waves(codes, lock)
+    log = (CASES / "loop_checks.log").read_text()
+    found = settle.figures(waves, schedule(), RELEASE, settle.loopmeas.check_errors(log))
+    assert found["settled"] == 0 and found["check_errors"] == 1
+    assert found["reason"] == ("the logic printed 1 check error line, first: check error: "
+                               "41250000: tracking shift of more than one step (code 12.3, "
+                               "other 13)")
+    assert found["end_pair"] == (145, 146)
+
+
+def test_clean_log_leaves_the_run_settled():
+    codes, lock = upward_run()
+    waves, _ = synthetic_waves(codes, lock)
+    log = (CASES / "loop_clean.log").read_text()
+    found = settle.figures(waves, schedule(), RELEASE, settle.loopmeas.check_errors(log))
+    assert found["settled"] == 1 and found["check_errors"] == 0
+    assert "check_errors = 0" in settle.report(found)
+
+
+def test_check_lines_are_named_beside_other_failures():
+    codes, lock = upward_run()
+    lock[-3] = 0
+    waves, _ = synthetic_waves(codes, lock)
+    lines = ["check error: 10: code out of range (code 29.9, other 30)",
+             "check error: 20: idle tap out of place (code 29.9, other 30)",
+             "check error: 30: code out of range (code 29.9, other 30)"]
+    found = settle.figures(waves, schedule(), RELEASE, lines)
+    assert found["check_errors"] == 3
+    first, second = found["reason"].split("; ")
+    assert "last two decisions" in first
+    assert second == ("the logic printed 3 check error lines, first: " + lines[0] + " | "
+                      + lines[1])
 
 
 # =============================================================================
@@ -203,7 +239,7 @@ def test_unlocked_before_the_step_fails_the_run():
 def test_phase_error_before_and_after_with_sign():
     codes, lock = upward_run()
     waves, _ = synthetic_waves(codes, lock, error_before=4 * PS, error_after=-7 * PS)
-    found = settle.figures(waves, schedule(), RELEASE)
+    found = settle.figures(waves, schedule(), RELEASE, [])
     assert found["error_before_ps"] == pytest.approx(4, abs=0.1)
     assert found["error_after_ps"] == pytest.approx(-7, abs=0.1)
 
@@ -212,14 +248,14 @@ def test_wrong_step_period_fails():
     codes, lock = upward_run()
     waves, _ = synthetic_waves(codes, lock, step_period=637.5 * PS)
     with pytest.raises(settle.MeasurementError, match="period after"):
-        settle.figures(waves, schedule(), RELEASE)
+        settle.figures(waves, schedule(), RELEASE, [])
 
 
 def test_missing_vector_fails():
     codes, lock = upward_run()
     waves, _ = synthetic_waves(codes, lock, drop=("fb",))
     with pytest.raises(settle.MeasurementError, match="fb"):
-        settle.figures(waves, schedule(), RELEASE)
+        settle.figures(waves, schedule(), RELEASE, [])
 
 
 def test_garbled_waveform_file_fails():
