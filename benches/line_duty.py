@@ -24,7 +24,7 @@ GAIN_FLOOR  = 5e-12        # a gain is printed only for an input error of at lea
 
 def run(folder, levels, environment, duty_error):
     """The run from the operating point, or from the supply ramp where ngspice
-    finds none; its stop and CPU seconds."""
+    finds none; its stop, CPU seconds and start as its log shows it."""
     first = steps.probe_sequence()[0][:1]
 
     def write(stop, ramp=None):
@@ -34,13 +34,15 @@ def run(folder, levels, environment, duty_error):
 
     write(STOP)
     try:
-        return STOP, steps.simulate(folder, environment, "line_duty")
+        seconds = steps.simulate(folder, environment, "line_duty")
+        return STOP, seconds, steps.started_from_operating_point(folder, "line_duty")
     except steps.SimulationError:
         if steps.transient_started(folder, "line_duty"):
             raise
     stop = STOP + steps.BIAS_READY + steps.SETTLE
     write(stop, steps.RAMP)
-    return stop, steps.simulate(folder, environment, "line_duty")
+    seconds = steps.simulate(folder, environment, "line_duty")
+    return stop, seconds, steps.started_from_operating_point(folder, "line_duty")
 
 
 def measure(folder, stop):
@@ -67,22 +69,26 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     started = time.process_time()
+    result = {}
     try:
         folder, levels, environment = steps.setup(arguments)
-        stop, _ = run(folder, levels, environment, arguments.duty_error * 1e-12)
+        stop, _, start = run(folder, levels, environment, arguments.duty_error * 1e-12)
+        result["operating_point"] = float(start)
         errors, cell, ratios = measure(folder, stop)
     except (steps.BenchError, stepsmeas.MeasurementError, dutymeas.MeasurementError) as error:
+        for name, value in result.items():
+            print(f"{name} = {value:.4f}")
         print(f"line_duty.py: {error}", file=sys.stderr)
         print(f"line_duty.py: stopped after {steps.cpu_seconds(started) / 60:.2f} CPU minutes",
               file=sys.stderr)
         return 1
 
-    result = {"duty_error_ckin_ps": errors["ckin"] * 1e12,
-              "duty_error_tap19_ps": errors["tap19"] * 1e12,
-              "duty_error_tap29_ps": errors["tap29"] * 1e12,
-              "duty_error_out_ps": errors["out"] * 1e12,
-              "cell_delay_ps": cell * 1e12,
-              "edge_over_cell_max": max(ratios)}
+    result.update({"duty_error_ckin_ps": errors["ckin"] * 1e12,
+                   "duty_error_tap19_ps": errors["tap19"] * 1e12,
+                   "duty_error_tap29_ps": errors["tap29"] * 1e12,
+                   "duty_error_out_ps": errors["out"] * 1e12,
+                   "cell_delay_ps": cell * 1e12,
+                   "edge_over_cell_max": max(ratios)})
     if abs(errors["ckin"]) >= GAIN_FLOOR:
         result["duty_gain_tap29"] = errors["tap29"] / errors["ckin"]
     result["cpu_minutes"] = steps.cpu_seconds(started) / 60

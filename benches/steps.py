@@ -327,11 +327,30 @@ def simulate(folder, environment, deck="steps"):
     return seconds
 
 
+# log lines of ngspice 45 for the two starts
+OPERATING_POINT_START = "Initial Transient Solution"
+RAMP_START            = "Operating point simulation skipped by 'uic'"
+
+
 def transient_started(folder, deck="steps"):
     """Whether the failed run logged in folder found its operating point and
     began its transient."""
     log = folder / f"{deck}.log"
-    return log.is_file() and "Initial Transient Solution" in log.read_text(errors="replace")
+    return log.is_file() and OPERATING_POINT_START in log.read_text(errors="replace")
+
+
+def started_from_operating_point(folder, deck="steps"):
+    """Whether the run logged in folder started from its operating point (True)
+    or from the initial conditions of uic (False). A log that shows neither
+    start, or both, fails."""
+    log = folder / f"{deck}.log"
+    if not log.is_file():
+        raise BenchError(f"no log {log}")
+    text = log.read_text(errors="replace")
+    shown = (OPERATING_POINT_START in text, RAMP_START in text)
+    if shown[0] == shown[1]:
+        raise BenchError(f"{log} shows {'both starts' if shown[0] else 'no start'}")
+    return shown[0]
 
 
 def waves(folder):
@@ -360,15 +379,17 @@ def node(vectors, name):
 # =============================================================================
 
 def probe_run(folder, levels, environment, steps):
-    """The probe's states and stop, run from the operating point, or from the
-    supply ramp where ngspice finds no operating point. A ramp start leads the
-    first state by the sweep's own wait from the ramp, and its bias must
-    settle SETTLE before the first read; a transient that fails after its
-    operating point fails the bench."""
+    """The probe's states, stop, CPU seconds and start as its log shows it. The
+    probe runs from the operating point, or from the supply ramp where ngspice
+    finds no operating point. A ramp start leads the first state by the
+    sweep's own wait from the ramp, and its bias must settle SETTLE before the
+    first read; a transient that fails after its operating point fails the
+    bench."""
     states, stop = probe_sequence()
     write_setup(folder, levels, states, stop, steps, True, True)
     try:
-        return states, stop, simulate(folder, environment), False
+        seconds = simulate(folder, environment)
+        return states, stop, seconds, started_from_operating_point(folder)
     except SimulationError as error:
         if transient_started(folder):
             raise BenchError(f"the probe from the operating point failed: {error}")
@@ -378,14 +399,12 @@ def probe_run(folder, levels, environment, steps):
     seconds = simulate(folder, environment)
     vectors, _ = waves(folder)
     check_bias(bias_settling(vectors["time"], node(vectors, "vbt"), lead), lead, False)
-    return states, stop, seconds, True
+    return states, stop, seconds, started_from_operating_point(folder)
 
 
-def probe(folder, levels, environment, steps):
+def probe(folder, states, stop):
     """Tap delays, each region's intrinsic and pin-to-output delays and the
-    output's polarity, from a short run with every tail on."""
-    states, stop, seconds, _ = probe_run(folder, levels, environment, steps)
-
+    output's polarity, from the probe run with every tail on."""
     vectors, differential = waves(folder)
     time_axis = vectors["time"]
     input_edges = stepsmeas.crossings(time_axis, differential("ckin"))
@@ -422,7 +441,7 @@ def probe(folder, levels, environment, steps):
     pin = {region: (stepsmeas.pin_delays(found, PIN_TOLERANCE)[0],
                     stepsmeas.settled_offset(pairs[region], PIN_TOLERANCE))
            for region, found in points.items()}
-    return taps, intrinsic, pin, polarity, seconds
+    return taps, intrinsic, pin, polarity
 
 
 def operating_point(folder, levels, environment, steps, first):
@@ -492,6 +511,8 @@ def sweep(folder, levels, environment, steps, states, stop, polarity, from_opera
     ramp = None if from_operating_point else RAMP
     write_setup(folder, levels, states, stop, steps, False, False, ramp)
     seconds = simulate(folder, environment)
+    if started_from_operating_point(folder) != from_operating_point:
+        raise BenchError(f"the sweep's log in {folder} shows the other start")
 
     vectors, differential = waves(folder)
     time_axis = vectors["time"]
@@ -628,8 +649,10 @@ def main(argv=None):
             runs[name].mkdir(exist_ok=True)
             for part in ("header.spice", "cells.spice"):
                 shutil.copy(folder / part, runs[name] / part)
-        taps, intrinsic, pin, polarity, _ = probe(runs["probe"], levels, environment,
-                                                  arguments.steps)
+        probe_states, probe_stop, _, probe_start = probe_run(runs["probe"], levels, environment,
+                                                             arguments.steps)
+        result["probe_operating_point"] = float(probe_start)
+        taps, intrinsic, pin, polarity = probe(runs["probe"], probe_states, probe_stop)
 
         # the sweep starts from its operating point, or from a ramp where there is none
         states = sequence(arguments.codes, settle_cycles(True))

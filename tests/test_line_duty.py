@@ -2,13 +2,16 @@
 # test_line_duty.py            duty error and edge time of known waveforms
 # =============================================================================
 
+import shutil
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
 import dutymeas     # noqa: E402
 import line_duty    # noqa: E402
 import stepsmeas    # noqa: E402
@@ -87,10 +90,11 @@ def test_run_falls_back_to_a_ramp_without_an_operating_point(tmp_path, monkeypat
         if len(decks) == 1:
             (folder / f"{deck}.log").write_text("Error: no operating point\n")
             raise line_duty.steps.SimulationError("no operating point")
+        shutil.copy(CASES / "steps_start_ramp.log", folder / f"{deck}.log")
         return 60.0
     monkeypatch.setattr(line_duty.steps, "simulate", simulate)
-    stop, seconds = line_duty.run(tmp_path, tmp_path, {}, 20 * PS)
-    assert seconds == 60.0 and len(decks) == 2
+    stop, seconds, start = line_duty.run(tmp_path, tmp_path, {}, 20 * PS)
+    assert start is False and seconds == 60.0 and len(decks) == 2
     assert stop == pytest.approx(line_duty.STOP + 75e-9)
     assert "uic" not in decks[0] and ".param duty_error=2.0000e-11" in decks[0]
     assert "uic" in decks[1] and decks[1].endswith(".param duty_error=2.0000e-11\n")
@@ -103,3 +107,37 @@ def test_run_failing_after_its_operating_point_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(line_duty.steps, "simulate", simulate)
     with pytest.raises(line_duty.steps.SimulationError):
         line_duty.run(tmp_path, tmp_path, {}, 0.0)
+
+
+def log_case(case):
+    """A simulate that leaves the log case in the run folder."""
+    def simulate(folder, environment, deck):
+        shutil.copy(CASES / case, folder / f"{deck}.log")
+        return 60.0
+    return simulate
+
+
+def test_run_from_its_operating_point_reads_its_start(tmp_path, monkeypatch):
+    monkeypatch.setattr(line_duty.steps, "simulate", log_case("steps_start_operating_point.log"))
+    assert line_duty.run(tmp_path, tmp_path, {}, 0.0) == (line_duty.STOP, 60.0, True)
+    assert "uic" not in (tmp_path / "setup.spice").read_text()
+
+
+def test_run_whose_log_shows_no_start_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(line_duty.steps, "simulate", log_case("steps_start_garbled.log"))
+    with pytest.raises(line_duty.steps.BenchError, match="no start"):
+        line_duty.run(tmp_path, tmp_path, {}, 0.0)
+    assert "uic" not in (tmp_path / "setup.spice").read_text()
+
+
+@pytest.mark.parametrize("start, line", [(True, "operating_point = 1.0000"),
+                                         (False, "operating_point = 0.0000")])
+def test_start_is_printed_when_the_measurement_fails(tmp_path, monkeypatch, capsys, start, line):
+    monkeypatch.setattr(line_duty.steps, "setup", lambda arguments: (tmp_path, tmp_path, {}))
+    monkeypatch.setattr(line_duty, "run", lambda *arguments: (line_duty.STOP, 60.0, start))
+
+    def measure(folder, stop):
+        raise line_duty.steps.BenchError("waves.raw holds no ckin_p and ckin_n")
+    monkeypatch.setattr(line_duty, "measure", measure)
+    assert line_duty.main([]) == 1
+    assert capsys.readouterr().out.splitlines() == [line]

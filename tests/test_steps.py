@@ -2,6 +2,7 @@
 # test_steps.py               known-answer tests of the steps bench
 # =============================================================================
 
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -619,11 +620,12 @@ def test_probe_falls_back_to_a_ramp_without_an_operating_point(tmp_path, monkeyp
         if len(runs) == 1:
             (folder / "steps.log").write_text("Error: The operating point could not be simulated\n")
             raise steps.SimulationError("no operating point")
+        shutil.copy(CASES / "steps_start_ramp.log", folder / "steps.log")
         return 30.0
     monkeypatch.setattr(steps, "simulate", simulate)
     monkeypatch.setattr(steps, "waves", lambda folder: ({"time": time, "v(vbt)": bias}, None))
-    states, stop, seconds, ramp = steps.probe_run(tmp_path, tmp_path, {}, 100)
-    assert ramp and seconds == 30.0 and len(runs) == 2
+    states, stop, seconds, start = steps.probe_run(tmp_path, tmp_path, {}, 100)
+    assert start is False and seconds == 30.0 and len(runs) == 2
     assert "uic" not in runs[0] and runs[1].rstrip().endswith("uic")
     assert "Vcc vcc 0 pwl(0 0 1.000000e-08 {vdd})" in runs[1]
     assert states[0].switch == pytest.approx(lead) and lead >= steps.BIAS_READY + steps.SETTLE
@@ -645,6 +647,84 @@ def test_probe_from_a_ramp_fails_on_a_late_bias(tmp_path, monkeypatch):
     monkeypatch.setattr(steps, "waves", lambda folder: ({"time": time, "v(vbt)": late}, None))
     with pytest.raises(steps.BenchError, match="bias settles"):
         steps.probe_run(tmp_path, tmp_path, {}, 100)
+
+
+# =============================================================================
+# Starts
+# =============================================================================
+
+@pytest.mark.parametrize("case, deck, expected", [
+    ("steps_start_operating_point.log", "steps", True),
+    ("steps_start_ramp.log", "steps", False),
+    ("steps_start_ramp.log", "line_duty", False),
+    ("steps_start_operating_point.log", "line_duty", True),
+])
+def test_start_is_read_from_the_log(tmp_path, case, deck, expected):
+    shutil.copy(CASES / case, tmp_path / f"{deck}.log")
+    assert steps.started_from_operating_point(tmp_path, deck) is expected
+
+
+@pytest.mark.parametrize("cases, message", [
+    ((), "no log"),
+    (("steps_start_garbled.log",), "no start"),
+    (("steps_start_operating_point.log", "steps_start_ramp.log"), "both starts"),
+])
+def test_start_the_log_cannot_tell_fails(tmp_path, cases, message):
+    if cases:
+        (tmp_path / "steps.log").write_text("".join((CASES / case).read_text() for case in cases))
+    with pytest.raises(steps.BenchError, match=message):
+        steps.started_from_operating_point(tmp_path)
+
+
+def log_case(case):
+    """A simulate that leaves the log case in the run folder."""
+    def simulate(folder, environment):
+        shutil.copy(CASES / case, folder / "steps.log")
+        return 30.0
+    return simulate
+
+
+def test_probe_from_its_operating_point_reads_its_start(tmp_path, monkeypatch):
+    monkeypatch.setattr(steps, "simulate", log_case("steps_start_operating_point.log"))
+    states, stop, seconds, start = steps.probe_run(tmp_path, tmp_path, {}, 100)
+    assert start is True and seconds == 30.0 and stop == steps.probe_sequence()[1]
+
+
+def test_probe_whose_log_shows_no_start_fails_without_a_ramp(tmp_path, monkeypatch):
+    monkeypatch.setattr(steps, "simulate", log_case("steps_start_garbled.log"))
+    with pytest.raises(steps.BenchError, match="no start"):
+        steps.probe_run(tmp_path, tmp_path, {}, 100)
+    assert "uic" not in (tmp_path / "setup.spice").read_text()
+
+
+@pytest.mark.parametrize("from_operating_point, case", [
+    (True, "steps_start_ramp.log"),
+    (False, "steps_start_operating_point.log"),
+])
+def test_sweep_whose_log_shows_the_other_start_fails(tmp_path, monkeypatch, from_operating_point,
+                                                      case):
+    states = steps.sequence(3)
+    stop = steps.schedule(states, [46 * PS * tap for tap in range(30)], {0: 160 * PS},
+                          {0: (70 * PS, 300 * PS)})
+    monkeypatch.setattr(steps, "simulate", log_case(case))
+    with pytest.raises(steps.BenchError, match="other start"):
+        steps.sweep(tmp_path, tmp_path, {}, 100, states, stop, 1, from_operating_point)
+
+
+@pytest.mark.parametrize("start, line", [(True, "probe_operating_point = 1.0000"),
+                                         (False, "probe_operating_point = 0.0000")])
+def test_probe_start_is_printed_when_the_probe_fails(tmp_path, monkeypatch, capsys, start, line):
+    for part in ("header.spice", "cells.spice"):
+        (tmp_path / part).write_text("")
+    monkeypatch.setattr(steps.os, "nice", lambda increment: 0)
+    monkeypatch.setattr(steps, "setup", lambda arguments: (tmp_path, tmp_path, {}))
+    monkeypatch.setattr(steps, "probe_run", lambda *arguments: ([], 1e-7, 30.0, start))
+
+    def probe(folder, states, stop):
+        raise steps.BenchError("waves.raw holds no ckin_p and ckin_n")
+    monkeypatch.setattr(steps, "probe", probe)
+    assert steps.main([]) == 1
+    assert capsys.readouterr().out.splitlines() == [line]
 
 
 def test_bias_settling_of_known_waveform():
