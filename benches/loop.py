@@ -306,9 +306,9 @@ def hold_run(code):
 
 def window_run(code):
     """Preset code outside the pair, until the second decision after lock."""
-    # From one code outside the pair, lock comes on the third decision. The
-    # run ends by itself once lock has held through the decisions after it;
-    # the stop bounds a run that never locks.
+    # From two codes outside the pair, lock comes on the fourth decision,
+    # one of the spare ones. The run ends by itself once lock has held
+    # through the decisions after it; the stop bounds a run that never locks.
     decisions = 3 + SPARE_DECISIONS + AFTER_LOCK
     stop = lclk_edge_time(LOAD_EDGE + decisions * DECISION) + END_DELAY + LCLK / 2
     return Run("window", code, stop, end_cards("d_lock", AFTER_LOCK * DECISION, END_DELAY))

@@ -10,9 +10,10 @@ upward from tap 2 until the detector turns from early to late, measures the
 loop latency L with a fixed pattern of code changes on two taps outside the
 crossing, finds the stage and the fine code inside it on that L, and hands
 over to tracking, which waits L edges after each shift. Everything runs on
-lclk (input / 16). The figures below come from the logic bench
-(``benches/logic.py``, Verilator, the real logic around the real-number model
-with the committed parameter sets, schematic block benches).
+lclk (input / 16). The figures below come from the logic bench of commit
+125127b (``python3 benches/logic.py``, Verilator, the real logic around the
+real-number model with the committed parameter sets from schematic block
+benches), unless a figure names another run.
 
 1. Moves of the weight
 ----------------------
@@ -208,7 +209,9 @@ whose crossing is met by the last position of the scan and needs a stage
 search and a sweep below. The runs at L = 2 and with noise that pass 1,024,
 and the eight noisy placements whose codes spread over four codes in the 60
 cycles after lock (a majority reversal one code off, which the dead band then
-moves), stand as listed misses in ``signoff/pending``. Each sample of the
+moves), stand as listed misses in ``signoff/pending``. At L = 3 and 4 a
+lock after 1,024 input cycles, in ``u2_worst`` or in a placement run, fails
+the bench. Each sample of the
 latency pattern costs one lclk cycle of lock time, and the pattern's length
 is set by the random-early rate of section 6
 (``doc/notes/latency_pattern_length.rst``).
@@ -221,60 +224,133 @@ leaves them on a net count of eight unanimous outward votes, each inward vote
 taking one back and a split outward vote leaving the count as it is. A code
 on the detector's threshold splits its samples, and with majority votes
 counted it would leave the pair once in 256 visits. After leaving, the code
-moves on every decision until the next reversal makes a new pair, and lock
-stays asserted, so a slow drift of temperature or supply moves the pair one
-code at a time under lock (case ``drift``, 0.04 ps an lclk cycle for 500
-cycles, five codes, no drop of lock).
+moves on every decision until the next reversal makes a new pair. Lock stays
+asserted through the move that leaves and one more, so a slow drift of
+temperature or supply moves the pair one code at a time under lock (case
+``drift``, 0.04 ps an lclk cycle for 500 cycles, five codes, no drop of
+lock). The third move in a row the same way, counted from the move that
+leaves, clears lock, about 10 ps past the pair, and the next reversal sets it
+again on its two codes. Lock therefore reads low while the phase error is
+larger than the dither, as after a supply step.
 
-lost is set when twenty moves in a row go the same way, counted from the move
-that leaves the pair. Votes held by the dead band are not moves, so a period
-step of 50 / N ps (eight held votes and nine to sixteen moves) never sets it
-(``doc/notes/lost_count.rst``). lost clears lock, stays set until it
-is cleared through STATUS or calibration restarts, and tracking goes on.
-
-Lock also checks the detector. Over each window of 32 decisions in lock the
-logic counts, at each code of the pair, the decisions taken there that point
-away from the other code. lost is set and lock cleared when both counts reach
-7. A working detector puts outward decisions on one code at most, because a
-crossing sits nearer one code of the pair or between them, and a step puts
-them all on the code it pushes against. A dead detector puts them on both.
-The table below gives the rate at which a window trips, from the binomial
-tail of 7 or more in 16 decisions at each code, with a majority of three
-samples wrong with probability q.
+The table below gives the crossing stepped by 25 and 60 ps in lock at the
+1.6 GHz natural crossing of each corner's parameters (``x9_step_*``, logic
+bench of commit 125127b, ``python3 benches/logic.py``, model). Each figure is
+the worse of the step up and the step down. The error is measured at the
+detector's pins, so at slow it carries the detector's aperture offset of
++8.6 ps. The dead band holds the first eight decisions after a step, so lock
+stays high for 36 to 41 lclk cycles at the full error of the step.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 40 15 15 15
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Largest error at the pins with lock high, 25 ps step (ps)
+     - 28.1
+     - 35.9
+     - 25.3
+   * - Largest error at the pins with lock high, 60 ps step (ps)
+     - 63.1
+     - 70.9
+     - 60.3
+   * - lclk cycles from the step until lock drops
+     - 37 to 41
+     - 36 to 41
+     - 36 to 41
+   * - lclk cycles from the step until lock returns, 25 ps
+     - 52 to 61
+     - 46 to 51
+     - 57 to 61
+   * - lclk cycles from the step until lock returns, 60 ps
+     - 93 to 96
+     - 77 to 81
+     - 86 to 102
+   * - Largest error at the pins in the 200 cycles after the return (ps)
+     - 5.8
+     - 13.4
+     - 7.5
+
+lost is set when forty moves in a row go the same way, counted from the move
+that leaves the pair. Votes held by the dead band are not moves. Forty moves
+are at least 108 ps at the smallest fine step of any corner (2.7 ps at fast),
+so a period step of 50 / N ps (eight held votes and 17 to 19 moves at fast)
+never sets it, at any corner (``doc/notes/lost_count.rst``). lost is a
+sticky status bit. It stays set until a 1 is written to its STATUS bit or
+CONTROL is written, and tracking goes on, so lock returns at the next
+reversal. A detector stuck at 1 or at 0 in lock drops lock after 36 to 41
+lclk cycles and sets lost after 225 and 226 (``t11_dead_*``, every corner):
+eight held votes, then the move that leaves and two more before lock drops,
+and forty moves before lost.
+
+Lock also checks the detector. Over each window of 128 decisions in lock the
+logic counts, at each code of the pair, the decisions taken there that point
+away from the other code. When both counts reach 26 the health count trips:
+the logic sets lost and STATUS bit 15, clears lock and calibrates again from
+the reset code, so lock returns only through a calibration that the detector
+passes. A working detector puts outward decisions on one code at most,
+because a crossing sits nearer one code of the pair or between them, and a
+step puts them all on the code it pushes against. A dead detector puts them
+on both. The table below gives the rate at which a window trips. The
+binomial figure takes 64 decisions at each code and a majority of three
+samples outward with probability q. The chain figure follows the window's
+128 decisions as a walk between the two codes, in which an outward decision
+stays and an inward one moves, so a code's share of the window varies. q is
+taken for 2 ps rms of gaussian noise with the crossing midway across each
+corner's smallest fine step of the committed parameters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 16 16 16
 
    * - Detector
      - q
      - Per code
-     - Window
+     - Window, binomial
+     - Window, chain
    * - Fair coin
      - 0.5
-     - 0.77
-     - 0.60
-   * - 2 ps rms, centred on a 4.6 ps step (tt)
-     - 0.043
-     - 2.2e-6
-     - 4.9e-12
-   * - 2 ps rms, centred on a 3.7 ps step (fast, mean step)
-     - 0.083
-     - 1.6e-4
-     - 2.6e-8
-   * - 2 ps rms, centred on a 2.2 ps step (fast, smallest step)
-     - 0.205
-     - 0.030
-     - 9.1e-4
+     - 0.95
+     - 0.90
+     - 0.70
+   * - 2 ps rms across a 2.72 ps step (fast, code 69)
+     - 0.154
+     - 1.1e-6
+     - 1.2e-12
+     - 7.0e-13
+   * - 2 ps rms across a 3.42 ps step (tt, code 139)
+     - 0.100
+     - 1.4e-10
+     - 2.1e-20
+     - 1.2e-20
+   * - 2 ps rms across a 4.13 ps step (slow, code 199)
+     - 0.062
+     - 1.9e-15
+     - 3.6e-30
+     - 2.1e-30
 
-A limit of 6 would trip the smallest fast step's window in 0.8% of windows,
-about one in 800 decisions, so 7 is used. In the logic bench a coin flip in
-lock loses lock within 1,000 lclk cycles in 193 and 195 of 200 seeds, and a centred
-detector with 2 ps rms of noise keeps it for 2,000 lclk cycles in 24 of 24
-seeds, at the tt and fast parameters (``t11_health_*``). A detector stuck at
-1 or at 0 in lock sets lost after 126 and 123 lclk cycles (``t11_dead``): eight
-held votes and twenty moves. With single-sample votes, a test setting of
-CONTROL, each sample is a decision and the count is not armed.
+A window lasts 128 decisions of L + 2 edges, about 6.4 us at 1.6 GHz, so a
+trip rate of 7e-13 a window is one false calibration in about 100 days at the
+fast corner's smallest step, and each costs one calibration of at most 1,024
+input cycles. The previous window of 32 decisions (1.6 us) tripped that
+detector in 2.7e-5 of its windows at the limit of 7 that the logic used, and
+4.5e-4 at a limit of 6 (chain figures), so tens to hundreds of times a
+second. With single-sample votes, a test setting of CONTROL,
+each sample is a decision and the count is not armed.
+
+The logic bench holds a coin flip in lock for 2,000 lclk cycles over 200
+seeds at each corner's parameters (``t11_health_*``). The health count
+tripped in 194, 192 and 192 seeds at tt, slow and fast, about three windows
+each at the chain's 0.70, every one of them ended in cal_fail, and lock was
+high in none of the 246,056 to 253,970 lclk cycles after a trip. The bench
+fails a lock after a trip that no scan preceded. A centred detector with
+2 ps rms of noise across each corner's smallest fine step held lock for
+20,000 lclk cycles in each of 10 seeds with no drop of lock, no lost and no
+trip (``x18_noise_*``). The bench prints the totals as ``noise_lock_drops``
+and ``noise_lost``, which the project's goals hold at 0.
 
 When a tracking move would leave the line (below code 0 or above tap 29),
 the logic clears lock, counts a wrap and restarts the scan through the reset
@@ -293,10 +369,12 @@ lower-tap samples read early (2^-6 or 2^-8) and then matches eight samples at
 L = 2 only, so about 3 x 2^-14 = 1.8e-4 of resets reach tracking, and most of
 those lock within two decisions. The retry on the wide taps above tap 20 gives
 a coin a second 14-sample chance, but a coin's scan seldom gets that far.
-In the logic bench 1 of 2,000 seeds reached tracking and locked
-(``t12_coin``), and a development run of the same case over 20,000 seeds had
-5 reach tracking and lock (2.5e-4). A coin that locks is then caught by the window count of
-section 5.
+In the logic bench 1 of 2,000 seeds reached tracking and locked, and none
+still held lock 1,000 lclk cycles after it (``t12_coin``, commit 125127b). A
+coin that locks is caught by the health count of section 5, which then
+calibrates again. A review ran 600,000 coin-flip resets on the logic before
+the health count recalibrated and found 181 locks (3.0e-4), above the
+estimate of 1.8e-4 above, 97 of them at L = 2.
 
 A healthy detector with 2 ps rms of noise and its crossing 1 ps above a tap
 must still calibrate, because the toggle taps lie a stage outside the

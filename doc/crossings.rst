@@ -88,8 +88,9 @@ that of ckin. It is read from the detector bench's waveforms, and it must be
 3. Results
 ----------
 
-Every figure below comes from run x1 on the schematic netlists, made with
-frozen copies of the leaf cells and SPICE levels taken when the run started.
+Every figure below comes from run x1 of ``make crossings``, committed with
+2a2127f, on the schematic netlists, made with frozen copies of the leaf cells
+and SPICE levels taken when the run started.
 The table gives each figure beside its limit, the specification's or the
 architecture's (section 3, Signal levels and loads). "Failed" marks a bench
 that stopped, and its reason is given in section 4.

@@ -13,7 +13,7 @@ only. The first review gave findings R1 to R11 and the second gave cases S1
 to S5. Case S6 was found while the loop was built. Each row below gives the
 failing case, its severity, the fix taken (or the reason for none) and the
 test or run that covers it. A cover marked *pending* does not exist yet and
-stands in ``signoff/pending``. Sections 2 to 7 hold the later reviews.
+stands in ``signoff/pending``. Sections 2 to 10 hold the later reviews.
 
 .. list-table::
    :header-rows: 1
@@ -977,3 +977,177 @@ stands now.
        the row.
      - ``tests/test_model_bench.py``; the planted fault
        ``pd_outputs_crossed`` on lock_time in CI. Existing.
+
+10. Review of the third landing and of the plan revised after it
+----------------------------------------------------------------
+
+The third landing was run from a clean clone and read by three reviewers
+side by side (benches, measurement code, logic checks, CI and pending list;
+line, mux and interpolator, with three line-duty runs at slow on changed
+cells; the logic and model on held-out cases, about 600,000 logic runs). A
+fresh reviewer then read the revised plan by arithmetic. Findings X1 to X14
+and X17 to X19 are below. X15 and X16 set the stage table of the settled
+line and are covered with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - X1
+     - The logic's checks print "check error:" lines inside the transistor
+       runs, but no run read them, so a shift closer than L or a move of two
+       codes on transistors still gave locked = 1.
+     - high
+     - Every run that co-simulates the logic (hold, lock-window, settling,
+       and the long loop run) counts those lines in its ngspice log, where
+       the Icarus output lands, and any line fails that run. The loop bench
+       prints each run's count and the total as figures.
+     - ``tests/test_loopmeas.py`` (a drawn log with one line fails, a clean
+       one passes, a missing log fails), ``tests/test_loop_bench.py`` and
+       ``tests/test_settle.py``, and a d_cosim probe deck whose check lines
+       reach the log (``tests/cases/cosim_probe.sp``). Existing.
+   * - X2
+     - Both decisions after lock at typical read inside the detector's
+       0.25 ps resolution and passed as following it.
+     - low
+     - None: the approach's moves from two codes outside are resolved and
+       show the sign, and a lock on a code within the resolution is a
+       correct lock.
+     - ``loop.window_unresolved`` and ``window_after_lock_unresolved``,
+       printed. Existing.
+   * - X3
+     - The steps probe and the line duty bench could start from a ramp
+       without saying so, while the sweep printed operating_point = 1.
+     - medium
+     - Both read the start from the ngspice log of each run and print it
+       (``probe_operating_point``, and ``operating_point`` of the line duty
+       run); a log that shows neither start fails the run.
+     - ``tests/test_steps.py`` and ``tests/test_line_duty.py`` (each start,
+       a missing, garbled or doubled log). Existing.
+   * - X4
+     - The worst-crossing and placement cases used a listed miss at every
+       L, so a lock past 1,024 input cycles at the loop's own latency
+       passed.
+     - high
+     - A lock past 1,024 input cycles fails the logic bench at L = 3 and 4;
+       only L = 2 and the noisy placements stay listed misses, whose
+       reasons stand in ``signoff/pending``.
+     - ``u2_worst``, ``u2_placements_*`` and the planted fault
+       ``tracker_waits_short`` on ``logic_bench``. Existing.
+   * - X5
+     - README and notes described a lock-window run that starts one code
+       outside its pair, said that runs since made were never made, used a
+       superseded lock plot and cited "a clean clone" for figures of three
+       landings.
+     - medium
+     - Text matched to the code, the lock plot redrawn from the loop bench
+       of the tree it describes, and every results table names its commit
+       and command.
+     - None beyond reading; a reader's check at each landing.
+   * - X6
+     - The line's single-pole cells grow a duty error 5.2 times to tap 29
+       at slow, and with mismatch the last fine step falls and one sample
+       loses pulses.
+     - high
+     - The settled line of architecture section 1, with its stage table
+       set from a sweep and reviewed. Not built yet.
+     - Pending: ``fine_monotonic``, ``line_edges``.
+   * - X7
+     - The region-11 summing node settles only to its 150 mV floor at
+       slow, with 37 to 52 ps of interpolation margin.
+     - medium
+     - Comes with the settled line, whose three-cell spacing and region
+       load shrink.
+     - Pending: ``review_L7``.
+   * - X8
+     - The next majority reversal set lock again after the health count
+       had set lost; under a coin-flip detector lock read high 97.5% of the
+       time.
+     - high
+     - A tripped health count sets lost, clears lock and calibrates again,
+       so lock returns only through a calibration; STATUS bit 15 marks a
+       lost from the health count (``doc/notes/lock_flag.rst``).
+     - ``t11_health_*`` at every corner's parameters (200 seeds, 2,000
+       lclk cycles; a lock after a trip with no scan fails) and
+       ``t11_dead_*``. Existing.
+   * - X9
+     - Lock stayed high for 91 to 103 lclk cycles at 65 ps of error during a
+       60 ps step.
+     - medium
+     - The third move in a row the same way clears lock and the next
+       reversal sets it again. The dead band still holds eight decisions
+       after a step, about 40 lclk cycles at the step's full error.
+     - ``x9_step_*`` (25 and 60 ps each way at every corner's parameters,
+       largest error with lock high and cycles to drop and return printed;
+       lock must drop and return with lost clear) and ``drift``. Existing.
+   * - X10
+     - A coin-flip detector locks from reset 3.0e-4 of the time against the
+       plan's 3.8e-6.
+     - medium
+     - The documents take the measured rate; a coin that locks is caught by
+       the health count and calibrates again. No bar of zero is set.
+     - ``t12_coin`` (2,000 seeds; counts that reach tracking, lock, and
+       hold lock 1,000 lclk cycles later, printed). Existing.
+   * - X11
+     - The plan said lost after sixteen moves and L from 2 to 5, the logic
+       twenty moves and 2 to 4.
+     - low
+     - The plan was fixed, and lost now takes the plan's forty moves.
+     - ``lost`` (forty moves from leaving the pair) and ``t14_latency_*``
+       (L = 5 and 6 end in cal_fail). Existing.
+   * - X12
+     - The development decks under ``dev/`` named the kit by its install
+       path.
+     - low
+     - The corner headers name the kit's libraries alone, and the start-up
+       file takes the models and the source path from PDK_ROOT.
+     - The development runs of ``make loop``, which read them. Existing.
+   * - X13
+     - The benches are Python programs that write their decks, which a
+       designer can't read as a deck.
+     - medium
+     - None in this round; a bench that later work touches moves its
+       stimulus into its deck.
+     - Pending: ``review_X13``.
+   * - X14
+     - A detector that toggles on its own at the dither rate holds lock.
+     - low
+     - None in the logic, because counting can't tell it from a locked
+       detector; the phase-error monitor sees the real error at the pins.
+     - Pending: ``monitor``.
+   * - X17
+     - A health count over 32 decisions trips a healthy detector with 2 ps
+       rms of noise at the smallest step tens of times a second, and a trip
+       now calibrates again.
+     - high
+     - 128 decisions with a threshold of 26 at each code: about 7e-13 of
+       windows for that detector and 0.70 for a coin (chain figures,
+       ``doc/calibration.rst``, section 5).
+     - ``x18_noise_*`` (10 seeds of 20,000 lclk cycles across each corner's
+       smallest step) under the goals ``spec.noise_lock_drops`` and
+       ``spec.noise_lost`` of 0, and ``t11_health_*``. Existing.
+   * - X18
+     - Twenty moves to lost were sized on the old fine step: a 50 ps period
+       step at fast takes 17 to 19 moves, and a 60 ps step set lost at fast
+       only.
+     - medium
+     - Forty moves, at least 108 ps at the smallest step
+       (``doc/notes/lost_count.rst``).
+     - ``lost``, ``p2_steps_*``, ``step_*``, ``x9_step_*`` and the settling
+       run's lost-never-set condition. Existing.
+   * - X19
+     - A noiseless lock-window run can hold one code through the window
+       after lock, so its jitter (0.91 ps at typical) holds no move of the
+       dither.
+     - medium
+     - Where the window after lock held one code, ``dj_pp_ps`` adds the
+       delay step to the pair's other code, from the block benches of the
+       same run, to the window's peak-to-peak; the parts are printed.
+     - ``tests/test_loopmeas.py`` (a known step on a known window, either
+       code held, both codes held, a garbled parameter file) and
+       ``loop.dj_pp_ps`` at every corner. Existing.

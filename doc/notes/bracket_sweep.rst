@@ -18,5 +18,6 @@ side leaves the crossing within two codes, and tracking starts on the odd
 code between them; its first two decisions find the pair as before, so lock
 still comes two decisions after the sweep. Placing the crossing every half
 code from tap 2 to tap 29 at 0.8 to 1.6 GHz, the worst lock is 951 input
-cycles at L = 3 and 1,015 at L = 4 at every corner's parameters
+cycles at L = 3 at every corner's parameters and 1,015 at L = 4, whose
+placement run takes the fast corner's parameters only
 (``u2_placements_*``).

@@ -21,4 +21,7 @@ they printed a figure.
 
 The model bench now runs at niceness 5, level with the settling and
 correction runs, and its time-out is 90 minutes, which covers a 20
-CPU-minute run at a quarter of a core.
+CPU-minute run at a quarter of a core. The correction run was later removed
+(note "Lock-window run from outside its pair"), and the model bench has since
+taken niceness 5 only after its own block benches (note "CI over its
+100-minute hold").

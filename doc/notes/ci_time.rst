@@ -108,3 +108,7 @@ behavioural, 2 to 6% less (``doc/cpu_time.rst``). Against the run before,
 the span moved by 1.1 ps at most (slow), the static error by 0.06 ps, the
 jitter by 0.002 ps, the host residual by 0.06 ps and the cell swings by
 0.05 mV, and every code, lock time and cycle count was the same.
+
+The block benches are no longer shared. Every bench now runs its own (note
+"Block benches shared between benches"), and CPU time gates no run (CPU
+time, section 1).

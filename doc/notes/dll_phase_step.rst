@@ -17,5 +17,8 @@ transistor run.
 A step that the loop must correct changes the loop delay against the period:
 a step of F, or a step of the input period, which moves the error by N times
 its size. The transistor loop bench does not apply the step. The settling
-comparison between the model and the transistors is built with the model, on
-such a step, and stands in ``signoff/pending`` until then.
+comparison between the model and the transistors was to be built with the
+model, on such a step, and stood in ``signoff/pending`` until then. The loop
+bench's settling run now takes a step of the input period of 50 / N ps, and
+the model takes the same step on the same parameters (``settle_error_pct``,
+note "The settling run stops at 6.2 ps steps").

@@ -68,7 +68,8 @@ Move        Error (ps)        Verdict
 ==========  ================  ==============
 
 The run now reads ``window_ok = 1``, with pair 185/186. ``doc/loop_lock_fast.png``
-shows its code and the error at the detector pins. The correction and
+showed its code and the error at the detector pins, and has since been taken
+out of the tree. The correction and
 lock-window runs at typical, made again the same way, gave the clean-clone
 figures unchanged (static error 0.83 ps, jitter 5.26 ps pp, 46.55 mW) with
 no unresolved move.
@@ -76,8 +77,10 @@ no unresolved move.
 Later form
 ----------
 
-The lock-window run now starts one code outside the pair that a short hold
-at the computed code measures, and ends at the second decision after lock
+The lock-window run now starts two codes outside the pair that a short
+hold at the computed code names, or one code outside both pairs where the
+hold puts the crossing on the code (note "Lock-window start inside its end
+pair at fast"), and ends at the second decision after lock
 (``doc/notes/loop_window_after_lock.rst``). The pair test above
 (``loopmeas.holds_pair``, ``window_holds_pair``) and the correction run have
 gone with that change. The three verdicts of a move stay, and a decision

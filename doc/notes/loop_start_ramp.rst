@@ -54,8 +54,9 @@ against 61 ns with the 20 ns ramp. ``make loop-long`` keeps the 20 ns ramp
 with a running clock (``RAMP``), because its deck is written apart from the
 bench.
 
-The start has been run at typical only. Slow and fast have not been run with
-it, and the bias start is slower at slow.
+When the fix was made, the start had been run at typical only, and the bias
+start is slower at slow. Later clean-clone CI runs started the hold and the
+lock-window run this way at tt, slow and fast (CPU time, sections 4 and 5).
 
 Operating point
 ---------------

@@ -47,3 +47,6 @@ CPU time                        77.2 min     48.1 min
 
 The error moves by 0.5 ps, a tenth of a fine step, so both moves follow the
 detector in the same way. The lock-window run keeps 3.1 ps for jitter.
+The correction run was later removed (note "Lock-window run from outside its
+pair"), and its 5 ps step (``CORRECTION_STEP``) is now the default step of
+``make loop-long``.

@@ -23,13 +23,15 @@ number of codes. The pair lies where the predicted sign turns. An error within
 the detector's resolution (0.25 ps, half the skew step of the detector sweep)
 puts the crossing on the code itself, and then both pairs around it count.
 
-The lock-window run starts one code outside that pair, on the side of the
-computed code, through the preset port. It ends 4 ns after lock has been
-read high on ten lclk edges (two decisions), so that the code of the second
-decision after lock is read. Every
-decision is judged by the mean error at the pins over its three samples, as
-the bench judged moves before (note "Lock-window run at fast wanders over
-three codes").
+The lock-window run starts outside that pair, on the side of the computed
+code, through the preset port. The run at typical below started one code
+outside it. The start now lies two codes outside the named pair, and one
+code outside both pairs where the error lies within the resolution (note
+"Lock-window start inside its end pair at fast"). It ends 4 ns after lock
+has been read high on ten lclk edges (two decisions), so that the code of
+the second decision after lock is read. Every decision is judged by the
+mean error at the pins over its three samples, as the bench judged moves
+before (note "Lock-window run at fast wanders over three codes").
 
 The run passes (``window_ok``) when every condition below holds. The pair is
 the one of the reversal that asserts lock, and each failed condition is
@@ -50,9 +52,14 @@ code only when the sign points out of the pair
 every code of the window after lock lies in the pair   printed reason
 =====================================================  ============================
 
+A check message that the logic prints during the run fails it as well
+(``window_check_errors``).
+
 Static error, jitter, code spread, power, the host residual and the preset
 offset are measured over the window after lock, from the rise of lock to the
-lclk edge of the second decision after it.
+lclk edge of the second decision after it. Where that window holds one code
+of the pair, the jitter figure adds the delay step of the pair to the
+window's own peak-to-peak (``dj_dither_added``).
 
 Reason
 ------
@@ -152,5 +159,6 @@ Lock window (3.1 ps)            39.91        16.7         307.7
 
 The hold and the lock-window run follow one another, so the transistor chain
 of a corner simulates 371 ns against 190 ns for the old lock-window run, and
-two ngspice processes run at once instead of three. Slow and fast have not
-been run with these runs.
+two ngspice processes run at once instead of three. Slow and fast were not
+run for this note. Later clean-clone CI runs made the hold and the
+lock-window run at tt, slow and fast (CPU time, sections 4 and 5).

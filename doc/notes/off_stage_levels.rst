@@ -111,7 +111,9 @@ The steps deck's operating point is found with the unchanged cells as well,
 so the note on the steps bench without an operating point no longer holds on
 the present netlists. It needs 3 to 5 CPU-seconds against about 160 for the
 20 ns ramp start up to the first read at 70.9 ns (estimated from the 2.3
-CPU-seconds a ns of the 3 ns transient). The benches were not changed.
+CPU-seconds a ns of the 3 ns transient). The benches were not changed in
+the trial. The steps sweep has since started from its operating point (note
+"Steps sweep from its operating point").
 
 3. Line bench
 -------------
@@ -144,5 +146,5 @@ mux and interpolator feedthrough in a transient have not been run.
 No variant is ready to keep. Variant 1 leaves the line's delays 4.5 % shorter
 and finds no operating point for the steps deck at slow and fast. Variant 2
 stops the line bench's operating point. Neither gives the loop deck an
-operating point. The cells of the project are unchanged, and the transistor
-runs start from a supply ramp.
+operating point. The cells of the project are unchanged, and the loop
+bench's transistor runs start from a supply ramp.

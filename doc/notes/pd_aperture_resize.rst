@@ -95,9 +95,14 @@ development flip-flop bench ``ffbench.sp``, run f1), which exceeds the
 The power-up run of the same bench at fast process, 110 C and 2.375 V stopped
 with a time step too small at Q21 of the monitor load, a plain ``cml_ff``
 (run v3 at that crossing, 22.6 ns into the run). Its cause has not been found,
-and the crossing has no offset figure yet.
+and the crossing had no offset figure then. Run x2 of the crossing benches
+later ran the detector bench through at that crossing and read an offset of
+8.01 ps (Crossings, section 6, schematic).
 
-With the cells as they are, the default +-5 ps sweep of ``characterise.py``
-reported no flip at tt (run m), although the widened sweep finds it at -1.5 ps
-(run mw). Only three cycles follow the flip before the sweep ends, which is
-likely fewer than the latency from the sampler to early.
+With the cells as they are, the +-5 ps sweep that ``characterise.py`` then
+ran reported no flip at tt (run m), although the widened sweep finds it at
+-1.5 ps (run mw). Only three cycles follow the flip before the sweep ends,
+which is likely fewer than the latency from the sampler to early. The block
+benches now sweep +-15 ps (``SKEW_FAR``), and the offset at slow, at or over
+the 8 ps of the static-error budget, stands in ``signoff/pending``
+(``pd_offset_slow``).

@@ -65,4 +65,5 @@ eight cores with six other simulations. The settling run therefore takes
 5 ps (125 steps a cycle). At 5 ps the slow and fast runs went on without a
 stop to 383 and 309 ns, past the step at 290 ns, and were then ended to free
 the cores, so the whole run at those corners is first made by the loop bench
-in signoff.
+in signoff. Later clean-clone CI runs made it at both corners (CPU time,
+sections 4 and 5).

@@ -44,7 +44,9 @@ whole bench, CPU-minutes        23.6
 The run went through from the ramp to its end. step_ratio_max fails the
 specification's limit of 2.0 at the carry into region 11, from the region
 decode one tap late (note "Carry steps where the region changes"). The
-other four samples and the slow and fast corners have not been run.
+other four samples and the slow and fast corners were not run then. Later
+clean-clone CI runs took five mismatch samples at each of tt, slow and fast
+(CPU time, sections 4 and 5).
 
 With the present cells ngspice finds the operating point of the same
 sample, and the sweep now starts from it (note "Steps sweep from its

@@ -61,8 +61,10 @@ an operating point it is checked in the start run before the sweep (note
 10 ns supply ramp with ``uic``, prints ``operating_point = 0`` and reads
 first at about 75.9 ns, which must still lie 25 ns after the bias settles.
 The bias settled 48.1 ns after the start of a 20 ns ramp at slow (note
-"Steps probe and bias start at the slow corner"), and the 10 ns ramp has not
-been run. In the run of the present bench at the same corner and sample
+"Steps probe and bias start at the slow corner"), and the 10 ns ramp had not
+been run. The probe of slow mismatch sample 3, which finds no operating point,
+has since started from it (note "Steps bench stops at slow with mismatch").
+In the run of the present bench at the same corner and sample
 (``build/steps_ci/tt_mm1``) the operating point was found again, and the
 bias settled 0.28 ns after the start.
 
@@ -74,4 +76,5 @@ point.
 The typical corner with sample 1 was tried first. The slow and fast corners
 without mismatch later found their operating points as well (runs
 ``build/steps_fix/slow`` and ``build/steps_fix/fast``), and the other
-samples have not been run from their operating points.
+samples were not run from their operating points then. Later clean-clone CI
+runs took five mismatch samples at each corner (CPU time, sections 4 and 5).

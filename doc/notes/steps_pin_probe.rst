@@ -43,3 +43,8 @@ readings settled within a tenth at one code a cycle. A step of the sweep
 moves the weight by one segment, so the same ringing is 0.1 to 0.8 ps
 there. The bench prints the worst margin between each code's settled pin
 delay and its first read edge as ``settle_margin_min_ps``.
+
+The probe now changes the weight at nine points of the cycle, holds each
+weight five cycles and takes its settled delay from read pairs (notes
+"Steps bench with two-cycle carries" and "Steps bench at the slow and fast
+corners").

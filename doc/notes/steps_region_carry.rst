@@ -29,5 +29,10 @@ and the region change adds its load delay to a single carry.
 
 The fix is the decode at taps 19 and 21 with the region load split across
 the boundary gap, so that the load is the same on both sides of every shared
-tap. Until then step_ratio_max fails. The steps bench takes the thresholds
-from its one region function, which a test compares with the logic's decode.
+tap. That decode has not been built. Since the re-size of the summing node,
+regions 00 and 01 load it alike and the carry into (20, 0) no longer jumps
+(note "Mux and summing-node swing at the 0.21 mA unit"). The carry into
+(22, 0) still adds the region 11 load at once, and in later clean-clone CI
+runs with mismatch step_ratio_max misses 2.0 at fast (``signoff/pending``,
+fine_uniform). The steps bench takes the thresholds from its one region
+function, which a test compares with the logic's decode.

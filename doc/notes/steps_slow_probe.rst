@@ -54,10 +54,12 @@ The rerun with this fix (``build/steps/slow2``) passed the probe, and its
 sweep stopped with "the bias settles at 48.1 ns, less than 25 ns before the
 first read". From the start of the 20 ns supply ramp the bias came within
 2 mV of its final value after 48.1 ns at slow and 42.5 ns at fast (run
-``build/steps/fast``), while the schedule allowed 45 ns. The sweep now gives
+``build/steps/fast``), while the schedule allowed 45 ns. The sweep then gave
 the bias 60 ns, which lengthens it by 15 ns at every corner. The check of
 25 ns of settled bias before the first read is unchanged. A run that stops
-now also prints its CPU time.
+now also prints its CPU time. The sweep now starts from its operating point,
+and where ngspice finds none, from a 10 ns supply ramp with 50 ns for the
+bias (note "Steps sweep from its operating point").
 
 Runs
 ----
@@ -104,4 +106,5 @@ r11         94            565
 
 The settled delays come from nine-segment changes and their ringing, so the
 negative settle_margin_min_ps at slow compares a one-segment step with them.
-No run at typical was made with the new code.
+No run at typical was made with the new code then. The later runs at typical
+of the note "Steps bench at the slow and fast corners" and of CI include it.

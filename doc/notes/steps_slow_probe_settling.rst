@@ -72,9 +72,10 @@ The bench was changed as follows.
   baselines of a change are read after the kick has decayed. This adds
   33.75 ns to the probe at every corner (94.4 ns in all).
 * A code whose read would come before its settled delay is held a cycle
-  longer, up to three cycles, and its margin is counted from its last
-  cycle. A margin that is still negative fails the bench as before. The
-  number of codes held longer is printed as ``codes_held_longer``.
+  longer, up to three cycles (four since the note "Steps bench stops at slow
+  with mismatch"), and its margin is counted from its last cycle. A margin
+  that is still negative fails the bench as before. The number of codes held
+  longer is printed as ``codes_held_longer``.
 * The bias check compares the mean of each whole input cycle before the
   first read with that of the cycle ending at the read. The 2 mV limit and
   the 5 ns and 25 ns waits are unchanged.
@@ -150,4 +151,6 @@ and 3.9, and at typical 10.5 and 3.5. The longer probe holds cost about
 1.6 at fast. The typical sweep ran at 2.48 CPU-seconds per simulated ns
 against 1.81 in run ``build/steps_ci/tt_mm1`` on the same length, so part
 of the rise comes from the load of the other simulations that shared the
-machine. The mismatch samples have not been run with these changes.
+machine. The mismatch samples were not run with these changes for this
+note. Later clean-clone CI runs took five mismatch samples at each corner
+with them (CPU time, sections 4 and 5).

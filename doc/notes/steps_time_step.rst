@@ -41,4 +41,5 @@ Every step moved by less than 0.3 ps, a tenth of the smallest step at
 typical, and the two figures that the specification's rows judge moved by
 0.08 ps (step_min_ps) and 0.003 (step_ratio_max). The bench therefore runs at
 6.25 ps. The comparison was not repeated at the slow and fast corners, where
-the smallest step and the margin to 0.1 ps are not yet known.
+the smallest step and the margin to 0.1 ps were not yet known. CI has since
+measured the smallest step at every corner (README, section 1).

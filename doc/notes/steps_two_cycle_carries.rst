@@ -20,10 +20,10 @@ The settling margin of a state is the time from its pin change to its read
 edge, less the delay after which a read pair has settled for a pin change in
 its regions. The bench computes it from its probe run and fails before the
 sweep when the smallest margin is negative, naming the code, the time of its
-read after the pin change and the settled delay. A code whose margin would be negative is
-held longer, up to three cycles, before that (note "Steps bench at the slow
-and fast corners"). It prints the smallest
-margin as ``settle_margin_min_ps``.
+read after the pin change and the settled delay. A code whose margin would
+be negative is held longer, up to four cycles, before that (notes "Steps
+bench at the slow and fast corners" and "Steps bench stops at slow with
+mismatch"). It prints the smallest margin as ``settle_margin_min_ps``.
 
 The smallest swings of each region are printed for the summing node
 (``sum_swing_min_r00_mv`` and so on) and the two mux buses
@@ -109,8 +109,10 @@ is the idle input's coupling at its new tap rather than a read error, which
 no run has separated. The largest ratio
 remains the carry into region 11, 25.9 ps against a stage mean of 14.1 ps,
 from the region decode one stage late (note "Carry steps where the region
-changes"). It lies under 2.0 in this sample, and the other samples and
-corners have not been run.
+changes"). It lies under 2.0 in this sample. The other samples and corners
+were not run for this note. Later clean-clone CI runs took five mismatch
+samples at each corner, and the ratio misses 2.0 at fast
+(``signoff/pending``, fine_uniform).
 
 4. CPU time
 -----------
@@ -126,4 +128,5 @@ the eight cores during both runs, which took 613 and 609 s of wall time.
 Slow and fast were not run. Without mismatch the bench of the last landing
 took 15.7 and 19.7 CPU-minutes there against 17.8 at typical (note "Steps
 probe and bias start at the slow corner", on a more loaded machine), so the
-fast corner may come near the 12.
+fast corner may come near the 12. The CPU time of the later CI runs at every
+corner is given in CPU time, sections 4 and 5.

@@ -20,5 +20,6 @@ above a crossing just above base, and the early one p_x - 5. p_x read late in
 the scan, but a crossing within noise of it makes that pattern fail, and the
 pattern then runs once more on base - 1 and base + 4, which lie within T/2 of
 a crossing that high. No placement from tap 2 to tap 29 at 0.8 to 1.6 GHz
-fails to lock at L = 3 or 4 at any corner's parameters
+fails to lock at L = 3 at any corner's parameters, or at L = 4, whose
+placement run takes the fast corner's parameters only
 (``u2_placements_*``).

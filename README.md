@@ -31,7 +31,10 @@ stages: stages 0 to 19 are single cells, stages 20 and 21 chain two cells and
 stages 22 to 29 chain three, 48 cells in all. The logic runs on `lclk`, the
 input divided by 16, and moves the combined code 10k + f by one fine step a
 decision, on the majority of three detector samples. In lock the code
-alternates between the two codes of the last reversal.
+alternates between the two codes of the last reversal. Lock clears when the
+code moves three times in a row the same way and returns at the next
+reversal. lost is set after forty moves in a row, and when the logic's check
+of its own detector fails, which also starts a new calibration.
 
 The logic's enables and selects reach line and mux through kit inverters
 (`sg13g2_inv_1`), so at the analog blocks they are active low (`en_n`,
@@ -57,8 +60,10 @@ The logic calibrates itself from reset (`doc/calibration.rst`): it scans the
 line, measures the loop latency L from 2 to 4 with a fixed pattern of code
 changes on two taps outside the crossing, finds the stage and the fine code
 on that L, and then tracks with L edges before each vote. In lock it checks
-its own detector and sets lost when both codes of the pair draw outward
-decisions. The loop bench (`benches/loop.py`) first
+its own detector, and when both codes of the pair draw outward decisions
+over a window of 128 decisions it sets lost and calibrates again, so lock
+returns only through a calibration that the detector passes. The loop bench
+(`benches/loop.py`) first
 benches the loop path and the detector at its corner in its own run folder,
 computes the lock code from their delays, and then runs the settling run
 beside a chain of two transistor runs. The settling run keeps line, mux,
@@ -66,11 +71,16 @@ interpolator and dividers behavioural, fitted to those block benches,
 starts in its lock pair and takes a step of the input period of 50 / N ps.
 The hold, every block as transistors, holds the computed code for a few lclk
 cycles and reads the error at the detector pins, which names the pair. The
-lock-window run, every block as transistors at 3.1 ps steps, starts one code
+lock-window run, every block as transistors at 3.1 ps steps, starts two codes
 outside that pair, moves toward it, asserts lock and ends at the second
 decision after lock; every move and both decisions after lock must follow
 the detector's sign, and its figures are measured after lock
-(`doc/notes/loop_window_after_lock.rst`). Each run takes its start code
+(`doc/notes/loop_window_start.rst`, `doc/notes/loop_window_after_lock.rst`).
+Any "check error:" line that the logic's own checks print fails the run
+that printed it, and each run's count is a figure. Where the window after
+lock held one code, its jitter figure adds the delay step to the pair's
+other code, taken from the block benches of the same run, because in
+silicon noise moves the code between the pair's two codes. Each run takes its start code
 through the logic's preset port (section 3), after a 10 ns supply ramp with
 the input clock held until 20 ns (`doc/notes/loop_start_ramp.rst`).
 The table gives the loop bench in a `signoff run` of a clean clone of the
@@ -218,7 +228,7 @@ register with its reset value.
 |---|---|---|---|---|
 | 0 | CONTROL | read, write | 0x0001 | [0] enable, [1] force, [3:2] vote length (0: 3 samples, 1: 1 sample, 2: 5 samples) |
 | 1 | FORCE | read, write | 0x0000 | [4:0] coarse, [8:5] fine, [11:9] latency, clamped to 2 to 4 when loaded |
-| 2 | STATUS | read, bit 1 write 1 to clear | 0x0180 | [0] lock, [1] lost, [2] cal_fail, [6:3] wrap count, [10:7] sequencer state, [11] latency pattern retried one scan position higher, [13:12] cal_fail reason (1 no crossing, 2 latency outside 2 to 4, 3 detector failed its own test), [14] started from the preset port |
+| 2 | STATUS | read, bit 1 write 1 to clear | 0x0180 | [0] lock, [1] lost, [2] cal_fail, [6:3] wrap count, [10:7] sequencer state, [11] latency pattern retried one scan position higher, [13:12] cal_fail reason (1 no crossing, 2 latency outside 2 to 4, 3 detector failed its own test), [14] started from the preset port, [15] lost set by the health count, cleared with lost |
 | 3 | CODE | read | 0x0602 | [4:0] coarse, [8:5] fine, [11:9] latency L in use |
 
 A write to CONTROL restarts the sequencer. With enable set and force clear
