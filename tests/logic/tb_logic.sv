@@ -335,6 +335,16 @@ module tb_logic;
                         expected, expected + 1));
     endtask
 
+    // lock from reset at the natural 1.6 GHz crossing, before a case acts on it
+    task automatic lock_natural(input string what, output int expected);
+        set_period(625.0);
+        model.added_delay_ps = 0.0;
+        expected = expected_low();
+        reset_logic();
+        wait_lock_or_fail(200);
+        check(lock, {what, ": no lock"});
+    endtask
+
     // -------------------------------------------------------------------------
     // Cases
     // -------------------------------------------------------------------------
@@ -1408,13 +1418,10 @@ module tb_logic;
         string modes [2] = '{"stuck_high", "stuck_low"};
         int    count;
         int    dropped;
-        set_period(625.0);
-        model.added_delay_ps = 0.0;
+        int    expected;
         for (int i = 0; i < 2; i++) begin
             model.set_detector("normal");
-            reset_logic();
-            wait_lock_or_fail(200);
-            check(lock, "no lock before the detector dies");
+            lock_natural({modes[i], ", before the detector dies"}, expected);
             run(20);
             model.set_detector(modes[i]);
             count   = 0;
@@ -1448,6 +1455,7 @@ module tb_logic;
         int     lock_after;
         bit     calibrated;
         int     status_checked;
+        int     expected;
         seeds          = 200;
         cycles         = 2000;
         tripped        = 0;
@@ -1455,13 +1463,9 @@ module tb_logic;
         after          = 0;
         lock_after     = 0;
         status_checked = 0;
-        set_period(625.0);
-        model.added_delay_ps = 0.0;
         for (int seed = 1; seed <= seeds; seed++) begin
             model.set_detector("normal");
-            reset_logic();
-            wait_lock_or_fail(200);
-            check(lock, $sformatf("seed %0d: no lock before the coin", seed));
+            lock_natural($sformatf("seed %0d, before the coin", seed), expected);
             model.set_detector("coin");
             model.set_seed(32'(seed) * 32'd22695477 + 32'd1);
             trip_cycle = -1;
@@ -1517,12 +1521,7 @@ module tb_logic;
         real worst;
         real worst_after;
         real error;
-        set_period(625.0);
-        model.added_delay_ps = 0.0;
-        expected = expected_low();
-        reset_logic();
-        wait_lock_or_fail(200);
-        check(lock, {name, ": no lock before the step"});
+        lock_natural({name, ", before the step"}, expected);
         run(100);
         model.added_delay_ps = step_ps;
         after     = pair_from(expected - 30);
