@@ -1479,6 +1479,10 @@ module tb_logic;
                         read_register(STATUS, status);
                         check(status[1] && status[15], $sformatf("seed %0d: STATUS %h after the trip", seed,
                                                                  status));
+                        write_register(STATUS, 16'h0002);
+                        read_register(STATUS, status);
+                        check(!status[1] && !status[15], $sformatf("seed %0d: STATUS %h after the clear", seed,
+                                                                   status));
                         status_checked++;
                     end
                 end
