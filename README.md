@@ -106,11 +106,16 @@ is 0 and its jitter 0.91 ps. The static error at slow follows the detector's
 aperture offset of +8.6 ps there, which is listed in `signoff/pending`
 (`doc/notes/pd_aperture_resize.rst`).
 `doc/loop_lock.png` shows the code and the error at the detector pins in
-the hold and the lock-window run at typical, from one development run of the
-bench made before the start moved to two codes outside the named pair (`python3 benches/loop.py --corner tt --plot-lock doc/loop_lock.png`,
-schematic): the hold at code 122 read +0.39 ps with the detector's offset,
-the run started at 123, moved to 122 at 101.6 ns, asserted lock at 203.7 ns
-and ended after its second decision in lock at 307.7 ns.
+the lock-window run at typical, from the loop bench of commit 291be30
+(`python3 benches/loop.py --corner tt --plot-lock doc/loop_lock.png`,
+schematic). The hold at code 122 read +2.14 ps with the detector's offset and
+named the pair 121/122. The run started two codes outside it at 124, moved
+toward it from 101.6 ns, asserted lock at 253.7 ns on the reversal at 121 and
+ended after its second decision in lock at 331.6 ns. Both decisions after
+lock held code 122 (+1.71 and +1.68 ps, inside the dead band), so its jitter
+of 0.91 ps over the window took the delay step to code 121, 5.44 ps from the
+block benches of the same run, and reads 6.36 ps. The run printed no check
+message of the logic.
 
 Power in lock at typical by block, from the blocks' own operating points
 (development runs, schematic), is given below. The lock-window run measures
