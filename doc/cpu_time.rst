@@ -652,3 +652,39 @@ steps samples at tt, 16.7 to 21.7 at slow (5.7 where sample 3 stopped) and
 16.4 to 20.1 at fast, 41.3 to 42.9 for the lock windows, 6.5 to 7.5 for the
 holds, 18.7 to 30.0 for the settling runs, 3.1 to 4.1 for the model points,
 3.7 to 4.2 for the supply runs and 2.7 for the logic bench.
+
+6. Clean-clone CI with the lock flag that drops and recalibrates
+----------------------------------------------------------------
+
+The clean-clone CI of commit 2f10a10 (``bash .ci/run`` with an empty HOME)
+took 4,099 s (68.3 minutes) on eight cores: 3,464 s for the spec check and
+563 s for the three faults. It ended SIGNOFF OPEN. The table below gives
+each run's CPU minutes as the benches printed them, against its line in the
+architecture's budget (section 7).
+
+=============================  ===========  ===========  ===========  ========
+Run                            tt           slow         fast         Budget
+=============================  ===========  ===========  ===========  ========
+Loop, block benches            2.9          2.8          3.3          4
+Loop, hold                     6.1          6.2          7.1          in 45 to
+                                                                      55
+Loop, lock window              42.7         38.9         39.6
+Loop, settling                 12.3         10.3         13.5         28
+Steps, each sample             10.7 to      13.9 to      13.6 to      12
+                               11.3         18.1, and    19.2
+                                            4.8 where
+                                            sample 3
+                                            stopped
+Model, each point              3.7 to 3.9   3.5 to 3.6   3.9 to 4.0   4.5
+Supply, block bench and run    3.8          5.0          4.5          7
+Logic bench                    2.6                                    10 with
+                                                                      build
+=============================  ===========  ===========  ===========  ========
+
+The logic bench grew from 40 to 49 cases and takes 2.6 CPU-minutes against
+2.4 to 2.7 before. The settling runs printed 10.3 to 13.5 CPU-minutes
+against 18.7 to 30.0 in the runs of section 5, with no change of their deck
+or of the way their time is read; the cause was not looked into. The steps
+runs at slow and fast stay over their line (``ci_budget``). The steps
+bench's probe now prints how it started: slow sample 3's probe started from
+the supply ramp, and fast sample 2's sweep did too.

@@ -83,8 +83,8 @@ other code, taken from the block benches of the same run, because in
 silicon noise moves the code between the pair's two codes. Each run takes its start code
 through the logic's preset port (section 3), after a 10 ns supply ramp with
 the input clock held until 20 ns (`doc/notes/loop_start_ramp.rst`).
-The table gives the loop bench in a `signoff run` of a clean clone of the
-tree (`bash .ci/run`), at 5 ps steps for the settling run and 3.1 ps for the
+The table gives the loop bench in the `signoff run` of a clean clone of
+commit 2f10a10 (`bash .ci/run`), at 5 ps steps for the settling run and 3.1 ps for the
 hold and the lock window (schematic).
 
 | Figure | tt | slow | fast | Limit | Run |
@@ -92,7 +92,8 @@ hold and the lock window (schematic).
 | Locked (every run does what its row says) | 1 | 1 | 1 | 1 | all runs |
 | Pair named by the hold, start code | 121/122, 124 | 68/69, 71 | 184/185, 187 | | hold |
 | Static phase error at the detector pins (ps) | 1.67 | 7.78 | 4.32 | 18 | lock window, after lock |
-| Deterministic jitter, ckin to ckout (ps pp) | 0.91 | 5.29 | 4.62 | 12 | lock window, after lock |
+| Deterministic jitter, ckin to ckout (ps pp) | 6.36 | 5.29 | 4.62 | 12 | lock window, after lock |
+| Check messages of the logic | 0 | 0 | 0 | 0 | hold, lock window, settling |
 | Code spread after lock (steps) | 0 | 1 | 1 | 1 | lock window, after lock |
 | Power, both rails (mW) | 46.6 | 35.2 | 62.0 | 60 at tt, goal 50 | lock window |
 | ckin to the end of the host-path model (ps) | 10.3 | -1.8 | 13.5 | goal within 18 | lock window |
@@ -101,8 +102,10 @@ hold and the lock window (schematic).
 | Settling time in the model on the same step (ns) | 780 | 624 | 676 | | model, same parameters |
 | Settling, model against transistors (%) | 8.6 | 10.9 | 14.0 | 20 | settling and model |
 
-At tt the window after lock held one code for both decisions, so its spread
-is 0 and its jitter 0.91 ps. The static error at slow follows the detector's
+At tt the window after lock held code 122 for both decisions, so its spread
+is 0, and its jitter is the window's own 0.91 ps plus the 5.44 ps step to
+code 121 from the block benches of the same run. At slow and fast the window
+held both codes of its pair, and nothing is added. The static error at slow follows the detector's
 aperture offset of +8.6 ps there, which is listed in `signoff/pending`
 (`doc/notes/pd_aperture_resize.rst`).
 `doc/loop_lock.png` shows the code and the error at the detector pins in
@@ -152,16 +155,27 @@ that bench in the same clean-clone run.
 | 0.8 GHz | 711 | 695 | 807 | 1024 |
 
 The logic bench (`benches/logic.py`, Verilator, around the model with the
-committed parameter sets) runs 40 cases with no failure in the same run, and
+committed parameter sets) runs 49 cases with no failure in the same run, and
 the Icarus reset test finds no unknown output. Its cases and figures are
 described in `doc/calibration.rst`: lock from reset at L = 2, 3 and 4 at
 every corner's parameters, the crossing placed every half code at 0.8 to 1.6
-GHz (worst 951 input cycles at L = 3 and 1,015 at L = 4), 2 ps rms of
-detector noise, a coin-flip detector from reset (1 of 2,000 seeds locks) and
-in lock (193 of 200 seeds lose lock within 1,000 lclk cycles), a dead
-detector in lock, period steps from 1,566 locks at each of the fast and slow
-parameters, and the dead band. Four of its cases are listed misses (lock
-time at L = 2 and with noise at some placements), which stand in
+GHz (worst 951 input cycles at L = 3 and 1,015 at L = 4, both judged against
+1,024), 2 ps rms of detector noise, and the dead band. A coin-flip detector
+from reset reaches tracking and locks in 1 of 2,000 seeds and holds lock
+1,000 lclk cycles later in none. After lock, at each corner's parameters, a
+coin flip trips the health count in 192 to 194 of 200 seeds within 2,000
+lclk cycles, every one of them ends in cal_fail, and lock is high in none of
+the lclk cycles after the trip; a detector stuck at 0 or 1 drops lock after
+36 to 41 lclk cycles and sets lost after 225 or 226. During steps of the
+crossing by 60 ps, lock drops 36 to 41 lclk cycles after the step and
+returns after 77 to 102, and the largest error at the pins while lock is
+high is that of the step itself (63.1, 70.9 and 60.3 ps at tt, slow and
+fast, slow with the detector's offset), because the dead band holds eight
+decisions before the code moves. With 2 ps rms of noise across each
+corner's smallest fine step, 10 seeds of 20,000 lclk cycles show no drop of
+lock and no lost (goals of 0). Period steps from 1,566 locks at each of the
+fast and slow parameters never set lost. Four of its cases are listed misses
+(lock time at L = 2 and with noise at some placements), which stand in
 `signoff/pending`. The planted fault
 `tests/faults/tracker_waits_short.patch` (a tracker that waits L - 1) turns
 the bench to failing.
@@ -170,8 +184,8 @@ The block benches below come from the same clean-clone run. The steps bench
 runs five mismatch samples a corner; the table gives the worst of each
 corner's samples that ran to the end. At slow four of the five ran to the
 end, and samples 1 and 2 miss fine_monotonic at the last code, (28, 10),
-with -3.70 and -7.44 ps; sample 3 stops in its probe, where the output loses
-pulses in region 11. Both come from the duty error that the line's cells add
+with -3.70 and -7.44 ps; sample 3 stops in its probe, which started from the
+supply ramp, where the output loses pulses in region 11. Both come from the duty error that the line's cells add
 at slow, which grows 5.2 times along the line (`make line-duty`,
 `doc/notes/line_duty_growth.rst`); no fix is built, and fine_monotonic stands
 in `signoff/pending` after three recorded attempts. fine_uniform misses at
