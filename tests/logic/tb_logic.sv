@@ -827,12 +827,7 @@ module tb_logic;
         real step;
         window = 1500;
         period = 625.0;
-        set_period(period);
-        model.added_delay_ps = 0.0;
-        expected = expected_low();
-        reset_logic();
-        wait_lock_or_fail(200);
-        check(lock, "no lock before the step");
+        lock_natural("before the step", expected);
         run(200);
         order = int'($floor((loop_delay(real'(expected) + 0.5)) / period + 0.5));
         step  = 50.0 / real'(order);
@@ -1643,11 +1638,8 @@ module tb_logic;
     // Lock held through a slow drift of the crossing that the code follows,
     // 0.04 ps an lclk cycle for 500 cycles
     task automatic case_drift();
-        set_period(625.0);
-        model.added_delay_ps = 0.0;
-        reset_logic();
-        wait_lock_or_fail(200);
-        check(lock, "no lock before the drift");
+        int expected;
+        lock_natural("before the drift", expected);
         run(20);
         clear_range();
         lost_seen = 1'b0;
